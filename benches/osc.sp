@@ -1,0 +1,129 @@
+oscillator period, delay and supply shift on generator O
+.include $ROOT/spice/gen.spice
+
+vsup vdd 0 {vdd}
+
+* generator o on res_o at trim code 8, ladder at mid code
+* the generator starts from its operating point, so the windows need no settling time
+vlow low 0 0
+rlow low lowd 1k
+vhigh high 0 {vdd}
+rhigh high highd 1k
+xfine0 fine0 lowd vdd 0 sg13g2_buf_1
+xfine1 fine1 lowd vdd 0 sg13g2_buf_1
+xfine2 fine2 lowd vdd 0 sg13g2_buf_1
+xfine3 fine3 lowd vdd 0 sg13g2_buf_1
+xfine4 fine4 lowd vdd 0 sg13g2_buf_1
+xfine5 fine5 highd vdd 0 sg13g2_buf_1
+xladder vdd 0 vh vl vlb fine0 fine1 fine2 fine3 fine4 fine5 ladder
+xtrim0 trim0 lowd vdd 0 sg13g2_buf_1
+xtrim1 trim1 lowd vdd 0 sg13g2_buf_1
+xtrim2 trim2 lowd vdd 0 sg13g2_buf_1
+xtrim3 trim3 highd vdd 0 sg13g2_buf_1
+vgen gen_src 0 {vdd}
+rgen gen_src gen_in 1k
+xgen_en en_gen gen_in vdd 0 sg13g2_buf_1
+xgen vdd 0 en_gen vh vl o_top o_top o_bottom o_bottom gate_o gen
+xres o_top o_bottom 0 trim0 trim1 trim2 trim3 res_o
+
+* enable, one long window for the period and two short ones for the count
+.param tlong=2u tshort=2.3u tgap=0.2u wunder=5n wover=8n
+ven en_src 0 pwl(0 0 {tlong} 0 {tlong+0.2n} {vdd} {tlong+150n} {vdd} {tlong+150.2n} 0
++ {tshort} 0 {tshort+0.2n} {vdd} {tshort+wunder} {vdd} {tshort+wunder+0.2n} 0
++ {tshort+tgap} 0 {tshort+tgap+0.2n} {vdd} {tshort+tgap+wover} {vdd} {tshort+tgap+wover+0.2n} 0)
+ren en_src en_in 1k
+xen en en_in vdd 0 sg13g2_buf_1
+
+xosc vdd 0 gate_o en osc_clk osc
+xload count count_n osc_clk count_n highd vdd 0 sg13g2_dfrbp_1
+
+* replica of the threshold inverter on a slow input ramp for its dc threshold
+vprobe probe_src 0 pwl(0 {0.35*vdd} 0.2u {0.35*vdd} 1.9u {0.6*vdd})
+rprobe probe_src probe 1k
+xprobe_n probe_out probe 0 0 sg13_lv_nmos w=2u l=1u
+xprobe_p probe_out probe vdd vdd sg13_lv_pmos w=8u l=1u
+
+.control
+save vdd en osc_clk probe probe_out xosc.ramp_a xosc.ramp_b
+let deck_vdd = @vsup[dc]
+let supplies = vector(4)
+let supplies[0] = 1.08
+let supplies[1] = 1.2
+let supplies[2] = 1.32
+let supplies[3] = deck_vdd
+let periods = vector(4)
+let shares = vector(4)
+let firsts = vector(4)
+let unders = vector(4)
+let overs = vector(4)
+let nearest = 1
+let run = 0
+repeat 4
+  let level = supplies[run]
+  alterparam vdd = $&level
+  if run = 3
+    let width = 0.4*periods[nearest]
+    alterparam wunder = $&width
+    let width = 0.6*periods[nearest]
+    alterparam wover = $&width
+  end
+  reset
+  tran 2n 13.4u
+  let half = level/2
+
+  * period over rising edges 3 to 10 of the long window
+  meas tran edge1 when v(osc_clk)=$&half rise=1 from=2u to=2.15u
+  meas tran edge3 when v(osc_clk)=$&half rise=3 from=2u to=2.15u
+  meas tran edge10 when v(osc_clk)=$&half rise=10 from=2u to=2.15u
+  meas tran enable when v(en)=$&half rise=1 from=1.99u to=2.15u
+  let period = (edge10 - edge3)/7
+  let periods[run] = period
+  let firsts[run] = (edge1 - enable)/period
+
+  * comparator delay, the part of a half period not spent ramping from vss to the
+  * replica's dc threshold; each ramp's start is extrapolated from its 0.1 V crossing
+  meas tran threshold find v(probe) when v(probe_out)=v(probe) from=0.2u to=1.9u
+  meas tran a_start when v(xosc.ramp_a)=0.1 rise=5 from=2u to=2.15u
+  meas tran a_cross when v(xosc.ramp_a)=$&threshold rise=5 from=2u to=2.15u
+  meas tran b_start when v(xosc.ramp_b)=0.1 rise=5 from=2u to=2.15u
+  meas tran b_cross when v(xosc.ramp_b)=$&threshold rise=5 from=2u to=2.15u
+  let scale = threshold/(threshold - 0.1)
+  let ramps = (a_cross - a_start + b_cross - b_start)*scale
+  let shares[run] = 100*(period - ramps)/period
+
+  * rising edges inside and just after each short window
+  let clock = v(osc_clk) gt half
+  let points = length(clock)
+  let rising = (clock[1,points-1] - clock[0,points-2]) gt 0.5
+  let stamp = time[1,points-1]
+  let under_window = (stamp gt 2.3u) and (stamp lt 2.4u)
+  let over_window = (stamp gt 2.5u) and (stamp lt 2.6u)
+  let unders[run] = mean(rising*under_window)*(points-1)
+  let overs[run] = mean(rising*over_window)*(points-1)
+
+  if abs(level - deck_vdd) lt abs(supplies[nearest] - deck_vdd)
+    let nearest = run
+  end
+  let run = run + 1
+end
+
+let t_osc_ns = periods[3]*1e9
+let t_osc_108_ns = periods[0]*1e9
+let t_osc_120_ns = periods[1]*1e9
+let t_osc_132_ns = periods[2]*1e9
+let td_share_pct = shares[0]
+let period_shift_pct = 100*abs(periods[2] - periods[0])/periods[1]
+let first_edge_share = firsts[3]
+let counts_under = unders[3]
+let counts_over = overs[3]
+echo "t_osc_ns = $&t_osc_ns"
+echo "t_osc_108_ns = $&t_osc_108_ns"
+echo "t_osc_120_ns = $&t_osc_120_ns"
+echo "t_osc_132_ns = $&t_osc_132_ns"
+echo "td_share_pct = $&td_share_pct"
+echo "period_shift_pct = $&period_shift_pct"
+echo "first_edge_share = $&first_edge_share"
+echo "counts_under = $&counts_under"
+echo "counts_over = $&counts_over"
+.endc
+.end

@@ -1,0 +1,81 @@
+generator start-up after the supply ramp and after enable
+.include $ROOT/spice/gen.spice
+.param tdown=30u tup=35u
+
+* supply ramp through its source resistance
+vsup supply 0 pwl(0 0 0.5u 0 1.5u {vdd})
+rsup supply vdd 1
+
+* ladder at mid code
+vcode code 0 0
+rcode code coded 1k
+vhigh high 0 pwl(0 0 0.5u 0 1.5u {vdd})
+rhigh high highd 1k
+xcode0 fine0 coded vdd 0 sg13g2_buf_1
+xcode1 fine1 coded vdd 0 sg13g2_buf_1
+xcode2 fine2 coded vdd 0 sg13g2_buf_1
+xcode3 fine3 coded vdd 0 sg13g2_buf_1
+xcode4 fine4 coded vdd 0 sg13g2_buf_1
+xcode5 fine5 highd vdd 0 sg13g2_buf_1
+xlad vdd 0 vh vl vlb fine0 fine1 fine2 fine3 fine4 fine5 ladder
+
+* enable high with the supply, low at tdown, high again at tup
+ven enr 0 pwl(0 0 0.5u 0 1.5u {vdd} {tdown} {vdd} {tdown+10n} 0 {tup} 0 {tup+10n} {vdd})
+ren enr end 1k
+xen en end vdd 0 sg13g2_buf_1
+
+* three generators on their resistors, one mirror unit each
+xgena vdd 0 en vh vl a_top a_top a_bottom a_bottom gate_a gen
+xresa a_top a_bottom 0 res_a
+xmira mira gate_a vdd vdd sg13_lv_pmos w=8u l=20u
+vmira mira 0 0
+
+xgenb vdd 0 en vh vlb b_top b_top b_bottom b_bottom gate_b gen
+xresb b_top b_bottom 0 res_b
+xmirb mirb gate_b vdd vdd sg13_lv_pmos w=8u l=20u
+vmirb mirb 0 0
+
+xgeno vdd 0 en vh vl o_top o_top o_bottom o_bottom gate_o gen
+xreso o_top o_bottom 0 trim0 trim1 trim2 trim3 res_o
+xtrim0 trim0 coded vdd 0 sg13g2_buf_1
+xtrim1 trim1 coded vdd 0 sg13g2_buf_1
+xtrim2 trim2 coded vdd 0 sg13g2_buf_1
+xtrim3 trim3 highd vdd 0 sg13g2_buf_1
+xmiro miro gate_o vdd vdd sg13_lv_pmos w=8u l=20u
+vmiro miro 0 0
+
+.control
+save i(vmira) i(vmirb) i(vmiro)
+tran 20n 60u
+let t_power = 1.5u
+let t_enable = 35u
+let settle_max = 0
+foreach unit vmira vmirb vmiro
+  let current = i($unit)
+  let last_on = 1
+  let last_re = 1
+  meas tran final_on find current at=29.9u
+  meas tran final_re find current at=59.9u
+  let error_on = abs(current / final_on - 1)
+  let error_re = abs(current / final_re - 1)
+  meas tran last_on when error_on=0.01 cross=last from=1.5u to=29.9u
+  meas tran last_re when error_re=0.01 cross=last from=35u to=59.9u
+  let settle_on = (last_on - t_power) * 1e6
+  let settle_re = (last_re - t_enable) * 1e6
+  if final_on < 0.1u
+    let settle_on = 999
+  end
+  if final_re < 0.1u
+    let settle_re = 999
+  end
+  echo "$unit settles in $&settle_on us after power-up and $&settle_re us after enable"
+  if settle_on > settle_max
+    let settle_max = settle_on
+  end
+  if settle_re > settle_max
+    let settle_max = settle_re
+  end
+end
+echo "settle_us = $&settle_max"
+.endc
+.end

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the
+specification and the plan alone. Each fault below was shown with a failing case. A second reading
+of the plan added R1 to R3. The last column names the test or run that covers the fix, or says
+that it is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Shorting switches in the fine-trim sub-ladder carry the ladder current, so the step from
+       code 31 to 32 is 1.5 to 2 units and the search, which rounds down, leaves up to a whole step.
+     - high
+     - Each segment has a series and a bypass switch with exactly one closed, so six switch
+       resistances stand on each side of vlb at every code. A half-unit segment below vlb makes
+       the search round to nearest.
+     - ``ladder`` bench (rows ladder_step_max, ladder_step_min, ladder_monotonic) at every corner;
+       the calibration row. The residual_mismatch row is still to come.
+   * - DR2
+     - Converting at -40 °C from the code found at 27 °C needs a new ngspice run, and without a
+       trim input the controller would calibrate again and trim out the drift being measured.
+     - high
+     - The controller has trim_in[5:0] and cal_skip. With cal_skip at start, fine is loaded from
+       trim_in and the sequence goes from power-up to convert.
+     - ``accuracy`` bench (every conversion is a cal_skip run); tests/ctrl_tb.sv. The model bench
+       and the signoff logic bench are still to come.
+   * - DR3
+     - The residual budget counted the rppd pair at 1σ, ignored the mirror's threshold mismatch
+       drifting with gm/ID, and ignored the 1.16 weight of channel B at -40 °C.
+     - high
+     - rppd halves of at least 6000 µm², ramp mirror units of 160 µm² (w 8 µm, l 20 µm), budget
+       redone at -40 °C for the worst of 20 samples.
+     - The mismatch bench (residual_mismatch row) is still to come.
+   * - DR4
+     - A conversion at the fast corner and 105 °C takes 100 to 600 s of CPU, and repeating the
+       calibration in every bench overruns CI.
+     - high
+     - One whole-circuit calibration at 27 °C per corner in the accuracy bench and one in the
+       system bench; every other conversion is a cal_skip run; at most four ngspice processes
+       a bench.
+     - CPU seconds of the calibration and of the longest conversion, printed by the accuracy
+       bench and recorded in the README.
+   * - DR5
+     - An oscillator inverter sized like the core's slow-ramp inverter takes 17 to 23% of the half
+       period at the slow corner, so the period moves by 4 to 8 °C of code between the supplies.
+     - high
+     - The oscillator's inverters keep the core's L and n:p ratio but are wider, and drive a
+       short-channel gain stage. t_d at most 3% of a half period, period change at most 1%.
+     - ``osc`` bench (rows osc_delay_share, osc_supply_shift); the supply row.
+   * - DR6
+     - Ramp mirror units matched to 0.18% make each pass gate about 35 pF, and the planned 6 µA
+       amplifiers settle too slowly for a 50-cycle wait after calibration.
+     - medium
+     - ota_n in A and B may take 10 µA; unity gain at least 100 kHz at 60°; 150 cycles of
+       settling after power-up and after cal falls.
+     - ``loop_a``, ``loop_b``, ``loop_o`` rows at -40 and 105 °C; ``system`` bench prints
+       gen_error_pct, the generator current error at the start of the conversion ramp.
+   * - R1
+     - Between search trials run is low for only ten cycles, while generator B's loop needs about
+       10 µs to follow a new tap. A trial of code 48 after 32 is judged on a current that still
+       lags by about 1.7 units, so a balance just below 48 keeps the wrong bit.
+     - high
+     - The controller waits 100 cycles after every change of fine before it raises run.
+     - tests/ctrl_tb.sv (a front end that lags after each fine change, balanced just below 48).
+       A transistor calibration with an offset just below code 48 is still to come.
+   * - R2
+     - A last osc_clk pulse cut short when pulse falls can catch some flip-flops of a binary
+       counter and not others, giving any count from 0 to 255.
+     - high
+     - The cycle counter is a Gray-code counter on osc_clk, so a cut pulse changes at most one
+       count.
+     - tests/ctrl_tb.sv stops osc_clk with a cut pulse at the carry from 127 to 128. The signoff
+       logic bench is still to come.
+   * - R3
+     - If the first counted edge falls a whole period after enable, every pulse shorter than
+       T_osc gives 0 for either sign, and code 0 is twice as wide as the others.
+     - medium
+     - osc_clk starts low and its first rising edge comes half a period after enable, and the
+       controller counts rising edges, so the count rounds to nearest.
+     - ``osc`` bench (rows osc_first_edge, osc_count_under, osc_count_over): enable pulses of
+       0.4 and 0.6 T_osc give counts of 0 and 1.

@@ -1,0 +1,1 @@
+"""Nictherm bench scripts and the measurements they make."""

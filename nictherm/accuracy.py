@@ -1,0 +1,140 @@
+"""Accuracy bench: calibrate at 27 C, then convert the check temperatures and supplies from that code."""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import measure, system
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "system.sp"
+SUPPLIES_V = (1.08, 1.32)
+CALIBRATION_TEMP_C = 27.0
+PROCESSES = 4
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class Run:
+    def __init__(self, name, temp, vdd, skip, trim, tmax):
+        self.name, self.temp, self.vdd, self.skip, self.trim, self.tmax = name, temp, vdd, skip, trim, tmax
+        self.figures, self.cpu_s = None, None
+
+
+def deck_text(header, netlist, run, pdk_root):
+    """The system deck at one temperature and supply, on signoff's header and netlist."""
+    kept = [line for line in header.splitlines()
+            if not re.match(r"\s*\.(temp|param\s+vdd\s*=)", line, re.IGNORECASE)]
+    if not any(line.lstrip().lower().startswith(".lib") for line in kept):
+        raise measure.MeasurementError("the header names no model library")
+    body = DECK.read_text().splitlines()[1:]
+    settings = {"skip": run.skip, "trim": run.trim, "tmax": run.tmax}
+    for index, line in enumerate(body):
+        match = re.match(r"\.param (\w+)=", line)
+        if match and match.group(1) in settings:
+            body[index] = f".param {match.group(1)}={settings.pop(match.group(1))}"
+    if settings:
+        raise measure.MeasurementError("benches/system.sp lacks .param " + ", ".join(settings))
+    text = "\n".join(body).replace("$ROOT", str(ROOT))
+    return "\n".join([f"nictherm accuracy run {run.name}", *kept,
+                      f".temp {run.temp:g}", f".param vdd={run.vdd:g}",
+                      f".include {netlist}", f".include {pdk_root}/{STDCELLS}", text, ""])
+
+
+def spiceinit(pdk_root):
+    osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "r3_cmc.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(run, workdir, header, netlist, pdk_root):
+    folder = workdir / run.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
+    (folder / "run.sp").write_text(deck_text(header, netlist, run, pdk_root))
+    with open(folder / "run.log", "w") as log:
+        child = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                 stderr=subprocess.STDOUT, env=dict(os.environ, HOME=str(folder)))
+        _, status, usage = os.wait4(child.pid, 0)
+    run.cpu_s = usage.ru_utime + usage.ru_stime
+    text = (folder / "run.log").read_text()
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise measure.MeasurementError(f"ngspice failed in run {run.name}; see {folder / 'run.log'}")
+    run.figures = system.figures(text)
+    return run
+
+
+def plan(corner_vdd, trim):
+    runs = [Run(f"t{temp:g}", temp, corner_vdd, 1, trim, "120u")
+            for temp in measure.CHECK_TEMPS_C if temp != CALIBRATION_TEMP_C]
+    for vdd in SUPPLIES_V:
+        if abs(vdd - corner_vdd) > 1e-6:
+            runs += [Run(f"t{temp:g}_v{vdd:g}", temp, vdd, 1, trim, "120u") for temp in measure.FIT_TEMPS_C]
+    return runs
+
+
+def evaluate(calibration, runs, corner_vdd):
+    codes = {CALIBRATION_TEMP_C: calibration.figures["code"]}
+    supply = {vdd: {} for vdd in SUPPLIES_V}
+    for run in runs:
+        if abs(run.vdd - corner_vdd) < 1e-6:
+            codes[run.temp] = run.figures["code"]
+        for vdd in SUPPLIES_V:
+            if abs(run.vdd - vdd) < 1e-6:
+                supply[vdd][run.temp] = run.figures["code"]
+    slope, _ = measure.two_point_fit(codes)
+    out = {
+        "error_max_c": measure.error_max_c(codes),
+        "resolution_c_per_lsb": measure.resolution_c_per_lsb(codes),
+        "conversion_max_us": max([calibration.figures["conversion_us"]] +
+                                 [run.figures["conversion_us"] for run in runs if abs(run.vdd - corner_vdd) < 1e-6]),
+        "code_shift_c": measure.code_shift_c(supply[SUPPLIES_V[0]], supply[SUPPLIES_V[1]], slope),
+        "slope_c_per_lsb": slope,
+        "trim": calibration.figures["trim"],
+        "offset_before_lsb": calibration.figures["offset_before_lsb"],
+        "offset_after_lsb": calibration.figures["offset_after_signed_lsb"],
+        "cpu_calibration_s": calibration.cpu_s,
+        "cpu_conversion_max_s": max(run.cpu_s for run in runs),
+    }
+    for temp, error in measure.errors_c(codes).items():
+        out[f"error_{label(temp)}_c"] = error
+    for temp, code in sorted(codes.items()):
+        out[f"code_{label(temp)}"] = code
+    for vdd, values in supply.items():
+        for temp, code in sorted(values.items()):
+            out[f"code_{label(temp)}_{int(round(vdd * 100))}"] = code
+    return out
+
+
+def label(temp):
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
+def main():
+    try:
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, OSError, ValueError) as error:
+        sys.exit(f"accuracy: signoff's environment is incomplete: {error}")
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+    try:
+        calibration = simulate(Run("cal27", CALIBRATION_TEMP_C, corner_vdd, 0, 32, "320u"),
+                               workdir, header, netlist, pdk_root)
+        runs = plan(corner_vdd, calibration.figures["trim"])
+        with ThreadPoolExecutor(PROCESSES) as pool:
+            list(pool.map(lambda run: simulate(run, workdir, header, netlist, pdk_root), runs))
+        values = evaluate(calibration, runs, corner_vdd)
+    except measure.MeasurementError as error:
+        sys.exit(f"accuracy: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

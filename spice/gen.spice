@@ -1,0 +1,56 @@
+.subckt gen vdd vss en vh vl force_hi sense_hi force_lo sense_lo gate_p
+xinv en_n en vdd vss sg13g2_inv_1
+
+* amplifiers
+xotan vdd vss sense_hi vh gate_p bias_n en ota_n
+xotap vdd vss sense_lo vl gate_n bias_p en ota_p
+
+* pass devices, twenty units matched to the ramp mirror
+xpass0 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass1 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass2 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass3 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass4 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass5 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass6 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass7 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass8 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass9 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass10 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass11 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass12 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass13 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass14 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass15 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass16 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass17 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass18 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpass19 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xpassn force_lo gate_n vss vss sg13_lv_nmos w=8u l=2u
+
+* 20 pF on force_lo makes the low loop integrate on this node, so ota_p crosses over in the
+* flat band above its zero and the two loops stay apart in frequency
+xcbot force_lo vss cap_cmim w=115u l=115u
+
+* bias from a mirror of the pass unit
+xref bias_n gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xdn bias_n bias_n vss vss sg13_lv_nmos w=2u l=4u
+xmn bias_p bias_n vss vss sg13_lv_nmos w=2u l=4u
+xdp bias_p bias_p vdd vdd sg13_lv_pmos w=4u l=4u
+
+* start-up
+* a copy of the pass unit senses the real current against a weak pull-down, so the injected
+* bias cannot release the injector on its own
+xsense sensed gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+xspd1 sensed en s1 vss sg13_lv_nmos w=0.15u l=20u
+xspd2 s1 en s2 vss sg13_lv_nmos w=0.15u l=20u
+xspd3 s2 en s3 vss sg13_lv_nmos w=0.15u l=20u
+xspd4 s3 en vss vss sg13_lv_nmos w=0.15u l=20u
+xsen inject en_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsinj bias_n sensed inject vdd sg13_lv_pmos w=0.3u l=6u
+
+* disable
+xoffn bias_n en_n vss vss sg13_lv_nmos w=1u l=0.13u
+xoffp bias_p en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xoffg gate_p en vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends

@@ -1,0 +1,29 @@
+.subckt nictherm vdd vss en_gen cal run fine0 fine1 fine2 fine3 fine4 fine5 otrim0 otrim1 otrim2 otrim3
++ pulse sign done osc_clk
+
+* control drivers
+xbuf_en en en_gen vdd vss sg13g2_buf_1
+xbuf_cal cal_i cal vdd vss sg13g2_buf_1
+xinv_cal cal_n cal_i vdd vss sg13g2_inv_1
+xbuf_run run_i run vdd vss sg13g2_buf_1
+xbuf_f0 f0 fine0 vdd vss sg13g2_buf_1
+xbuf_f1 f1 fine1 vdd vss sg13g2_buf_1
+xbuf_f2 f2 fine2 vdd vss sg13g2_buf_1
+xbuf_f3 f3 fine3 vdd vss sg13g2_buf_1
+xbuf_f4 f4 fine4 vdd vss sg13g2_buf_1
+xbuf_f5 f5 fine5 vdd vss sg13g2_buf_1
+
+* references
+xladder vdd vss vh vl vlb f0 f1 f2 f3 f4 f5 ladder
+xgen_a vdd vss en vh vl a_force_hi a_sense_hi a_force_lo a_sense_lo gate_a gen
+xgen_b vdd vss en vh vlb b_force_hi b_sense_hi b_force_lo b_sense_lo gate_b gen
+xgen_o vdd vss en vh vl o_hi o_hi o_lo o_lo gate_o gen
+xres_a res_a_hi res_a_lo vss res_a
+xres_b res_b_hi res_b_lo vss res_b
+xres_o o_hi o_lo vss otrim0 otrim1 otrim2 otrim3 res_o
+
+* current-to-delay core and oscillator
+xcore vdd vss cal_i cal_n run_i gate_a gate_b a_force_hi a_sense_hi a_force_lo a_sense_lo
++ b_force_hi b_sense_hi b_force_lo b_sense_lo res_a_hi res_a_lo res_b_hi res_b_lo pulse sign done core
+xosc vdd vss gate_o pulse osc_clk osc
+.ends nictherm

@@ -1,0 +1,51 @@
+.subckt osc vdd vss gate_o en osc_clk
+
+* ramp currents, 40 uA each from eighty pass units
+xmirror_a source_a gate_o vdd vdd sg13_lv_pmos w=8u l=20u m=80
+xmirror_b source_b gate_o vdd vdd sg13_lv_pmos w=8u l=20u m=80
+
+* cascodes with the gate at vss keep the mirror drain capacitance off the ramps
+xcascode_a ramp_a vss source_a vdd sg13_lv_pmos w=4u l=1u
+xcascode_b ramp_b vss source_b vdd sg13_lv_pmos w=4u l=1u
+
+* ramps
+xramp_a ramp_a vss cap_cmim w=14u l=14u
+xramp_b ramp_b vss cap_cmim w=14u l=14u
+
+* reset and idle switches
+xreset_a ramp_a hold_a vss vss sg13_lv_nmos w=2u l=0.13u
+xreset_b ramp_b hold_b vss vss sg13_lv_nmos w=2u l=0.13u
+xidle_a ramp_a en_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xidle_b ramp_b en_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* threshold inverters, the core's l and n:p ratio at twice the width
+xthreshold_an cross_a ramp_a vss vss sg13_lv_nmos w=2u l=1u
+xthreshold_ap cross_a ramp_a vdd vdd sg13_lv_pmos w=8u l=1u
+xthreshold_bn cross_b ramp_b vss vss sg13_lv_nmos w=2u l=1u
+xthreshold_bp cross_b ramp_b vdd vdd sg13_lv_pmos w=8u l=1u
+
+* gain stage
+* the first inverter has resistive feedback, so cross_a and cross_b stay near its
+* switching point and the slow threshold inverter never has to slew its output
+xsense_an sense_a cross_a vss vss sg13_lv_nmos w=1u l=0.13u
+xsense_ap sense_a cross_a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xfeedback_a sense_a cross_a vss rhigh w=0.5u l=18u
+xgain_an gain_a sense_a vss vss sg13_lv_nmos w=1u l=0.13u
+xgain_ap gain_a sense_a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xset_a set_a gain_a vdd vss sg13g2_inv_1
+xsense_bn sense_b cross_b vss vss sg13_lv_nmos w=1u l=0.13u
+xsense_bp sense_b cross_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xfeedback_b sense_b cross_b vss rhigh w=0.5u l=18u
+xgain_bn gain_b sense_b vss vss sg13_lv_nmos w=1u l=0.13u
+xgain_bp gain_b sense_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xset_b set_b gain_b vdd vss sg13g2_inv_1
+
+* set-reset latch
+* each crossing releases the other ramp through one nor gate
+xen_n en_n en vdd vss sg13g2_inv_1
+xlatch_a hold_a set_b hold_b en_n vdd vss sg13g2_nor3_1
+xlatch_b hold_b set_a hold_a vdd vss sg13g2_nor2_1
+
+xout osc_clk hold_a vdd vss sg13g2_buf_1
+
+.ends osc

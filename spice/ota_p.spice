@@ -1,0 +1,24 @@
+.subckt ota_p vdd vss inp inn out bias en
+
+* tail, twice the bias diode
+xtail tail bias vdd vdd sg13_lv_pmos w=4u l=4u m=2
+
+* input pair, inn on the mirror diode side
+xin1 d1 inn tail vdd sg13_lv_pmos w=2u l=8u
+xin2 n1 inp tail vdd sg13_lv_pmos w=2u l=8u
+xld1 d1 d1 vss vss sg13_lv_nmos w=2u l=1u
+xld2 n1 d1 vss vss sg13_lv_nmos w=2u l=1u
+
+* output stage, four times the load device
+xcs out n1 vss vss sg13_lv_nmos w=2u l=1u m=4
+xsrc out bias vdd vdd sg13_lv_pmos w=4u l=4u m=4
+
+* miller compensation with a zero
+xcc n1 z cap_cmim w=82u l=82u
+xrz z out vss rppd w=1u l=1167u
+
+* disable pulls both stages low, near where n1 sits in operation, so it restarts quickly
+xinv en_n en vdd vss sg13g2_inv_1
+xoff1 n1 en_n vss vss sg13_lv_nmos w=1u l=0.13u
+xoff2 out en_n vss vss sg13_lv_nmos w=1u l=0.13u
+.ends

@@ -1,0 +1,14 @@
+.subckt res_o hi lo vss trim0 trim1 trim2 trim3
+xhigh hi m vss rhigh w=2u l=53.7u
+xsil m t3 vss rsil w=1u l=3027u
+
+* coefficient trim, a high bit bypasses its rsil segment
+xs3 t3 t2 vss rsil w=1u l=173.5u
+xs2 t2 t1 vss rsil w=1u l=86.1u
+xs1 t1 t0 vss rsil w=1u l=42.4u
+xs0 t0 lo vss rsil w=1u l=20.5u
+xb3 t3 trim3 t2 vss sg13_lv_nmos w=60u l=0.13u
+xb2 t2 trim2 t1 vss sg13_lv_nmos w=60u l=0.13u
+xb1 t1 trim1 t0 vss sg13_lv_nmos w=60u l=0.13u
+xb0 t0 trim0 lo vss sg13_lv_nmos w=60u l=0.13u
+.ends

@@ -1,0 +1,63 @@
+import pytest
+
+from nictherm import accuracy
+from nictherm.measure import MeasurementError
+
+HEADER = """* tt
+.lib /kit/cornerMOSlv.lib mos_tt
+.option seed=1
+.temp 27
+.param vdd=1.2
+"""
+
+
+def finished(run, code, conversion_us=9.0, cpu_s=10.0):
+    run.figures = {"code": code, "conversion_us": conversion_us, "trim": 33,
+                   "offset_before_lsb": -5, "offset_after_signed_lsb": 1}
+    run.cpu_s = cpu_s
+    return run
+
+
+def test_plan_skips_the_corner_supply_and_the_calibration_temperature():
+    names = [run.name for run in accuracy.plan(1.08, 40)]
+    assert names == ["t-40", "t0", "t70", "t105", "t-40_v1.32", "t105_v1.32"]
+    assert len(accuracy.plan(1.2, 40)) == 8
+    assert all(run.skip == 1 and run.trim == 40 for run in accuracy.plan(1.2, 40))
+
+
+def test_deck_sets_the_run_and_drops_the_header_temperature():
+    run = accuracy.Run("t-40", -40.0, 1.32, 1, 41, "120u")
+    text = accuracy.deck_text(HEADER, "/tmp/cells.spice", run, "/kit")
+    assert ".temp -40" in text and ".param vdd=1.32" in text
+    assert ".temp 27" not in text and ".param vdd=1.2\n" not in text
+    assert ".param trim=41" in text and ".param skip=1" in text and ".param tmax=120u" in text
+    assert text.index(".include /tmp/cells.spice") < text.index("harness.inc")
+
+
+def test_deck_refuses_a_header_without_models():
+    with pytest.raises(MeasurementError):
+        accuracy.deck_text("* empty\n.temp 27\n", "/tmp/cells.spice",
+                           accuracy.Run("x", 27.0, 1.2, 1, 32, "120u"), "/kit")
+
+
+def test_evaluate_known_line_and_supply_shift():
+    vdd = 1.2
+    calibration = finished(accuracy.Run("cal27", 27.0, vdd, 0, 32, "320u"), 0, cpu_s=100.0)
+    codes = {-40.0: -214, 0.0: -86, 70.0: 138, 105.0: 250}
+    runs = []
+    for run in accuracy.plan(vdd, 33):
+        if run.vdd == vdd:
+            finished(run, codes[run.temp], conversion_us=12.0 if run.temp == -40.0 else 8.0)
+        else:
+            shift = 3 if (run.vdd, run.temp) == (1.32, 105.0) else 0
+            finished(run, codes[run.temp] + shift, cpu_s=30.0 if run.temp == 105.0 else 20.0)
+        runs.append(run)
+    values = accuracy.evaluate(calibration, runs, vdd)
+    slope = 145 / 464
+    assert values["slope_c_per_lsb"] == pytest.approx(slope)
+    assert values["code_shift_c"] == pytest.approx(3 * slope)
+    assert values["conversion_max_us"] == pytest.approx(12.0)
+    assert values["resolution_c_per_lsb"] == pytest.approx(27 / 86)
+    assert values["error_27_c"] == pytest.approx(slope * 214 - 40 - 27)
+    assert values["cpu_calibration_s"] == 100.0 and values["cpu_conversion_max_s"] == 30.0
+    assert values["code_m40_108"] == -214 and values["code_105_132"] == 253
