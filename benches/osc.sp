@@ -27,24 +27,27 @@ xgen vdd 0 en_gen vh vl o_top o_top o_bottom o_bottom gate_o gen
 xres o_top o_bottom 0 trim0 trim1 trim2 trim3 res_o
 
 * enable, one long window for the period and two short ones for the count
-.param tlong=2u tshort=2.3u tgap=0.2u wunder=5n wover=8n
-ven en_src 0 pwl(0 0 {tlong} 0 {tlong+0.2n} {vdd} {tlong+150n} {vdd} {tlong+150.2n} 0
+.param tlong=2u tshort=2.4u tgap=0.2u wunder=5n wover=8n
+ven en_src 0 pwl(0 0 {tlong} 0 {tlong+0.2n} {vdd} {tlong+250n} {vdd} {tlong+250.2n} 0
 + {tshort} 0 {tshort+0.2n} {vdd} {tshort+wunder} {vdd} {tshort+wunder+0.2n} 0
 + {tshort+tgap} 0 {tshort+tgap+0.2n} {vdd} {tshort+tgap+wover} {vdd} {tshort+tgap+wover+0.2n} 0)
 ren en_src en_in 1k
 xen en en_in vdd 0 sg13g2_buf_1
 
-xosc vdd 0 gate_o en osc_clk osc
+* own supply for the oscillator, so its current is measured without the generator
+vosc vdd_osc 0 {vdd}
+xosc vdd_osc 0 gate_o en osc_clk osc
 xload count count_n osc_clk count_n highd vdd 0 sg13g2_dfrbp_1
 
-* replica of the threshold inverter on a slow input ramp for its dc threshold
+* replica of the oscillator threshold inverter, at the same sizes, on a slow input
+* ramp for its dc threshold
 vprobe probe_src 0 pwl(0 {0.35*vdd} 0.2u {0.35*vdd} 1.9u {0.6*vdd})
 rprobe probe_src probe 1k
-xprobe_n probe_out probe 0 0 sg13_lv_nmos w=2u l=1u
-xprobe_p probe_out probe vdd vdd sg13_lv_pmos w=8u l=1u
+xprobe_n probe_out probe 0 0 sg13_lv_nmos w=1u l=1u
+xprobe_p probe_out probe vdd vdd sg13_lv_pmos w=4u l=1u
 
 .control
-save vdd en osc_clk probe probe_out xosc.ramp_a xosc.ramp_b
+save vdd en osc_clk probe probe_out gate_o xosc.ramp_a xosc.ramp_b i(vosc) xosc.cross_a xosc.sense_a xosc.gain_a xosc.set_a xosc.hold_b
 let deck_vdd = @vsup[dc]
 let supplies = vector(4)
 let supplies[0] = 1.08
@@ -56,6 +59,9 @@ let shares = vector(4)
 let firsts = vector(4)
 let unders = vector(4)
 let overs = vector(4)
+let idles = vector(4)
+let runs = vector(4)
+let steps = vector(4)
 let nearest = 1
 let run = 0
 repeat 4
@@ -68,14 +74,14 @@ repeat 4
     alterparam wover = $&width
   end
   reset
-  tran 2n 13.4u
+  tran 2n 2.8u
   let half = level/2
 
   * period over rising edges 3 to 10 of the long window
-  meas tran edge1 when v(osc_clk)=$&half rise=1 from=2u to=2.15u
-  meas tran edge3 when v(osc_clk)=$&half rise=3 from=2u to=2.15u
-  meas tran edge10 when v(osc_clk)=$&half rise=10 from=2u to=2.15u
-  meas tran enable when v(en)=$&half rise=1 from=1.99u to=2.15u
+  meas tran edge1 when v(osc_clk)=$&half rise=1 from=2u to=2.25u
+  meas tran edge3 when v(osc_clk)=$&half rise=3 from=2u to=2.25u
+  meas tran edge10 when v(osc_clk)=$&half rise=10 from=2u to=2.25u
+  meas tran enable when v(en)=$&half rise=1 from=1.99u to=2.25u
   let period = (edge10 - edge3)/7
   let periods[run] = period
   let firsts[run] = (edge1 - enable)/period
@@ -83,11 +89,24 @@ repeat 4
   * comparator delay, the part of a half period not spent ramping from vss to the
   * replica's dc threshold; each ramp's start is extrapolated from its 0.1 V crossing
   meas tran threshold find v(probe) when v(probe_out)=v(probe) from=0.2u to=1.9u
-  meas tran a_start when v(xosc.ramp_a)=0.1 rise=5 from=2u to=2.15u
-  meas tran a_cross when v(xosc.ramp_a)=$&threshold rise=5 from=2u to=2.15u
-  meas tran b_start when v(xosc.ramp_b)=0.1 rise=5 from=2u to=2.15u
-  meas tran b_cross when v(xosc.ramp_b)=$&threshold rise=5 from=2u to=2.15u
+  meas tran a_start when v(xosc.ramp_a)=0.1 rise=5 from=2u to=2.25u
+  meas tran a_cross when v(xosc.ramp_a)=$&threshold rise=5 from=2u to=2.25u
+  meas tran b_start when v(xosc.ramp_b)=0.1 rise=5 from=2u to=2.25u
+  meas tran b_cross when v(xosc.ramp_b)=$&threshold rise=5 from=2u to=2.25u
   let scale = threshold/(threshold - 0.1)
+  meas tran d_cross when v(xosc.cross_a)=$&half fall=5 from=2u to=2.25u
+  meas tran d_sense when v(xosc.sense_a)=$&half rise=5 from=2u to=2.25u
+  meas tran d_gain when v(xosc.gain_a)=$&half fall=5 from=2u to=2.25u
+  meas tran d_set when v(xosc.set_a)=$&half rise=5 from=2u to=2.25u
+  meas tran d_hold when v(xosc.hold_b)=$&half fall=5 from=2u to=2.25u
+  meas tran d_b0 when v(xosc.ramp_b)=0.02 rise=5 from=2u to=2.25u
+  let dl = (vector(7))
+  let dl[0] = (a_cross - a_start*0 - a_cross)
+  echo "delays ps: cross $&d_cross sense $&d_sense gain $&d_gain set $&d_set hold $&d_hold b02 $&d_b0 b01 $&b_start acr $&a_cross"
+  meas tran o_under when v(osc_clk)=$&half rise=1 from=2.4u to=2.5u
+  meas tran o_over when v(osc_clk)=$&half rise=1 from=2.6u to=2.7u
+  meas tran o_over_en when v(en)=$&half rise=1 from=2.59u to=2.7u
+  meas tran o_over_off when v(en)=$&half fall=1 from=2.59u to=2.7u
   let ramps = (a_cross - a_start + b_cross - b_start)*scale
   let shares[run] = 100*(period - ramps)/period
 
@@ -96,10 +115,24 @@ repeat 4
   let points = length(clock)
   let rising = (clock[1,points-1] - clock[0,points-2]) gt 0.5
   let stamp = time[1,points-1]
-  let under_window = (stamp gt 2.3u) and (stamp lt 2.4u)
-  let over_window = (stamp gt 2.5u) and (stamp lt 2.6u)
+  let under_window = (stamp gt 2.4u) and (stamp lt 2.5u)
+  let over_window = (stamp gt 2.6u) and (stamp lt 2.7u)
   let unders[run] = mean(rising*under_window)*(points-1)
   let overs[run] = mean(rising*over_window)*(points-1)
+
+  * oscillator supply current, idle before the long window and while it runs
+  meas tran idle_current avg i(vosc) from=1u to=1.95u
+  meas tran run_current avg i(vosc) from=2u to=2.25u
+  let idles[run] = -1e6*idle_current
+  let runs[run] = -1e6*run_current
+
+  * step of gate_o when the oscillator starts, against its idle level
+  meas tran gate_idle avg v(gate_o) from=1.9u to=1.99u
+  meas tran gate_early avg v(gate_o) from=2.01u to=2.03u
+  meas tran gate_late avg v(gate_o) from=2.2u to=2.24u
+  let early_step = abs(gate_early - gate_idle)
+  let late_step = abs(gate_late - gate_idle)
+  let steps[run] = 1e3*(early_step + late_step + abs(early_step - late_step))/2
 
   if abs(level - deck_vdd) lt abs(supplies[nearest] - deck_vdd)
     let nearest = run
@@ -116,6 +149,9 @@ let period_shift_pct = 100*abs(periods[2] - periods[0])/periods[1]
 let first_edge_share = firsts[3]
 let counts_under = unders[3]
 let counts_over = overs[3]
+let idle_current_ua = idles[3]
+let run_current_ua = runs[3]
+let gate_step_mv = steps[3]
 echo "t_osc_ns = $&t_osc_ns"
 echo "t_osc_108_ns = $&t_osc_108_ns"
 echo "t_osc_120_ns = $&t_osc_120_ns"
@@ -125,5 +161,8 @@ echo "period_shift_pct = $&period_shift_pct"
 echo "first_edge_share = $&first_edge_share"
 echo "counts_under = $&counts_under"
 echo "counts_over = $&counts_over"
+echo "idle_current_ua = $&idle_current_ua"
+echo "run_current_ua = $&run_current_ua"
+echo "gate_step_mv = $&gate_step_mv"
 .endc
 .end

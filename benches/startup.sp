@@ -1,6 +1,6 @@
 generator start-up after the supply ramp and after enable
 .include $ROOT/spice/gen.spice
-.param tdown=30u tup=35u
+.param tdown=40u tup=45u
 
 * supply ramp through its source resistance
 vsup supply 0 pwl(0 0 0.5u 0 1.5u {vdd})
@@ -24,7 +24,7 @@ ven enr 0 pwl(0 0 0.5u 0 1.5u {vdd} {tdown} {vdd} {tdown+10n} 0 {tup} 0 {tup+10n
 ren enr end 1k
 xen en end vdd 0 sg13g2_buf_1
 
-* three generators on their resistors, one mirror unit each
+* three generators on their resistors, one mirror unit each, and the idle oscillator on gate_o
 xgena vdd 0 en vh vl a_top a_top a_bottom a_bottom gate_a gen
 xresa a_top a_bottom 0 res_a
 xmira mira gate_a vdd vdd sg13_lv_pmos w=8u l=20u
@@ -43,39 +43,61 @@ xtrim2 trim2 coded vdd 0 sg13g2_buf_1
 xtrim3 trim3 highd vdd 0 sg13g2_buf_1
 xmiro miro gate_o vdd vdd sg13_lv_pmos w=8u l=20u
 vmiro miro 0 0
+vpulse pulse 0 0
+rpulse pulse pulsed 1k
+xpulse osc_en pulsed vdd 0 sg13g2_buf_1
+xosc vdd 0 gate_o osc_en osc_clk osc
 
 .control
 save i(vmira) i(vmirb) i(vmiro)
-tran 20n 60u
+tran 20n 85u
 let t_power = 1.5u
-let t_enable = 35u
+let t_enable = 45u
 let settle_max = 0
+let fine_max = 0
 foreach unit vmira vmirb vmiro
   let current = i($unit)
-  let last_on = 1
-  let last_re = 1
-  meas tran final_on find current at=29.9u
-  meas tran final_re find current at=59.9u
+  meas tran final_on find current at=39.9u
+  meas tran final_re find current at=84.9u
   let error_on = abs(current / final_on - 1)
   let error_re = abs(current / final_re - 1)
-  meas tran last_on when error_on=0.01 cross=last from=1.5u to=29.9u
-  meas tran last_re when error_re=0.01 cross=last from=35u to=59.9u
+
+* last crossing of each band, 1% for the row and 0.02% for the ramp current
+  let last_on = 999u
+  let last_re = 999u
+  let fine_on = 999u
+  let fine_re = 999u
+  meas tran last_on when error_on=0.01 cross=last from=1.5u to=39.9u
+  meas tran last_re when error_re=0.01 cross=last from=45u to=84.9u
+  meas tran fine_on when error_on=2e-4 cross=last from=1.5u to=39.9u
+  meas tran fine_re when error_re=2e-4 cross=last from=45u to=84.9u
   let settle_on = (last_on - t_power) * 1e6
   let settle_re = (last_re - t_enable) * 1e6
+  let fine_on = (fine_on - t_power) * 1e6
+  let fine_re = (fine_re - t_enable) * 1e6
   if final_on < 0.1u
     let settle_on = 999
+    let fine_on = 999
   end
   if final_re < 0.1u
     let settle_re = 999
+    let fine_re = 999
   end
-  echo "$unit settles in $&settle_on us after power-up and $&settle_re us after enable"
+  echo "$unit settles in $&settle_on us after power-up and $&settle_re us after enable, to 0.02% in $&fine_on and $&fine_re us"
   if settle_on > settle_max
     let settle_max = settle_on
   end
   if settle_re > settle_max
     let settle_max = settle_re
   end
+  if fine_on > fine_max
+    let fine_max = fine_on
+  end
+  if fine_re > fine_max
+    let fine_max = fine_re
+  end
 end
 echo "settle_us = $&settle_max"
+echo "settle_fine_us = $&fine_max"
 .endc
 .end

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,6 +12,7 @@ from . import measure, system
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "system.sp"
+CONFIG = ROOT / "signoff" / "nictherm.toml"
 SUPPLIES_V = (1.08, 1.32)
 CALIBRATION_TEMP_C = 27.0
 PROCESSES = 4
@@ -21,6 +23,24 @@ class Run:
     def __init__(self, name, temp, vdd, skip, trim, tmax):
         self.name, self.temp, self.vdd, self.skip, self.trim, self.tmax = name, temp, vdd, skip, trim, tmax
         self.figures, self.cpu_s = None, None
+
+
+def inline(text):
+    """Project includes written out in place, with $ROOT resolved, as signoff does for decks."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
+        if match:
+            lines.append(inline((ROOT / match.group(1)).read_text()))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+def leaf_cells():
+    """Schematics of the listed blocks; the netlist's own cell comes first and wins."""
+    library = tomllib.loads(CONFIG.read_text())["library"]
+    return [ROOT / library["schematic"].format(cell=cell) for cell in library["cells"]]
 
 
 def deck_text(header, netlist, run, pdk_root):
@@ -37,16 +57,20 @@ def deck_text(header, netlist, run, pdk_root):
             body[index] = f".param {match.group(1)}={settings.pop(match.group(1))}"
     if settings:
         raise measure.MeasurementError("benches/system.sp lacks .param " + ", ".join(settings))
-    text = "\n".join(body).replace("$ROOT", str(ROOT))
+    text = inline("\n".join(body))
     return "\n".join([f"nictherm accuracy run {run.name}", *kept,
                       f".temp {run.temp:g}", f".param vdd={run.vdd:g}",
-                      f".include {netlist}", f".include {pdk_root}/{STDCELLS}", text, ""])
+                      f".include {netlist}", *[f".include {path}" for path in leaf_cells()],
+                      f".include {pdk_root}/{STDCELLS}", text, ""])
 
 
 def spiceinit(pdk_root):
     osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "r3_cmc.osdi")]
+    compiled = sorted(osdi.glob("*.osdi"))
+    if not compiled:
+        raise measure.MeasurementError(f"no compiled device models in {osdi}")
+    lines += [f"osdi {path}" for path in compiled]
     return "\n".join(lines) + "\n"
 
 

@@ -62,11 +62,12 @@ xrun_n run_n run vdd vss sg13g2_inv_1
 xreset_a ramp_a run_n vss vss sg13_lv_nmos w=1u l=0.5u
 xreset_b ramp_b run_n vss vss sg13_lv_nmos w=1u l=0.5u
 
-* threshold inverters, n:p 1:4 puts the threshold near 0.46 vdd
-xthreshold_an cross_a ramp_a vss vss sg13_lv_nmos w=1u l=1u
-xthreshold_ap cross_a ramp_a vdd vdd sg13_lv_pmos w=4u l=1u
-xthreshold_bn cross_b ramp_b vss vss sg13_lv_nmos w=1u l=1u
-xthreshold_bp cross_b ramp_b vdd vdd sg13_lv_pmos w=4u l=1u
+* threshold inverters, n:p 1:4 puts the threshold near 0.46 vdd and keeps the
+* crowbar current under 20 uA at the fast corner
+xthreshold_an cross_a ramp_a vss vss sg13_lv_nmos w=0.75u l=1u
+xthreshold_ap cross_a ramp_a vdd vdd sg13_lv_pmos w=3u l=1u
+xthreshold_bn cross_b ramp_b vss vss sg13_lv_nmos w=0.75u l=1u
+xthreshold_bp cross_b ramp_b vdd vdd sg13_lv_pmos w=3u l=1u
 
 * sharpen
 xsharp_a1 sharp_a1 cross_a vdd vss sg13g2_inv_1

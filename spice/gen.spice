@@ -28,9 +28,9 @@ xpass18 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
 xpass19 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
 xpassn force_lo gate_n vss vss sg13_lv_nmos w=8u l=2u
 
-* 20 pF on force_lo makes the low loop integrate on this node, so ota_p crosses over in the
+* 5 pF on force_lo makes the low loop integrate on this node, so ota_p crosses over in the
 * flat band above its zero and the two loops stay apart in frequency
-xcbot force_lo vss cap_cmim w=115u l=115u
+xcbot force_lo vss cap_cmim w=58u l=58u
 
 * bias from a mirror of the pass unit
 xref bias_n gate_p vdd vdd sg13_lv_pmos w=8u l=20u

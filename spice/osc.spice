@@ -1,16 +1,29 @@
 .subckt osc vdd vss gate_o en osc_clk
 
-* ramp currents, 40 uA each from eighty pass units
-xmirror_a source_a gate_o vdd vdd sg13_lv_pmos w=8u l=20u m=80
-xmirror_b source_b gate_o vdd vdd sg13_lv_pmos w=8u l=20u m=80
+* enable
+xen_n en_n en vdd vss sg13g2_inv_1
+xen_p en_p en_n vdd vss sg13g2_inv_1
 
-* cascodes with the gate at vss keep the mirror drain capacitance off the ramps
-xcascode_a ramp_a vss source_a vdd sg13_lv_pmos w=4u l=1u
-xcascode_b ramp_b vss source_b vdd sg13_lv_pmos w=4u l=1u
+* ramp currents, 15 uA each from thirty pass units
+xmirror_a source_a gate_o vdd vdd sg13_lv_pmos w=8u l=20u m=30
+xmirror_b source_b gate_o vdd vdd sg13_lv_pmos w=8u l=20u m=30
+
+* cascodes keep the mirror drain capacitance off the ramps
+* the mirrors run while en is low too: a mirror that stops moves its channel charge
+* onto gate_o (7 mV, 30 ns after en) and starts with its drain charge on the ramp
+xcascode_a ramp_a cascode source_a vdd sg13_lv_pmos w=8u l=0.13u
+xcascode_b ramp_b cascode source_b vdd sg13_lv_pmos w=8u l=0.13u
+
+* cascode gate at vdd/4
+* with the gate at vss the cascodes leave saturation once a ramp passes their
+* threshold, and the mirror drain then slows the top of every ramp, more at 1.32 V
+xbias_top vdd cascode vss rhigh w=0.5u l=264u
+xbias_bottom cascode vss vss rhigh w=0.5u l=88u
+xbias_cap cascode vss cap_cmim w=10u l=10u
 
 * ramps
-xramp_a ramp_a vss cap_cmim w=14u l=14u
-xramp_b ramp_b vss cap_cmim w=14u l=14u
+xramp_a ramp_a vss cap_cmim w=6u l=6u
+xramp_b ramp_b vss cap_cmim w=6u l=6u
 
 * reset and idle switches
 xreset_a ramp_a hold_a vss vss sg13_lv_nmos w=2u l=0.13u
@@ -18,31 +31,35 @@ xreset_b ramp_b hold_b vss vss sg13_lv_nmos w=2u l=0.13u
 xidle_a ramp_a en_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 xidle_b ramp_b en_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* threshold inverters, the core's l and n:p ratio at twice the width
-xthreshold_an cross_a ramp_a vss vss sg13_lv_nmos w=2u l=1u
-xthreshold_ap cross_a ramp_a vdd vdd sg13_lv_pmos w=8u l=1u
-xthreshold_bn cross_b ramp_b vss vss sg13_lv_nmos w=2u l=1u
-xthreshold_bp cross_b ramp_b vdd vdd sg13_lv_pmos w=8u l=1u
+* threshold inverters, the core's l and n:p ratio
+xthreshold_an cross_a ramp_a vss vss sg13_lv_nmos w=1u l=1u
+xthreshold_ap cross_a ramp_a vdd vdd sg13_lv_pmos w=4u l=1u
+xthreshold_bn cross_b ramp_b vss vss sg13_lv_nmos w=1u l=1u
+xthreshold_bp cross_b ramp_b vdd vdd sg13_lv_pmos w=4u l=1u
 
 * gain stage
 * the first inverter has resistive feedback, so cross_a and cross_b stay near its
-* switching point and the slow threshold inverter never has to slew its output
+* switching point and the slow threshold inverter never has to slew its output;
+* the feedback opens while en is low, so no stage then carries current
 xsense_an sense_a cross_a vss vss sg13_lv_nmos w=1u l=0.13u
 xsense_ap sense_a cross_a vdd vdd sg13_lv_pmos w=2u l=0.13u
-xfeedback_a sense_a cross_a vss rhigh w=0.5u l=18u
+xfeedback_a loop_a cross_a vss rhigh w=0.5u l=36u
+xpass_an loop_a en_p sense_a vss sg13_lv_nmos w=1u l=0.13u
+xpass_ap loop_a en_n sense_a vdd sg13_lv_pmos w=1u l=0.13u
 xgain_an gain_a sense_a vss vss sg13_lv_nmos w=1u l=0.13u
 xgain_ap gain_a sense_a vdd vdd sg13_lv_pmos w=2u l=0.13u
 xset_a set_a gain_a vdd vss sg13g2_inv_1
 xsense_bn sense_b cross_b vss vss sg13_lv_nmos w=1u l=0.13u
 xsense_bp sense_b cross_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xfeedback_b sense_b cross_b vss rhigh w=0.5u l=18u
+xfeedback_b loop_b cross_b vss rhigh w=0.5u l=36u
+xpass_bn loop_b en_p sense_b vss sg13_lv_nmos w=1u l=0.13u
+xpass_bp loop_b en_n sense_b vdd sg13_lv_pmos w=1u l=0.13u
 xgain_bn gain_b sense_b vss vss sg13_lv_nmos w=1u l=0.13u
 xgain_bp gain_b sense_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xset_b set_b gain_b vdd vss sg13g2_inv_1
 
 * set-reset latch
 * each crossing releases the other ramp through one nor gate
-xen_n en_n en vdd vss sg13g2_inv_1
 xlatch_a hold_a set_b hold_b en_n vdd vss sg13g2_nor3_1
 xlatch_b hold_b set_a hold_a vdd vss sg13g2_nor2_1
 

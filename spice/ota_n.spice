@@ -1,24 +1,30 @@
 .subckt ota_n vdd vss inp inn out bias en
 
-* tail, twice the bias diode
+* tail, four times the bias diode
 * current ratios repeat one unit with m because the models are binned by width
-xtail tail bias vss vss sg13_lv_nmos w=2u l=4u m=2
+xtail tail bias vss vss sg13_lv_nmos w=2u l=4u m=4
 
 * input pair, inn on the mirror diode side
 * strong inversion keeps gm low and drops the tail node, which leaves the pair
 * its drain-source voltage with the inputs at 3VDD/4
-xin1 d1 inn tail vss sg13_lv_nmos w=2u l=8u
-xin2 n1 inp tail vss sg13_lv_nmos w=2u l=8u
+* 100 kohm of degeneration halves gm again at the same tail current, so the
+* unity gain stays below the gate pole of generator o while the slew rate doubles
+xin1 d1 inn s1 vss sg13_lv_nmos w=2u l=8u
+xdeg1 s1 tail vss rppd w=1u l=400u
+xin2 n1 inp s2 vss sg13_lv_nmos w=2u l=8u
+xdeg2 s2 tail vss rppd w=1u l=400u
 xld1 d1 d1 vdd vdd sg13_lv_pmos w=10u l=1u
 xld2 n1 d1 vdd vdd sg13_lv_pmos w=10u l=1u
 
-* output stage, twelve times the load device
-xcs out n1 vdd vdd sg13_lv_pmos w=10u l=1u m=12
-xsink out bias vss vss sg13_lv_nmos w=2u l=4u m=12
+* output stage, seven load devices on fourteen bias units
+xcs out n1 vdd vdd sg13_lv_pmos w=10u l=1u m=7
+xsink out bias vss vss sg13_lv_nmos w=2u l=4u m=14
 
 * miller compensation with a zero
+* the zero near 250 khz cancels the gate pole of generator o (about 230 pf of
+* mirrors), and sits above the unity gain of a and b, whose gate pole is far higher
 xcc n1 z cap_cmim w=141u l=141u
-xrz z out vss rppd w=1u l=38.6u
+xrz z out vss rppd w=1u l=100u
 
 * disable pulls both stages high
 xoff1 n1 en vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -1,7 +1,7 @@
 .subckt ota_p vdd vss inp inn out bias en
 
 * tail, twice the bias diode
-xtail tail bias vdd vdd sg13_lv_pmos w=4u l=4u m=2
+xtail tail bias vdd vdd sg13_lv_pmos w=4u l=4u m=4
 
 * input pair, inn on the mirror diode side
 xin1 d1 inn tail vdd sg13_lv_pmos w=2u l=8u
@@ -10,12 +10,13 @@ xld1 d1 d1 vss vss sg13_lv_nmos w=2u l=1u
 xld2 n1 d1 vss vss sg13_lv_nmos w=2u l=1u
 
 * output stage, four times the load device
-xcs out n1 vss vss sg13_lv_nmos w=2u l=1u m=4
+xcs out n1 vss vss sg13_lv_nmos w=2u l=1u m=2
 xsrc out bias vdd vdd sg13_lv_pmos w=4u l=4u m=4
 
 * miller compensation with a zero
+* the zero sits near 190 khz, so the pole that closes on it settles in under a microsecond
 xcc n1 z cap_cmim w=82u l=82u
-xrz z out vss rppd w=1u l=1167u
+xrz z out vss rppd w=1u l=400u
 
 * disable pulls both stages low, near where n1 sits in operation, so it restarts quickly
 xinv en_n en vdd vss sg13g2_inv_1

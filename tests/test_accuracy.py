@@ -31,7 +31,8 @@ def test_deck_sets_the_run_and_drops_the_header_temperature():
     assert ".temp -40" in text and ".param vdd=1.32" in text
     assert ".temp 27" not in text and ".param vdd=1.2\n" not in text
     assert ".param trim=41" in text and ".param skip=1" in text and ".param tmax=120u" in text
-    assert text.index(".include /tmp/cells.spice") < text.index("harness.inc")
+    assert text.index(".include /tmp/cells.spice") < text.index(".subckt harness")
+    assert "$ROOT" not in text
 
 
 def test_deck_refuses_a_header_without_models():
