@@ -30,6 +30,7 @@ set curplot = new
 set sweep = $curplot
 let supply = {$first}.v(vdd)
 let vlb_code = vector(64)
+let vl_code = vector(64)
 let code = 0
 while code < 64
   let bits = code
@@ -44,6 +45,7 @@ while code < 64
   set point = $curplot
   setplot $sweep
   let vlb_code[code] = {$point}.v(vlb)
+  let vl_code[code] = {$point}.v(vl)
   if code = 32
     let vl_mid = {$point}.v(vl)
     let vh_mid = {$point}.v(vh)
@@ -67,6 +69,7 @@ let span_mv = (vlb_code[63] - vlb_code[0]) * 1e3
 let unit_mv = unit * 1e3
 let centre_units = (vlb_code[32] - vl_mid) / unit
 let vl_share = vl_mid / supply
+let vl_shift_units = (vecmax(vl_code) - vecmin(vl_code)) / unit
 let vh_share = vh_mid / supply
 echo "step_max_units = $&step_max"
 echo "step_min_units = $&step_min"
@@ -76,6 +79,7 @@ echo "unit_mv = $&unit_mv"
 echo "vlb32_minus_vl_units = $&centre_units"
 echo "vl_over_vdd = $&vl_share"
 echo "vh_over_vdd = $&vh_share"
+echo "vl_shift_units = $&vl_shift_units"
 echo "ladder_ua = $&ladder_ua"
 .endc
 .end

@@ -9,6 +9,10 @@ vlow low 0 0
 rlow low lowd 1k
 vhigh high 0 {vdd}
 rhigh high highd 1k
+* the tie nodes carry a little capacitance, without which the solver can stall on
+* the buffer inputs with a timestep too small
+clowd lowd 0 100f
+chighd highd 0 100f
 xfine0 fine0 lowd vdd 0 sg13g2_buf_1
 xfine1 fine1 lowd vdd 0 sg13g2_buf_1
 xfine2 fine2 lowd vdd 0 sg13g2_buf_1
@@ -47,7 +51,7 @@ xprobe_n probe_out probe 0 0 sg13_lv_nmos w=1u l=1u
 xprobe_p probe_out probe vdd vdd sg13_lv_pmos w=4u l=1u
 
 .control
-save vdd en osc_clk probe probe_out gate_o xosc.ramp_a xosc.ramp_b i(vosc) xosc.cross_a xosc.sense_a xosc.gain_a xosc.set_a xosc.hold_b
+save vdd en osc_clk probe probe_out gate_o xosc.ramp_a xosc.ramp_b i(vosc)
 let deck_vdd = @vsup[dc]
 let supplies = vector(4)
 let supplies[0] = 1.08
@@ -94,19 +98,6 @@ repeat 4
   meas tran b_start when v(xosc.ramp_b)=0.1 rise=5 from=2u to=2.25u
   meas tran b_cross when v(xosc.ramp_b)=$&threshold rise=5 from=2u to=2.25u
   let scale = threshold/(threshold - 0.1)
-  meas tran d_cross when v(xosc.cross_a)=$&half fall=5 from=2u to=2.25u
-  meas tran d_sense when v(xosc.sense_a)=$&half rise=5 from=2u to=2.25u
-  meas tran d_gain when v(xosc.gain_a)=$&half fall=5 from=2u to=2.25u
-  meas tran d_set when v(xosc.set_a)=$&half rise=5 from=2u to=2.25u
-  meas tran d_hold when v(xosc.hold_b)=$&half fall=5 from=2u to=2.25u
-  meas tran d_b0 when v(xosc.ramp_b)=0.02 rise=5 from=2u to=2.25u
-  let dl = (vector(7))
-  let dl[0] = (a_cross - a_start*0 - a_cross)
-  echo "delays ps: cross $&d_cross sense $&d_sense gain $&d_gain set $&d_set hold $&d_hold b02 $&d_b0 b01 $&b_start acr $&a_cross"
-  meas tran o_under when v(osc_clk)=$&half rise=1 from=2.4u to=2.5u
-  meas tran o_over when v(osc_clk)=$&half rise=1 from=2.6u to=2.7u
-  meas tran o_over_en when v(en)=$&half rise=1 from=2.59u to=2.7u
-  meas tran o_over_off when v(en)=$&half fall=1 from=2.59u to=2.7u
   let ramps = (a_cross - a_start + b_cross - b_start)*scale
   let shares[run] = 100*(period - ramps)/period
 

@@ -22,8 +22,8 @@ xbias_bottom cascode vss vss rhigh w=0.5u l=88u
 xbias_cap cascode vss cap_cmim w=10u l=10u
 
 * ramps
-xramp_a ramp_a vss cap_cmim w=6u l=6u
-xramp_b ramp_b vss cap_cmim w=6u l=6u
+xramp_a ramp_a vss cap_cmim w=7.2u l=7.2u
+xramp_b ramp_b vss cap_cmim w=7.2u l=7.2u
 
 * reset and idle switches
 xreset_a ramp_a hold_a vss vss sg13_lv_nmos w=2u l=0.13u
@@ -43,7 +43,7 @@ xthreshold_bp cross_b ramp_b vdd vdd sg13_lv_pmos w=4u l=1u
 * the feedback opens while en is low, so no stage then carries current
 xsense_an sense_a cross_a vss vss sg13_lv_nmos w=1u l=0.13u
 xsense_ap sense_a cross_a vdd vdd sg13_lv_pmos w=2u l=0.13u
-xfeedback_a loop_a cross_a vss rhigh w=0.5u l=36u
+xfeedback_a loop_a cross_a vss rhigh w=0.5u l=18u
 xpass_an loop_a en_p sense_a vss sg13_lv_nmos w=1u l=0.13u
 xpass_ap loop_a en_n sense_a vdd sg13_lv_pmos w=1u l=0.13u
 xgain_an gain_a sense_a vss vss sg13_lv_nmos w=1u l=0.13u
@@ -51,7 +51,7 @@ xgain_ap gain_a sense_a vdd vdd sg13_lv_pmos w=2u l=0.13u
 xset_a set_a gain_a vdd vss sg13g2_inv_1
 xsense_bn sense_b cross_b vss vss sg13_lv_nmos w=1u l=0.13u
 xsense_bp sense_b cross_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xfeedback_b loop_b cross_b vss rhigh w=0.5u l=36u
+xfeedback_b loop_b cross_b vss rhigh w=0.5u l=18u
 xpass_bn loop_b en_p sense_b vss sg13_lv_nmos w=1u l=0.13u
 xpass_bp loop_b en_n sense_b vdd sg13_lv_pmos w=1u l=0.13u
 xgain_bn gain_b sense_b vss vss sg13_lv_nmos w=1u l=0.13u

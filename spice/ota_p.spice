@@ -1,6 +1,6 @@
 .subckt ota_p vdd vss inp inn out bias en
 
-* tail, twice the bias diode
+* tail, four times the bias diode, for slew on the miller capacitor at start-up
 xtail tail bias vdd vdd sg13_lv_pmos w=4u l=4u m=4
 
 * input pair, inn on the mirror diode side
@@ -9,7 +9,7 @@ xin2 n1 inp tail vdd sg13_lv_pmos w=2u l=8u
 xld1 d1 d1 vss vss sg13_lv_nmos w=2u l=1u
 xld2 n1 d1 vss vss sg13_lv_nmos w=2u l=1u
 
-* output stage, four times the load device
+* output stage, two load devices on four bias units
 xcs out n1 vss vss sg13_lv_nmos w=2u l=1u m=2
 xsrc out bias vdd vdd sg13_lv_pmos w=4u l=4u m=4
 
