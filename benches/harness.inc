@@ -1,19 +1,8 @@
-.subckt harness vdd vbench vss rst_in start_in skip_in t0_in t1_in t2_in t3_in t4_in t5_in
+.subckt harness vdd vss rst_n start cal_skip trim0 trim1 trim2 trim3 trim4 trim5
 + otrim0 otrim1 otrim2 otrim3
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
 + ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 oa0 oa1 oa2 oa3 oa4 oa5 oa6 oa7 ready
 + fine0 fine1 fine2 fine3 fine4 fine5 run
-
-* bench input buffers
-xb_rst rst_n rst_in vbench vss sg13g2_buf_1
-xb_start start start_in vbench vss sg13g2_buf_1
-xb_skip cal_skip skip_in vbench vss sg13g2_buf_1
-xb_t0 trim0 t0_in vbench vss sg13g2_buf_1
-xb_t1 trim1 t1_in vbench vss sg13g2_buf_1
-xb_t2 trim2 t2_in vbench vss sg13g2_buf_1
-xb_t3 trim3 t3_in vbench vss sg13g2_buf_1
-xb_t4 trim4 t4_in vbench vss sg13g2_buf_1
-xb_t5 trim5 t5_in vbench vss sg13g2_buf_1
 
 xctrl vdd vss rst_n start cal_skip trim0 trim1 trim2 trim3 trim4 trim5 pulse sign done osc_clk
 + en_gen cal run fine0 fine1 fine2 fine3 fine4 fine5

@@ -5,25 +5,19 @@ vsup vdd 0 {vdd}
 
 * generator o on res_o at trim code 8, ladder at mid code
 * the generator starts from its operating point, so the windows need no settling time
-vlow low 0 0
-rlow low lowd 1k
-vhigh high 0 {vdd}
-rhigh high highd 1k
-* the tie nodes carry a little capacitance, without which the solver can stall on
-* the buffer inputs with a timestep too small
-clowd lowd 0 100f
-chighd highd 0 100f
-xfine0 fine0 lowd vdd 0 sg13g2_buf_1
-xfine1 fine1 lowd vdd 0 sg13g2_buf_1
-xfine2 fine2 lowd vdd 0 sg13g2_buf_1
-xfine3 fine3 lowd vdd 0 sg13g2_buf_1
-xfine4 fine4 lowd vdd 0 sg13g2_buf_1
-xfine5 fine5 highd vdd 0 sg13g2_buf_1
+* static inputs sit on the rails, because 1k ties and kit tie cells both stalled the solver
+* with a timestep too small (fast and slow corners)
+xfine0 fine0 0 vdd 0 sg13g2_buf_1
+xfine1 fine1 0 vdd 0 sg13g2_buf_1
+xfine2 fine2 0 vdd 0 sg13g2_buf_1
+xfine3 fine3 0 vdd 0 sg13g2_buf_1
+xfine4 fine4 0 vdd 0 sg13g2_buf_1
+xfine5 fine5 vdd vdd 0 sg13g2_buf_1
 xladder vdd 0 vh vl vlb fine0 fine1 fine2 fine3 fine4 fine5 ladder
-xtrim0 trim0 lowd vdd 0 sg13g2_buf_1
-xtrim1 trim1 lowd vdd 0 sg13g2_buf_1
-xtrim2 trim2 lowd vdd 0 sg13g2_buf_1
-xtrim3 trim3 highd vdd 0 sg13g2_buf_1
+xtrim0 trim0 0 vdd 0 sg13g2_buf_1
+xtrim1 trim1 0 vdd 0 sg13g2_buf_1
+xtrim2 trim2 0 vdd 0 sg13g2_buf_1
+xtrim3 trim3 vdd vdd 0 sg13g2_buf_1
 vgen gen_src 0 {vdd}
 rgen gen_src gen_in 1k
 xgen_en en_gen gen_in vdd 0 sg13g2_buf_1
@@ -41,7 +35,7 @@ xen en en_in vdd 0 sg13g2_buf_1
 * own supply for the oscillator, so its current is measured without the generator
 vosc vdd_osc 0 {vdd}
 xosc vdd_osc 0 gate_o en osc_clk osc
-xload count count_n osc_clk count_n highd vdd 0 sg13g2_dfrbp_1
+xload count count_n osc_clk count_n vdd vdd 0 sg13g2_dfrbp_1
 
 * replica of the oscillator threshold inverter, at the same sizes, on a slow input
 * ramp for its dc threshold
@@ -67,6 +61,7 @@ let idles = vector(4)
 let runs = vector(4)
 let steps = vector(4)
 let nearest = 1
+let complete = 0
 let run = 0
 repeat 4
   let level = supplies[run]
@@ -79,6 +74,12 @@ repeat 4
   end
   reset
   tran 2n 2.8u
+
+  * an aborted transient leaves every meas at its old value, so count the runs that end
+  let last = length(time) - 1
+  if time[last] gt 2.79u
+    let complete = complete + 1
+  end
   let half = level/2
 
   * period over rising edges 3 to 10 of the long window
@@ -110,6 +111,9 @@ repeat 4
   let over_window = (stamp gt 2.6u) and (stamp lt 2.7u)
   let unders[run] = mean(rising*under_window)*(points-1)
   let overs[run] = mean(rising*over_window)*(points-1)
+  meas tran over_rise when v(en)=$&half rise=1 from=2.59u to=2.7u
+  meas tran over_fall when v(en)=$&half fall=1 from=2.59u to=2.7u
+  let over_width = (over_fall - over_rise)/period
 
   * oscillator supply current, idle before the long window and while it runs
   meas tran idle_current avg i(vosc) from=1u to=1.95u
@@ -143,17 +147,24 @@ let counts_over = overs[3]
 let idle_current_ua = idles[3]
 let run_current_ua = runs[3]
 let gate_step_mv = steps[3]
-echo "t_osc_ns = $&t_osc_ns"
-echo "t_osc_108_ns = $&t_osc_108_ns"
-echo "t_osc_120_ns = $&t_osc_120_ns"
-echo "t_osc_132_ns = $&t_osc_132_ns"
-echo "td_share_pct = $&td_share_pct"
-echo "period_shift_pct = $&period_shift_pct"
-echo "first_edge_share = $&first_edge_share"
-echo "counts_under = $&counts_under"
-echo "counts_over = $&counts_over"
-echo "idle_current_ua = $&idle_current_ua"
-echo "run_current_ua = $&run_current_ua"
-echo "gate_step_mv = $&gate_step_mv"
+let over_width_share = over_width
+* print nothing unless all four transients reached the end
+if complete = 4
+  echo "t_osc_ns = $&t_osc_ns"
+  echo "t_osc_108_ns = $&t_osc_108_ns"
+  echo "t_osc_120_ns = $&t_osc_120_ns"
+  echo "t_osc_132_ns = $&t_osc_132_ns"
+  echo "td_share_pct = $&td_share_pct"
+  echo "period_shift_pct = $&period_shift_pct"
+  echo "first_edge_share = $&first_edge_share"
+  echo "counts_under = $&counts_under"
+  echo "counts_over = $&counts_over"
+  echo "idle_current_ua = $&idle_current_ua"
+  echo "run_current_ua = $&run_current_ua"
+  echo "gate_step_mv = $&gate_step_mv"
+  echo "over_width_share = $&over_width_share"
+else
+  echo "osc: only $&complete of 4 transients reached the end"
+end
 .endc
 .end

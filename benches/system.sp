@@ -13,41 +13,40 @@ nictherm system: start-up, calibration and one conversion
 .csparam supply={vdd}
 .csparam tstop={tmax}
 
-* supplies
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
-
-* reset released at 0.3 us, start at 0.6 us
-vrst rst_s 0 pwl(0 0 300n 0 301n {vdd})
-rrst rst_s rst_in 1k
-vstart start_s 0 pwl(0 0 600n 0 601n {vdd} 900n {vdd} 901n 0)
-rstart start_s start_in 1k
-vskip skip_s 0 {vdd*skip}
-rskip skip_s skip_in 1k
+* supply ramps up in 1 us from a cold start, reset is released at 2 us and start pulses at 2.3 us
+* the run starts from zero rather than an operating point, which does not converge at the
+* slow corner below 0 C and would leave the latches undefined
+vdd vdd 0 pwl(0 0 1u {vdd})
+vrst rst_s 0 pwl(0 0 2u 0 2.001u {vdd})
+rrst rst_s rst_n 1k
+vstart start_s 0 pwl(0 0 2.3u 0 2.301u {vdd} 2.6u {vdd} 2.601u 0)
+rstart start_s start 1k
+vskip skip_s 0 pwl(0 0 1u {vdd*skip})
+rskip skip_s cal_skip 1k
 
 * stored trim code and oscillator trim
-vt0 t0_s 0 {vdd*(trim - 2*floor(trim/2))}
-vt1 t1_s 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
-vt2 t2_s 0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
-vt3 t3_s 0 {vdd*(floor(trim/8) - 2*floor(trim/16))}
-vt4 t4_s 0 {vdd*(floor(trim/16) - 2*floor(trim/32))}
-vt5 t5_s 0 {vdd*(floor(trim/32) - 2*floor(trim/64))}
-rt0 t0_s t0_in 1k
-rt1 t1_s t1_in 1k
-rt2 t2_s t2_in 1k
-rt3 t3_s t3_in 1k
-rt4 t4_s t4_in 1k
-rt5 t5_s t5_in 1k
-vo0 o0_s 0 {vdd*(otrim - 2*floor(otrim/2))}
-vo1 o1_s 0 {vdd*(floor(otrim/2) - 2*floor(otrim/4))}
-vo2 o2_s 0 {vdd*(floor(otrim/4) - 2*floor(otrim/8))}
-vo3 o3_s 0 {vdd*(floor(otrim/8) - 2*floor(otrim/16))}
+vt0 t0_s 0 pwl(0 0 1u {vdd*(trim - 2*floor(trim/2))})
+vt1 t1_s 0 pwl(0 0 1u {vdd*(floor(trim/2) - 2*floor(trim/4))})
+vt2 t2_s 0 pwl(0 0 1u {vdd*(floor(trim/4) - 2*floor(trim/8))})
+vt3 t3_s 0 pwl(0 0 1u {vdd*(floor(trim/8) - 2*floor(trim/16))})
+vt4 t4_s 0 pwl(0 0 1u {vdd*(floor(trim/16) - 2*floor(trim/32))})
+vt5 t5_s 0 pwl(0 0 1u {vdd*(floor(trim/32) - 2*floor(trim/64))})
+rt0 t0_s trim0 1k
+rt1 t1_s trim1 1k
+rt2 t2_s trim2 1k
+rt3 t3_s trim3 1k
+rt4 t4_s trim4 1k
+rt5 t5_s trim5 1k
+vo0 o0_s 0 pwl(0 0 1u {vdd*(otrim - 2*floor(otrim/2))})
+vo1 o1_s 0 pwl(0 0 1u {vdd*(floor(otrim/2) - 2*floor(otrim/4))})
+vo2 o2_s 0 pwl(0 0 1u {vdd*(floor(otrim/4) - 2*floor(otrim/8))})
+vo3 o3_s 0 pwl(0 0 1u {vdd*(floor(otrim/8) - 2*floor(otrim/16))})
 ro0 o0_s otrim0 1k
 ro1 o1_s otrim1 1k
 ro2 o2_s otrim2 1k
 ro3 o3_s otrim3 1k
 
-xh vdd vbench 0 rst_in start_in skip_in t0_in t1_in t2_in t3_in t4_in t5_in
+xh vdd 0 rst_n start cal_skip trim0 trim1 trim2 trim3 trim4 trim5
 + otrim0 otrim1 otrim2 otrim3
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
 + ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 oa0 oa1 oa2 oa3 oa4 oa5 oa6 oa7 ready
@@ -59,7 +58,7 @@ save vdd#branch ready run xh.done xh.xdut.res_a_hi xh.xdut.res_a_lo xh.xdut.res_
 + ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 oa0 oa1 oa2 oa3 oa4 oa5 oa6 oa7 fine0 fine1 fine2 fine3 fine4 fine5
 let half = supply / 2
 stop when v(ready) > $&half
-tran 100n $&tstop
+tran 100n $&tstop uic
 
 * the sequence ends on ready; the run's last rise is the converting one
 let last = length(time) - 1

@@ -31,6 +31,50 @@ Slow re-enable
    Parking ota_p's first-stage node at vdd while disabled made the restart take 17 µs. It is now
    parked at vss, which gives 7 to 13 µs.
 
+Generator O margin with the oscillator load
+   With the oscillator's mirrors on gate_o (160 units, about 225 pF), generator O's gate pole
+   fell near 110 kHz, below its high loop's 200 kHz unity gain, and the antiphase margin was 28
+   to 30°. A larger nulling resistor in ota_n puts a zero on that pole, and source degeneration
+   of the input pair keeps unity gain below it. The oscillator now loads gate_o with 60 units.
+
+Crossover of A and B near 2 to 3 MHz
+   Raising the nulling resistor without degeneration pushed the crossover of A and B to where
+   the Miller node and force-node poles left 10 to 40°. The degenerated input pair gives a single
+   clean crossing again.
+
+Systematic offset after doubling the ota_n tail
+   The output stage was left at half its mirror ratio and sense_hi sat 1.0 mV low at every
+   corner, 0.17% of the current. Halving the output device count removed it.
+
+Slow settling tail of the low loop
+   ota_p's Miller zero at 52 kHz sat below the low loop's crossover and left a slow closed-loop
+   pole with a time constant near 3 µs, so the bottom tap was still 15 mV off 10 µs after
+   enable at 105 °C. The zero now sits near 190 kHz and the force_lo capacitor is 5 pF.
+
+Late NMOS turn-on at start-up
+   At 105 °C ota_p slews the NMOS pass gate up slowly after enable, so both taps rise towards
+   the rail for 2 to 3 µs and the self-biased amplifiers recover slowly. Generator O then takes
+   16 µs at the typical corner and 25 µs at the slow corner to settle within 0.02%. This is only
+   partly fixed, by a larger ota_p tail.
+
+Ladder
+------
+
+Simulation cost of unit resistors
+   The first ladder was built from 199 unit rppd instances, which took about half of every
+   timepoint in a whole-circuit transient. Each binary segment is now one rppd whose length is
+   shortened by the 35 Ω head resistance of the kit's model, so k units are drawn
+   9k + 0.271(k - 1) µm long, and the ladder has 29 resistors.
+
+Head resistance drifts differently from the body
+   The head and the body of rppd have different temperature coefficients, so a one-instance
+   segment drifts from its weight by about 0.0025 unit, and the step from 31 to 32 moves by about
+   0.01 unit at -40 and 105 °C, well inside the 0.1 unit rows.
+
+Gate leakage of the ladder switches
+   At the fast corner and 105 °C the 24 closed switches leak about 6 nA into the string and lift
+   vl by 1.1 mV. vl and vlb move together, so both channels see the same shift.
+
 Core and oscillator
 -------------------
 
@@ -55,7 +99,20 @@ Crowbar current of the core's threshold inverters
 Oscillator idle current
    The first oscillator drew 119 µA with en low, because its mirrors ran into the idle switches
    and the feedback gain stages sat at their trip point, which put the system bench at 230 µW
-   against the 160 µW limit.
+   against the 160 µW limit. Transmission gates now open the gain stages' feedback while en is
+   low, and the mirrors were cut from 80 to 30 units a ramp, which leaves 31 µA idle.
+
+Switching the oscillator mirrors off
+   Driving the cascode gates from en_n cut the idle current to 24 nA, but the mirrors' channel
+   charge landed on gate_o when en rose and stepped it by 7.2 mV, a 7% current error that
+   generator O takes microseconds to remove, and the latch locked with neither ramp reset. A
+   supply switch ahead of the mirrors let the floating nodes drift, and the oscillator did not
+   start within 30 ns. Both were dropped, so the mirrors keep running while idle.
+
+Cascode gate of the oscillator mirrors
+   With the cascode gate at vss, the cascode left saturation near the top of the ramp and the
+   period moved by 7.75% between 1.08 and 1.32 V. The gate now sits at VDD/4 from an rhigh
+   divider, which gives 0.99% at the typical corner and 2.06% at the fast corner.
 
 Controller and co-simulation
 ----------------------------

@@ -9,8 +9,8 @@ xmirror_a source_a gate_o vdd vdd sg13_lv_pmos w=8u l=20u m=30
 xmirror_b source_b gate_o vdd vdd sg13_lv_pmos w=8u l=20u m=30
 
 * cascodes keep the mirror drain capacitance off the ramps
-* the mirrors run while en is low too: a mirror that stops moves its channel charge
-* onto gate_o (7 mV, 30 ns after en) and starts with its drain charge on the ramp
+* the mirrors keep running while en is low, because a mirror that stops moves its
+* channel charge onto gate_o (7 mV, 30 ns after en) and its drain charge onto the ramp
 xcascode_a ramp_a cascode source_a vdd sg13_lv_pmos w=8u l=0.13u
 xcascode_b ramp_b cascode source_b vdd sg13_lv_pmos w=8u l=0.13u
 
@@ -19,7 +19,7 @@ xcascode_b ramp_b cascode source_b vdd sg13_lv_pmos w=8u l=0.13u
 * threshold, and the mirror drain then slows the top of every ramp, more at 1.32 V
 xbias_top vdd cascode vss rhigh w=0.5u l=264u
 xbias_bottom cascode vss vss rhigh w=0.5u l=88u
-xbias_cap cascode vss cap_cmim w=10u l=10u
+xbias_cap vdd cascode vdd vdd sg13_lv_pmos w=4u l=4u
 
 * ramps
 xramp_a ramp_a vss cap_cmim w=7.2u l=7.2u
@@ -39,8 +39,8 @@ xthreshold_bp cross_b ramp_b vdd vdd sg13_lv_pmos w=4u l=1u
 
 * gain stage
 * the first inverter has resistive feedback, so cross_a and cross_b stay near its
-* switching point and the slow threshold inverter never has to slew its output;
-* the feedback opens while en is low, so no stage then carries current
+* switching point and the slow threshold inverter never has to slew its output,
+* and the feedback opens while en is low, so no stage then carries current
 xsense_an sense_a cross_a vss vss sg13_lv_nmos w=1u l=0.13u
 xsense_ap sense_a cross_a vdd vdd sg13_lv_pmos w=2u l=0.13u
 xfeedback_a loop_a cross_a vss rhigh w=0.5u l=18u

@@ -1,0 +1,69 @@
+from pathlib import Path
+
+import pytest
+
+from nictherm import system
+from nictherm.measure import MeasurementError
+
+CASE = Path(__file__).parent / "cases" / "system_tt.log"
+
+
+def levels(text, bus, value, width):
+    lines = [line for line in text.splitlines() if not line.startswith(f"raw_{bus}")]
+    for index in range(width):
+        lines.append(f"raw_{bus}{index} = {1.2 if value >> index & 1 else 0}")
+    return "\n".join(lines) + "\n"
+
+
+def replace(text, name, value):
+    return "\n".join(f"{name} = {value}" if line.startswith(f"{name} =") else line
+                     for line in text.splitlines()) + "\n"
+
+
+def test_recorded_run_gives_its_figures():
+    values = system.figures(CASE.read_text())
+    assert values["trim"] == 31
+    assert values["code"] == 0
+    assert values["conversion_us"] == pytest.approx((197.1 - 188.6), rel=1e-3)
+    assert 100 < values["power_uw"] < 160
+
+
+def test_codes_and_offsets_keep_their_sign():
+    text = levels(CASE.read_text(), "code", 4096 - 201, 12)
+    text = levels(text, "oa", 256 - 3, 8)
+    text = levels(text, "ob", 7, 8)
+    values = system.figures(text)
+    assert values["code"] == -201
+    assert values["offset_after_signed_lsb"] == -3 and values["offset_after_lsb"] == 3
+    assert values["offset_before_lsb"] == 7
+
+
+def test_power_from_supply_current():
+    text = replace(CASE.read_text(), "raw_i_avg", "-0.0001")
+    assert system.figures(text)["power_uw"] == pytest.approx(120.0)
+    text = replace(CASE.read_text(), "raw_vdd", "1.08")
+    text = replace(text, "raw_i_avg", "-0.0001")
+    assert system.figures(text)["power_uw"] == pytest.approx(108.0)
+
+
+def test_current_error_takes_the_worse_channel_in_either_order():
+    base = replace(replace(CASE.read_text(), "raw_va_start", "0.6006"), "raw_va_end", "0.6")
+    base = replace(replace(base, "raw_vb_start", "0.6"), "raw_vb_end", "0.6")
+    assert system.figures(base)["gen_error_pct"] == pytest.approx(0.1)
+    swapped = replace(replace(CASE.read_text(), "raw_vb_start", "0.5994"), "raw_vb_end", "0.6")
+    swapped = replace(replace(swapped, "raw_va_start", "0.6"), "raw_va_end", "0.6")
+    assert system.figures(swapped)["gen_error_pct"] == pytest.approx(0.1)
+
+
+def test_out_of_order_or_missing_or_garbled_runs_fail():
+    text = CASE.read_text()
+    with pytest.raises(MeasurementError):
+        system.figures(replace(text, "raw_t_done", "0.0002"))
+    with pytest.raises(MeasurementError):
+        system.figures("\n".join(line for line in text.splitlines() if "raw_code7" not in line))
+    with pytest.raises(MeasurementError):
+        system.figures(replace(text, "raw_code3", "0.6"))
+    with pytest.raises(MeasurementError):
+        system.figures(replace(text, "raw_i_avg", ""))
+    with pytest.raises(MeasurementError):
+        system.figures("")
