@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIG := signoff/nictherm.toml
 
-.PHONY: all rtl tables test unit logic demo signoff clean
+.PHONY: all rtl tables check-tables test unit logic demo signoff clean
 
 all: rtl
 
@@ -28,13 +28,19 @@ build/rtl/ctrl_tb.vvp: rtl/ctrl.sv tests/ctrl_tb.sv
 tables:
 	$(PYTHON) scripts/gmid.py --out tables
 
+# the committed tables must be what the generator makes from the installed kit
+check-tables:
+	$(PYTHON) scripts/gmid.py --out build/tables
+	diff -q build/tables/gmid_nmos_tt.csv tables/gmid_nmos_tt.csv
+	diff -q build/tables/gmid_pmos_tt.csv tables/gmid_pmos_tt.csv
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 logic: build/rtl/ctrl_tb.vvp
 	$(VVP) -n $<
 
-test: rtl unit logic
+test: rtl check-tables unit logic
 
 demo: rtl
 	signoff sim $(CONFIG) system --corner tt

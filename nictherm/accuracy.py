@@ -107,7 +107,7 @@ def evaluate(calibration, runs, corner_vdd):
         if abs(run.vdd - corner_vdd) < 1e-6:
             codes[run.temp] = run.figures["code"]
         for vdd in SUPPLIES_V:
-            if abs(run.vdd - vdd) < 1e-6:
+            if abs(run.vdd - vdd) < 1e-6 and run.temp in measure.FIT_TEMPS_C:
                 supply[vdd][run.temp] = run.figures["code"]
     slope, _ = measure.two_point_fit(codes)
     out = {

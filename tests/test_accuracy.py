@@ -62,3 +62,20 @@ def test_evaluate_known_line_and_supply_shift():
     assert values["error_27_c"] == pytest.approx(slope * 214 - 40 - 27)
     assert values["cpu_calibration_s"] == 100.0 and values["cpu_conversion_max_s"] == 30.0
     assert values["code_m40_108"] == -214 and values["code_105_132"] == 253
+
+
+def test_evaluate_at_a_corner_on_the_low_supply():
+    vdd = 1.08
+    calibration = finished(accuracy.Run("cal27", 27.0, vdd, 0, 32, "320u"), -53)
+    codes = {-40.0: -255, 0.0: -136, 70.0: 81, 105.0: 193}
+    runs = []
+    for run in accuracy.plan(vdd, 40):
+        code = codes[run.temp]
+        if run.vdd == 1.32:
+            code += -2 if run.temp == -40.0 else 1
+        runs.append(finished(run, code))
+    values = accuracy.evaluate(calibration, runs, vdd)
+    slope = 145 / 448
+    assert values["code_shift_c"] == pytest.approx(2 * slope)
+    assert values["code_m40_108"] == -255 and values["code_m40_132"] == -257
+    assert values["error_0_c"] == pytest.approx(slope * (255 - 136) - 40)

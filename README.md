@@ -31,7 +31,51 @@ VDD ─── ladder (rppd) ── vh = 3VDD/4, vl = VDD/4, vlb = vl + trim(fine
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a simulation of the schematic (no block is drawn or extracted yet),
+made by `signoff sim signoff/nictherm.toml BENCH --corner CORNER` on the committed sources. The
+corners are tt (1.2 V, 27 °C), slow (ss, wcs resistors and capacitors, 1.08 V, -40 °C) and fast
+(ff, bcs, 1.32 V, 105 °C). Rows marked pending stand in signoff/pending.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+ACCURACY_ROWS
+| calibration (offset after trim) | ≤ 1 LSB | SYS_CAL_TT | SYS_CAL_SLOW | SYS_CAL_FAST | system |
+| power | ≤ 160 µW, tt | SYS_POWER | | | system |
+| phase margin, worst of six loops and two modes | ≥ 45° | 63.9° | 62.0° | 65.3° | loop_a, loop_b, loop_o at -40 and 105 °C |
+| start-up to 1% | ≤ 20 µs | 11.3 µs | 16.1 µs | 8.6 µs | startup at -40 and 105 °C |
+| start-up to 0.02% (project row) | ≤ 15 µs | 16.0 µs (pending) | 24.8 µs (pending) | 12.3 µs | startup at -40 and 105 °C |
+| ramp current change over the converting ramp | ≤ 0.02% | SYS_GEN_TT | SYS_GEN_SLOW | SYS_GEN_FAST | system |
+| ladder largest and smallest step | 1.1 and 0.9 units | 1.003, 0.997 | 1.006, 0.992 | 1.024, 0.996 | ladder, all 64 codes |
+| oscillator delay share of a half period | ≤ 3% | 6.9% (pending) | 8.7% (pending) | 6.3% (pending) | osc |
+| T_osc change from 1.08 to 1.32 V | ≤ 1% | 1.02% (pending) | 1.11% (pending) | 2.10% (pending) | osc |
+| first osc_clk edge after enable | 0.4 to 0.6 T_osc | 0.516 | 0.519 | 0.515 | osc |
+| counts for enables of 0.4 and 0.6 T_osc | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | osc |
+
+T_osc is 12.6 ns at tt, 16.7 ns at slow and 9.9 ns at fast (osc bench, schematic).
+
+The CPU figures below are one ngspice thread each, measured by the accuracy bench on this machine
+while other runs shared its cores.
+
+| Run | tt | fast | Budget |
+|---|---|---|---|
+CPU_ROWS
+
+
+## Benches
+
+The system bench (benches/system.sp) runs the whole circuit from a cold supply ramp: power-up,
+calibration at the corner's own supply and temperature, and one conversion. The accuracy bench
+(nictherm/accuracy.py) runs the same deck at 27 °C and the corner's supply to calibrate, then
+converts -40, 0, 70 and 105 °C, and -40 and 105 °C at 1.08 and 1.32 V, each in a cal_skip run from
+the code found at 27 °C, at most four ngspice processes at once. It fits a line through -40 and
+105 °C and prints the worst error, the worst step per LSB between adjacent check temperatures,
+the code shift over the supply range and the CPU time of its runs.
+
+The controller is compiled by Verilator and runs in ngspice's d_cosim. Its bench clock (10 MHz)
+is an XSPICE digital source, because it reaches only the controller. Every control edge into the
+analog blocks leaves the co-simulation through a bridge and passes a kit buffer inside nictherm.
+The power figure is the analog supply current over the whole run and holds no power of the
+controller's logic. The oscillator's resistor trim is held at code 8 in every bench.
 
 ## Running it
 
