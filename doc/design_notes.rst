@@ -136,3 +136,33 @@ Icarus and ngspice control language
    Icarus 13 miscounts ``$countones`` of an expression, so the testbench counts a variable.
    In ngspice's control language ``>`` redirects output, so comparisons use ``gt`` and ``ge``,
    and a ``meas ... when`` level must be a number, so the decks substitute it with ``$&``.
+
+Benches
+-------
+
+No operating point at the slow corner below 0 °C
+   The whole circuit's operating point did not converge at the slow corner at -40 and 0 °C, and
+   ngspice's transient fallback stopped with a timestep too small. The system deck now starts
+   from zero with a 1 µs supply ramp and releases reset at 2 µs, which is also the start-up the
+   product sees.
+
+Timestep too small in the slow calibration
+   With the XSPICE truncation tolerance raised to 3 (20% less CPU on a 105 °C conversion, one
+   count of difference), the slow corner's calibration stopped at 106 µs with a timestep too
+   small. The tolerance is back at ngspice's own value and itl4 is 50, which let the same run
+   finish.
+
+Tie cells in the oscillator bench
+   The kit's tie cells, and before them 1 kΩ ties, stopped the oscillator bench at the slow and
+   fast corners with a timestep too small at their inner nodes. The bench's static inputs now
+   sit on the rails.
+
+Command bench netlist
+   signoff's netlist for a command bench holds only the bench's own cell, so the accuracy bench
+   first found no ladder. It now includes every listed block's schematic after that netlist,
+   and the netlist's core comes first and wins.
+
+Supply codes at the low-supply corner
+   At the slow corner the corner's own supply is 1.08 V, so the accuracy bench put every check
+   temperature into the 1.08 V set and then refused the sets as unequal. Only the fit
+   temperatures go into the supply sets now, and a test covers the slow corner's case.

@@ -54,15 +54,18 @@ that it is still to come.
      - high
      - The oscillator's inverters keep the core's L and n:p ratio but are wider, and drive a
        short-channel gain stage. t_d at most 3% of a half period, period change at most 1%.
-     - ``osc`` bench (rows osc_delay_share, osc_supply_shift); the supply row.
+     - ``osc`` bench (rows osc_delay_share, osc_supply_shift), both still unmet and pending: the
+       delay share is 6.9% at tt and the period moves by 1.02% at tt and 2.10% at the fast
+       corner. The supply row is met at every corner (1.94 °C at the slow corner).
    * - DR6
      - Ramp mirror units matched to 0.18% make each pass gate about 35 pF, and the planned 6 µA
        amplifiers settle too slowly for a 50-cycle wait after calibration.
      - medium
      - ota_n in A and B may take 10 µA; unity gain at least 100 kHz at 60°; 150 cycles of
        settling after power-up and after cal falls.
-     - ``loop_a``, ``loop_b``, ``loop_o`` rows at -40 and 105 °C; ``system`` bench prints
-       gen_error_pct, the generator current error at the start of the conversion ramp.
+     - ``loop_a``, ``loop_b``, ``loop_o`` rows at -40 and 105 °C, at least 61.9° in both modes;
+       ``system`` bench row ramp_current_settled (gen_error_pct, at most 0.018%); ``startup``
+       row settle_fine, the 0.02% settling after enable, still unmet at 105 °C and pending.
    * - R1
      - Between search trials run is low for only ten cycles, while generator B's loop needs about
        10 µs to follow a new tap. A trial of code 48 after 32 is judged on a current that still
@@ -85,5 +88,6 @@ that it is still to come.
      - medium
      - osc_clk starts low and its first rising edge comes half a period after enable, and the
        controller counts rising edges, so the count rounds to nearest.
-     - ``osc`` bench (rows osc_first_edge, osc_count_under, osc_count_over): enable pulses of
-       0.4 and 0.6 T_osc give counts of 0 and 1.
+     - ``osc`` bench (rows osc_first_edge, osc_count_under, osc_count_over): the first edge
+       comes at 0.515 to 0.519 T_osc, and enable pulses of 0.4 and 0.6 T_osc give counts of 0
+       and 1 at every corner.

@@ -38,27 +38,47 @@ corners are tt (1.2 V, 27 °C), slow (ss, wcs resistors and capacitors, 1.08 V, 
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-ACCURACY_ROWS
-| calibration (offset after trim) | ≤ 1 LSB | SYS_CAL_TT | SYS_CAL_SLOW | SYS_CAL_FAST | system |
-| power | ≤ 160 µW, tt | SYS_POWER | | | system |
+| function_typical: error after the 27 °C calibration and the two-point fit | ≤ 2.0 °C, tt | 1.24 °C | | | accuracy |
+| accuracy: the same, each corner with its own fit | ≤ 2.5 °C | 1.24 °C | 1.62 °C | 1.75 °C | accuracy |
+| accuracy_stretch | ≤ 1.5 °C (stretch) | 1.24 °C | 1.62 °C (missed) | 1.75 °C (missed) | accuracy |
+| resolution | ≤ 0.5 °C/LSB | 0.339 | 0.336 | 0.342 | accuracy |
+| supply: code shift from 1.08 to 1.32 V at -40 and 105 °C | ≤ 2.0 °C | 0.66 °C | 1.94 °C | 1.00 °C | accuracy |
+| conversion time | ≤ 15 µs (stretch) | 10.5 µs | 12.8 µs | 8.7 µs | accuracy |
+| calibration (offset after trim) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | system |
+| power | ≤ 160 µW, tt | 136.3 µW | | | system |
 | phase margin, worst of six loops and two modes | ≥ 45° | 63.9° | 62.0° | 65.3° | loop_a, loop_b, loop_o at -40 and 105 °C |
 | start-up to 1% | ≤ 20 µs | 11.3 µs | 16.1 µs | 8.6 µs | startup at -40 and 105 °C |
 | start-up to 0.02% (project row) | ≤ 15 µs | 16.0 µs (pending) | 24.8 µs (pending) | 12.3 µs | startup at -40 and 105 °C |
-| ramp current change over the converting ramp | ≤ 0.02% | SYS_GEN_TT | SYS_GEN_SLOW | SYS_GEN_FAST | system |
+| ramp current change over the converting ramp | ≤ 0.02% | 0.000% | 0.000% | 0.018% | system |
 | ladder largest and smallest step | 1.1 and 0.9 units | 1.003, 0.997 | 1.006, 0.992 | 1.024, 0.996 | ladder, all 64 codes |
 | oscillator delay share of a half period | ≤ 3% | 6.9% (pending) | 8.7% (pending) | 6.3% (pending) | osc |
 | T_osc change from 1.08 to 1.32 V | ≤ 1% | 1.02% (pending) | 1.11% (pending) | 2.10% (pending) | osc |
 | first osc_clk edge after enable | 0.4 to 0.6 T_osc | 0.516 | 0.519 | 0.515 | osc |
 | counts for enables of 0.4 and 0.6 T_osc | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | osc |
 
-T_osc is 12.6 ns at tt, 16.7 ns at slow and 9.9 ns at fast (osc bench, schematic).
+The output codes at -40, 0, 27, 70 and 105 °C are -200, -82, 0, 132 and 241 at tt, -255, -136,
+-53, 81 and 193 at slow, and -123, -6, 73, 201 and 311 at fast, each from a cal_skip conversion
+with the trim code found at 27 °C (31 at every corner). The error after the fit is negative at
+every inner temperature, so the residue is the square term, and the oscillator's resistor trim
+has not been chosen yet. T_osc is 12.6 ns at tt, 16.7 ns at slow and 9.9 ns at fast (osc bench).
+The slow and fast accuracy figures were computed from the conversion runs of their `signoff sim`
+runs after a fix to how the bench groups the supply codes; the bench had stopped on that fault
+before printing them.
 
 The CPU figures below are one ngspice thread each, measured by the accuracy bench on this machine
 while other runs shared its cores.
 
 | Run | tt | fast | Budget |
 |---|---|---|---|
-CPU_ROWS
+| one calibration run (accuracy, cal27) | 131 s | FAST_CAL | 6 min |
+| longest conversion run (accuracy) | 796 s | FAST_CONV | 3 min |
+| whole of CI on a clean clone, 8 cores | CI_ROW | | 150 CPU minutes |
+
+The conversion runs are 4 to 5 times over their budget. The time goes into the oscillator: about
+125 timepoints a cycle, 200 to 320 cycles a conversion, at about 10 ms a timepoint on the whole
+circuit of about 370 PSP devices, because ngspice tightens the truncation tolerance to 1 when
+XSPICE devices are present. Calibration runs stay inside their budget, because the channels are
+balanced and every pulse is short.
 
 
 ## Benches
