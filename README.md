@@ -61,24 +61,24 @@ The output codes at -40, 0, 27, 70 and 105 °C are -200, -82, 0, 132 and 241 at 
 with the trim code found at 27 °C (31 at every corner). The error after the fit is negative at
 every inner temperature, so the residue is the square term, and the oscillator's resistor trim
 has not been chosen yet. T_osc is 12.6 ns at tt, 16.7 ns at slow and 9.9 ns at fast (osc bench).
-The slow and fast accuracy figures were computed from the conversion runs of their `signoff sim`
-runs after a fix to how the bench groups the supply codes; the bench had stopped on that fault
-before printing them.
+The same figures came out of the `signoff run` inside the clean-clone CI run, which ended
+SIGNOFF OPEN with every unmet row and every part not built yet on the pending list.
 
-The CPU figures below are one ngspice thread each, measured by the accuracy bench on this machine
-while other runs shared its cores.
+The CPU figures below are one ngspice thread each, measured by the accuracy bench in the
+clean-clone CI run (`bash .ci/run` with an empty HOME, 8 cores), where every corner ran at once.
 
 | Run | tt | fast | Budget |
 |---|---|---|---|
-| one calibration run (accuracy, cal27) | 131 s | FAST_CAL | 6 min |
-| longest conversion run (accuracy) | 796 s | FAST_CONV | 3 min |
-| whole of CI on a clean clone, 8 cores | CI_ROW | | 150 CPU minutes |
+| one calibration run (accuracy, cal27) | 128 s | 322 s | 6 min |
+| longest conversion run (accuracy) | 629 s | 799 s | 3 min |
+| whole of CI on a clean clone, 8 cores | 30.8 min wall, 221 CPU minutes | | 150 CPU minutes |
 
-The conversion runs are 4 to 5 times over their budget. The time goes into the oscillator: about
-125 timepoints a cycle, 200 to 320 cycles a conversion, at about 10 ms a timepoint on the whole
-circuit of about 370 PSP devices, because ngspice tightens the truncation tolerance to 1 when
-XSPICE devices are present. Calibration runs stay inside their budget, because the channels are
-balanced and every pulse is short.
+The conversion runs are 3.5 to 4.5 times over their budget, and CI is 71 CPU minutes (47%) over
+its budget, so a 2-core machine would need about 110 minutes, close to CI's limit. The time goes
+into the oscillator: about 125 timepoints a cycle, 200 to 320 cycles a conversion, at about 10 ms
+a timepoint on the whole circuit of about 370 PSP devices, and ngspice tightens the truncation
+tolerance to 1 when XSPICE devices are present. Calibration runs stay inside their budget (128 s
+at tt, 249 s at slow, 322 s at fast), because the channels are balanced and every pulse is short.
 
 
 ## Benches
