@@ -4,9 +4,11 @@
 xen_n en_n en vdd vss sg13g2_inv_1
 xen_p en_p en_n vdd vss sg13g2_inv_1
 
-* ramp currents, 15 uA each from thirty pass units
-xmirror_a source_a gate_o vdd vdd sg13_lv_pmos w=8u l=20u m=30
-xmirror_b source_b gate_o vdd vdd sg13_lv_pmos w=8u l=20u m=30
+* ramp currents, 7.5 uA each
+* quarter-area units at the pass unit's w/l, since their mismatch only scales T_osc,
+* which the per-die fit removes, and they are most of gate_o's load
+xmirror_a source_a gate_o vdd vdd sg13_lv_pmos w=4u l=10u m=15
+xmirror_b source_b gate_o vdd vdd sg13_lv_pmos w=4u l=10u m=15
 
 * cascodes keep the mirror drain capacitance off the ramps
 * the mirrors keep running while en is low, because a mirror that stops moves its
