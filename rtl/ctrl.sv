@@ -6,10 +6,7 @@ module ctrl (
     input  logic        start,
     input  logic        cal_skip,
     input  logic [5:0]  trim_in,
-    // pulse only enables the oscillator, so the counter needs no gate of its own
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic        pulse,
-    /* verilator lint_on UNUSEDSIGNAL */
     input  logic        sign,
     input  logic        done,
     input  logic        osc_clk,
@@ -60,32 +57,40 @@ module ctrl (
         return value ^ (value >> 1);
     endfunction
 
-    function automatic logic [11:0] signed_code(input logic positive, input logic [11:0] count);
+    function automatic logic [11:0] signed_code(input logic positive, input logic [12:0] count);
         logic [11:0] magnitude;
-        magnitude = count[11] ? 12'd2047 : count;
+        magnitude = (count > 13'd2047) ? 12'd2047 : count[11:0];
         return positive ? magnitude : -magnitude;
     endfunction
 
-    function automatic logic [7:0] signed_offset(input logic positive, input logic [11:0] count);
+    function automatic logic [7:0] signed_offset(input logic positive, input logic [12:0] count);
         logic [7:0] magnitude;
-        magnitude = (count > 12'd127) ? 8'd127 : count[7:0];
+        magnitude = (count > 13'd127) ? 8'd127 : count[7:0];
         return positive ? magnitude : -magnitude;
     endfunction
 
-    // edge counter
-    // the count is kept in gray code, so a runt last edge of osc_clk can move
-    // it by at most one. run low holds it clear between conversions.
-    logic [11:0] gray;
+    // flip counters
+    // osc_clk toggles at every flip of the oscillator's latch and both edges count.
+    // each edge has its own gray counter, so a runt last edge moves the sum by at
+    // most one. pulse gates both, because en falling resets the latch and can take
+    // osc_clk low once more after the pulse. run low holds them clear.
+    logic [11:0] gray_rise, gray_fall;
 
     always_ff @(posedge osc_clk or negedge run)
         if (!run)
-            gray <= '0;
-        else
-            gray <= binary_to_gray(gray_to_binary(gray) + 12'd1);
+            gray_rise <= '0;
+        else if (pulse)
+            gray_rise <= binary_to_gray(gray_to_binary(gray_rise) + 12'd1);
 
-    logic [11:0] count;
+    always_ff @(negedge osc_clk or negedge run)
+        if (!run)
+            gray_fall <= '0;
+        else if (pulse)
+            gray_fall <= binary_to_gray(gray_to_binary(gray_fall) + 12'd1);
 
-    assign count = gray_to_binary(gray);
+    logic [12:0] count;
+
+    assign count = {1'b0, gray_to_binary(gray_rise)} + {1'b0, gray_to_binary(gray_fall)};
 
     // done synchroniser
     logic done_meta, done_sync;

@@ -4,11 +4,11 @@
 xen_n en_n en vdd vss sg13g2_inv_1
 xen_p en_p en_n vdd vss sg13g2_inv_1
 
-* ramp currents, 7.5 uA each
+* ramp currents, 5.5 uA each, so a flip takes about 15 ns
 * quarter-area units at the pass unit's w/l, since their mismatch only scales T_osc,
 * which the per-die fit removes, and they are most of gate_o's load
-xmirror_a source_a gate_o vdd vdd sg13_lv_pmos w=4u l=10u m=15
-xmirror_b source_b gate_o vdd vdd sg13_lv_pmos w=4u l=10u m=15
+xmirror_a source_a gate_o vdd vdd sg13_lv_pmos w=4u l=10u m=11
+xmirror_b source_b gate_o vdd vdd sg13_lv_pmos w=4u l=10u m=11
 
 * cascodes keep the mirror drain capacitance off the ramps
 * the mirrors keep running while en is low, because a mirror that stops moves its
@@ -30,8 +30,15 @@ xramp_b ramp_b vss cap_cmim w=7.2u l=7.2u
 * reset and idle switches
 xreset_a ramp_a hold_a vss vss sg13_lv_nmos w=2u l=0.13u
 xreset_b ramp_b hold_b vss vss sg13_lv_nmos w=2u l=0.13u
-xidle_a ramp_a en_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xidle_a ramp_a en_n preset vss sg13_lv_nmos w=0.5u l=0.13u
 xidle_b ramp_b en_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* preset of ramp a
+* while idle, ramp a's own mirror current holds it at about half the threshold in a
+* resistor of res_o's mix, so the first flip comes half a flip after enable and the
+* count of flips rounds to nearest
+xpreset_high preset preset_mid vss rhigh w=2u l=46.6u
+xpreset_sil preset_mid vss vss rsil w=1u l=2750u
 
 * threshold inverters, the core's l and n:p ratio
 xthreshold_an cross_a ramp_a vss vss sg13_lv_nmos w=1u l=1u
@@ -39,8 +46,8 @@ xthreshold_ap cross_a ramp_a vdd vdd sg13_lv_pmos w=4u l=1u
 xthreshold_bn cross_b ramp_b vss vss sg13_lv_nmos w=1u l=1u
 xthreshold_bp cross_b ramp_b vdd vdd sg13_lv_pmos w=4u l=1u
 
-* gain stage
-* the first inverter has resistive feedback, so cross_a and cross_b stay near its
+* sense stage
+* the inverter has resistive feedback, so cross_a and cross_b stay near its
 * switching point and the slow threshold inverter never has to slew its output,
 * and the feedback opens while en is low, so no stage then carries current
 xsense_an sense_a cross_a vss vss sg13_lv_nmos w=1u l=0.13u
@@ -48,22 +55,16 @@ xsense_ap sense_a cross_a vdd vdd sg13_lv_pmos w=2u l=0.13u
 xfeedback_a loop_a cross_a vss rhigh w=0.5u l=18u
 xpass_an loop_a en_p sense_a vss sg13_lv_nmos w=1u l=0.13u
 xpass_ap loop_a en_n sense_a vdd sg13_lv_pmos w=1u l=0.13u
-xgain_an gain_a sense_a vss vss sg13_lv_nmos w=1u l=0.13u
-xgain_ap gain_a sense_a vdd vdd sg13_lv_pmos w=2u l=0.13u
-xset_a set_a gain_a vdd vss sg13g2_inv_1
 xsense_bn sense_b cross_b vss vss sg13_lv_nmos w=1u l=0.13u
 xsense_bp sense_b cross_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xfeedback_b loop_b cross_b vss rhigh w=0.5u l=18u
 xpass_bn loop_b en_p sense_b vss sg13_lv_nmos w=1u l=0.13u
 xpass_bp loop_b en_n sense_b vdd sg13_lv_pmos w=1u l=0.13u
-xgain_bn gain_b sense_b vss vss sg13_lv_nmos w=1u l=0.13u
-xgain_bp gain_b sense_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xset_b set_b gain_b vdd vss sg13g2_inv_1
 
 * set-reset latch
 * each crossing releases the other ramp through one nor gate
-xlatch_a hold_a set_b hold_b en_n vdd vss sg13g2_nor3_1
-xlatch_b hold_b set_a hold_a vdd vss sg13g2_nor2_1
+xlatch_a hold_a sense_b hold_b en_n vdd vss sg13g2_nor3_1
+xlatch_b hold_b sense_a hold_a vdd vss sg13g2_nor2_1
 
 xout osc_clk hold_a vdd vss sg13g2_buf_1
 

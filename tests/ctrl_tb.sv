@@ -30,7 +30,7 @@ module ctrl_tb;
     real balance   = 32.0;
     real step_ns   = 8.0;
     real skew_ns   = 0.0;
-    real period_ns = 13.0;
+    real flip_ns   = 14.0;
     bit  drop_done = 1'b0;
     bit  manual    = 1'b0;
 
@@ -60,19 +60,18 @@ module ctrl_tb;
         sign  = 1'b0;
     end
 
+    // the latch flips half a flip after enable and every flip after that
     always @(posedge pulse) begin : oscillator
         if (!manual) begin
-            #(period_ns / 2);
+            #(flip_ns / 2);
             forever begin
-                osc_clk = 1'b1;
-                #(period_ns / 2);
-                osc_clk = 1'b0;
-                #(period_ns / 2);
+                osc_clk = !osc_clk;
+                #(flip_ns);
             end
         end
     end
 
-    // the oscillator stops with en low, so a high half period is cut short
+    // en low resets the latch, so osc_clk falls once more after the pulse
     always @(negedge pulse)
         if (!manual) begin
             disable oscillator;
@@ -81,7 +80,7 @@ module ctrl_tb;
 
     // reference model
     function automatic int edges(input real width);
-        return (width > period_ns / 2) ? $rtoi((width - period_ns / 2) / period_ns) + 1 : 0;
+        return (width > flip_ns / 2) ? $rtoi((width - flip_ns / 2) / flip_ns) + 1 : 0;
     endfunction
 
     function automatic int signed_count(input real lead);
@@ -220,7 +219,7 @@ module ctrl_tb;
                     saturate(signed_count(lead_ns(expected_fine, 1'b1)), 127), {name, " offset_after"});
         check_value($signed(code), saturate(signed_count(lead_ns(expected_fine, 1'b0)), 2047),
                     {name, " code"});
-        check(code[11] == (lead_ns(expected_fine, 1'b0) < -period_ns / 2), {name, " code sign"});
+        check(code[11] == (lead_ns(expected_fine, 1'b0) < -flip_ns / 2), {name, " code sign"});
         check_value(conversions, 9, {name, " conversions"});
         check_value(fine_waits_short, 0, {name, " runs within 100 cycles of a fine change"});
         check_value(rests_short, 0, {name, " rests under 10 cycles"});
@@ -250,7 +249,8 @@ module ctrl_tb;
     endtask
 
     // gray counter stopped at a carry
-    task automatic count_by_hand(input string name, input int full_edges, input bit runt, input bit early);
+    // rises full periods, then a runt rise that pulse cuts before its fall
+    task automatic count_by_hand(input string name, input int rises, input bit runt, input bit early);
         logic [11:0] previous, change;
         bit seen;
         manual = 1'b1;
@@ -259,28 +259,29 @@ module ctrl_tb;
         #(3000.0);
         pulse = 1'b1;
         sign  = early;
-        repeat (full_edges) begin
-            #(period_ns / 2);
+        repeat (rises) begin
+            #(flip_ns);
             osc_clk = 1'b1;
-            #(period_ns / 2);
+            #(flip_ns);
             osc_clk = 1'b0;
         end
-        previous = dut.gray;
+        previous = dut.gray_rise;
         if (runt) begin
-            #(period_ns / 2);
+            #(flip_ns);
             osc_clk = 1'b1;
             #(0.2);
-            osc_clk = 1'b0;
-        end
+        end else
+            #(flip_ns / 2);
         pulse = 1'b0;
+        osc_clk = 1'b0;
         // icarus miscounts $countones of an expression, so count a variable
-        change = previous ^ dut.gray;
+        change = previous ^ dut.gray_rise;
         check_value($countones(change), runt ? 1 : 0, {name, " gray bits changed by the last edge"});
         #(1000.0);
         done = 1'b1;
         wait_ready(seen);
         check(seen, {name, " ready"});
-        check_value($signed(code), early ? full_edges + runt : -(full_edges + runt), {name, " code"});
+        check_value($signed(code), early ? 2 * rises + runt : -(2 * rises + runt), {name, " code"});
         manual = 1'b0;
     endtask
 
@@ -353,7 +354,8 @@ module ctrl_tb;
         check(!run && !cal && !en_gen && !ready, "reset aborts with run, cal and en_gen low");
         check_known("reset abort outputs known");
         check_value(fine, 32, "reset abort fine");
-        check_value(dut.gray, 0, "reset abort counter clear");
+        check_value(dut.gray_rise, 0, "reset abort rise counter clear");
+        check_value(dut.gray_fall, 0, "reset abort fall counter clear");
         repeat (3) @(posedge clk);
         check(!run && !cal && !en_gen && !ready && !pulse && !done, "reset held idle");
         @(negedge clk);
