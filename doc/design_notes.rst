@@ -4,6 +4,27 @@ Design notes
 Each entry is a failure met while designing, with its cause and the fix. Figures come from
 schematic simulations at the typical corner unless a corner is named.
 
+Wire loads
+----------
+
+Until a block is drawn, every net of its schematic carries an estimated wire capacitance to the
+block's ground. The capacitors stand at the end of the block's own subcircuit under the label
+``* wire loads``, so that the extracted netlist replaces them as a whole.
+
+A route is taken as 0.1 fF/µm. The technology LEF of the kit's SG13G2 standard-cell library
+gives Metal1 0.0349 fF/µm² of area and 0.0316 fF/µm of edge capacitance, which
+is 0.069 fF/µm at its minimum width of 0.16 µm, and Metal2 0.0181 fF/µm² and 0.0447 fF/µm, which
+is 0.093 fF/µm at 0.20 µm. The figure is rounded up for vias and part of the coupling to
+neighbouring wires, which the LEF leaves out.
+
+The route length comes from the block's floorplan, a square of side s that holds the block's
+device area (its sub-blocks included) at 50% utilisation. A net with n terminals is taken as
+0.5 s √n long, which for two terminals is about the mean Manhattan distance between two points
+of the square. Terminals are the drains, gates and sources of MOS devices, resistor ends,
+capacitor plates, sub-block ports, the signal pins of standard cells and the block's own port,
+but not bulk or substrate ties or cell rails. ``python3 scripts/area.py --wires CELL`` prints the
+loads of a block, and the loads are written again whenever a block's area changes.
+
 Generators
 ----------
 

@@ -54,10 +54,61 @@ xw2 e3 e2 vdd vss vss ladder_segment length=36.815u
 xw1 e2 e1 vdd vss vss ladder_segment length=18.27u
 xw0 e1 e0 vdd vss vss ladder_segment length=9u
 xwh e0 st vdd vss vss ladder_segment length=4.365u
+
+* wire loads
+cw_vdd vdd vss 38.8f
+cw_vh vh vss 18.0f
+cw_vl vl vss 18.0f
+cw_vlb vlb vss 18.0f
+cw_fine0 fine0 vss 14.7f
+cw_fine1 fine1 vss 14.7f
+cw_fine2 fine2 vss 14.7f
+cw_fine3 fine3 vss 14.7f
+cw_fine4 fine4 vss 14.7f
+cw_fine5 fine5 vss 14.7f
+cw_st st vss 18.0f
+cw_sb sb vss 18.0f
+cw_n0 n0 vss 20.7f
+cw_p0 p0 vss 18.0f
+cw_n1 n1 vss 20.7f
+cw_p1 p1 vss 18.0f
+cw_n2 n2 vss 20.7f
+cw_p2 p2 vss 18.0f
+cw_n3 n3 vss 20.7f
+cw_p3 p3 vss 18.0f
+cw_n4 n4 vss 20.7f
+cw_p4 p4 vss 18.0f
+cw_n5 n5 vss 20.7f
+cw_p5 p5 vss 18.0f
+cw_a0 a0 vss 14.7f
+cw_a1 a1 vss 14.7f
+cw_a2 a2 vss 14.7f
+cw_a3 a3 vss 14.7f
+cw_a4 a4 vss 14.7f
+cw_a5 a5 vss 14.7f
+cw_c5 c5 vss 14.7f
+cw_c4 c4 vss 14.7f
+cw_c3 c3 vss 14.7f
+cw_c2 c2 vss 14.7f
+cw_c1 c1 vss 14.7f
+cw_d0 d0 vss 14.7f
+cw_d1 d1 vss 14.7f
+cw_d2 d2 vss 14.7f
+cw_d3 d3 vss 14.7f
+cw_d4 d4 vss 14.7f
+cw_d5 d5 vss 14.7f
+cw_e4 e4 vss 14.7f
+cw_e3 e3 vss 14.7f
+cw_e2 e2 vss 14.7f
+cw_e1 e1 vss 14.7f
+cw_e0 e0 vss 14.7f
 .ends
 
 .subckt ladder_segment lo hi series bypass vss length=9u
 xr hi m vss rppd w=2u l={length}
 xs m series lo vss sg13_lv_nmos w=4u l=0.13u
 xb hi bypass lo vss sg13_lv_nmos w=4u l=0.13u
+
+* wire loads
+cw_m m vss 0.4f
 .ends

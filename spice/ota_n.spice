@@ -29,4 +29,18 @@ xrz z out vss rppd w=1u l=100u
 * disable pulls both stages high
 xoff1 n1 en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xoff2 out en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* wire loads
+cw_vdd vdd vss 25.1f
+cw_inp inp vss 14.5f
+cw_inn inn vss 14.5f
+cw_out out vss 22.9f
+cw_bias bias vss 17.8f
+cw_en en vss 17.8f
+cw_tail tail vss 17.8f
+cw_d1 d1 vss 20.5f
+cw_s1 s1 vss 14.5f
+cw_n1 n1 vss 22.9f
+cw_s2 s2 vss 14.5f
+cw_z z vss 14.5f
 .ends

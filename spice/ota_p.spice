@@ -22,4 +22,17 @@ xrz z out vss rppd w=1u l=400u
 xinv en_n en vdd vss sg13g2_inv_1
 xoff1 n1 en_n vss vss sg13_lv_nmos w=1u l=0.13u
 xoff2 out en_n vss vss sg13_lv_nmos w=1u l=0.13u
+
+* wire loads
+cw_vdd vdd vss 10.5f
+cw_inp inp vss 8.5f
+cw_inn inn vss 8.5f
+cw_out out vss 13.5f
+cw_bias bias vss 10.5f
+cw_en en vss 8.5f
+cw_tail tail vss 10.5f
+cw_d1 d1 vss 12.1f
+cw_n1 n1 vss 13.5f
+cw_z z vss 8.5f
+cw_en_n en_n vss 10.5f
 .ends

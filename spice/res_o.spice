@@ -11,4 +11,17 @@ xb3 t3 trim3 t2 vss sg13_lv_nmos w=60u l=0.13u
 xb2 t2 trim2 t1 vss sg13_lv_nmos w=60u l=0.13u
 xb1 t1 trim1 t0 vss sg13_lv_nmos w=60u l=0.13u
 xb0 t0 trim0 lo vss sg13_lv_nmos w=60u l=0.13u
+
+* wire loads
+cw_hi hi vss 5.9f
+cw_lo lo vss 7.2f
+cw_trim0 trim0 vss 5.9f
+cw_trim1 trim1 vss 5.9f
+cw_trim2 trim2 vss 5.9f
+cw_trim3 trim3 vss 5.9f
+cw_m m vss 5.9f
+cw_t3 t3 vss 7.2f
+cw_t2 t2 vss 8.4f
+cw_t1 t1 vss 8.4f
+cw_t0 t0 vss 8.4f
 .ends
