@@ -56,7 +56,8 @@ Generator O margin with the oscillator load
    With the oscillator's mirrors on gate_o (160 units, about 225 pF), generator O's gate pole
    fell near 110 kHz, below its high loop's 200 kHz unity gain, and the antiphase margin was 28
    to 30°. A larger nulling resistor in ota_n puts a zero on that pole, and source degeneration
-   of the input pair keeps unity gain below it. The oscillator now loads gate_o with 60 units.
+   of the input pair keeps unity gain below it. The oscillator then loaded gate_o with 60 units,
+   and later with 30 quarter-area units (about 4 700 µm² of gate on gate_o in all).
 
 Crossover of A and B near 2 to 3 MHz
    Raising the nulling resistor without degeneration pushed the crossover of A and B to where
@@ -74,9 +75,28 @@ Slow settling tail of the low loop
 
 Late NMOS turn-on at start-up
    At 105 °C ota_p slews the NMOS pass gate up slowly after enable, so both taps rise towards
-   the rail for 2 to 3 µs and the self-biased amplifiers recover slowly. Generator O then takes
-   16 µs at the typical corner and 25 µs at the slow corner to settle within 0.02%. This is only
-   partly fixed, by a larger ota_p tail.
+   the rail for 2 to 3 µs and the self-biased amplifiers recover slowly. Generator O then took
+   16 µs at the typical corner and 25 µs at the slow corner to settle within 0.02%, against
+   15 µs. A larger ota_p tail fixed it only in part. The smaller oscillator mirrors brought the
+   slowest generator to 12.9 µs at tt and 14.8 µs at slow with wire loads, and the smaller
+   ota_n Miller capacitor below to 8.9 µs at tt, 10.7 µs at slow and 7.7 µs at fast.
+
+Miller capacitor of ota_n
+   The 30 pF Miller capacitor (141 µm square) was set by the old gate_o load. Cut to 15 pF with
+   the same nulling zero, it pushed the high loop's crossover to 2 to 3 MHz at -40 °C, into the
+   low loop's band, and the antiphase margin fell to 6 to 23°. Above the zero the loop gain is
+   set by the first stage's gm times the nulling resistor, not by the capacitor, so the fix
+   halves the pair's gm instead. The tail is two bias units, the load mirror half as wide, and
+   the degeneration 208 kΩ a side, which drops the same 0.1 V, with a 52 kΩ nulling resistor.
+   The capacitor is then free down to about 7 pF (61° worst). It is 9.6 pF (80 µm square),
+   which leaves 63° in the worst loop and mode, generator A in phase at the slow corner and
+   105 °C. With a larger nulling resistor (73 kΩ) the crossover jumped into the low loop's
+   band again, with 19° left.
+
+Leakage of the ota_n disable switch
+   With the pair's gm halved, the 1 µm by 0.13 µm PMOS that parks n1 at vdd leaked enough at
+   the fast corner and 105 °C to move sense_hi 1.7 mV off vh. At 0.5 µm long it leaves 0.56 mV,
+   less than the 1.0 mV of the earlier amplifier.
 
 Ladder
 ------

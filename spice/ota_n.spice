@@ -1,46 +1,49 @@
 .subckt ota_n vdd vss inp inn out bias en
 
-* tail, four times the bias diode
+* tail, twice the bias diode
 * current ratios repeat one unit with m because the models are binned by width
-xtail tail bias vss vss sg13_lv_nmos w=2u l=4u m=4
+xtail tail bias vss vss sg13_lv_nmos w=2u l=4u m=2
 
 * input pair, inn on the mirror diode side
 * strong inversion keeps gm low and drops the tail node, which leaves the pair
 * its drain-source voltage with the inputs at 3VDD/4
-* 100 kohm of degeneration halves gm again at the same tail current, so the
-* unity gain stays below the gate pole of generator o while the slew rate doubles
+* 200 kohm of degeneration sets the pair's gm, so the high loop crosses over below
+* the low loop at every corner, and at 0.5 ua a side it drops only 0.1 v
 xin1 d1 inn s1 vss sg13_lv_nmos w=2u l=8u
-xdeg1 s1 tail vss rppd w=1u l=400u
+xdeg1 s1 tail vss rppd w=1u l=800u
 xin2 n1 inp s2 vss sg13_lv_nmos w=2u l=8u
-xdeg2 s2 tail vss rppd w=1u l=400u
-xld1 d1 d1 vdd vdd sg13_lv_pmos w=10u l=1u
-xld2 n1 d1 vdd vdd sg13_lv_pmos w=10u l=1u
+xdeg2 s2 tail vss rppd w=1u l=800u
+xld1 d1 d1 vdd vdd sg13_lv_pmos w=5u l=1u
+xld2 n1 d1 vdd vdd sg13_lv_pmos w=5u l=1u
 
-* output stage, seven load devices on fourteen bias units
+* output stage, seven load devices on fourteen bias units, at the load mirror's current density
 xcs out n1 vdd vdd sg13_lv_pmos w=10u l=1u m=7
 xsink out bias vss vss sg13_lv_nmos w=2u l=4u m=14
 
 * miller compensation with a zero
-* the zero near 250 khz cancels the gate pole of generator o (about 230 pf of
-* mirrors), and sits above the unity gain of a and b, whose gate pole is far higher
-xcc n1 z cap_cmim w=141u l=141u
-xrz z out vss rppd w=1u l=100u
+* above the zero the nulling resistor sets the high loop's gain, and the capacitor only
+* the band below it, so 9.6 pf serves all three generators. A larger resistor
+* pushes the crossover up into the low loop's band
+xcc n1 z cap_cmim w=80u l=80u
+xrz z out vss rppd w=1u l=200u
 
 * disable pulls both stages high
-xoff1 n1 en vdd vdd sg13_lv_pmos w=1u l=0.13u
+* n1's switch is long, because a short one leaks enough at the fast hot corner to shift
+* the input by 1 mv through the degenerated pair
+xoff1 n1 en vdd vdd sg13_lv_pmos w=1u l=0.5u
 xoff2 out en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire loads
-cw_vdd vdd vss 25.1f
-cw_inp inp vss 14.5f
-cw_inn inn vss 14.5f
-cw_out out vss 22.9f
-cw_bias bias vss 17.8f
-cw_en en vss 17.8f
-cw_tail tail vss 17.8f
-cw_d1 d1 vss 20.5f
-cw_s1 s1 vss 14.5f
-cw_n1 n1 vss 22.9f
-cw_s2 s2 vss 14.5f
-cw_z z vss 14.5f
+cw_vdd vdd vss 15.9f
+cw_inp inp vss 9.2f
+cw_inn inn vss 9.2f
+cw_out out vss 14.5f
+cw_bias bias vss 11.3f
+cw_en en vss 11.3f
+cw_tail tail vss 11.3f
+cw_d1 d1 vss 13.0f
+cw_s1 s1 vss 9.2f
+cw_n1 n1 vss 14.5f
+cw_s2 s2 vss 9.2f
+cw_z z vss 9.2f
 .ends
