@@ -79,19 +79,20 @@ Late NMOS turn-on at start-up
    16 µs at the typical corner and 25 µs at the slow corner to settle within 0.02%, against
    15 µs. A larger ota_p tail fixed it only in part. The smaller oscillator mirrors brought the
    slowest generator to 12.9 µs at tt and 14.8 µs at slow with wire loads, and the smaller
-   ota_n Miller capacitor below to 8.9 µs at tt, 10.7 µs at slow and 7.7 µs at fast.
+   ota_n amplifier below to 10.3 µs at tt, 13.0 µs at slow and 8.8 µs at fast, all at 105 °C.
 
 Miller capacitor of ota_n
    The 30 pF Miller capacitor (141 µm square) was set by the old gate_o load. Cut to 15 pF with
    the same nulling zero, it pushed the high loop's crossover to 2 to 3 MHz at -40 °C, into the
    low loop's band, and the antiphase margin fell to 6 to 23°. Above the zero the loop gain is
-   set by the first stage's gm times the nulling resistor, not by the capacitor, so the fix
-   halves the pair's gm instead. The tail is two bias units, the load mirror half as wide, and
-   the degeneration 208 kΩ a side, which drops the same 0.1 V, with a 52 kΩ nulling resistor.
-   The capacitor is then free down to about 7 pF (61° worst). It is 9.6 pF (80 µm square),
-   which leaves 63° in the worst loop and mode, generator A in phase at the slow corner and
-   105 °C. With a larger nulling resistor (73 kΩ) the crossover jumped into the low loop's
-   band again, with 19° left.
+   set by the first stage's gm times the nulling resistor, not by the capacitor, so the pair's
+   gm is halved instead. The tail is two bias units, the load mirror half as wide, and the
+   degeneration 208 kΩ a side, which drops the same 0.1 V. With a 52 kΩ nulling resistor the
+   capacitor could go down to about 7 pF at the sign-off corners (61° worst), but generator B
+   at ss, 1.32 V and -40 °C, where rhigh is largest, then crossed over again near 3 MHz with
+   0.5° left. The nulling resistor is back at 26 kΩ and the capacitor is 15 pF (100 µm
+   square), which leaves 68.5° at the sign-off corners and 59.8° at that crossing corner, where
+   the old amplifier had 27.6°. At 9.6 pF and 26 kΩ that corner had 48°.
 
 Leakage of the ota_n disable switch
    With the pair's gm halved, the 1 µm by 0.13 µm PMOS that parks n1 at vdd leaked enough at

@@ -37,22 +37,22 @@ xoffp bias_p en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xoffg gate_p en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire loads
-cw_vdd vdd vss 33.7f
-cw_en en vss 33.7f
-cw_vh vh vss 15.1f
-cw_vl vl vss 15.1f
-cw_force_hi force_hi vss 15.1f
-cw_sense_hi sense_hi vss 15.1f
-cw_force_lo force_lo vss 18.4f
-cw_sense_lo sense_lo vss 15.1f
-cw_gate_p gate_p vss 26.1f
-cw_en_n en_n vss 18.4f
-cw_bias_n bias_n vss 28.2f
-cw_gate_n gate_n vss 15.1f
-cw_bias_p bias_p vss 23.8f
-cw_sensed sensed vss 18.4f
-cw_s1 s1 vss 15.1f
-cw_s2 s2 vss 15.1f
-cw_s3 s3 vss 15.1f
-cw_inject inject vss 15.1f
+cw_vdd vdd vss 36.2f
+cw_en en vss 36.2f
+cw_vh vh vss 16.2f
+cw_vl vl vss 16.2f
+cw_force_hi force_hi vss 16.2f
+cw_sense_hi sense_hi vss 16.2f
+cw_force_lo force_lo vss 19.8f
+cw_sense_lo sense_lo vss 16.2f
+cw_gate_p gate_p vss 28.0f
+cw_en_n en_n vss 19.8f
+cw_bias_n bias_n vss 30.3f
+cw_gate_n gate_n vss 16.2f
+cw_bias_p bias_p vss 25.6f
+cw_sensed sensed vss 19.8f
+cw_s1 s1 vss 16.2f
+cw_s2 s2 vss 16.2f
+cw_s3 s3 vss 16.2f
+cw_inject inject vss 16.2f
 .ends

@@ -22,10 +22,10 @@ xsink out bias vss vss sg13_lv_nmos w=2u l=4u m=14
 
 * miller compensation with a zero
 * above the zero the nulling resistor sets the high loop's gain, and the capacitor only
-* the band below it, so 9.6 pf serves all three generators. A larger resistor
-* pushes the crossover up into the low loop's band
-xcc n1 z cap_cmim w=80u l=80u
-xrz z out vss rppd w=1u l=200u
+* the band below it, so the resistor is held at 26 kohm. With more, generator b at ss,
+* 1.32 v and -40 c crosses over again near 2 mhz, in the low loop's band
+xcc n1 z cap_cmim w=100u l=100u
+xrz z out vss rppd w=1u l=100u
 
 * disable pulls both stages high
 * n1's switch is long, because a short one leaks enough at the fast hot corner to shift
@@ -34,16 +34,16 @@ xoff1 n1 en vdd vdd sg13_lv_pmos w=1u l=0.5u
 xoff2 out en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire loads
-cw_vdd vdd vss 15.9f
-cw_inp inp vss 9.2f
-cw_inn inn vss 9.2f
-cw_out out vss 14.5f
-cw_bias bias vss 11.3f
-cw_en en vss 11.3f
-cw_tail tail vss 11.3f
-cw_d1 d1 vss 13.0f
-cw_s1 s1 vss 9.2f
-cw_n1 n1 vss 14.5f
-cw_s2 s2 vss 9.2f
-cw_z z vss 9.2f
+cw_vdd vdd vss 18.9f
+cw_inp inp vss 10.9f
+cw_inn inn vss 10.9f
+cw_out out vss 17.3f
+cw_bias bias vss 13.4f
+cw_en en vss 13.4f
+cw_tail tail vss 13.4f
+cw_d1 d1 vss 15.5f
+cw_s1 s1 vss 10.9f
+cw_n1 n1 vss 17.3f
+cw_s2 s2 vss 10.9f
+cw_z z vss 10.9f
 .ends
