@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIG := signoff/nictherm.toml
 
-.PHONY: all rtl tables check-tables test unit logic demo signoff clean
+.PHONY: all rtl tables check-tables test unit logic demo signoff clean crossings area
 
 all: rtl
 
@@ -47,6 +47,43 @@ demo: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# crossing corners, outside CI
+# the results replace everything after the results marker in doc/crossings.rst
+CROSSINGS := benches/crossings.toml
+CROSSING_BENCHES := loop_a loop_b loop_o startup ladder osc
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs ff_wcs
+
+crossings:
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim -j 2 $(CROSSINGS) $$bench > build/crossings/$$bench.log 2>&1; \
+		cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.csv; \
+		cp build/signoff/crossings.sim.$$bench/spec/table.md build/crossings/$$bench.md; \
+	done
+	sed '/^\.\. results$$/q' doc/crossings.rst > build/crossings/crossings.rst
+	cd build/crossings && awk -F, -v corners="$(CROSSING_CORNERS)" ' \
+		BEGIN { count = split(corners, corner, " ") } \
+		FILENAME ~ /\.md$$/ && $$0 ~ /^\| [a-z]/ { split($$0, cell, " *\\| *"); \
+			if (cell[2] != "Row") { order[++rows] = cell[2]; limit[cell[2]] = cell[3] " " cell[5]; state[cell[2]] = cell[9] } next } \
+		FILENAME ~ /\.csv$$/ && FNR > 1 { value[$$1, $$2] = $$3 } \
+		END { line = sprintf("%-18s %-34s", "==================", "=================================="); \
+			for (i = 1; i <= count; i++) line = line sprintf(" %-12s", "============"); \
+			line = line " ===================="; print ""; print line; \
+			head = sprintf("%-18s %-34s", "Row", "Limit"); \
+			for (i = 1; i <= count; i++) head = head sprintf(" %-12s", corner[i]); \
+			print head " Status"; print line; \
+			for (r = 1; r <= rows; r++) { name = order[r]; out = sprintf("%-18s %-34s", name, limit[name]); \
+				for (i = 1; i <= count; i++) { v = value[name, corner[i]]; \
+					out = out sprintf(" %-12s", v == "" ? "no figure" : sprintf("%.4g", v)) } \
+				print out " " state[name] } \
+			print line }' \
+		$(foreach bench,$(CROSSING_BENCHES),$(bench).md $(bench).csv) >> crossings.rst
+	cp build/crossings/crossings.rst doc/crossings.rst
+
+# active area of every block
+area:
+	$(PYTHON) scripts/area.py
 
 clean:
 	rm -rf build

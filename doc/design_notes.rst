@@ -94,6 +94,17 @@ Miller capacitor of ota_n
    square), which leaves 68.5° at the sign-off corners and 59.8° at that crossing corner, where
    the old amplifier had 27.6°. At 9.6 pF and 26 kΩ that corner had 48°.
 
+Start-up injector half on at ss, 1.32 V and -40 °C
+   At this crossing corner the pull-down stack of the start-up sense is strong and generator
+   B's unit current small, so sensed settles near 0.62 V and the injector stays half on. bias_n
+   then creeps for 15 µs, and B settles within 0.02% in 18.7 µs against the 15 µs row (1% in
+   8.8 µs). Three attempts, with 0.02% settling at that corner and at the slow corner (105 °C):
+   two sense copies, 9.8 µs and 18.4 µs; a five-device stack, 10.9 µs and 15.0 µs; the ota_p
+   Miller capacitor halved to 5 pF, 16.8 µs and 14.3 µs. Any earlier release lets generators O
+   and A collapse at the slow corner, because ota_p has wound gate_n down while no current
+   flowed and its n1 unwinds through the Miller capacitor at the low starting bias. The design
+   keeps one copy and four devices, which meet the row at every sign-off corner.
+
 Leakage of the ota_n disable switch
    With the pair's gm halved, the 1 µm by 0.13 µm PMOS that parks n1 at vdd leaked enough at
    the fast corner and 105 °C to move sense_hi 1.7 mV off vh. At 0.5 µm long it leaves 0.56 mV,
