@@ -4,6 +4,27 @@ Design notes
 Each entry is a failure met while designing, with its cause and the fix. Figures come from
 schematic simulations at the typical corner unless a corner is named.
 
+Wire loads
+----------
+
+Until a block is drawn, every net of its schematic carries an estimated wire capacitance to the
+block's ground. The capacitors stand at the end of the block's own subcircuit under the label
+``* wire loads``, so that the extracted netlist replaces them as a whole.
+
+A route is taken as 0.1 fF/µm. The technology LEF of the kit's SG13G2 standard-cell library
+gives Metal1 0.0349 fF/µm² of area and 0.0316 fF/µm of edge capacitance, which
+is 0.069 fF/µm at its minimum width of 0.16 µm, and Metal2 0.0181 fF/µm² and 0.0447 fF/µm, which
+is 0.093 fF/µm at 0.20 µm. The figure is rounded up for vias and part of the coupling to
+neighbouring wires, which the LEF leaves out.
+
+The route length comes from the block's floorplan, a square of side s that holds the block's
+device area (its sub-blocks included) at 50% utilisation. A net with n terminals is taken as
+0.5 s √n long, which for two terminals is about the mean Manhattan distance between two points
+of the square. Terminals are the drains, gates and sources of MOS devices, resistor ends,
+capacitor plates, sub-block ports, the signal pins of standard cells and the block's own port,
+but not bulk or substrate ties or cell rails. ``python3 scripts/area.py --wires CELL`` prints the
+loads of a block, and the loads are written again whenever a block's area changes.
+
 Generators
 ----------
 
@@ -35,7 +56,8 @@ Generator O margin with the oscillator load
    With the oscillator's mirrors on gate_o (160 units, about 225 pF), generator O's gate pole
    fell near 110 kHz, below its high loop's 200 kHz unity gain, and the antiphase margin was 28
    to 30°. A larger nulling resistor in ota_n puts a zero on that pole, and source degeneration
-   of the input pair keeps unity gain below it. The oscillator now loads gate_o with 60 units.
+   of the input pair keeps unity gain below it. The oscillator then loaded gate_o with 60 units,
+   and later with 30 quarter-area units (about 4 700 µm² of gate on gate_o in all).
 
 Crossover of A and B near 2 to 3 MHz
    Raising the nulling resistor without degeneration pushed the crossover of A and B to where
@@ -53,9 +75,40 @@ Slow settling tail of the low loop
 
 Late NMOS turn-on at start-up
    At 105 °C ota_p slews the NMOS pass gate up slowly after enable, so both taps rise towards
-   the rail for 2 to 3 µs and the self-biased amplifiers recover slowly. Generator O then takes
-   16 µs at the typical corner and 25 µs at the slow corner to settle within 0.02%. This is only
-   partly fixed, by a larger ota_p tail.
+   the rail for 2 to 3 µs and the self-biased amplifiers recover slowly. Generator O then took
+   16 µs at the typical corner and 25 µs at the slow corner to settle within 0.02%, against
+   15 µs. A larger ota_p tail fixed it only in part. The smaller oscillator mirrors brought the
+   slowest generator to 12.9 µs at tt and 14.8 µs at slow with wire loads, and the smaller
+   ota_n amplifier below to 10.3 µs at tt, 13.0 µs at slow and 8.8 µs at fast, all at 105 °C.
+
+Miller capacitor of ota_n
+   The 30 pF Miller capacitor (141 µm square) was set by the old gate_o load. Cut to 15 pF with
+   the same nulling zero, it pushed the high loop's crossover to 2 to 3 MHz at -40 °C, into the
+   low loop's band, and the antiphase margin fell to 6 to 23°. Above the zero the loop gain is
+   set by the first stage's gm times the nulling resistor, not by the capacitor, so the pair's
+   gm is halved instead. The tail is two bias units, the load mirror half as wide, and the
+   degeneration 208 kΩ a side, which drops the same 0.1 V. With a 52 kΩ nulling resistor the
+   capacitor could go down to about 7 pF at the sign-off corners (61° worst), but generator B
+   at ss, 1.32 V and -40 °C, where rhigh is largest, then crossed over again near 3 MHz with
+   0.5° left. The nulling resistor is back at 26 kΩ and the capacitor is 15 pF (100 µm
+   square), which leaves 68.5° at the sign-off corners and 59.8° at that crossing corner, where
+   the old amplifier had 27.6°. At 9.6 pF and 26 kΩ that corner had 48°.
+
+Start-up injector half on at ss, 1.32 V and -40 °C
+   At this crossing corner the pull-down stack of the start-up sense is strong and generator
+   B's unit current small, so sensed settles near 0.62 V and the injector stays half on. bias_n
+   then creeps for 15 µs, and B settles within 0.02% in 18.7 µs against the 15 µs row (1% in
+   8.8 µs). Three attempts, with 0.02% settling at that corner and at the slow corner (105 °C):
+   two sense copies, 9.8 µs and 18.4 µs; a five-device stack, 10.9 µs and 15.0 µs; the ota_p
+   Miller capacitor halved to 5 pF, 16.8 µs and 14.3 µs. Any earlier release lets generators O
+   and A collapse at the slow corner, because ota_p has wound gate_n down while no current
+   flowed and its n1 unwinds through the Miller capacitor at the low starting bias. The design
+   keeps one copy and four devices, which meet the row at every sign-off corner.
+
+Leakage of the ota_n disable switch
+   With the pair's gm halved, the 1 µm by 0.13 µm PMOS that parks n1 at vdd leaked enough at
+   the fast corner and 105 °C to move sense_hi 1.7 mV off vh. At 0.5 µm long it leaves 0.56 mV,
+   less than the 1.0 mV of the earlier amplifier.
 
 Ladder
 ------
