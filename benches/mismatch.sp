@@ -1,0 +1,73 @@
+nictherm mismatch: generators, ramp mirrors and threshold inverters of one sample
+
+vsup vdd 0 {vdd}
+
+* control drivers
+vcal cal_s 0 0
+rcal cal_s cal_d 1k
+xbuf_cal cal cal_d vdd 0 sg13g2_buf_1
+xinv_cal cal_n cal vdd 0 sg13g2_inv_1
+vrun run_s 0 {vdd}
+rrun run_s run_d 1k
+xbuf_run run run_d vdd 0 sg13g2_buf_1
+ven en_s 0 {vdd}
+ren en_s en_d 1k
+xbuf_en en en_d vdd 0 sg13g2_buf_1
+
+* ladder taps at code 31.5, the ladder's own mismatch is simulated in mismatch_ladder.sp
+vtap_h tap_h 0 {0.75*vdd}
+vtap_l tap_l 0 {0.25*vdd}
+rtap_h tap_h vh 1k
+rtap_l tap_l vl 1k
+rtap_lb tap_l vlb 1k
+
+* generators, with a probe in each force line
+xgen_a vdd 0 en vh vl a_pass a_sense_hi a_force_lo a_sense_lo gate_a gen
+xgen_b vdd 0 en vh vlb b_pass b_sense_hi b_force_lo b_sense_lo gate_b gen
+vmeter_a a_pass a_force_hi 0
+vmeter_b b_pass b_force_hi 0
+xres_a res_a_hi res_a_lo 0 res_a
+xres_b res_b_hi res_b_lo 0 res_b
+
+xcore vdd 0 cal cal_n run gate_a gate_b a_force_hi a_sense_hi a_force_lo a_sense_lo
++ b_force_hi b_sense_hi b_force_lo b_sense_lo res_a_hi res_a_lo res_b_hi res_b_lo pulse sign done core
+
+* ramps held by a probe, which takes the mirror currents while the sweep crosses the thresholds
+vprobe probe 0 0.55
+vprobe_a probe xcore.ramp_a 0
+vprobe_b probe xcore.ramp_b 0
+
+.control
+save vh vl vlb res_a_hi res_a_lo res_b_hi res_b_lo vmeter_a#branch vmeter_b#branch
++ vprobe_a#branch vprobe_b#branch xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b
++ xcore.pair_a_hi xcore.pair_a_lo xcore.pair_b_hi xcore.pair_b_lo
+let supply = @vsup[dc]
+echo "raw_vdd = $&supply"
+
+* channels on their resistors, reset released, ramps swept across the thresholds at each temperature
+dc vprobe 0.52 0.6 0.002 temp -40 105 72.5
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.txt vmeter_a#branch vmeter_b#branch res_a_hi res_a_lo res_b_hi res_b_lo vh vl vlb
++ xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b vprobe_a#branch vprobe_b#branch
+
+* channels on the calibration pair at 27 C
+option temp=27
+alter vcal dc=$&supply
+op
+let i_a = vmeter_a#branch
+let i_b = vmeter_b#branch
+let v_a = v(xcore.pair_a_hi) - v(xcore.pair_a_lo)
+let v_b = v(xcore.pair_b_hi) - v(xcore.pair_b_lo)
+echo "raw_i_a_cal = $&i_a"
+echo "raw_i_b_cal = $&i_b"
+echo "raw_v_a_cal = $&v_a"
+echo "raw_v_b_cal = $&v_b"
+
+* capacitance of each ramp, as drawn in this sample
+let cap_a = @c.xcore.xramp_a1.c1[c] + @c.xcore.xramp_a2.c1[c] + @c.xcore.xramp_a3.c1[c] + @c.xcore.xramp_a4.c1[c]
+let cap_b = @c.xcore.xramp_b1.c1[c] + @c.xcore.xramp_b2.c1[c] + @c.xcore.xramp_b3.c1[c] + @c.xcore.xramp_b4.c1[c]
+echo "raw_cap_a = $&cap_a"
+echo "raw_cap_b = $&cap_b"
+.endc
+.end

@@ -1,0 +1,315 @@
+"""Mismatch bench: channel offset of one sample before and after the 27 C trim, term by term."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import accuracy, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "mismatch.sp"
+LADDER_DECK = ROOT / "benches" / "mismatch_ladder.sp"
+LEVELS = (ROOT / "spice" / "gen.spice",)
+SWEEP_FILE = "sweep.txt"
+
+TEMPS_C = (-40, 27, 105)
+CALIBRATION_TEMP_C = 27
+FIT_TEMPS_C = (-40, 105)
+TRIM_CODES = 64
+TRIM_START = 32
+CHANNELS = ("a", "b")
+TERMS = ("ladder", "amplifiers", "mirrors", "capacitors", "inverters")
+
+SWEEP_COLUMNS = ["v-sweep", "vmeter_a#branch", "vmeter_b#branch", "res_a_hi", "res_a_lo", "res_b_hi",
+                 "res_b_lo", "vh", "vl", "vlb", "xcore.ramp_a", "xcore.ramp_b", "xcore.cross_a",
+                 "xcore.cross_b", "vprobe_a#branch", "vprobe_b#branch"]
+LOG_NAMES = ["vdd", "cap_a", "cap_b", "i_a_cal", "i_b_cal", "v_a_cal", "v_b_cal"]
+LADDER_NAMES = ["ladder_ref_a", "ladder_ref_b", "ladder_code0", "ladder_code63"]
+
+_RAW = re.compile(r"^raw_([a-z0-9_]+)\s*=\s*(\S*)\s*$")
+
+
+def raw_values(text, names):
+    """Values of a deck's `raw_name = number` lines; every name must appear with a positive number."""
+    found = {}
+    for line in text.splitlines():
+        match = _RAW.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError as error:
+            raise measure.MeasurementError(f"garbled value in line: {line.strip()}") from error
+        if not math.isfinite(number):
+            raise measure.MeasurementError(f"non-finite value in line: {line.strip()}")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasurementError("missing in simulator output: " + ", ".join(missing))
+    for name in names:
+        if found[name] <= 0:
+            raise measure.MeasurementError(f"{name} is not positive ({found[name]:g})")
+    return {name: found[name] for name in names}
+
+
+def crossing(xs, ys, level):
+    """x where y first falls through level, linear between the points either side."""
+    for index in range(1, len(ys)):
+        if ys[index - 1] >= level > ys[index]:
+            share = (ys[index - 1] - level) / (ys[index - 1] - ys[index])
+            return xs[index - 1] + share * (xs[index] - xs[index - 1]), index - 1, share
+    raise measure.MeasurementError("the threshold sweep does not cross the inverter threshold")
+
+
+def sweep_values(text, vdd):
+    """Channel currents, forced voltages, thresholds and mirror currents at each temperature."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or lines[0] != SWEEP_COLUMNS:
+        raise measure.MeasurementError("the threshold sweep has other columns than expected")
+    try:
+        rows = [[float(value) for value in line] for line in lines[1:]]
+    except ValueError as error:
+        raise measure.MeasurementError(f"garbled threshold sweep: {error}") from error
+    if any(len(row) != len(SWEEP_COLUMNS) or not all(map(math.isfinite, row)) for row in rows):
+        raise measure.MeasurementError("a row of the threshold sweep is short or not finite")
+    points = len(rows) // len(TEMPS_C)
+    if points < 2 or points * len(TEMPS_C) != len(rows):
+        raise measure.MeasurementError(f"the threshold sweep has {len(rows)} rows for {len(TEMPS_C)} temperatures")
+
+    column = {name: index for index, name in enumerate(SWEEP_COLUMNS)}
+    values = {}
+    for block, temp in enumerate(TEMPS_C):
+        block_rows = rows[block * points:(block + 1) * points]
+        first = block_rows[0]
+        for channel, low_tap in (("a", "vl"), ("b", "vlb")):
+            tag = f"{channel}_t{temp}"
+            ramp = [row[column[f"xcore.ramp_{channel}"]] for row in block_rows]
+            cross = [row[column[f"xcore.cross_{channel}"]] for row in block_rows]
+            mirror = [-row[column[f"vprobe_{channel}#branch"]] for row in block_rows]
+            threshold, index, share = crossing(ramp, cross, vdd / 2)
+            values[f"i_{tag}"] = first[column[f"vmeter_{channel}#branch"]]
+            values[f"v_{tag}"] = first[column[f"res_{channel}_hi"]] - first[column[f"res_{channel}_lo"]]
+            values[f"ref_{tag}"] = first[column["vh"]] - first[column[low_tap]]
+            values[f"vth_{tag}"] = threshold
+            values[f"mirror_{tag}"] = mirror[index] + share * (mirror[index + 1] - mirror[index])
+    for name, value in values.items():
+        if value <= 0:
+            raise measure.MeasurementError(f"{name} is not positive ({value:g})")
+    return values
+
+
+def nominal_header(header):
+    """The sample's header with the kit's mismatch sections swapped for the plain ones."""
+    lines, swapped = [], 0
+    for line in header.splitlines():
+        match = re.match(r"(\s*\.lib\s+\S+\s+)(\S+)_mismatch(\s*)$", line, re.IGNORECASE)
+        if match:
+            line = match.group(1) + match.group(2) + match.group(3)
+            swapped += 1
+        lines.append(line)
+    if not swapped:
+        raise measure.MeasurementError("the header draws no mismatch, so this is not a sample")
+    return "\n".join(lines) + "\n"
+
+
+def deck_text(deck, title, header, netlist):
+    """A bench deck on signoff's header; the netlist comes before the levels above it."""
+    if not any(line.lstrip().lower().startswith(".lib") for line in header.splitlines()):
+        raise measure.MeasurementError("the header names no model library")
+    body = accuracy.inline("\n".join(deck.read_text().splitlines()[1:]))
+    return "\n".join([title, header, f".include {netlist}",
+                      *[f".include {path}" for path in LEVELS], body, ""])
+
+
+def simulate(name, workdir, text, pdk_root):
+    folder = workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / SWEEP_FILE).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(accuracy.spiceinit(pdk_root))
+    (folder / "run.sp").write_text(text)
+    # notes on stderr can split an echoed line when both streams share a file, so they are kept apart
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
+        child = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes,
+                                 env=dict(os.environ, HOME=str(folder)))
+        _, status, usage = os.wait4(child.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise measure.MeasurementError(f"ngspice failed in run {name}; see {folder / 'run.log'}")
+    return folder, usage.ru_utime + usage.ru_stime
+
+
+def bench_values(folder):
+    values = raw_values((folder / "run.log").read_text(), LOG_NAMES)
+    try:
+        sweep = (folder / SWEEP_FILE).read_text()
+    except OSError as error:
+        raise measure.MeasurementError(f"no threshold sweep in {folder}: {error}") from error
+    values.update(sweep_values(sweep, values["vdd"]))
+    return values
+
+
+# channel errors, each the log of a ramp time factor against the nominal run
+
+def ladder_error(sample, nominal, channel):
+    key = f"ladder_ref_{channel}"
+    return math.log(nominal[key] / sample[key])
+
+
+def amplifier_error(sample, nominal, channel, temp):
+    forced, tap = f"v_{channel}_t{temp}", f"ref_{channel}_t{temp}"
+    return math.log((nominal[forced] / nominal[tap]) / (sample[forced] / sample[tap]))
+
+
+def amplifier_calibration_error(sample, nominal, channel):
+    forced, tap = f"v_{channel}_cal", f"ref_{channel}_t{CALIBRATION_TEMP_C}"
+    return math.log((nominal[forced] / nominal[tap]) / (sample[forced] / sample[tap]))
+
+
+def pair_error(sample, nominal, channel):
+    forced, current = f"v_{channel}_cal", f"i_{channel}_cal"
+    return math.log((sample[forced] / sample[current]) / (nominal[forced] / nominal[current]))
+
+
+def mirror_error(sample, nominal, channel, temp):
+    def ratio(run):
+        return run[f"mirror_{channel}_t{temp}"] / run[f"i_{channel}_t{temp}"]
+    return math.log(ratio(nominal) / ratio(sample))
+
+
+def capacitor_error(sample, nominal, channel):
+    return math.log(sample[f"cap_{channel}"] / nominal[f"cap_{channel}"])
+
+
+def inverter_error(sample, nominal, channel, temp):
+    key = f"vth_{channel}_t{temp}"
+    return math.log(sample[key] / nominal[key])
+
+
+def term_errors(sample, nominal, channel, temp):
+    return {
+        "ladder": ladder_error(sample, nominal, channel),
+        "amplifiers": amplifier_error(sample, nominal, channel, temp),
+        "mirrors": mirror_error(sample, nominal, channel, temp),
+        "capacitors": capacitor_error(sample, nominal, channel),
+        "inverters": inverter_error(sample, nominal, channel, temp),
+    }
+
+
+def calibration_terms(sample, nominal, channel):
+    """On the pair half the mirror, ramp and inverter are those of the 27 C run."""
+    terms = term_errors(sample, nominal, channel, CALIBRATION_TEMP_C)
+    terms["amplifiers"] = amplifier_calibration_error(sample, nominal, channel)
+    terms["pair"] = pair_error(sample, nominal, channel)
+    return terms
+
+
+def ramp_time(run, channel, temp):
+    tag = f"{channel}_t{temp}"
+    return run[f"cap_{channel}"] * run[f"vth_{tag}"] / run[f"mirror_{tag}"]
+
+
+def weights_c(nominal):
+    """Degrees per unit of log error between the channels, through the nominal slope."""
+    def difference(temp):
+        return ramp_time(nominal, "a", temp) - ramp_time(nominal, "b", temp)
+    low, high = FIT_TEMPS_C
+    slope = (difference(high) - difference(low)) / (high - low)
+    if slope <= 0:
+        raise measure.MeasurementError("the nominal ramp times do not part with temperature")
+    return {temp: ramp_time(nominal, "b", temp) / slope for temp in TEMPS_C}
+
+
+def trim_step(sample):
+    """One unit of the fine sub-ladder as a share of B's forced voltage."""
+    unit = (sample["ladder_code63"] - sample["ladder_code0"]) / (TRIM_CODES - 1)
+    if unit <= 0:
+        raise measure.MeasurementError("vlb does not rise with the fine code")
+    return unit / sample["ladder_ref_b"]
+
+
+def trim_lengthening(units, step):
+    """Log of B's ramp time factor with vlb raised by this many units."""
+    return -math.log(1 - units * step)
+
+
+def trim_search(offset, step):
+    """Code nearest to cancelling the offset, within the fine code range."""
+    low, high = -TRIM_START, TRIM_CODES - 1 - TRIM_START
+    units = max(low, min(high, round((1 - math.exp(-offset)) / step)))
+    candidates = [units + delta for delta in (-1, 0, 1) if low <= units + delta <= high]
+    return min(candidates, key=lambda candidate: abs(offset - trim_lengthening(candidate, step)))
+
+
+def trim_margin_units(offset_units):
+    """Distance of the offset before trim from the nearer end of the fine code range."""
+    return min(offset_units + TRIM_START, TRIM_CODES - 1 - TRIM_START - offset_units)
+
+
+def evaluate(sample, nominal):
+    weights = weights_c(nominal)
+    step = trim_step(sample)
+    calibration = {channel: calibration_terms(sample, nominal, channel) for channel in CHANNELS}
+    offsets = {name: calibration["a"][name] - calibration["b"][name] for name in calibration["a"]}
+    offset = sum(offsets.values())
+    offset_units = (1 - math.exp(-offset)) / step
+    units = trim_search(offset, step)
+    trimmed = trim_lengthening(units, step)
+
+    out, residuals = {}, {}
+    for temp in TEMPS_C:
+        terms_a = term_errors(sample, nominal, "a", temp)
+        terms_b = term_errors(sample, nominal, "b", temp)
+        tag = accuracy.label(temp)
+        for name in TERMS:
+            difference = terms_a[name] - terms_b[name]
+            out[f"{name}_before_{tag}_c"] = weights[temp] * difference
+            out[f"{name}_drift_{tag}_c"] = weights[temp] * (difference - offsets[name])
+        out[f"pair_drift_{tag}_c"] = -weights[temp] * offsets["pair"]
+        out[f"trim_left_{tag}_c"] = weights[temp] * (offset - trimmed)
+        residuals[temp] = weights[temp] * (sum(terms_a.values()) - sum(terms_b.values()) - trimmed)
+        out[f"residual_{tag}_c"] = residuals[temp]
+    out["pair_before_27_c"] = weights[CALIBRATION_TEMP_C] * offsets["pair"]
+    out["offset_before_c"] = weights[CALIBRATION_TEMP_C] * offset
+    out["offset_before_units"] = offset_units
+    out["trim_code"] = TRIM_START + units
+    out["trim_step_pct"] = 100 * step
+    out["trim_margin_units"] = trim_margin_units(offset_units)
+    out["residual_c"] = max(abs(value) for value in residuals.values())
+    return out
+
+
+def main():
+    try:
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        Path(netlist).read_text()
+        seed = os.environ["SIGNOFF_SEED"]
+    except (KeyError, OSError) as error:
+        sys.exit(f"mismatch: signoff's environment is incomplete: {error}")
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+    runs, cpu_s = {}, 0.0
+    try:
+        for kind, kind_header in (("sample", header), ("nominal", nominal_header(header))):
+            title = f"nictherm mismatch {kind}, seed {seed}"
+            folder, seconds = simulate(kind, workdir, deck_text(DECK, title, kind_header, netlist), pdk_root)
+            runs[kind] = bench_values(folder)
+            cpu_s += seconds
+            folder, seconds = simulate(f"{kind}_ladder", workdir,
+                                       deck_text(LADDER_DECK, title, kind_header, netlist), pdk_root)
+            runs[kind].update(raw_values((folder / "run.log").read_text(), LADDER_NAMES))
+            cpu_s += seconds
+        values = evaluate(runs["sample"], runs["nominal"])
+    except measure.MeasurementError as error:
+        sys.exit(f"mismatch: {error}")
+    values["cpu_s"] = cpu_s
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()
