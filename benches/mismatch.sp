@@ -21,11 +21,13 @@ rtap_h tap_h vh 1k
 rtap_l tap_l vl 1k
 rtap_lb tap_l vlb 1k
 
-* generators, with a probe in each force line
-xgen_a vdd 0 en vh vl a_pass a_sense_hi a_force_lo a_sense_lo gate_a gen
-xgen_b vdd 0 en vh vlb b_pass b_sense_hi b_force_lo b_sense_lo gate_b gen
+* generators, with a probe in each force line and in each mirror gate line
+xgen_a vdd 0 en vh vl a_pass a_sense_hi a_force_lo a_sense_lo a_gate gen
+xgen_b vdd 0 en vh vlb b_pass b_sense_hi b_force_lo b_sense_lo b_gate gen
 vmeter_a a_pass a_force_hi 0
 vmeter_b b_pass b_force_hi 0
+vgate_a a_gate gate_a 0
+vgate_b b_gate gate_b 0
 xres_a res_a_hi res_a_lo 0 res_a
 xres_b res_b_hi res_b_lo 0 res_b
 
@@ -50,6 +52,14 @@ set wr_singlescale
 set wr_vecnames
 wrdata sweep.txt vmeter_a#branch vmeter_b#branch res_a_hi res_a_lo res_b_hi res_b_lo vh vl vlb
 + xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b vprobe_a#branch vprobe_b#branch
+
+* leakage of the ramp nodes with the mirror gates lifted above vdd
+alter vgate_a dc=-0.6
+alter vgate_b dc=-0.6
+dc vprobe 0.52 0.6 0.002 temp -40 105 72.5
+wrdata leakage.txt vprobe_a#branch vprobe_b#branch
+alter vgate_a dc=0
+alter vgate_b dc=0
 
 * channels on the calibration pair at 27 C
 option temp=27

@@ -14,6 +14,7 @@ DECK = ROOT / "benches" / "mismatch.sp"
 LADDER_DECK = ROOT / "benches" / "mismatch_ladder.sp"
 LEVELS = (ROOT / "spice" / "gen.spice",)
 SWEEP_FILE = "sweep.txt"
+LEAKAGE_FILE = "leakage.txt"
 
 TEMPS_C = (-40, 27, 105)
 CALIBRATION_TEMP_C = 27
@@ -21,11 +22,12 @@ FIT_TEMPS_C = (-40, 105)
 TRIM_CODES = 64
 TRIM_START = 32
 CHANNELS = ("a", "b")
-TERMS = ("ladder", "amplifiers", "mirrors", "capacitors", "inverters")
+TERMS = ("ladder", "amplifiers", "mirrors", "leakage", "capacitors", "inverters")
 
 SWEEP_COLUMNS = ["v-sweep", "vmeter_a#branch", "vmeter_b#branch", "res_a_hi", "res_a_lo", "res_b_hi",
                  "res_b_lo", "vh", "vl", "vlb", "xcore.ramp_a", "xcore.ramp_b", "xcore.cross_a",
                  "xcore.cross_b", "vprobe_a#branch", "vprobe_b#branch"]
+LEAKAGE_COLUMNS = ["v-sweep", "vprobe_a#branch", "vprobe_b#branch"]
 LOG_NAMES = ["vdd", "cap_a", "cap_b", "i_a_cal", "i_b_cal", "v_a_cal", "v_b_cal"]
 LADDER_NAMES = ["ladder_ref_a", "ladder_ref_b", "ladder_code0", "ladder_code63"]
 
@@ -61,43 +63,57 @@ def crossing(xs, ys, level):
     for index in range(1, len(ys)):
         if ys[index - 1] >= level > ys[index]:
             share = (ys[index - 1] - level) / (ys[index - 1] - ys[index])
-            return xs[index - 1] + share * (xs[index] - xs[index - 1]), index - 1, share
+            return xs[index - 1] + share * (xs[index] - xs[index - 1])
     raise measure.MeasurementError("the threshold sweep does not cross the inverter threshold")
 
 
-def sweep_values(text, vdd):
-    """Channel currents, forced voltages, thresholds and mirror currents at each temperature."""
+def interpolate(xs, ys, x):
+    for index in range(1, len(xs)):
+        if xs[index - 1] <= x <= xs[index]:
+            share = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
+            return ys[index - 1] + share * (ys[index] - ys[index - 1])
+    raise measure.MeasurementError(f"{x:g} V lies outside the sweep")
+
+
+def table(text, columns, name):
+    """Rows of a wrdata table, one block of equal length for each temperature."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines or lines[0] != SWEEP_COLUMNS:
-        raise measure.MeasurementError("the threshold sweep has other columns than expected")
+    if not lines or lines[0] != columns:
+        raise measure.MeasurementError(f"the {name} has other columns than expected")
     try:
         rows = [[float(value) for value in line] for line in lines[1:]]
     except ValueError as error:
-        raise measure.MeasurementError(f"garbled threshold sweep: {error}") from error
-    if any(len(row) != len(SWEEP_COLUMNS) or not all(map(math.isfinite, row)) for row in rows):
-        raise measure.MeasurementError("a row of the threshold sweep is short or not finite")
+        raise measure.MeasurementError(f"garbled {name}: {error}") from error
+    if any(len(row) != len(columns) or not all(map(math.isfinite, row)) for row in rows):
+        raise measure.MeasurementError(f"a row of the {name} is short or not finite")
     points = len(rows) // len(TEMPS_C)
     if points < 2 or points * len(TEMPS_C) != len(rows):
-        raise measure.MeasurementError(f"the threshold sweep has {len(rows)} rows for {len(TEMPS_C)} temperatures")
+        raise measure.MeasurementError(f"the {name} has {len(rows)} rows for {len(TEMPS_C)} temperatures")
+    index = {column: position for position, column in enumerate(columns)}
+    return {temp: {column: [row[index[column]] for row in rows[block * points:(block + 1) * points]]
+                   for column in columns}
+            for block, temp in enumerate(TEMPS_C)}
 
-    column = {name: index for index, name in enumerate(SWEEP_COLUMNS)}
+
+def sweep_values(sweep_text, leakage_text, vdd):
+    """Channel currents, forced voltages, thresholds, ramp currents and ramp leakage at each temperature."""
+    sweep = table(sweep_text, SWEEP_COLUMNS, "threshold sweep")
+    leakage = table(leakage_text, LEAKAGE_COLUMNS, "leakage sweep")
     values = {}
-    for block, temp in enumerate(TEMPS_C):
-        block_rows = rows[block * points:(block + 1) * points]
-        first = block_rows[0]
+    for temp in TEMPS_C:
+        block, lifted = sweep[temp], leakage[temp]
         for channel, low_tap in (("a", "vl"), ("b", "vlb")):
             tag = f"{channel}_t{temp}"
-            ramp = [row[column[f"xcore.ramp_{channel}"]] for row in block_rows]
-            cross = [row[column[f"xcore.cross_{channel}"]] for row in block_rows]
-            mirror = [-row[column[f"vprobe_{channel}#branch"]] for row in block_rows]
-            threshold, index, share = crossing(ramp, cross, vdd / 2)
-            values[f"i_{tag}"] = first[column[f"vmeter_{channel}#branch"]]
-            values[f"v_{tag}"] = first[column[f"res_{channel}_hi"]] - first[column[f"res_{channel}_lo"]]
-            values[f"ref_{tag}"] = first[column["vh"]] - first[column[low_tap]]
+            ramp = block[f"xcore.ramp_{channel}"]
+            threshold = crossing(ramp, block[f"xcore.cross_{channel}"], vdd / 2)
+            values[f"i_{tag}"] = block[f"vmeter_{channel}#branch"][0]
+            values[f"v_{tag}"] = block[f"res_{channel}_hi"][0] - block[f"res_{channel}_lo"][0]
+            values[f"ref_{tag}"] = block["vh"][0] - block[low_tap][0]
             values[f"vth_{tag}"] = threshold
-            values[f"mirror_{tag}"] = mirror[index] + share * (mirror[index + 1] - mirror[index])
+            values[f"mirror_{tag}"] = -interpolate(ramp, block[f"vprobe_{channel}#branch"], threshold)
+            values[f"leak_{tag}"] = interpolate(lifted["v-sweep"], lifted[f"vprobe_{channel}#branch"], threshold)
     for name, value in values.items():
-        if value <= 0:
+        if value <= 0 and not name.startswith("leak_"):
             raise measure.MeasurementError(f"{name} is not positive ({value:g})")
     return values
 
@@ -128,7 +144,8 @@ def deck_text(deck, title, header, netlist):
 def simulate(name, workdir, text, pdk_root):
     folder = workdir / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / SWEEP_FILE).unlink(missing_ok=True)
+    for stale in (SWEEP_FILE, LEAKAGE_FILE):
+        (folder / stale).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(accuracy.spiceinit(pdk_root))
     (folder / "run.sp").write_text(text)
     # notes on stderr can split an echoed line when both streams share a file, so they are kept apart
@@ -145,9 +162,10 @@ def bench_values(folder):
     values = raw_values((folder / "run.log").read_text(), LOG_NAMES)
     try:
         sweep = (folder / SWEEP_FILE).read_text()
+        leakage = (folder / LEAKAGE_FILE).read_text()
     except OSError as error:
-        raise measure.MeasurementError(f"no threshold sweep in {folder}: {error}") from error
-    values.update(sweep_values(sweep, values["vdd"]))
+        raise measure.MeasurementError(f"a sweep is missing in {folder}: {error}") from error
+    values.update(sweep_values(sweep, leakage, values["vdd"]))
     return values
 
 
@@ -174,9 +192,19 @@ def pair_error(sample, nominal, channel):
 
 
 def mirror_error(sample, nominal, channel, temp):
+    """Mirror unit against its pass device, with the ramp leakage added back."""
     def ratio(run):
-        return run[f"mirror_{channel}_t{temp}"] / run[f"i_{channel}_t{temp}"]
+        tag = f"{channel}_t{temp}"
+        return (run[f"mirror_{tag}"] + run[f"leak_{tag}"]) / run[f"i_{tag}"]
     return math.log(ratio(nominal) / ratio(sample))
+
+
+def leakage_error(sample, nominal, channel, temp):
+    """Share of the mirror current lost on the ramp node."""
+    def share(run):
+        tag = f"{channel}_t{temp}"
+        return (run[f"mirror_{tag}"] + run[f"leak_{tag}"]) / run[f"mirror_{tag}"]
+    return math.log(share(sample) / share(nominal))
 
 
 def capacitor_error(sample, nominal, channel):
@@ -193,6 +221,7 @@ def term_errors(sample, nominal, channel, temp):
         "ladder": ladder_error(sample, nominal, channel),
         "amplifiers": amplifier_error(sample, nominal, channel, temp),
         "mirrors": mirror_error(sample, nominal, channel, temp),
+        "leakage": leakage_error(sample, nominal, channel, temp),
         "capacitors": capacitor_error(sample, nominal, channel),
         "inverters": inverter_error(sample, nominal, channel, temp),
     }
