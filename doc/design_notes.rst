@@ -166,3 +166,47 @@ Supply codes at the low-supply corner
    At the slow corner the corner's own supply is 1.08 V, so the accuracy bench put every check
    temperature into the 1.08 V set and then refused the sets as unequal. Only the fit
    temperatures go into the supply sets now, and a test covers the slow corner's case.
+
+Mismatch
+--------
+
+Figures in this section come from the mismatch bench at the typical corner on the schematic,
+20 samples of seeds 1 to 20, unless stated otherwise.
+
+Amplifier offset beyond the trim span
+   The channel offset before trim came out at 5.9 °C at 1σ (32 units of the fine trim), against
+   1.4 °C in the plan, and five samples fell outside the span of 64 codes by up to 41 units. The
+   amplifiers make nearly all of it (5.7 °C at 1σ). Over the 40 generators the forced voltage
+   moved by 15 mV at 1σ at the bottom tap (ota_p, 47 mV at worst) and 5.2 mV at the top tap
+   (ota_n), against 1.5 mV an amplifier. ota_p's NMOS loads (2 µm by 1 µm) run at a gm/ID of
+   21 against 5.7 in its PMOS input pair, so the loads' threshold mismatch (3.9 mV for the pair)
+   reaches the input 3.6 times larger. In ota_n the degeneration brings the input pair to an
+   effective 5.4 µS against 25 µS in its PMOS loads, a factor of 4.5. This is not fixed yet. The
+   loads need more area and a lower gm than the input pairs.
+
+Amplifier offset drift
+   The same offsets scale with gm ratios that move with temperature, so the 27 °C trim does not
+   hold them. Within the trim span the amplifiers alone left 0.78 °C at -40 °C and 0.48 °C at
+   105 °C at 1σ (1.8 °C at worst), against 0.04 °C in the plan, and the residual reached 1.3 °C
+   in a sample that trimmed normally. This is not fixed yet and goes with the entry above.
+
+Ramp leakage at 105 °C
+   The ramp reset switch (NMOS, 1 µm by 0.5 µm) leaks 4.5 nA at 105 °C with the ramp near its
+   threshold, 1.1% of channel A's 0.40 µA ramp current, against under 0.1% planned at the fast
+   corner. The two switches leak unequally, so the count moves by 0.27 °C at 1σ at 105 °C after
+   the trim (0.49 °C at worst), more than the mirrors' own drift (0.09 °C at -40 °C). This is not
+   fixed yet. A longer or stacked reset switch, or a lower-leakage device, is needed.
+
+Ramp crossings timed in a transient
+   The first bench timed each ramp to its inverter in a transient. On a 75 mV/µs ramp the
+   inverter output takes about 0.5 µs to fall, and the crossing, interpolated between time steps
+   of about 0.3 µs, moved by up to 0.8 °C between runs at reltol 1e-3 and 1e-4. The bench now
+   works in DC. A probe source holds both ramp nodes and is swept across the thresholds at -40,
+   27 and 105 °C, the inverter thresholds come from the static transfer, the probe current is
+   the ramp current, and a second sweep with the mirror gates lifted gives the ramp leakage. A
+   sample then takes about 8.5 CPU seconds instead of about 40.
+
+Simulator notes inside echoed figures
+   ngspice writes its notes to stderr, and with both streams in one file a gmin-stepping note
+   landed inside an echoed ``raw_`` line, so a figure was lost. The mismatch bench keeps the two
+   streams in separate files.
