@@ -14,7 +14,8 @@ ven en_s 0 {vdd}
 ren en_s en_d 1k
 xbuf_en en en_d vdd 0 sg13g2_buf_1
 
-* ladder taps at code 31.5, the ladder's own mismatch is simulated in mismatch_ladder.sp
+* ladder taps
+* the taps are fractions of vdd with vlb on vl, and mismatch_ladder.sp takes the ladder's own mismatch
 vtap_h tap_h 0 {0.75*vdd}
 vtap_l tap_l 0 {0.25*vdd}
 rtap_h tap_h vh 1k
