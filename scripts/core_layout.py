@@ -180,12 +180,13 @@ class Core:
 
         # buses: A in the outer gaps and the left column gap, B in the middle gap and the right column gap
         bottom = y0 - 6.5
-        a_right = x0 + 4 * pitch - 2.5 - side / 2 - 2.5 + side / 2
         self.rect(METAL[6], gap_x[0] - 1, gap_y[2] - 1, x0 + 4 * pitch + side / 2 + 1, gap_y[2] + 1)
         self.rect(METAL[6], gap_x[0] - 1, gap_y[0] - 1, x0 + 3 * pitch + side / 2 + 1, gap_y[0] + 1)
         self.rect(METAL[6], gap_x[0] - 1, bottom - 1, gap_x[0] + 1, gap_y[2] + 1)
-        self.rect(METAL[6], x0 + pitch + side / 2 - 1, gap_y[1] - 1, gap_x[4] + 1, gap_y[1] + 1)
-        self.rect(METAL[6], gap_x[4] - 1, bottom - 1, gap_x[4] + 1, gap_y[1] + 1)
+        # B runs on to the array's far corners so that both ramps carry the same top metal
+        self.rect(METAL[6], gap_x[0] + 4, gap_y[1] - 1, gap_x[4] + 1, gap_y[1] + 1)
+        self.rect(METAL[6], gap_x[4] - 1, bottom - 1, gap_x[4] + 1, y0 + 4 * pitch - 3)
+        self.rect(METAL[6], x0 + 3 * pitch + side / 2 + 3.5, gap_y[0] - 1, gap_x[4], gap_y[0] + 1)
         for net, x in (("ramp_a", gap_x[0]), ("ramp_b", gap_x[4])):
             self.via(x, bottom, 4, 6)
             self.drop(net, x, bottom)
@@ -240,14 +241,18 @@ class Core:
 
     # channel of metal3 tracks, one a net, between the device row and the upper blocks
 
-    def channel(self, y0, nets, ports):
+    def channel(self, y0, nets, ports, matched=()):
         pitch = 1.0
+        spans = {net: [x for n, x, _ in self.below + self.above if n == net] for net in nets}
+        longest = max((max(xs) - min(xs) for net, xs in spans.items() if net in matched), default=0)
         for k, net in enumerate(nets):
             y = y0 + k * pitch
             below = [(x, yb) for n, x, yb in self.below if n == net]
             above = [(x, ya) for n, x, ya in self.above if n == net]
-            xs = [x for x, _ in below + above]
-            self.rect(METAL[3], min(xs) - 0.5, y - 0.2, max(xs) + 0.5, y + 0.2)
+            xs = spans[net]
+            # matched nets get tracks of one length, the short one running on past its last via
+            end = max(max(xs), min(xs) + longest) if net in matched else max(xs)
+            self.rect(METAL[3], min(xs) - 0.5, y - 0.2, end + 0.5, y + 0.2)
             for x, yb in below:
                 self.rect(METAL[2], x - 0.1, yb, x + 0.1, y)
                 self.via(x, y, 2, 3)
@@ -339,12 +344,12 @@ def draw(build):
     core.std_row(x, LOGIC)
 
     # upper blocks over the channel
-    nets = list(dict.fromkeys(net for net, _, _ in core.below))
+    nets = list(dict.fromkeys(["ramp_a", "vss", "ramp_b"] + [net for net, _, _ in core.below]))
     nets += [net for net in ("pair_a_hi", "pair_a_lo", "pair_b_hi", "pair_b_lo") if net not in nets]
     top = 12 + len(nets) * 1.0
     x = core.ramps(0, top + 10)
     core.pair(x + 6, top + 4)
-    core.channel(12, nets, PORTS)
+    core.channel(12, nets, PORTS, matched=("ramp_a", "ramp_b"))
 
     library = gdstk.Library("nictherm_core")
     library.add(core.cell, *core.used.values())
