@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIG := signoff/nictherm.toml
 
-.PHONY: all rtl tables check-tables test unit logic demo signoff clean
+.PHONY: all rtl tables check-tables test unit logic demo signoff layout clean
 
 all: rtl
 
@@ -47,6 +47,13 @@ demo: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# the drawing script is quick and reads the kit, so it always runs
+layout:
+	$(PYTHON) scripts/core_layout.py --out build/layout/core.gds
+
+doc/core_layout.png: scripts/core_layout.py
+	$(PYTHON) scripts/core_layout.py --out build/layout/core.gds --png $@
 
 clean:
 	rm -rf build

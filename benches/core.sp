@@ -43,17 +43,22 @@ meas tran done_level_ab find v(done_ab) at=29.9u
 meas tran done_level_ba find v(done_ba) at=29.9u
 let pulse_ab_us = (fall_ab - rise_ab) * 1e6
 let pulse_ba_us = (fall_ba - rise_ba) * 1e6
-let pulse_match_pct = 200 * abs(pulse_ab_us - pulse_ba_us) / (pulse_ab_us + pulse_ba_us)
+let ramp_ab_us = (rise_ab - 1.001e-6) * 1e6
+let ramp_ba_us = (rise_ba - 1.001e-6) * 1e6
+let share_ab_pct = 100 * pulse_ab_us / ramp_ab_us
+let share_ba_pct = 100 * pulse_ba_us / ramp_ba_us
+let offset_pct = 100 * (pulse_ba_us - pulse_ab_us) / (ramp_ab_us + ramp_ba_us)
 let early_b_ab = level_ab gt half
 let early_b_ba = level_ba gt half
 let both_done = (done_level_ab gt half) and (done_level_ba gt half)
-let ramp_us = (rise_ab - 1.001e-6) * 1e6
 echo "pulse_ab_us = $&pulse_ab_us"
 echo "pulse_ba_us = $&pulse_ba_us"
-echo "pulse_match_pct = $&pulse_match_pct"
+echo "ramp_us = $&ramp_ab_us"
+echo "share_ab_pct = $&share_ab_pct"
+echo "share_ba_pct = $&share_ba_pct"
+echo "offset_pct = $&offset_pct"
 echo "sign_ab = $&early_b_ab"
 echo "sign_ba = $&early_b_ba"
 echo "done = $&both_done"
-echo "ramp_us = $&ramp_us"
 .endc
 .end
