@@ -14,6 +14,7 @@ ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 LABEL = 25
+TRACK = 0.6
 
 # kit pcells, one at a time
 PCELLS = {
@@ -44,12 +45,28 @@ target.write({path!r})
 """
 
 
-def kit_devices(path):
+PICTURE_SCRIPT = """
+import pya
+view = pya.LayoutView()
+view.load_layout({gds!r}, "sg13g2")
+view.load_layer_props({layers!r})
+view.max_hier()
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image({png!r}, 900, 560)
+"""
+
+
+def klayout(text):
     with tempfile.NamedTemporaryFile("w", suffix=".py") as script:
-        script.write(KLAYOUT_SCRIPT.format(pcells=PCELLS, path=str(path)))
+        script.write(text)
         script.flush()
         env = dict(os.environ, KLAYOUT_PATH=str(PDK / "libs.tech/klayout"))
         subprocess.run(["klayout", "-zz", "-r", script.name], check=True, env=env)
+
+
+def kit_devices(path):
+    klayout(KLAYOUT_SCRIPT.format(pcells=PCELLS, path=str(path)))
     cells = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
     # the ntap's buried layer fails NBL.a beside long devices and a plain well tie needs none
     cells["ntap"].filter([(32, 0)])
@@ -242,17 +259,16 @@ class Core:
     # channel of metal3 tracks, one a net, between the device row and the upper blocks
 
     def channel(self, y0, nets, ports, matched=()):
-        pitch = 1.0
         spans = {net: [x for n, x, _ in self.below + self.above if n == net] for net in nets}
         longest = max((max(xs) - min(xs) for net, xs in spans.items() if net in matched), default=0)
         for k, net in enumerate(nets):
-            y = y0 + k * pitch
+            y = y0 + k * TRACK
             below = [(x, yb) for n, x, yb in self.below if n == net]
             above = [(x, ya) for n, x, ya in self.above if n == net]
             xs = spans[net]
             # matched nets get tracks of one length, the short one running on past its last via
             end = max(max(xs), min(xs) + longest) if net in matched else max(xs)
-            self.rect(METAL[3], min(xs) - 0.5, y - 0.2, end + 0.5, y + 0.2)
+            self.rect(METAL[3], min(xs) - 0.5, y - 0.15, end + 0.5, y + 0.15)
             for x, yb in below:
                 self.rect(METAL[2], x - 0.1, yb, x + 0.1, y)
                 self.via(x, y, 2, 3)
@@ -261,7 +277,6 @@ class Core:
                 self.via(x, y, 3, 4)
             if net in ports:
                 self.cell.add(gdstk.Label(net, (snap(min(xs) - 0.3), snap(y)), layer=METAL[3][0], texttype=LABEL))
-        return y0 + len(nets) * pitch
 
 
 def cell_width(cell):
@@ -346,7 +361,7 @@ def draw(build):
     # upper blocks over the channel
     nets = list(dict.fromkeys(["ramp_a", "vss", "ramp_b"] + [net for net, _, _ in core.below]))
     nets += [net for net in ("pair_a_hi", "pair_a_lo", "pair_b_hi", "pair_b_lo") if net not in nets]
-    top = 12 + len(nets) * 1.0
+    top = 12 + len(nets) * TRACK
     x = core.ramps(0, top + 10)
     core.pair(x + 6, top + 4)
     core.channel(12, nets, PORTS, matched=("ramp_a", "ramp_b"))
@@ -359,12 +374,17 @@ def draw(build):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/layout/core.gds")
-    out = Path(parser.parse_args().out)
+    parser.add_argument("--png", help="also draw a picture of the layout")
+    arguments = parser.parse_args()
+    out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     library = draw(out.parent)
     library.write_gds(str(out))
     (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
     print(f"core: {x1 - x0:.1f} um x {y1 - y0:.1f} um")
+    if arguments.png:
+        layers = PDK / "libs.tech/klayout/tech/sg13g2.lyp"
+        klayout(PICTURE_SCRIPT.format(gds=str(out.resolve()), layers=str(layers), png=str(Path(arguments.png).resolve())))
 
 
 if __name__ == "__main__":
