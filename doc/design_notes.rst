@@ -166,3 +166,43 @@ Supply codes at the low-supply corner
    At the slow corner the corner's own supply is 1.08 V, so the accuracy bench put every check
    temperature into the 1.08 V set and then refused the sets as unequal. Only the fit
    temperatures go into the supply sets now, and a test covers the slow corner's case.
+
+Layout
+------
+
+The core is drawn by ``scripts/core_layout.py`` (``make layout``) and measures 357.8 µm by
+195.1 µm (69 810 µm²). The ramp array and the calibration pair sit above a channel of metal3
+tracks, one a net, and the transistors and kit cells sit in one row below it. Figures below come
+from ``signoff run signoff/core.toml`` on the extracted netlist.
+
+Buried layer of the well ties
+   KLayout's deck reported NBL.a at the ntap1 ties of the mirror and threshold PMOS, where the
+   PCell's nBuLay (32/0) was narrower than 1 µm after merging. The ties are plain n+ taps in the
+   well, so the script drops that layer from the tap cell.
+
+Metal3 area in via stacks
+   The metal3 pads in the middle of the metal2-to-metal4 risers were 0.29 µm square, under the
+   0.144 µm² of M3.d. Pads inside a stack are now 0.4 µm square.
+
+Latch-up distance of the mirror
+   The 20 µm mirror PMOS had its far end more than 20 µm from its only well tie (LU.a). Devices
+   longer than 10 µm now get a second tie on the drain side.
+
+Series links of the calibration pair
+   The first drawing linked channel B's segments at the wrong ends, so LVS found six rppd
+   pieces after merging instead of two. Links now alternate ends by their place in the chain, the
+   same way for both halves, with metal1 between neighbours and metal2 over the other half.
+
+Unequal ramp wiring
+   Channel A's ramp reaches the outer gaps of the array and a longer metal3 track, and carried
+   148 fF of wiring against 103 fF on ramp_b. That is a channel offset of about 0.6% of the ramp
+   time, which the trim would have to absorb. B's top-metal bus now runs on to the far corners of
+   the array and the two ramp tracks have one length, which gives 152 fF and 146 fF and an
+   offset of 0.09 to 0.11% at the three corners.
+
+Edge-order flip-flop jumped state
+   With ngspice's own truncation tolerance of 7, the extracted core's flip-flop jumped to the
+   other state in a single 1.2 ns step while channel B's sharpening inverter switched, and the
+   sign came out wrong at the typical corner. A 1 ns step limit kept the state at 7.6 times the
+   CPU. The core bench runs with trtol=3, which keeps it for 20% more CPU. The whole-circuit
+   decks carry XSPICE devices, so ngspice holds their tolerance at 1.

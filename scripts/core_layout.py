@@ -10,7 +10,7 @@ import gdstk
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = PDK / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
-ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 LABEL = 25
@@ -88,12 +88,11 @@ class Core:
     def rect(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *layer))
 
-    def place(self, source, x, y, rotation=0, x_reflection=False):
+    def place(self, source, x, y):
         self.used[source.name] = source
-        self.cell.add(gdstk.Reference(source, (snap(x), snap(y)), rotation=rotation, x_reflection=x_reflection))
+        self.cell.add(gdstk.Reference(source, (snap(x), snap(y))))
 
     def via(self, x, y, low, high):
-        """A via stack from metal low up to metal high."""
         for level in range(low, high):
             size, pad = (0.42, 1.0) if level == 5 else (0.19, 0.29 if level == low else 0.4)
             top = 2.0 if level == 5 else 0.29 if level + 1 == high else 0.4
@@ -101,13 +100,13 @@ class Core:
             self.rect(METAL[level], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
             self.rect(METAL[level + 1], x - top / 2, y - top / 2, x + top / 2, y + top / 2)
 
+    # device row terminals, reached from the channel on metal2
     def stub(self, net, x, y):
-        """A terminal of the device row, reached from the channel by metal2."""
         self.via(x, y, 1, 2)
         self.below.append((net, snap(x), snap(y)))
 
+    # upper block terminals, reached on metal4
     def drop(self, net, x, y):
-        """A terminal of the upper blocks, reached from the channel by metal4."""
         self.above.append((net, snap(x), snap(y)))
 
     # device row
@@ -115,7 +114,6 @@ class Core:
     def mos(self, kind, x, drain, gate, source, body):
         device = self.devices[kind]
         self.place(device, x, 0)
-        (_, _), (_, top) = device.bounding_box()
         strips = sorted((p for p in device.polygons if (p.layer, p.datatype) == METAL[1]), key=lambda p: p.bounding_box()[0][0])
         left, right = strips[0].bounding_box(), strips[-1].bounding_box()
         poly = [p.bounding_box() for p in device.polygons if (p.layer, p.datatype) == POLY][0]
@@ -124,8 +122,7 @@ class Core:
         length = poly[1][0] - poly[0][0]
 
         # gate contact above the channel end
-        neck = min(length, 0.3) / 2
-        self.rect(POLY, gate_x - max(neck, length / 2), width + 0.1, gate_x + max(neck, length / 2), width + 0.3)
+        self.rect(POLY, gate_x - length / 2, width + 0.1, gate_x + length / 2, width + 0.3)
         self.rect(POLY, gate_x - 0.15, width + 0.3, gate_x + 0.15, width + 0.63)
         self.rect(CONT, gate_x - 0.08, width + 0.4, gate_x + 0.08, width + 0.56)
         self.rect(METAL[1], gate_x - 0.18, width + 0.3, gate_x + 0.18, width + 0.66)
@@ -154,8 +151,6 @@ class Core:
         return end + 5.5
 
     def std_row(self, x, instances):
-        """Kit cells abutted in one row; pins are given as {pin: net}."""
-        start = x
         for name, pins in instances:
             cell = self.stdcells[name]
             self.place(cell, x, 0)
@@ -163,7 +158,8 @@ class Core:
                 if label.text in pins:
                     self.stub(pins[label.text], *pin_via(cell, label, x))
             x += cell_width(cell)
-        for rail, y in (("vss", 0.0), ("vdd", 3.78)):
+        # rails run on past the row to their own stubs
+        for y in (0.0, 3.78):
             self.rect(METAL[1], x - 0.5, y - 0.22, x + 2.5, y + 0.22)
         self.stub("vss", x + 2.1, 0.0)
         self.stub("vdd", x + 1.2, 3.78)
@@ -190,12 +186,12 @@ class Core:
                               max(cx, ex) + 1 * (dx == 0), max(cy, ey) + 1 * (dy == 0))
                     self.rect(VIA[5], vx - 0.21, vy - 0.21, vx + 0.21, vy + 0.21)
                 else:
-                    # A: upper row up, lower row down; B towards the middle gap
+                    # A units reach the outer gaps and B units the middle one
                     up = (r == 2) == (kind == "A")
                     target = gap_y[r] if up else gap_y[r - 1]
                     self.rect(METAL[6], cx - 1, min(cy, target - 1), cx + 1, max(cy, target + 1))
 
-        # buses: A in the outer gaps and the left column gap, B in the middle gap and the right column gap
+        # ramp buses, A on the left and B on the right
         bottom = y0 - 6.5
         self.rect(METAL[6], gap_x[0] - 1, gap_y[2] - 1, x0 + 4 * pitch + side / 2 + 1, gap_y[2] + 1)
         self.rect(METAL[6], gap_x[0] - 1, gap_y[0] - 1, x0 + 3 * pitch + side / 2 + 1, gap_y[0] + 1)
@@ -284,8 +280,8 @@ def cell_width(cell):
     return boundary[1][0] - boundary[0][0]
 
 
+# via1 spot on a pin's metal1 nearest its label, with room for the enclosure
 def pin_via(cell, label, offset):
-    """A via1 spot on the pin's metal1, nearest the label, with room for its enclosure."""
     shapes = [p for p in cell.polygons if (p.layer, p.datatype) == METAL[1] and p.contain(label.origin)]
     lx, ly = label.origin
     best = None
@@ -302,7 +298,6 @@ def pin_via(cell, label, offset):
     if best is None:
         raise SystemExit(f"no via spot on pin {label.text} of {cell.name}")
     return best[1] + offset, best[2]
-
 
 
 PORTS = ("vdd vss cal cal_n run gate_a gate_b a_force_hi a_sense_hi a_force_lo a_sense_lo b_force_hi b_sense_hi "
