@@ -195,7 +195,7 @@ Series links of the calibration pair
 
 Unequal ramp wiring
    Channel A's ramp reaches the outer gaps of the array and a longer metal3 track, and carried
-   148 fF of wiring against 103 fF on ramp_b. That is a channel offset of about 0.6% of the ramp
+   148 fF of wiring against 103 fF on ramp_b. That is a channel offset of about 0.55% of the ramp
    time, which the trim would have to absorb. B's top-metal bus now runs on to the far corners of
    the array and the two ramp tracks have one length, which gives 152 fF and 146 fF and an
    offset of 0.09 to 0.11% at the three corners.
@@ -203,6 +203,7 @@ Unequal ramp wiring
 Edge-order flip-flop jumped state
    With ngspice's own truncation tolerance of 7, the extracted core's flip-flop jumped to the
    other state in a single 1.2 ns step while channel B's sharpening inverter switched, and the
-   sign came out wrong at the typical corner. A 1 ns step limit kept the state at 7.6 times the
-   CPU. The core bench runs with trtol=3, which keeps it for 20% more CPU. The whole-circuit
-   decks carry XSPICE devices, so ngspice holds their tolerance at 1.
+   sign came out wrong at the typical corner. A 1 ns step limit kept the state at about eight
+   times the CPU. The core bench runs with trtol=3, which keeps it for about 20% more CPU. The
+   whole-circuit decks with the co-simulated controller carry XSPICE devices, so ngspice holds
+   their tolerance at 1.
