@@ -197,8 +197,8 @@ Unequal ramp wiring
    Channel A's ramp reaches the outer gaps of the array and a longer metal3 track, and carried
    148 fF of wiring against 103 fF on ramp_b. That is a channel offset of about 0.55% of the ramp
    time, which the trim would have to absorb. B's top-metal bus now runs on to the far corners of
-   the array and the two ramp tracks have one length, which gives 152 fF and 146 fF and an
-   offset of 0.09 to 0.11% at the three corners.
+   the array and into the free ends of A's gaps, and the two ramp tracks have one length. The
+   ramps now carry 163 fF and 160 fF, and the offset is 0.035 to 0.046% at the three corners.
 
 Edge-order flip-flop jumped state
    With ngspice's own truncation tolerance of 7, the extracted core's flip-flop jumped to the

@@ -200,6 +200,7 @@ class Core:
         self.rect(METAL[6], gap_x[0] + 4, gap_y[1] - 1, gap_x[4] + 1, gap_y[1] + 1)
         self.rect(METAL[6], gap_x[4] - 1, bottom - 1, gap_x[4] + 1, y0 + 4 * pitch - 3)
         self.rect(METAL[6], x0 + 3 * pitch + side / 2 + 3.5, gap_y[0] - 1, gap_x[4], gap_y[0] + 1)
+        self.rect(METAL[6], x0 + 4 * pitch + side / 2 + 3.5, gap_y[2] - 1, gap_x[4], gap_y[2] + 1)
         for net, x in (("ramp_a", gap_x[0]), ("ramp_b", gap_x[4])):
             self.via(x, bottom, 4, 6)
             self.drop(net, x, bottom)
