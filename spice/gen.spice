@@ -57,15 +57,15 @@ xoffp bias_p en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xoffg gate_p en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire loads
-cw_vdd vdd vss 36.2f
+cw_vdd vdd vss 61.6f
 cw_en en vss 36.2f
 cw_vh vh vss 16.2f
 cw_vl vl vss 16.2f
-cw_force_hi force_hi vss 16.2f
+cw_force_hi force_hi vss 52.4f
 cw_sense_hi sense_hi vss 16.2f
 cw_force_lo force_lo vss 19.8f
 cw_sense_lo sense_lo vss 16.2f
-cw_gate_p gate_p vss 28.0f
+cw_gate_p gate_p vss 57.2f
 cw_en_n en_n vss 19.8f
 cw_bias_n bias_n vss 30.3f
 cw_gate_n gate_n vss 16.2f
