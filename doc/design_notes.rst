@@ -167,6 +167,65 @@ Cascode gate of the oscillator mirrors
    period moved by 7.75% between 1.08 and 1.32 V. The gate now sits at VDD/4 from an rhigh
    divider, which gives 0.99% at the typical corner and 2.06% at the fast corner.
 
+Oscillator supply shift after the flip counter
+   With half the ramp current from 4 µm by 10 µm mirror units, the period moves by 1.84% at the
+   typical corner and 2.52% at the fast corner between 1.08 and 1.32 V (0.35% at the slow
+   corner), against 1.02% and 2.10% before, in the osc bench. The threshold ratio of the
+   l = 1 µm inverter rises with supply, and the shorter mirror units follow their drain voltage
+   more than the 20 µm pass unit does. The row osc_supply_shift stays unmet; the supply row of
+   the accuracy bench is the figure that counts.
+
+Comparator delay after the flip counter
+   Dropping the gain inverter and the set inverter, so that the feedback stage drives the NOR
+   latch directly, brought the delay share to 3.80%, 5.55% and 3.48% at the typical, slow and
+   fast corners (6.9%, 8.7% and 6.3% before), against the 3% target, in the osc bench. The rest
+   is the l = 1 µm threshold inverter, whose length the core's inverter sets.
+
+Simulation cost
+---------------
+
+Where a conversion's time goes
+   The first whole circuit spent nearly all of a conversion in the oscillator. An
+   oscillator deck (generator O, ladder, res_o and the oscillator, one adc_bridge on osc_clk so
+   that ngspice holds the truncation tolerance at 1 as in the whole circuit) was run for 1 µs of
+   enable at 27 °C, with a 100 ns maximum step as in the system deck. CPU is one ngspice thread on
+   the machine that made every figure of this section.
+
+   ========================================  =======  ========  =========  ==============
+   Oscillator                                reltol   flip, ns  points a   CPU s a count
+                                                                flip
+   ========================================  =======  ========  =========  ==============
+   first oscillator, two flips a count       1e-4     6.3       133        1.82
+   twelve units, every flip counted          1e-4     14.03     134        0.87
+   the same                                  1e-3     14.00     59         0.63
+   the same, xtrtol 7                        1e-4     14.01     70         0.65
+   the same, xtrtol 2 or 3                   1e-3     9.6, 10.3 (wrong)    --
+   the same, method trap                     1e-3     12.7 (wrong)         --
+   ten mirror units a ramp                   1e-3     16.7      60         0.57
+   ten units, larger reset switches          1e-3     17.2      66         0.68
+   ten units, no gain and set inverters      1e-3     16.4      44         0.42
+   ========================================  =======  ========  =========  ==============
+
+   Inside a flip at reltol 1e-3, about 8 points go to the ramp, 13 to the crossing chain from the
+   threshold inverter to the latch, 15 to the ramp reset and the chain's recovery, and the rest to
+   the step growing back by at most a factor of two a point. A looser truncation tolerance or the
+   trapezoidal rule step over the crossing and shorten the flip by 5 to 30%, so only the relative
+   tolerance was loosened, and only in conversions from a stored code.
+
+Timestep too small in the extracted core's calibration
+   The system deck at the typical corner stopped at 63.4 µs, inside the trim search, with a
+   timestep too small, when it ran at reltol 1e-3 with the extracted core. The schematic core at
+   1e-3 and the extracted core at 1e-4 both finished with the trim found and 0 LSB after it. The
+   calibrating runs therefore keep the configuration's 1e-4, and the accuracy bench sets 1e-3 only
+   in its cal_skip conversions.
+
+Twenty pass instances
+   Splitting each generator's pass device into twenty instances gave it twenty independent
+   mismatch draws, but added 57 PSP devices to the whole circuit, about 15% more device
+   evaluations a timepoint. The kit scales the mismatch of one ng = 20 device by its whole gate
+   area, which the mismatch bench found to give nearly the same spread, so the pass device is one
+   instance again.
+
 Controller and co-simulation
 ----------------------------
 

@@ -91,3 +91,44 @@ that it is still to come.
      - ``osc`` bench (rows osc_first_edge, osc_count_under, osc_count_over): the first edge
        comes at 0.515 to 0.519 T_osc, and enable pulses of 0.4 and 0.6 T_osc give counts of 0
        and 1 at every corner.
+   * - F1
+     - On a slower machine the first whole circuit's CI ran 60 minutes and failed, because a
+       conversion spent about 270 timepoints an oscillator period at reltol 1e-4 on 373 MOS
+       (730 CPU s for the tt 105 °C conversion run, code 241, on the machine of the README's
+       figures).
+     - high
+     - Every latch flip is counted (a rise and a fall Gray counter gated by pulse), the ramp A
+       preset puts the first flip half a flip after enable, the gain and set inverters are gone
+       from the oscillator, the flip is about 16 ns, and cal_skip conversions run at reltol 1e-3.
+       The accuracy bench runs as many ngspice processes as signoff gives it cores.
+     - The accuracy bench's printed CPU and the README's side-by-side table; the clean-clone CI
+       run.
+   * - F2
+     - No block carried an estimated wire load.
+     - high
+     - One rule (0.1 fF/µm, 0.5 s √n of route a net) written in doc/design_notes.rst and applied
+       by scripts/area.py to every block that is not drawn, under ``* wire loads``; the drawn
+       core carries its extracted wiring instead.
+     - Every bench of signoff/nictherm.toml, run with the loads in.
+   * - F3
+     - Generator O drove sixty 8 µm by 20 µm mirror units, which forced a 30 pF Miller capacitor
+       into ota_n.
+     - medium
+     - The oscillator's mirrors are eleven 4 µm by 10 µm units a ramp, and ota_n's Miller
+       capacitor is 15 pF with a halved tail and doubled degeneration. 9.6 pF left generator B
+       with 0.5° at ss, 1.32 V and -40 °C.
+     - ``loop_a``, ``loop_b``, ``loop_o`` rows at every corner (at least 68.5°) and the
+       crossing corners (at least 60.9°); the block-area table in the README.
+   * - F4
+     - The supply row held 0.06 °C of margin at the slow corner.
+     - medium
+     - The shorter comparator chain cut the delay share to 3.5 to 5.6%. The period's own supply
+       shift grew (1.84% at tt, 2.52% at fast) and stays pending.
+     - ``accuracy`` row supply at every corner; ``osc`` rows osc_delay_share and
+       osc_supply_shift (pending).
+   * - F5
+     - .ci/run installed nothing and did not check for verilator.
+     - low
+     - .ci/run installs pytest, numpy and gdstk from PyPI, installs missing tools from Debian's
+       packages, and stops with the name of any tool or kit it can't get.
+     - The clean-clone CI run.

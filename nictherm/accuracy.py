@@ -15,7 +15,7 @@ DECK = ROOT / "benches" / "system.sp"
 CONFIG = ROOT / "signoff" / "nictherm.toml"
 SUPPLIES_V = (1.08, 1.32)
 CALIBRATION_TEMP_C = 27.0
-PROCESSES = 4
+CONVERSION_OPTIONS = ".option reltol=1e-3"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -58,7 +58,11 @@ def deck_text(header, netlist, run, pdk_root):
     if settings:
         raise measure.MeasurementError("benches/system.sp lacks .param " + ", ".join(settings))
     text = inline("\n".join(body))
-    return "\n".join([f"nictherm accuracy run {run.name}", *kept,
+    # conversions from a stored code take reltol 1e-3, which halves the timepoints of every
+    # oscillator flip; the calibration keeps the header's, since the extracted core's
+    # search stopped there on a timestep too small
+    loose = [CONVERSION_OPTIONS] if run.skip else []
+    return "\n".join([f"nictherm accuracy run {run.name}", *kept, *loose,
                       f".temp {run.temp:g}", f".param vdd={run.vdd:g}",
                       f".include {netlist}", *[f".include {path}" for path in leaf_cells()],
                       f".include {pdk_root}/{STDCELLS}", text, ""])
@@ -91,16 +95,29 @@ def simulate(run, workdir, header, netlist, pdk_root):
     return run
 
 
-def plan(corner_vdd, trim):
+def extracted_core(netlist_text):
+    """True when the netlist's core is an extraction: numbered devices and wiring capacitors."""
+    match = re.search(r"^\.subckt\s+core\s.*?^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise measure.MeasurementError("the netlist holds no core")
+    body = match.group(0)
+    wiring = re.search(r"^Cw\d+\s", body, re.MULTILINE)
+    drawn_names = re.search(r"^xramp_a1\s", body, re.IGNORECASE | re.MULTILINE)
+    return bool(wiring) and not drawn_names
+
+
+def plan(corner_vdd, trim, supplies=True):
     runs = [Run(f"t{temp:g}", temp, corner_vdd, 1, trim, "120u")
             for temp in measure.CHECK_TEMPS_C if temp != CALIBRATION_TEMP_C]
+    if not supplies:
+        return runs
     for vdd in SUPPLIES_V:
         if abs(vdd - corner_vdd) > 1e-6:
             runs += [Run(f"t{temp:g}_v{vdd:g}", temp, vdd, 1, trim, "120u") for temp in measure.FIT_TEMPS_C]
     return runs
 
 
-def evaluate(calibration, runs, corner_vdd):
+def evaluate(calibration, runs, corner_vdd, supplies=True):
     codes = {CALIBRATION_TEMP_C: calibration.figures["code"]}
     supply = {vdd: {} for vdd in SUPPLIES_V}
     for run in runs:
@@ -115,7 +132,7 @@ def evaluate(calibration, runs, corner_vdd):
         "resolution_c_per_lsb": measure.resolution_c_per_lsb(codes),
         "conversion_max_us": max([calibration.figures["conversion_us"]] +
                                  [run.figures["conversion_us"] for run in runs if abs(run.vdd - corner_vdd) < 1e-6]),
-        "code_shift_c": measure.code_shift_c(supply[SUPPLIES_V[0]], supply[SUPPLIES_V[1]], slope),
+        "code_shift_c": measure.code_shift_c(supply[SUPPLIES_V[0]], supply[SUPPLIES_V[1]], slope) if supplies else None,
         "slope_c_per_lsb": slope,
         "trim": calibration.figures["trim"],
         "offset_before_lsb": calibration.figures["offset_before_lsb"],
@@ -146,17 +163,23 @@ def main():
     except (KeyError, OSError, ValueError) as error:
         sys.exit(f"accuracy: signoff's environment is incomplete: {error}")
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    extracted = "--extracted" in sys.argv[1:]
 
     try:
+        if extracted and not extracted_core(Path(netlist).read_text()):
+            raise measure.MeasurementError("the core in the netlist is not the extracted one")
         calibration = simulate(Run("cal27", CALIBRATION_TEMP_C, corner_vdd, 0, 32, "320u"),
                                workdir, header, netlist, pdk_root)
-        runs = plan(corner_vdd, calibration.figures["trim"])
-        with ThreadPoolExecutor(PROCESSES) as pool:
+        runs = plan(corner_vdd, calibration.figures["trim"], supplies=not extracted)
+        # signoff hands each command its cores through OMP_NUM_THREADS
+        with ThreadPoolExecutor(max(1, int(os.environ.get("OMP_NUM_THREADS", "1")))) as pool:
             list(pool.map(lambda run: simulate(run, workdir, header, netlist, pdk_root), runs))
-        values = evaluate(calibration, runs, corner_vdd)
+        values = evaluate(calibration, runs, corner_vdd, supplies=not extracted)
     except measure.MeasurementError as error:
         sys.exit(f"accuracy: {error}")
     for name, value in values.items():
+        if value is None:
+            continue
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 

@@ -5,29 +5,11 @@ xinv en_n en vdd vss sg13g2_inv_1
 xotan vdd vss sense_hi vh gate_p bias_n en ota_n
 xotap vdd vss sense_lo vl gate_n bias_p en ota_p
 
-* pass devices, twenty 8u units matched to the ramp mirror unit
-* the units are separate instances because fingers or copies of one instance share a single
-* mismatch draw, and the pass device must average twenty draws against the mirror's one
-xpass1 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass2 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass3 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass4 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass5 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass6 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass7 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass8 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass9 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass10 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass11 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass12 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass13 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass14 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass15 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass16 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass17 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass18 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass19 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-xpass20 force_hi gate_p vdd vdd sg13_lv_pmos w=8u l=20u
+* pass devices, twenty 8u fingers matched to the ramp mirror unit
+* one device with ng=20 keeps the unit's model bin, and the kit scales its mismatch by the
+* whole gate area, which is the spread of twenty units averaged, at a twentieth of the
+* device evaluations of twenty instances
+xpass force_hi gate_p vdd vdd sg13_lv_pmos w=160u l=20u ng=20
 xpassn force_lo gate_n vss vss sg13_lv_nmos w=8u l=2u
 
 * 5 pF on force_lo makes the low loop integrate on this node, so ota_p crosses over in the
@@ -57,15 +39,15 @@ xoffp bias_p en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xoffg gate_p en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire loads
-cw_vdd vdd vss 61.6f
+cw_vdd vdd vss 36.2f
 cw_en en vss 36.2f
 cw_vh vh vss 16.2f
 cw_vl vl vss 16.2f
-cw_force_hi force_hi vss 52.4f
+cw_force_hi force_hi vss 16.2f
 cw_sense_hi sense_hi vss 16.2f
 cw_force_lo force_lo vss 19.8f
 cw_sense_lo sense_lo vss 16.2f
-cw_gate_p gate_p vss 57.2f
+cw_gate_p gate_p vss 28.0f
 cw_en_n en_n vss 19.8f
 cw_bias_n bias_n vss 30.3f
 cw_gate_n gate_n vss 16.2f

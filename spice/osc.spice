@@ -4,7 +4,7 @@
 xen_n en_n en vdd vss sg13g2_inv_1
 xen_p en_p en_n vdd vss sg13g2_inv_1
 
-* ramp currents, 5.5 uA each, so a flip takes about 15 ns
+* ramp currents, 5.5 uA each, so a flip takes about 16 ns
 * quarter-area units at the pass unit's w/l, since their mismatch only scales T_osc,
 * which the per-die fit removes, and they are most of gate_o's load
 xmirror_a source_a gate_o vdd vdd sg13_lv_pmos w=4u l=10u m=11
@@ -49,7 +49,8 @@ xthreshold_bp cross_b ramp_b vdd vdd sg13_lv_pmos w=4u l=1u
 * sense stage
 * the inverter has resistive feedback, so cross_a and cross_b stay near its
 * switching point and the slow threshold inverter never has to slew its output,
-* and the feedback opens while en is low, so no stage then carries current
+* and the feedback opens while en is low, so only threshold inverter a, at the preset,
+* then carries a few microamps
 xsense_an sense_a cross_a vss vss sg13_lv_nmos w=1u l=0.13u
 xsense_ap sense_a cross_a vdd vdd sg13_lv_pmos w=2u l=0.13u
 xfeedback_a loop_a cross_a vss rhigh w=0.5u l=18u
@@ -61,11 +62,41 @@ xfeedback_b loop_b cross_b vss rhigh w=0.5u l=18u
 xpass_bn loop_b en_p sense_b vss sg13_lv_nmos w=1u l=0.13u
 xpass_bp loop_b en_n sense_b vdd sg13_lv_pmos w=1u l=0.13u
 
+* latch reset, about 1 ns after en falls
+* the controller gates its flip counters with pulse, so the edge that this reset can put on
+* osc_clk must come well after pulse has fallen at the counters
+xlate_1 late_p en_n vss vss sg13_lv_nmos w=0.3u l=2u
+xlate_2 late_p en_n vdd vdd sg13_lv_pmos w=0.6u l=2u
+xlate_3 late_n late_p vss vss sg13_lv_nmos w=0.3u l=2u
+xlate_4 late_n late_p vdd vdd sg13_lv_pmos w=0.6u l=2u
+
 * set-reset latch
 * each crossing releases the other ramp through one nor gate
-xlatch_a hold_a sense_b hold_b en_n vdd vss sg13g2_nor3_1
+xlatch_a hold_a sense_b hold_b late_n vdd vss sg13g2_nor3_1
 xlatch_b hold_b sense_a hold_a vdd vss sg13g2_nor2_1
 
 xout osc_clk hold_a vdd vss sg13g2_buf_1
 
+* wire loads
+cw_vdd vdd vss 14.2f
+cw_gate_o gate_o vss 7.8f
+cw_en en vss 6.4f
+cw_osc_clk osc_clk vss 6.4f
+cw_en_n en_n vss 11.9f
+cw_en_p en_p vss 7.8f
+cw_source_a source_a vss 6.4f
+cw_source_b source_b vss 6.4f
+cw_ramp_a ramp_a vss 11.0f
+cw_cascode cascode vss 10.1f
+cw_ramp_b ramp_b vss 11.0f
+cw_hold_a hold_a vss 9.0f
+cw_hold_b hold_b vss 7.8f
+cw_preset preset vss 6.4f
+cw_preset_mid preset_mid vss 6.4f
+cw_cross_a cross_a vss 10.1f
+cw_cross_b cross_b vss 10.1f
+cw_sense_a sense_a vss 10.1f
+cw_loop_a loop_a vss 7.8f
+cw_sense_b sense_b vss 10.1f
+cw_loop_b loop_b vss 7.8f
 .ends osc

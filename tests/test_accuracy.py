@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from nictherm import accuracy
@@ -79,3 +81,19 @@ def test_evaluate_at_a_corner_on_the_low_supply():
     assert values["code_shift_c"] == pytest.approx(2 * slope)
     assert values["code_m40_108"] == -255 and values["code_m40_132"] == -257
     assert values["error_0_c"] == pytest.approx(slope * (255 - 136) - 40)
+
+
+def test_extracted_core_is_told_from_the_schematic():
+    cases = Path(__file__).parent / "cases"
+    assert accuracy.extracted_core((cases / "core_extracted.spice").read_text())
+    assert not accuracy.extracted_core((cases / "core_schematic.spice").read_text())
+
+
+def test_extracted_core_needs_a_core():
+    with pytest.raises(MeasurementError):
+        accuracy.extracted_core(".subckt osc vdd vss\nCw0 a b 1f\n.ends osc\n")
+
+
+def test_plan_without_supplies_converts_the_check_temperatures_only():
+    names = [run.name for run in accuracy.plan(1.2, 31, supplies=False)]
+    assert names == ["t-40", "t0", "t70", "t105"]
