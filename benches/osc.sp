@@ -42,7 +42,7 @@ xload count count_n osc_clk count_n vdd vdd 0 sg13g2_dfrbp_1
 vprobe probe_src 0 pwl(0 {0.35*vdd} 0.2u {0.35*vdd} 1.9u {0.6*vdd})
 rprobe probe_src probe 1k
 xprobe_n probe_out probe 0 0 sg13_lv_nmos w=1u l=1u
-xprobe_p probe_out probe vdd vdd sg13_lv_pmos w=4u l=1u
+xprobe_p probe_out probe vdd vdd sg13_lv_pmos w=2.5u l=1u
 
 .control
 save vdd en osc_clk probe probe_out gate_o xosc.ramp_a xosc.ramp_b i(vosc)
@@ -67,6 +67,12 @@ let run = 0
 repeat 4
   let level = supplies[run]
   alterparam vdd = $&level
+  * from the second supply on, the over window holds one flip, so that the latch's reset
+  * has an edge to put on osc_clk
+  if run = 1
+    let width = 0.5*periods[0]
+    alterparam wover = $&width
+  end
   if run = 3
     let width = 0.2*periods[nearest]
     alterparam wunder = $&width
@@ -122,8 +128,10 @@ repeat 4
   let over_width = 2*(over_fall - over_rise)/period
 
   * the latch's reset edge on osc_clk after en falls, which the counters must not see
-  meas tran reset_edge when v(osc_clk)=$&half fall=1 from=3u to=3.15u
-  let resets[run] = 1e9*(reset_edge - over_fall)
+  if run gt 0
+    meas tran reset_edge when v(osc_clk)=$&half fall=1 from=3u to=3.15u
+    let resets[run] = 1e9*(reset_edge - over_fall)
+  end
 
   * oscillator supply current, idle before the long window and while it runs
   meas tran idle_current avg i(vosc) from=1u to=1.95u
@@ -158,8 +166,8 @@ let idle_current_ua = idles[3]
 let run_current_ua = runs[3]
 let gate_step_mv = steps[3]
 let over_width_share = over_width
-let reset_delay_ns = resets[0]
-if resets[2] lt resets[0]
+let reset_delay_ns = resets[1]
+if resets[2] lt resets[1]
   let reset_delay_ns = resets[2]
 end
 * print nothing unless all four transients reached the end
