@@ -15,14 +15,14 @@ DECK = ROOT / "benches" / "system.sp"
 CONFIG = ROOT / "signoff" / "nictherm.toml"
 SUPPLIES_V = (1.08, 1.32)
 CALIBRATION_TEMP_C = 27.0
-CONVERSION_OPTIONS = ".option reltol=1e-3"
+CONVERSION_OPTIONS = ".option reltol=1e-3 rshunt=1e12"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 class Run:
     def __init__(self, name, temp, vdd, skip, trim, tmax):
         self.name, self.temp, self.vdd, self.skip, self.trim, self.tmax = name, temp, vdd, skip, trim, tmax
-        self.figures, self.cpu_s = None, None
+        self.figures, self.cpu_s, self.retried = None, None, False
 
 
 def inline(text):
@@ -43,7 +43,7 @@ def leaf_cells():
     return [ROOT / library["schematic"].format(cell=cell) for cell in library["cells"]]
 
 
-def deck_text(header, netlist, run, pdk_root):
+def deck_text(header, netlist, run, pdk_root, loose=True):
     """The system deck at one temperature and supply, on signoff's header and netlist."""
     kept = [line for line in header.splitlines()
             if not re.match(r"\s*\.(temp|param\s+vdd\s*=)", line, re.IGNORECASE)]
@@ -60,9 +60,10 @@ def deck_text(header, netlist, run, pdk_root):
     text = inline("\n".join(body))
     # conversions from a stored code take reltol 1e-3, which halves the timepoints of every
     # oscillator flip; the calibration keeps the header's, since the extracted core's
-    # search stopped there on a timestep too small
-    loose = [CONVERSION_OPTIONS] if run.skip else []
-    return "\n".join([f"nictherm accuracy run {run.name}", *kept, *loose,
+    # search stopped there on a timestep too small. rshunt (1 pA at 1 V, against nA of ramp
+    # leakage) cleared such a stop in one conversion
+    options = [CONVERSION_OPTIONS] if run.skip and loose else []
+    return "\n".join([f"nictherm accuracy run {run.name}", *kept, *options,
                       f".temp {run.temp:g}", f".param vdd={run.vdd:g}",
                       f".include {netlist}", *[f".include {path}" for path in leaf_cells()],
                       f".include {pdk_root}/{STDCELLS}", text, ""])
@@ -78,17 +79,30 @@ def spiceinit(pdk_root):
     return "\n".join(lines) + "\n"
 
 
+def stopped_short(text):
+    """True when ngspice gave up on a timestep too small."""
+    return "timestep too small" in text.lower()
+
+
 def simulate(run, workdir, header, netlist, pdk_root):
+    """One run; a conversion that stops on a timestep too small at the loose tolerance is run
+    again at the configuration's own, and its CPU counts both."""
     folder = workdir / run.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(pdk_root))
-    (folder / "run.sp").write_text(deck_text(header, netlist, run, pdk_root))
-    with open(folder / "run.log", "w") as log:
-        child = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                 stderr=subprocess.STDOUT, env=dict(os.environ, HOME=str(folder)))
-        _, status, usage = os.wait4(child.pid, 0)
-    run.cpu_s = usage.ru_utime + usage.ru_stime
-    text = (folder / "run.log").read_text()
+    run.cpu_s = 0.0
+    for loose in (True, False):
+        (folder / "run.sp").write_text(deck_text(header, netlist, run, pdk_root, loose))
+        with open(folder / "run.log", "w") as log:
+            child = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                     stderr=subprocess.STDOUT, env=dict(os.environ, HOME=str(folder)))
+            _, status, usage = os.wait4(child.pid, 0)
+        run.cpu_s += usage.ru_utime + usage.ru_stime
+        text = (folder / "run.log").read_text()
+        if not (run.skip and loose and stopped_short(text)):
+            break
+        (folder / "run.loose.log").write_text(text)
+        run.retried = True
     if os.waitstatus_to_exitcode(status) != 0:
         raise measure.MeasurementError(f"ngspice failed in run {run.name}; see {folder / 'run.log'}")
     run.figures = system.figures(text)
@@ -139,6 +153,8 @@ def evaluate(calibration, runs, corner_vdd, supplies=True):
         "offset_after_lsb": calibration.figures["offset_after_signed_lsb"],
         "cpu_calibration_s": calibration.cpu_s,
         "cpu_conversion_max_s": max(run.cpu_s for run in runs),
+        "cpu_total_s": calibration.cpu_s + sum(run.cpu_s for run in runs),
+        "conversions_retried": sum(1 for run in runs if run.retried),
     }
     for temp, error in measure.errors_c(codes).items():
         out[f"error_{label(temp)}_c"] = error

@@ -132,13 +132,50 @@ def nominal_header(header):
     return "\n".join(lines) + "\n"
 
 
-def deck_text(deck, title, header, netlist):
-    """A bench deck on signoff's header; the netlist comes before the levels above it."""
+def deck_text(deck, title, header, netlist, pdk_root):
+    """A bench deck on signoff's header; the netlist comes before the levels above it.
+
+    The kit's standard cells follow, because the benches drive the core through kit buffers and
+    the extracted core's netlist brings only the cells that the core holds."""
     if not any(line.lstrip().lower().startswith(".lib") for line in header.splitlines()):
         raise measure.MeasurementError("the header names no model library")
     body = accuracy.inline("\n".join(deck.read_text().splitlines()[1:]))
     return "\n".join([title, header, f".include {netlist}",
-                      *[f".include {path}" for path in LEVELS], body, ""])
+                      *[f".include {path}" for path in LEVELS],
+                      f".include {pdk_root}/{accuracy.STDCELLS}", body, ""])
+
+
+def ramp_capacitors(netlist_text):
+    """Names of the core's cap_cmim instances on each ramp, from the schematic or the extraction."""
+    match = re.search(r"^\.subckt\s+core\s.*?^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise measure.MeasurementError("the netlist holds no core")
+    found = {channel: [] for channel in CHANNELS}
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0] in "xX" and fields[3].lower() == "cap_cmim":
+            for channel in CHANNELS:
+                if fields[1] == f"ramp_{channel}":
+                    found[channel].append(fields[0].lower())
+    if not found["a"] or len(found["a"]) != len(found["b"]):
+        raise measure.MeasurementError(
+            f"the core's ramps hold {len(found['a'])} and {len(found['b'])} capacitor units")
+    return found
+
+
+def with_capacitors(text, capacitors):
+    """The deck's capacitor sums over the ramp units that the netlist names."""
+    out, replaced = [], 0
+    for line in text.splitlines():
+        match = re.match(r"^let cap_([ab]) = ", line)
+        if match:
+            units = capacitors[match.group(1)]
+            line = f"let cap_{match.group(1)} = " + " + ".join(f"@c.xcore.{name}.c1[c]" for name in units)
+            replaced += 1
+        out.append(line)
+    if replaced != len(CHANNELS):
+        raise measure.MeasurementError("the deck lacks a capacitor sum for each ramp")
+    return "\n".join(out) + "\n"
 
 
 def simulate(name, workdir, text, pdk_root):
@@ -315,7 +352,7 @@ def main():
         workdir = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
-        Path(netlist).read_text()
+        netlist_text = Path(netlist).read_text()
         seed = os.environ["SIGNOFF_SEED"]
     except (KeyError, OSError) as error:
         sys.exit(f"mismatch: signoff's environment is incomplete: {error}")
@@ -323,13 +360,15 @@ def main():
 
     runs, cpu_s = {}, 0.0
     try:
+        capacitors = ramp_capacitors(netlist_text)
         for kind, kind_header in (("sample", header), ("nominal", nominal_header(header))):
             title = f"nictherm mismatch {kind}, seed {seed}"
-            folder, seconds = simulate(kind, workdir, deck_text(DECK, title, kind_header, netlist), pdk_root)
+            text = with_capacitors(deck_text(DECK, title, kind_header, netlist, pdk_root), capacitors)
+            folder, seconds = simulate(kind, workdir, text, pdk_root)
             runs[kind] = bench_values(folder)
             cpu_s += seconds
             folder, seconds = simulate(f"{kind}_ladder", workdir,
-                                       deck_text(LADDER_DECK, title, kind_header, netlist), pdk_root)
+                                       deck_text(LADDER_DECK, title, kind_header, netlist, pdk_root), pdk_root)
             runs[kind].update(raw_values((folder / "run.log").read_text(), LADDER_NAMES))
             cpu_s += seconds
         values = evaluate(runs["sample"], runs["nominal"])

@@ -5,18 +5,19 @@
 xtail tail bias vss vss sg13_lv_nmos w=2u l=4u m=2
 
 * input pair, inn on the mirror diode side
-* strong inversion keeps gm low and drops the tail node, which leaves the pair
-* its drain-source voltage with the inputs at 3VDD/4
 * 200 kohm of degeneration sets the pair's gm, so the high loop crosses over below
 * the low loop at every corner, and at 0.5 ua a side it drops only 0.1 v
-xin1 d1 inn s1 vss sg13_lv_nmos w=2u l=8u
+* the degeneration multiplies the loads' mismatch at the input, so they are long and wide, which also
+* keeps d1 high enough for the pair's drain-source voltage at 1.08 v
+xin1 d1 inn s1 vss sg13_lv_nmos w=3u l=20u
 xdeg1 s1 tail vss rppd w=1u l=800u
-xin2 n1 inp s2 vss sg13_lv_nmos w=2u l=8u
+xin2 n1 inp s2 vss sg13_lv_nmos w=3u l=20u
 xdeg2 s2 tail vss rppd w=1u l=800u
-xld1 d1 d1 vdd vdd sg13_lv_pmos w=5u l=1u
-xld2 n1 d1 vdd vdd sg13_lv_pmos w=5u l=1u
+xld1 d1 d1 vdd vdd sg13_lv_pmos w=12u l=10u
+xld2 n1 d1 vdd vdd sg13_lv_pmos w=12u l=10u
 
-* output stage, seven load devices on fourteen bias units, at the load mirror's current density
+* output stage on fourteen bias units
+* the output device stays short, so its gate pole stays far above the high loop's crossover
 xcs out n1 vdd vdd sg13_lv_pmos w=10u l=1u m=7
 xsink out bias vss vss sg13_lv_nmos w=2u l=4u m=14
 
@@ -34,16 +35,16 @@ xoff1 n1 en vdd vdd sg13_lv_pmos w=1u l=0.5u
 xoff2 out en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire loads
-cw_vdd vdd vss 18.9f
-cw_inp inp vss 10.9f
-cw_inn inn vss 10.9f
-cw_out out vss 17.3f
-cw_bias bias vss 13.4f
-cw_en en vss 13.4f
-cw_tail tail vss 13.4f
-cw_d1 d1 vss 15.5f
-cw_s1 s1 vss 10.9f
-cw_n1 n1 vss 17.3f
-cw_s2 s2 vss 10.9f
-cw_z z vss 10.9f
+cw_vdd vdd vss 19.2f
+cw_inp inp vss 11.1f
+cw_inn inn vss 11.1f
+cw_out out vss 17.5f
+cw_bias bias vss 13.6f
+cw_en en vss 13.6f
+cw_tail tail vss 13.6f
+cw_d1 d1 vss 15.7f
+cw_s1 s1 vss 11.1f
+cw_n1 n1 vss 17.5f
+cw_s2 s2 vss 11.1f
+cw_z z vss 11.1f
 .ends

@@ -97,3 +97,17 @@ def test_extracted_core_needs_a_core():
 def test_plan_without_supplies_converts_the_check_temperatures_only():
     names = [run.name for run in accuracy.plan(1.2, 31, supplies=False)]
     assert names == ["t-40", "t0", "t70", "t105"]
+
+
+def test_conversions_take_the_loose_tolerance_unless_run_again():
+    conversion = accuracy.Run("t105", 105.0, 1.2, 1, 31, "120u")
+    calibration = accuracy.Run("cal27", 27.0, 1.2, 0, 32, "320u")
+    assert accuracy.CONVERSION_OPTIONS in accuracy.deck_text(HEADER, "/tmp/cells.spice", conversion, "/kit")
+    assert accuracy.CONVERSION_OPTIONS not in accuracy.deck_text(HEADER, "/tmp/cells.spice", conversion, "/kit",
+                                                                 loose=False)
+    assert accuracy.CONVERSION_OPTIONS not in accuracy.deck_text(HEADER, "/tmp/cells.spice", calibration, "/kit")
+
+
+def test_stopped_short_reads_the_timestep_message():
+    assert accuracy.stopped_short("doAnalyses: TRAN:  Timestep too small; time = 3.0461e-07")
+    assert not accuracy.stopped_short("raw_t_end_us = 4.81e-05\nNote: Simulation executed")

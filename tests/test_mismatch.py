@@ -172,8 +172,48 @@ def test_nominal_header_drops_mismatch_and_refuses_a_plain_header():
 
 def test_deck_puts_the_netlist_before_the_generator():
     header = "* tt sample 1\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.option seed=1\n"
-    text = mismatch.deck_text(mismatch.DECK, "title", header, "/tmp/cells.spice")
+    text = mismatch.deck_text(mismatch.DECK, "title", header, "/tmp/cells.spice", "/kit")
     assert text.index(".include /tmp/cells.spice") < text.index("gen.spice")
+    assert text.index(".include /tmp/cells.spice") < text.index("/kit/ihp-sg13g2/libs.ref/sg13g2_stdcell")
     assert "$ROOT" not in text
     with pytest.raises(MeasurementError):
-        mismatch.deck_text(mismatch.DECK, "title", "* empty\n", "/tmp/cells.spice")
+        mismatch.deck_text(mismatch.DECK, "title", "* empty\n", "/tmp/cells.spice", "/kit")
+
+
+EXTRACTED_RAMPS = """* core as extracted, ramp units and a dummy
+.subckt core vdd vss ramp_a ramp_b
+X10 vss vss cap_cmim l=32.6u w=32.6u
+X31 ramp_a vss cap_cmim l=32.6u w=32.6u
+X38 ramp_b vss cap_cmim l=32.6u w=32.6u
+X53 ramp_b vss cap_cmim l=32.6u w=32.6u
+X57 ramp_a vss cap_cmim l=32.6u w=32.6u
+.ends
+.subckt other ramp_a vss
+X99 ramp_a vss cap_cmim l=1u w=1u
+.ends
+"""
+
+
+def test_ramp_capacitors_takes_the_units_of_each_ramp_from_the_core():
+    found = mismatch.ramp_capacitors(EXTRACTED_RAMPS)
+    assert found == {"a": ["x31", "x57"], "b": ["x38", "x53"]}
+    schematic = "\n".join([".subckt core ramp_a ramp_b vss",
+                           "xramp_b1 ramp_b vss cap_cmim w=32.6u l=32.6u",
+                           "xramp_a1 ramp_a vss cap_cmim w=32.6u l=32.6u", ".ends"])
+    assert mismatch.ramp_capacitors(schematic) == {"a": ["xramp_a1"], "b": ["xramp_b1"]}
+
+
+def test_ramp_capacitors_refuses_a_lopsided_or_missing_core():
+    with pytest.raises(MeasurementError):
+        mismatch.ramp_capacitors(EXTRACTED_RAMPS.replace("X53 ramp_b", "X53 vss"))
+    with pytest.raises(MeasurementError):
+        mismatch.ramp_capacitors(EXTRACTED_RAMPS.replace(".subckt core", ".subckt nocore"))
+
+
+def test_with_capacitors_rewrites_both_sums():
+    deck = "let cap_a = @c.xcore.xramp_a1.c1[c]\nlet cap_b = @c.xcore.xramp_b1.c1[c]\necho done\n"
+    text = mismatch.with_capacitors(deck, {"a": ["x31", "x57"], "b": ["x38", "x53"]})
+    assert "let cap_a = @c.xcore.x31.c1[c] + @c.xcore.x57.c1[c]" in text
+    assert "let cap_b = @c.xcore.x38.c1[c] + @c.xcore.x53.c1[c]" in text
+    with pytest.raises(MeasurementError):
+        mismatch.with_capacitors("echo done\n", {"a": ["x31"], "b": ["x38"]})
