@@ -110,6 +110,52 @@ Leakage of the ota_n disable switch
    the fast corner and 105 °C to move sense_hi 1.7 mV off vh. At 0.5 µm long it leaves 0.56 mV,
    less than the 1.0 mV of the earlier amplifier.
 
+Amplifier sizing for offset
+   The amplifiers were resized from the gm/ID tables for the offset entries under Mismatch. Loop
+   margins below are the worst of the in-phase and antiphase loci at -40 and 105 °C, and settling
+   is the startup bench's 0.02% figure at the slow corner and 105 °C. The attempts, in order:
+
+   =====================================================  ==========================================
+   Change                                                 Result
+   =====================================================  ==========================================
+   ota_p pair 4 µm by 16 µm, NMOS loads 3 µm by 20 µm;    loop_a in-phase 34.6° (fast, -40 °C); the
+   ota_n pair 3 µm by 20 µm, PMOS loads 6 µm by 10 µm     mirror pole of the long ota_p loads fell
+                                                          near the low loop's 3.6 MHz crossover
+   ota_p pair 8 µm by 8 µm (gm/ID near 10, twice the      loop_a in-phase 30.2° (slow, 105 °C) and
+   gm), loads 3 µm by 10 µm, nulling resistor 220 µm;     antiphase 42.6° (fast, 105 °C)
+   ota_n output device 3 µm wide
+   ota_p nulling resistor back at 400 µm                  in-phase 26.5° (fast, -40 °C)
+   ota_p Miller capacitor 116 µm square, resistor         in-phase 31.6° (slow, 105 °C)
+   200 µm; ota_n output device back at 10 µm
+   ota_p resistor 260 µm                                  loop_a 53.2° worst; taps 1.17 mV (ota_n)
+                                                          and 1.26 mV (ota_p) at 1σ, worst residual
+                                                          0.559 °C (seed 13), two samples above
+                                                          0.5 °C, both from ramp leakage at 105 °C
+   ota_n loads 12 µm by 10 µm, wire loads regenerated     settling 17.7 µs, tt at 105 °C stopped
+                                                          with a timestep too small at 40 µs
+   ota_p Miller capacitor 100 µm square (82 µm square)    settling 16.5 µs (17.9 µs and 44.1° in
+                                                          phase at slow, 105 °C)
+   ota_p output device 2 µm, then 4 µm wide (ota_n        settling 15.6 µs, then 14.9 µs; the old
+   loads or ota_p pair back at their old sizes)           sizes gave 18.0 and 18.9 µs
+   ota_p resistor 300 µm                                  settling 14.8 µs, in-phase 42.6° (fast,
+                                                          -40 °C), so the resistor stays at 260 µm
+   =====================================================  ==========================================
+
+   The in-phase margin is set by ota_p. Its pair now has twice the gm, so the nulling resistor,
+   which sets the loop gain above the zero, is cut to 260 µm and the capacitor grown to 15 pF to
+   keep the zero near 200 kHz. The moderate-inversion pair loses more gm at 105 °C than the old
+   strong-inversion one, so the resistor is a compromise between the fast corner at -40 °C and
+   the slow corner at 105 °C. The final design leaves 48.1° in phase at the fast corner and
+   -40 °C, above the 45° limit but short of the 60° target, and settles in 14.9 µs at the slow
+   corner.
+
+Systematic offset of the long loads
+   The long ota_n loads need about 0.1 V more source-gate voltage than the short output device,
+   so n1 sits above d1 and the pair's drain-source voltage fell near its saturation voltage. The
+   tap then sat 5.4 mV below vh at the slow corner and 105 °C. Loads twice as wide (12 µm by
+   10 µm) raise d1 and bring it to 2.1 mV. The offset is the same in every generator, so it moves
+   the forced voltages of A, B and O together and cancels in the count to first order.
+
 Ladder
 ------
 
@@ -293,14 +339,24 @@ Amplifier offset beyond the trim span
    (ota_n), against 1.5 mV an amplifier. ota_p's NMOS loads (2 µm by 1 µm) run at a gm/ID of
    21 against 5.7 in its PMOS input pair, so the loads' threshold mismatch (3.9 mV for the pair)
    reaches the input 3.6 times larger. In ota_n the degeneration brings the input pair to an
-   effective 5.4 µS against 25 µS in its PMOS loads, a factor of 4.5. This is not fixed yet. The
-   loads need more area and a lower gm than the input pairs.
+   effective 5.4 µS against 25 µS in its PMOS loads, a factor of 4.5. The amplifiers were
+   resized (see Amplifier sizing for offset). ota_p's pair is 8 µm by 8 µm at a gm/ID near 10 and
+   its loads 3 µm by 10 µm near 11, so a load's threshold mismatch reaches the input at about 1.1
+   times its size. ota_n keeps its degeneration, which sets the high loop's crossover, with a pair
+   of 3 µm by 20 µm and loads of 12 µm by 10 µm near a gm/ID of 12, which brings their factor
+   to about 2 on a fifth of the threshold mismatch. The taps now move by 1.11 mV (ota_n) and
+   1.26 mV (ota_p) at 1σ over the 40 generators, and the channel offset before trim is 1.50
+   °C (8.3 units) at 1σ. The widest sample uses 18.4 units and leaves 12.6 units of the
+   span.
 
 Amplifier offset drift
    The same offsets scale with gm ratios that move with temperature, so the 27 °C trim does not
    hold them. Within the trim span the amplifiers alone left 0.78 °C at -40 °C and 0.48 °C at
    105 °C at 1σ (1.8 °C at worst), against 0.04 °C in the plan, and the residual reached 1.3 °C
-   in a sample that trimmed normally. This is not fixed yet and goes with the entry above.
+   in a sample that trimmed normally. With the resized amplifiers the drift after trim is
+   0.065 °C at -40 °C and 0.070 °C at 105 °C at 1σ. The worst residual is now 0.745 °C (seed
+   13) at 105 °C, where ramp leakage gives -0.48 °C of it, and it is the one sample of 20
+   above the specification's 0.5 °C (see Ramp leakage at 105 °C).
 
 Ramp leakage at 105 °C
    The ramp reset switch (NMOS, 1 µm by 0.5 µm) leaks 4.5 nA at 105 °C with the ramp near its
