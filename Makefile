@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIG := signoff/nictherm.toml
 
-.PHONY: all rtl tables check-tables test unit logic demo signoff layout clean crossings area
+.PHONY: all rtl tables check-tables test unit logic demo signoff layout clean crossings area otrim
 
 all: rtl
 
@@ -80,6 +80,13 @@ crossings:
 			print line }' \
 		$(foreach bench,$(CROSSING_BENCHES),$(bench).md $(bench).csv) >> crossings.rst
 	cp build/crossings/crossings.rst doc/crossings.rst
+
+# oscillator trim code, outside CI: the accuracy and osc benches at three corners, then the
+# error after the fit that each code would leave; the results go into doc/oscillator_trim.rst
+otrim:
+	@mkdir -p build
+	signoff sim -j 8 $(CONFIG) accuracy osc --out build/otrim > build/otrim.log 2>&1
+	$(PYTHON) -m nictherm.otrim build/otrim --rst doc/oscillator_trim.rst
 
 # active area of every block
 area:

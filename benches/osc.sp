@@ -42,7 +42,7 @@ xload count count_n osc_clk count_n vdd vdd 0 sg13g2_dfrbp_1
 vprobe probe_src 0 pwl(0 {0.35*vdd} 0.2u {0.35*vdd} 1.9u {0.6*vdd})
 rprobe probe_src probe 1k
 xprobe_n probe_out probe 0 0 sg13_lv_nmos w=1u l=1u
-xprobe_p probe_out probe vdd vdd sg13_lv_pmos w=2.5u l=1u
+xprobe_p probe_out probe vdd vdd sg13_lv_pmos w=4u l=1u
 
 .control
 save vdd en osc_clk probe probe_out gate_o xosc.ramp_a xosc.ramp_b i(vosc)

@@ -227,6 +227,28 @@ Comparator delay after the flip counter
    fast corners (6.9%, 8.7% and 6.3% before), against the 3% target, in the osc bench. The rest
    is the l = 1 µm threshold inverter, whose length the core's inverter sets.
 
+Threshold share of the oscillator inverter
+   The period's supply shift is the sum of two parts. The threshold inverter's trip point, as a
+   share of the supply, rises with supply when the PMOS threshold outweighs the NMOS one scaled
+   by the strength ratio, and the comparator delay falls with supply. With a 4 µm PMOS the first
+   part won at every corner. Figures are the osc bench on the schematic, from 1.08 to 1.32 V.
+
+   ==========================================  ======  ======  ======  ===============
+   Threshold inverter and mirrors               slow    tt      fast    delay share, tt
+   ==========================================  ======  ======  ======  ===============
+   PMOS 4 µm, eleven mirror units               +0.35%  +1.84%  +2.52%  3.80%
+   PMOS 2 µm, eight units                       -2.46%  -0.41%  +1.26%  5.03%
+   the same, cascode gate at 0.42 VDD           -11.7%  -1.55%  +0.95%  4.70%
+   PMOS 3 µm, nine units                        -0.67%  +0.86%  +2.06%  4.19%
+   PMOS 2.5 µm, nine units                      -1.52%  +0.21%  +1.67%  4.72%
+   ==========================================  ======  ======  ======  ===============
+
+   The mirror units follow the lower threshold, so T_osc stays near 32.5 ns at the typical
+   corner. At 0.42 VDD the cascode leaves the mirror too little headroom at the slow corner. The
+   2.5 µm PMOS centres the shift over the corners at the cost of a longer delay, and it is the
+   third recorded attempt on osc_supply_shift, which stays pending at 1.67%. The figure that
+   counts, the supply row of the accuracy bench, is given under the oscillator trim below.
+
 Simulation cost
 ---------------
 
@@ -257,6 +279,43 @@ Where a conversion's time goes
    the step growing back by at most a factor of two a point. A looser truncation tolerance or the
    trapezoidal rule step over the crossing and shorten the flip by 5 to 30%, so only the relative
    tolerance was loosened, and only in conversions from a stored code.
+
+Where the conversion's time goes on the whole circuit
+   The tt 105 °C conversion of the accuracy bench (extracted core, reltol 1e-3, code 189) was run
+   again with ``rusage all`` and the run, pulse and osc_clk waveforms written out, on the
+   oscillator with eleven mirror units a ramp. It took 109 CPU s with the machine otherwise
+   loaded by three single-thread runs: 11 448 accepted and 6 313 rejected timepoints, 62 820
+   iterations, and 96 of the 109 s in loading the devices. Of the accepted points, 848 fall
+   before run (power-up, settling and the 35 µs before the conversion), 238 in run outside the
+   pulse, and 10 361 inside the 3.07 µs pulse, 55 for each of its 189 flips. Inside a flip,
+   about 15 points follow the latch edge while the step grows back, 20 go to the ramp's approach
+   to the threshold inverter's trip, and about 25 to the edge itself at steps near 30 ps.
+
+   ============================================  ======  =============  ==========================
+   The same deck with                             CPU s   timepoints     code
+   ============================================  ======  =============  ==========================
+   nothing changed                                109     17 766         189
+   itl4 10 in place of 50                         117     17 766         189 (no point needed more)
+   abstol 1e-10, vntol 1e-5                       113     17 662         189
+   chgtol 1e-13                                   48      4 961          263 (wrong)
+   the schematic core in place of the extracted   113     17 409         186
+   reltol 1e-4 until 30 µs, then 1e-3 on resume   226     35 987         ngspice kept 1e-4
+   ============================================  ======  =============  ==========================
+
+   The step is set by the charge truncation test on the femtofarad nodes of the latch and the
+   kit cells, so loosening its floor (chgtol) steps over flips. The extracted core costs no more
+   than the schematic one, since its wiring capacitors are linear.
+
+Timestep too small in conversions at reltol 1e-3
+   In the accuracy bench at the slow corner, the 105 °C conversion stopped at 45.8 µs, inside
+   the pulse, and the -40 °C conversion at 1.32 V stopped at 0.30 µs, while the supply ramped
+   through 0.4 V, both with a timestep too small at reltol 1e-3. With rshunt = 1e12 (1 pA at
+   1 V, against nanoamperes of ramp leakage) the first finished with the same code as at reltol
+   5e-4 (149) in 89 CPU s, against 113 s at 5e-4. The second stopped at the same time with
+   rshunt too. ngspice does not take a changed reltol on resume, so the power-up can't run at
+   1e-4 and the pulse at 1e-3 in one run. Conversions now take rshunt with reltol 1e-3, and a
+   conversion that still stops on a timestep too small is run again at the configuration's
+   own tolerance; the bench prints conversions_retried and counts both runs in its CPU.
 
 Timestep too small in the extracted core's calibration
    The system deck at the typical corner stopped at 63.4 µs, inside the trim search, with a
@@ -378,6 +437,15 @@ Simulator notes inside echoed figures
    ngspice writes its notes to stderr, and with both streams in one file a gmin-stepping note
    landed inside an echoed ``raw_`` line, so a figure was lost. The mismatch bench keeps the two
    streams in separate files.
+
+Mismatch bench on the extracted core
+   Once the core's layout was in the models configuration, every sample of the mismatch bench
+   stopped: the extracted netlist brings only the kit cells that the core holds, so the bench's
+   own kit buffers were unknown, and the ramp capacitors, which the bench read by their schematic
+   names, are renumbered by the extraction. The bench now includes the kit's standard cells after
+   signoff's netlist, and takes the names of the capacitor units on each ramp from the core in
+   that netlist, schematic or extracted.
+
 Layout
 ------
 

@@ -4,11 +4,11 @@
 xen_n en_n en vdd vss sg13g2_inv_1
 xen_p en_p en_n vdd vss sg13g2_inv_1
 
-* ramp currents, 4.5 uA each, so a flip takes about 16 ns
+* ramp currents, 5.5 uA each, so a flip takes about 16 ns
 * quarter-area units at the pass unit's w/l, since their mismatch only scales T_osc,
 * which the per-die fit removes, and they are most of gate_o's load
-xmirror_a source_a gate_o vdd vdd sg13_lv_pmos w=4u l=10u m=9
-xmirror_b source_b gate_o vdd vdd sg13_lv_pmos w=4u l=10u m=9
+xmirror_a source_a gate_o vdd vdd sg13_lv_pmos w=4u l=10u m=11
+xmirror_b source_b gate_o vdd vdd sg13_lv_pmos w=4u l=10u m=11
 
 * cascodes keep the mirror drain capacitance off the ramps
 * the mirrors keep running while en is low, because a mirror that stops moves its
@@ -35,18 +35,16 @@ xidle_b ramp_b en_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * preset of ramp a
 * while idle, ramp a's own mirror current holds it at about half the threshold in a
-* resistor of res_o's mix, so the first flip comes half a flip after enable and the
+* resistor of rhigh and rsil, so the first flip comes half a flip after enable and the
 * count of flips rounds to nearest
-xpreset_high preset preset_mid vss rhigh w=2u l=52.8u
-xpreset_sil preset_mid vss vss rsil w=1u l=3115u
+xpreset_high preset preset_mid vss rhigh w=2u l=46.6u
+xpreset_sil preset_mid vss vss rsil w=1u l=2750u
 
-* threshold inverters, the core's l; p:n width 2.5, where the threshold's share of the supply
-* rises just enough with supply to offset the delay's fall: the period moves by -1.5, +0.2
-* and +1.7% from 1.08 to 1.32 V at the slow, typical and fast corners (4 um: +0.4, +1.8, +2.5%)
+* threshold inverters, the core's l and n:p ratio
 xthreshold_an cross_a ramp_a vss vss sg13_lv_nmos w=1u l=1u
-xthreshold_ap cross_a ramp_a vdd vdd sg13_lv_pmos w=2.5u l=1u
+xthreshold_ap cross_a ramp_a vdd vdd sg13_lv_pmos w=4u l=1u
 xthreshold_bn cross_b ramp_b vss vss sg13_lv_nmos w=1u l=1u
-xthreshold_bp cross_b ramp_b vdd vdd sg13_lv_pmos w=2.5u l=1u
+xthreshold_bp cross_b ramp_b vdd vdd sg13_lv_pmos w=4u l=1u
 
 * sense stage
 * the inverter has resistive feedback, so cross_a and cross_b stay near its
@@ -80,27 +78,27 @@ xlatch_b hold_b sense_a hold_a vdd vss sg13g2_nor2_1
 xout osc_clk hold_a vdd vss sg13g2_buf_1
 
 * wire loads
-cw_vdd vdd vss 16.0f
-cw_gate_o gate_o vss 8.0f
-cw_en en vss 6.5f
-cw_osc_clk osc_clk vss 6.5f
-cw_en_n en_n vss 13.1f
-cw_en_p en_p vss 8.0f
-cw_source_a source_a vss 6.5f
-cw_source_b source_b vss 6.5f
-cw_ramp_a ramp_a vss 11.3f
-cw_cascode cascode vss 10.3f
-cw_ramp_b ramp_b vss 11.3f
-cw_hold_a hold_a vss 9.2f
-cw_hold_b hold_b vss 8.0f
-cw_preset preset vss 6.5f
-cw_preset_mid preset_mid vss 6.5f
-cw_cross_a cross_a vss 10.3f
-cw_cross_b cross_b vss 10.3f
-cw_sense_a sense_a vss 10.3f
-cw_loop_a loop_a vss 8.0f
-cw_sense_b sense_b vss 10.3f
-cw_loop_b loop_b vss 8.0f
-cw_late_p late_p vss 9.2f
-cw_late_n late_n vss 8.0f
+cw_vdd vdd vss 15.6f
+cw_gate_o gate_o vss 7.8f
+cw_en en vss 6.4f
+cw_osc_clk osc_clk vss 6.4f
+cw_en_n en_n vss 12.7f
+cw_en_p en_p vss 7.8f
+cw_source_a source_a vss 6.4f
+cw_source_b source_b vss 6.4f
+cw_ramp_a ramp_a vss 11.0f
+cw_cascode cascode vss 10.1f
+cw_ramp_b ramp_b vss 11.0f
+cw_hold_a hold_a vss 9.0f
+cw_hold_b hold_b vss 7.8f
+cw_preset preset vss 6.4f
+cw_preset_mid preset_mid vss 6.4f
+cw_cross_a cross_a vss 10.1f
+cw_cross_b cross_b vss 10.1f
+cw_sense_a sense_a vss 10.1f
+cw_loop_a loop_a vss 7.8f
+cw_sense_b sense_b vss 10.1f
+cw_loop_b loop_b vss 7.8f
+cw_late_p late_p vss 9.0f
+cw_late_n late_n vss 7.8f
 .ends

@@ -1,10 +1,10 @@
 .subckt res_o hi lo vss trim0 trim1 trim2 trim3
 * about 60 kohm, so generator O gives the oscillator's ramps their current at vh - vl
-* rsil is 43.5% of it at code 8 (typical corner), +65 ppm/K, which takes out the bow of the
-* count over temperature that the accuracy runs showed at every corner with 36% (-317 ppm/K);
-* the share was chosen from those runs, see the oscillator trim in doc/design_notes.rst
-xhigh hi m vss rhigh w=2u l=47.7u
-xsil m t3 vss rsil w=1u l=3648u
+* rsil is 42.7% of it at code 8 (typical corner, +22 ppm/K) against 36% in the first plan,
+* because the count bowed below the two-point fit by 1.2 to 1.9 c at every corner; the
+* share comes from the accuracy runs, see oscillator trim in doc/design_notes.rst
+xhigh hi m vss rhigh w=2u l=48.4u
+xsil m t3 vss rsil w=1u l=3581u
 
 * coefficient trim, a high bit bypasses its rsil segment
 * codes 0 to 15 move the coefficient by about +60 to -50 ppm/K around code 8
