@@ -228,10 +228,11 @@ Comparator delay after the flip counter
    is the l = 1 µm threshold inverter, whose length the core's inverter sets.
 
 Threshold share of the oscillator inverter
-   The period's supply shift is the sum of two parts. The threshold inverter's trip point, as a
-   share of the supply, rises with supply when the PMOS threshold outweighs the NMOS one scaled
-   by the strength ratio, and the comparator delay falls with supply. With a 4 µm PMOS the first
-   part won at every corner. Figures are the osc bench on the schematic, from 1.08 to 1.32 V.
+   The period's supply shift in the osc bench is the sum of two parts. The threshold inverter's
+   trip point, as a share of the supply, rises with supply when the PMOS threshold outweighs the
+   NMOS one scaled by the strength ratio, and the comparator delay falls with supply. A narrower
+   PMOS was tried to flatten the period. Figures are the osc bench on the schematic, from 1.08 to
+   1.32 V, and the accuracy bench's code shift (extracted core, res_o at 43.5% rsil).
 
    ==========================================  ======  ======  ======  ===============
    Threshold inverter and mirrors               slow    tt      fast    delay share, tt
@@ -241,13 +242,17 @@ Threshold share of the oscillator inverter
    the same, cascode gate at 0.42 VDD           -11.7%  -1.55%  +0.95%  4.70%
    PMOS 3 µm, nine units                        -0.67%  +0.86%  +2.06%  4.19%
    PMOS 2.5 µm, nine units                      -1.52%  +0.21%  +1.67%  4.72%
+   PMOS 3.5 µm, eleven units                    -0.25%  +1.30%  +1.78%  4.11%
    ==========================================  ======  ======  ======  ===============
 
-   The mirror units follow the lower threshold, so T_osc stays near 32.5 ns at the typical
-   corner. At 0.42 VDD the cascode leaves the mirror too little headroom at the slow corner. The
-   2.5 µm PMOS centres the shift over the corners at the cost of a longer delay, and it is the
-   third recorded attempt on osc_supply_shift, which stays pending at 1.67%. The figure that
-   counts, the supply row of the accuracy bench, is given under the oscillator trim below.
+   The flatter period did not give a smaller code shift. With the 2.5 µm PMOS the accuracy bench
+   moved by 6 LSB at the slow corner and -40 °C (2.52 °C, over the 2.0 °C row), against 1.26 °C
+   at tt and 0.85 °C at fast. The core's pulse carries the same threshold share as its own
+   inverters (n:p 1:4), and the count cancels it only while the oscillator's inverter has the
+   same ratio, which is what the specification asks for. The oscillator's inverters are back at
+   the core's ratio, and osc_supply_shift, which measures the whole period and so also the part
+   that cancels, stays pending. At 0.42 VDD the cascode leaves the mirror too little headroom at
+   the slow corner.
 
 Simulation cost
 ---------------

@@ -1,13 +1,13 @@
 .subckt res_o hi lo vss trim0 trim1 trim2 trim3
 * about 60 kohm, so generator O gives the oscillator's ramps their current at vh - vl
-* rsil is 42.7% of it at code 8 (typical corner, +22 ppm/K) against 36% in the first plan,
+* rsil is 41% of it at code 8 (typical corner, -68 ppm/K) against 36% in the first plan,
 * because the count bowed below the two-point fit by 1.2 to 1.9 c at every corner; the
 * share comes from the accuracy runs, see oscillator trim in doc/design_notes.rst
-xhigh hi m vss rhigh w=2u l=48.4u
-xsil m t3 vss rsil w=1u l=3581u
+xhigh hi m vss rhigh w=2u l=49.8u
+xsil m t3 vss rsil w=1u l=3432u
 
 * coefficient trim, a high bit bypasses its rsil segment
-* codes 0 to 15 move the coefficient by about +60 to -50 ppm/K around code 8
+* codes 0 to 15 move the coefficient by about +60 to -56 ppm/K around code 8
 xs3 t3 t2 vss rsil w=1u l=173.5u
 xs2 t2 t1 vss rsil w=1u l=86.1u
 xs1 t1 t0 vss rsil w=1u l=42.4u
