@@ -145,9 +145,10 @@ Amplifier sizing for offset
    which sets the loop gain above the zero, is cut to 260 µm and the capacitor grown to 15 pF to
    keep the zero near 200 kHz. The moderate-inversion pair loses more gm at 105 °C than the old
    strong-inversion one, so the resistor is a compromise between the fast corner at -40 °C and
-   the slow corner at 105 °C. The final design leaves 48.1° in phase at the fast corner and
-   -40 °C, above the 45° limit but short of the 60° target, and settles in 14.9 µs at the slow
-   corner.
+   the slow corner at 105 °C. With the one-instance pass device of the generators and ota_p's
+   output device at 4 µm, the loop benches leave 47.2° in phase at the fast corner and -40 °C
+   (generator B), above the 45° limit but short of the 60° target, and the startup bench settles
+   in 14.99 µs at the slow corner and 105 °C (15.50 µs with a 2 µm output device).
 
 Systematic offset of the long loads
    The long ota_n loads need about 0.1 V more source-gate voltage than the short output device,
@@ -214,16 +215,15 @@ Cascode gate of the oscillator mirrors
    divider, which gives 0.99% at the typical corner and 2.06% at the fast corner.
 
 Oscillator supply shift after the flip counter
-   With half the ramp current from 4 µm by 10 µm mirror units, the period moves by 1.84% at the
-   typical corner and 2.52% at the fast corner between 1.08 and 1.32 V (0.35% at the slow
-   corner), against 1.02% and 2.10% before, in the osc bench. The threshold ratio of the
-   l = 1 µm inverter rises with supply, and the shorter mirror units follow their drain voltage
-   more than the 20 µm pass unit does. The row osc_supply_shift stays unmet; the supply row of
-   the accuracy bench is the figure that counts.
+   With eleven 4 µm by 10 µm mirror units a ramp, the period moves by 1.73% at the typical corner,
+   0.29% at the slow corner and 2.05% at the fast corner between 1.08 and 1.32 V (osc bench, res_o
+   at 41% rsil). The threshold inverter's share of the supply rises with supply, as the core's
+   does, so much of this cancels in the count, and the row osc_supply_shift stays unmet. The
+   supply row of the accuracy bench is the figure that counts.
 
 Comparator delay after the flip counter
    Dropping the gain inverter and the set inverter, so that the feedback stage drives the NOR
-   latch directly, brought the delay share to 3.80%, 5.55% and 3.48% at the typical, slow and
+   latch directly, brought the delay share to 3.77%, 5.63% and 3.31% at the typical, slow and
    fast corners (6.9%, 8.7% and 6.3% before), against the 3% target, in the osc bench. The rest
    is the l = 1 µm threshold inverter, whose length the core's inverter sets.
 
@@ -253,6 +253,37 @@ Threshold share of the oscillator inverter
    the core's ratio, and osc_supply_shift, which measures the whole period and so also the part
    that cancels, stays pending. At 0.42 VDD the cascode leaves the mirror too little headroom at
    the slow corner.
+
+Oscillator trim and the rsil share of res_o
+   The architecture gives R_O about -330 ppm/K (36% rsil) to cancel the square term of the count,
+   and one trim code for every corner. The accuracy bench on the extracted core, with the
+   oscillator at the core's n:p ratio and the trim at code 8, instead showed the count below the
+   two-point fit at every inner temperature, by up to 1.20 °C at tt (extracted bench) and 1.69
+   and 1.88 °C at slow and fast (runs with the first amplifiers), and the 16 codes move the coefficient by only about 115 ppm/K. The comparator delay,
+   about 4% of a flip, and the core's own curvature add to the square term that R_O was sized for.
+
+   ``nictherm/otrim.py`` predicts the codes that another R_O would give from one accuracy run at
+   three corners, since a flip less the delay scales with R_O, and takes R_O at each code and
+   temperature from a DC sweep of res_o on the kit's models. ``make otrim`` runs it and writes
+   doc/oscillator_trim.rst. The share was moved in three steps, each checked by the accuracy
+   bench at three corners:
+
+   ==============================  ============  ======  ======  ======  ================
+   res_o at code 8                 coefficient   tt      slow    fast    code chosen
+   ==============================  ============  ======  ======  ======  ================
+   36% rsil (first plan)           -317 ppm/K    1.20    1.69    1.88    below code 0
+   43.5% rsil (with p:n 2.5)       +65 ppm/K     0.47    0.49    0.51    8
+   42.7% rsil                      +22 ppm/K     0.76    0.50    0.90    15, at the end
+   41% rsil                        -68 ppm/K     see oscillator_trim.rst
+   ==============================  ============  ======  ======  ======  ================
+
+   Figures are the error after the fit in °C. The 43.5% row came with the 2.5 µm oscillator PMOS,
+   whose threshold drifts against the core's by about +130 ppm/K and took part of the bow (see
+   the entry above), so it was not kept. The last share puts the predicted optimum at code 8,
+   with the trim's range left on both sides. R_O's coefficient still follows the resistor corners
+   (-187 ppm/K on wcs sheets, +111 ppm/K on bcs at code 8), by more than the trim spans, so the
+   code is chosen for the sign-off corners only, and the accuracy at the ss_bcs and ff_wcs
+   crossings has not been run.
 
 Simulation cost
 ---------------
@@ -410,17 +441,18 @@ Amplifier offset beyond the trim span
    of 3 µm by 20 µm and loads of 12 µm by 10 µm near a gm/ID of 12, which brings their factor
    to about 2 on a fifth of the threshold mismatch. The taps now move by 1.11 mV (ota_n) and
    1.26 mV (ota_p) at 1σ over the 40 generators, and the channel offset before trim is 1.50
-   °C (8.3 units) at 1σ. The widest sample uses 18.4 units and leaves 12.6 units of the
-   span.
+   °C (8.3 units) at 1σ. On the extracted core and the final amplifiers, the widest sample
+   (seed 17) uses 23.6 units and leaves 8.4 units of the span.
 
 Amplifier offset drift
    The same offsets scale with gm ratios that move with temperature, so the 27 °C trim does not
    hold them. Within the trim span the amplifiers alone left 0.78 °C at -40 °C and 0.48 °C at
    105 °C at 1σ (1.8 °C at worst), against 0.04 °C in the plan, and the residual reached 1.3 °C
    in a sample that trimmed normally. With the resized amplifiers the drift after trim is
-   0.065 °C at -40 °C and 0.070 °C at 105 °C at 1σ. The worst residual is now 0.745 °C (seed
-   13) at 105 °C, where ramp leakage gives -0.48 °C of it, and it is the one sample of 20
-   above the specification's 0.5 °C (see Ramp leakage at 105 °C).
+   0.065 °C at -40 °C and 0.070 °C at 105 °C at 1σ. On the extracted core and the final
+   amplifiers, the worst residual is 0.709 °C (seed 20), and four samples of 20 stand above
+   the specification's 0.5 °C, the largest share of them from ramp leakage at 105 °C (see Ramp
+   leakage at 105 °C).
 
 Ramp leakage at 105 °C
    The ramp reset switch (NMOS, 1 µm by 0.5 µm) leaks 4.5 nA at 105 °C with the ramp near its

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 specification and the plan alone. Each fault below was shown with a failing case. A second reading
-of the plan added R1 to R3. The last column names the test or run that covers the fix, or says
-that it is still to come.
+of the plan added R1 to R3. F1 to F8 are repairs made while closing the corners and mismatch, and
+O1 to O11 come from two readings of the changed oscillator, res_o and amplifiers by reviewers who
+had no part in them. The last column names the test or run that covers the fix, or says that it
+is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -115,20 +117,110 @@ that it is still to come.
        into ota_n.
      - medium
      - The oscillator's mirrors are eleven 4 µm by 10 µm units a ramp, and ota_n's Miller
-       capacitor is 15 pF with a halved tail and doubled degeneration. 9.6 pF left generator B
-       with 0.5° at ss, 1.32 V and -40 °C.
-     - ``loop_a``, ``loop_b``, ``loop_o`` rows at every corner (at least 68.5°) and the
-       crossing corners (at least 60.9°); the block-area table in the README.
+       capacitor is 15 pF. 9.6 pF left generator B with 0.5° at ss, 1.32 V and -40 °C.
+     - ``loop_a``, ``loop_b``, ``loop_o`` rows at every corner and the crossing corners
+       (doc/crossings.rst); the block-area table in the README.
    * - F4
      - The supply row held 0.06 °C of margin at the slow corner.
      - medium
-     - The shorter comparator chain cut the delay share to 3.5 to 5.6%. The period's own supply
-       shift grew (1.84% at tt, 2.52% at fast) and stays pending.
-     - ``accuracy`` row supply at every corner; ``osc`` rows osc_delay_share and
-       osc_supply_shift (pending).
+     - The shorter comparator chain of the flip-counting oscillator, with the threshold inverters
+       kept at the core's n:p ratio. A flatter period from a narrower PMOS moved the slow corner's
+       code by 6 LSB (2.52 °C) and was dropped (O5).
+     - ``accuracy`` row supply at every corner (0.5 °C of margin wanted); ``osc`` rows
+       osc_delay_share and osc_supply_shift (pending).
    * - F5
      - .ci/run installed nothing and did not check for verilator.
      - low
      - .ci/run installs pytest, numpy and gdstk from PyPI, installs missing tools from Debian's
        packages, and stops with the name of any tool or kit it can't get.
      - The clean-clone CI run.
+   * - F6
+     - settle_fine (0.02% after enable) missed at 105 °C: 16.0 µs at tt, 24.8 µs at slow, from
+       ota_p's slow pull-up of the NMOS pass gate.
+     - medium
+     - ota_n's Miller capacitor and tail (F3), then ota_p resized for offset (F8) with a 4 µm
+       output device.
+     - ``startup`` row settle_fine at -40 and 105 °C at every corner; the ss_cold_high crossing
+       still misses (pending).
+   * - F7
+     - The oscillator's resistor trim was held at code 8 without a reason, and the count bowed
+       below the two-point fit by 1.2 to 1.9 °C at every corner.
+     - medium
+     - res_o at 41% rsil, from nictherm/otrim.py's prediction over the 16 codes on accuracy runs at
+       three corners; ``make otrim`` records the choice in doc/oscillator_trim.rst.
+     - ``accuracy`` rows accuracy and accuracy_stretch at every corner.
+   * - F8
+     - The mismatch bench found the channel offset before trim at 5.9 °C at 1σ, five samples
+       outside the 64 codes, because ota_p's loads (2 µm by 1 µm) and ota_n's degeneration
+       multiplied the loads' threshold mismatch at the input.
+     - high
+     - Long, wide loads in both amplifiers and an 8 µm by 8 µm ota_p pair, with ota_p's
+       compensation rescaled.
+     - ``mismatch`` bench (20 seeds): the widest sample uses 23.6 of the 32 units a side. The
+       residual row itself is still pending.
+   * - O1
+     - The fall counter, gated by pulse, races the latch's reset edge, which came 272 to 474 ps
+       after en fell, so an odd count could read one high.
+     - high
+     - A chain of two l = 2 µm inverters delays the latch reset to about 2 ns after en falls.
+     - ``osc`` row osc_reset_delay (at least 1 ns). Resetting the latch from run, a constraint in
+       the flow and a controller testbench case with osc_clk falling before pulse are still to
+       come.
+   * - O2
+     - ota_n's 5 µm² load mirror raised its offset about 1.26 times.
+     - low to medium
+     - ota_n's loads are 12 µm by 10 µm (F8).
+     - ``mismatch`` bench.
+   * - O3
+     - README and pending figures were stale after the oscillator change.
+     - low
+     - Both rewritten from the runs named in them.
+     - None beyond reading.
+   * - O4
+     - The oscillator's comments gave the old crowbar current and flip length.
+     - low
+     - Comments corrected.
+     - None beyond reading.
+   * - O5
+     - With the oscillator's PMOS at 2.5 µm (core n:p 1:4), the code at slow and -40 °C moved by
+       6 LSB from 1.08 to 1.32 V (2.52 °C against 2.0 °C), against 3 LSB with the core's ratio.
+     - high
+     - Back at the core's ratio and length, as the specification asks.
+     - ``accuracy`` row supply at every corner.
+   * - O6
+     - The mismatched inverter added about +130 ppm/K of threshold drift against the core, which
+       res_o's first new share absorbed.
+     - medium
+     - res_o's share chosen again with the matched inverter (F7).
+     - ``accuracy`` rows at every corner.
+   * - O7
+     - R_O's coefficient follows the resistor corners (-187 ppm/K on wcs, +111 ppm/K on bcs at
+       code 8) by more than the trim's 115 ppm/K, and the sign-off corners tie each resistor
+       corner to one MOS corner and temperature.
+     - medium
+     - Open: the accuracy at the ss_bcs and ff_wcs crossings has not been run.
+     - Still to come.
+   * - O8
+     - The trim is chosen from whole codes, whose rounding (about ±0.2 °C) is five times the bow
+       that one trim step moves.
+     - low
+     - Open: a continuous count (pulse over mean flip) is not printed yet.
+     - Still to come, with the model.
+   * - O9
+     - The ramp A preset resistor is 38% rsil, no longer res_o's mix, so the first edge drifts by
+       about ±0.013 flip over temperature.
+     - low
+     - Kept; the first edge stays inside 0.4 to 0.6 flip at every corner and crossing.
+     - ``osc`` row osc_first_edge; doc/crossings.rst.
+   * - O10
+     - Rows and records were stale after the oscillator change.
+     - low
+     - Records rewritten.
+     - None beyond reading.
+   * - O11
+     - The amplifier resize left 47.2° of phase margin at fast and -40 °C and 15.0 µs of settling
+       at slow and 105 °C, and the crossings had not been rerun.
+     - medium
+     - ``make crossings`` rerun with the new amplifiers.
+     - doc/crossings.rst (every loop at least 56.4°; settle_fine 17.4 µs at ss_cold_high,
+       pending).
