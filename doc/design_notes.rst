@@ -274,13 +274,15 @@ Oscillator trim and the rsil share of res_o
    36% rsil (first plan)           -317 ppm/K    1.20    1.69    1.88    below code 0
    43.5% rsil (with p:n 2.5)       +65 ppm/K     0.47    0.49    0.51    8
    42.7% rsil                      +22 ppm/K     0.76    0.50    0.90    15, at the end
-   41% rsil                        -68 ppm/K     see oscillator_trim.rst
+   41% rsil                        -68 ppm/K     0.34    0.45    0.50    9 (8 kept)
    ==============================  ============  ======  ======  ======  ================
 
    Figures are the error after the fit in °C. The 43.5% row came with the 2.5 µm oscillator PMOS,
    whose threshold drifts against the core's by about +130 ppm/K and took part of the bow (see
-   the entry above), so it was not kept. The last share puts the predicted optimum at code 8,
-   with the trim's range left on both sides. R_O's coefficient still follows the resistor corners
+   the entry above), so it was not kept. With the last share the sweep (doc/oscillator_trim.rst)
+   gives 0.495 °C at code 8 and 0.484 °C at code 9. The 0.011 °C between them is far inside the
+   ±0.2 °C that rounding the codes puts on each prediction (design review O8), so the benches keep
+   code 8, which leaves the trim's range on both sides. R_O's coefficient still follows the resistor corners
    (-187 ppm/K on wcs sheets, +111 ppm/K on bcs at code 8), by more than the trim spans, so the
    code is chosen for the sign-off corners only, and the accuracy at the ss_bcs and ff_wcs
    crossings has not been run.
