@@ -355,6 +355,25 @@ Timestep too small in conversions at reltol 1e-3
    conversion that still stops on a timestep too small is run again at the configuration's
    own tolerance; the bench prints conversions_retried and counts both runs in its CPU.
 
+Codes at reltol 1e-3 against 1e-4
+   The accuracy bench's conversions at -40 and 105 °C of the final design (res_o at 41% rsil,
+   extracted core, trim 31) were run again with the configuration's reltol 1e-4 in place of
+   1e-3 and rshunt. CPU is one thread with the machine loaded by eight such runs.
+
+   ======  =======  ==============  ==============  ==================
+   Corner  Temp.    Code at 1e-3    Code at 1e-4    CPU at 1e-4, s
+   ======  =======  ==============  ==============  ==================
+   tt      -40 °C   -159            -159            242
+   tt      105 °C   184             184             249
+   slow    -40 °C   -204            -205            317
+   slow    105 °C   148             148             213
+   fast    -40 °C   -98             -97             142
+   fast    105 °C   235             235             299
+   ======  =======  ==============  ==============  ==================
+
+   The slow corner's -40 °C conversions at 1.08 and 1.32 V of an earlier oscillator gave -200 and
+   -206 at both tolerances.
+
 Timestep too small in the extracted core's calibration
    The system deck at the typical corner stopped at 63.4 µs, inside the trim search, with a
    timestep too small, when it ran at reltol 1e-3 with the extracted core. The schematic core at
