@@ -148,7 +148,8 @@ Amplifier sizing for offset
    the slow corner at 105 °C. With the one-instance pass device of the generators and ota_p's
    output device at 4 µm, the loop benches leave 47.2° in phase at the fast corner and -40 °C
    (generator B), above the 45° limit but short of the 60° target, and the startup bench settles
-   in 14.99 µs at the slow corner and 105 °C (15.50 µs with a 2 µm output device).
+   in 14.92 µs at the slow corner and 105 °C in the clean-clone CI run (15.50 µs with a 2 µm
+   output device).
 
 Systematic offset of the long loads
    The long ota_n loads need about 0.1 V more source-gate voltage than the short output device,

@@ -96,15 +96,16 @@ is still to come.
    * - F1
      - On a slower machine the first whole circuit's CI ran 60 minutes and failed, because a
        conversion spent about 270 timepoints an oscillator period at reltol 1e-4 on 373 MOS
-       (730 CPU s for the tt 105 °C conversion run, code 241, on the machine of the README's
-       figures).
+       (673 CPU s for the tt 105 °C conversion run, code 241, on this machine beside seven other
+       runs).
      - high
      - Every latch flip is counted (a rise and a fall Gray counter gated by pulse), the ramp A
        preset puts the first flip half a flip after enable, the gain and set inverters are gone
        from the oscillator, the flip is about 16 ns, and cal_skip conversions run at reltol 1e-3.
        The accuracy bench runs as many ngspice processes as signoff gives it cores.
-     - The accuracy bench's printed CPU and the README's side-by-side table; the clean-clone CI
-       run.
+     - The accuracy bench's printed CPU and the README's side-by-side table (142 CPU s, 4.7
+       times less, against the fifth aimed at, pending); the clean-clone CI run (17.9 min wall,
+       83.7 CPU min).
    * - F2
      - No block carried an estimated wire load.
      - high

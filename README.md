@@ -31,55 +31,93 @@ VDD ─── ladder (rppd) ── vh = 3VDD/4, vl = VDD/4, vlb = vl + trim(fine
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no block is drawn or extracted yet),
-made by `signoff sim signoff/nictherm.toml BENCH --corner CORNER` on the committed sources. The
-corners are tt (1.2 V, 27 °C), slow (ss, wcs resistors and capacitors, 1.08 V, -40 °C) and fast
-(ff, bcs, 1.32 V, 105 °C). Rows marked pending stand in signoff/pending.
+The figures come from the committed sources, each from the bench named in the last column,
+printed by `signoff sim signoff/nictherm.toml BENCH` and by the `signoff run` of the clean-clone
+CI run below, which gave the same values. The corners are tt (1.2 V, 27 °C), slow (ss, wcs
+resistors and capacitors, 1.08 V, -40 °C) and fast (ff, bcs, 1.32 V, 105 °C). The whole-circuit
+benches (accuracy, extracted, system, mismatch) simulate the core as drawn and extracted with
+capacitance, and every other block on its schematic with its estimated wire loads. The
+extracted column is the extracted bench, which runs the accuracy conversions at tt and refuses a
+core that is not the extracted one, and the core's own bench in signoff/core.toml. Rows marked
+pending stand in signoff/pending.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| function_typical: error after the 27 °C calibration and the two-point fit | ≤ 2.0 °C, tt | 1.24 °C | | | accuracy |
-| accuracy: the same, each corner with its own fit | ≤ 2.5 °C | 1.24 °C | 1.62 °C | 1.75 °C | accuracy |
-| accuracy_stretch | ≤ 1.5 °C (stretch) | 1.24 °C | 1.62 °C (missed) | 1.75 °C (missed) | accuracy |
-| resolution | ≤ 0.5 °C/LSB | 0.339 | 0.336 | 0.342 | accuracy |
-| supply: code shift from 1.08 to 1.32 V at -40 and 105 °C | ≤ 2.0 °C | 0.66 °C | 1.94 °C | 1.00 °C | accuracy |
-| conversion time | ≤ 15 µs (stretch) | 10.5 µs | 12.8 µs | 8.7 µs | accuracy |
-| calibration (offset after trim) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | system |
-| power | ≤ 160 µW, tt | 136.3 µW | | | system |
-| phase margin, worst of six loops and two modes | ≥ 45° | 63.9° | 62.0° | 65.3° | loop_a, loop_b, loop_o at -40 and 105 °C |
-| start-up to 1% | ≤ 20 µs | 11.3 µs | 16.1 µs | 8.6 µs | startup at -40 and 105 °C |
-| start-up to 0.02% (project row) | ≤ 15 µs | 16.0 µs (pending) | 24.8 µs (pending) | 12.3 µs | startup at -40 and 105 °C |
-| ramp current change over the converting ramp | ≤ 0.02% | 0.000% | 0.000% | 0.018% | system |
-| ladder largest and smallest step | 1.1 and 0.9 units | 1.003, 0.997 | 1.006, 0.992 | 1.024, 0.996 | ladder, all 64 codes |
-| oscillator delay share of a half period | ≤ 3% | 6.9% (pending) | 8.7% (pending) | 6.3% (pending) | osc |
-| T_osc change from 1.08 to 1.32 V | ≤ 1% | 1.02% (pending) | 1.11% (pending) | 2.10% (pending) | osc |
-| first osc_clk edge after enable | 0.4 to 0.6 T_osc | 0.516 | 0.519 | 0.515 | osc |
-| counts for enables of 0.4 and 0.6 T_osc | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | osc |
+| Row | Limit | tt | slow | fast | extracted | Bench |
+|---|---|---|---|---|---|---|
+| function_typical, accuracy_extracted: error after the 27 °C calibration and the two-point fit | ≤ 2.0 °C, tt | 0.34 °C | | | 0.34 °C | accuracy, extracted |
+| accuracy: the same, each corner with its own fit | ≤ 2.5 °C | 0.34 °C | 0.45 °C | 0.50 °C | | accuracy |
+| accuracy_stretch | ≤ 1.5 °C (stretch) | met | met | met | | accuracy |
+| resolution | ≤ 0.5 °C/LSB | 0.427 | 0.417 | 0.443 | | accuracy |
+| supply: code shift from 1.08 to 1.32 V at -40 and 105 °C | ≤ 2.0 °C | 0.42 °C | 1.24 °C | 1.74 °C | | accuracy |
+| conversion time | ≤ 15 µs (stretch) | 10.9 µs | 13.0 µs | 9.1 µs | | accuracy |
+| calibration (offset after trim) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | | system |
+| power | ≤ 160 µW, tt | 112.3 µW | | | | system |
+| ramp current change over the converting ramp | ≤ 0.02% | 0.001% | 0.001% | 0.012% | | system |
+| phase margin, worst of three generators, two modes, -40 and 105 °C | ≥ 45° | 56.4° | 62.0° | 47.2° | | loop_a, loop_b, loop_o |
+| start-up to 1% | ≤ 20 µs | 8.8 µs | 12.4 µs | 7.2 µs | | startup at -40 and 105 °C |
+| start-up to 0.02% (project row) | ≤ 15 µs | 10.8 µs | 14.9 µs | 10.1 µs | | startup at -40 and 105 °C |
+| ladder largest and smallest step | 1.1 and 0.9 units | 1.003, 0.997 | 1.006, 0.992 | 1.024, 0.996 | | ladder, all 64 codes |
+| core pulse share, A on the larger current and B (project rows) | 7 to 11% | | | | 9.03, 9.11% tt; 9.20, 9.28% slow; 8.88, 8.98% fast | core (signoff/core.toml) |
+| core offset between the two orders (project row) | ±0.3% | | | | 0.040% tt, 0.035% slow, 0.046% fast | core |
+| residual mismatch after trim, worst of 20 samples | ≤ 0.5 °C | 0.709 °C (pending) | | | | mismatch, tt |
+| oscillator delay share of a half period | ≤ 3% | 3.77% (pending) | 5.63% (pending) | 3.31% (pending) | | osc |
+| T_osc change from 1.08 to 1.32 V | ≤ 1% | 1.73% (pending) | 0.29% | 2.05% (pending) | | osc |
+| first osc_clk edge after enable | 0.4 to 0.6 flip | 0.530 | 0.510 | 0.575 | | osc |
+| counts for enables of 0.4 and 0.6 T_osc | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | | osc |
+| latch reset edge after en falls | ≥ 1 ns | 3.13 ns | 2.89 ns | 3.51 ns | | osc |
 
-The output codes at -40, 0, 27, 70 and 105 °C are -200, -82, 0, 132 and 241 at tt, -255, -136,
--53, 81 and 193 at slow, and -123, -6, 73, 201 and 311 at fast, each from a cal_skip conversion
-with the trim code found at 27 °C (31 at every corner). The error after the fit is negative at
-every inner temperature, so the residue is the square term, and the oscillator's resistor trim
-has not been chosen yet. T_osc is 12.6 ns at tt, 16.7 ns at slow and 9.9 ns at fast (osc bench).
-The same figures came out of the `signoff run` inside the clean-clone CI run, which ended
-SIGNOFF OPEN with every unmet row and every part not built yet on the pending list.
+The output codes at -40, 0, 27, 70 and 105 °C are -159, -64, 0, 102 and 184 at tt, -204,
+-108, -42, 64 and 148 at slow, and -98, -5, 57, 154 and 235 at fast, each from a cal_skip
+conversion with the trim code found at 27 °C (31 at every corner) and the oscillator's resistor
+trim at code 8 (see doc/oscillator_trim.rst and the oscillator trim in doc/design_notes.rst).
+T_osc is 32.8 ns at tt, 42.4 ns at slow and 27.1 ns at fast. Two rows are held with less margin
+than the design aims for: the supply row at the fast corner (1.74 °C, 4 LSB at 105 °C, against
+the 1.5 °C wanted), and settle_fine at the slow corner and 105 °C (14.92 µs against 15 µs).
 
-The CPU figures below are one ngspice thread each, measured by the accuracy bench in the
-clean-clone CI run (`bash .ci/run` with an empty HOME, 8 cores), where every corner ran at once.
+In the mismatch bench (20 samples on the extracted core) the channel offset before trim is
+at most 23.6 units of the fine trim (seed 17), which leaves 8.4 of the 32 units a side. The
+crossing corners, outside sign-off, are in doc/crossings.rst (`make crossings`): every loop
+holds at least 56.4° and start-up to 1% at most 9.8 µs, and settle_fine misses at ss, wcs,
+1.32 V and -40 °C (17.4 µs).
 
-| Run | tt | fast | Budget |
-|---|---|---|---|
-| one calibration run (accuracy, cal27) | 128 s | 322 s | 6 min |
-| longest conversion run (accuracy) | 629 s | 799 s | 3 min |
-| whole of CI on a clean clone, 8 cores | 30.8 min wall, 221 CPU minutes | | 150 CPU minutes |
+### Simulation cost
 
-The conversion runs are 3.5 to 4.5 times over their budget, and CI is 71 CPU minutes (47%) over
-its budget, so a 2-core machine would need about 110 minutes, close to CI's limit. The time goes
-into the oscillator: about 125 timepoints a cycle, 200 to 320 cycles a conversion, at about 10 ms
-a timepoint on the whole circuit of about 370 PSP devices, and ngspice tightens the truncation
-tolerance to 1 when XSPICE devices are present. Calibration runs stay inside their budget (128 s
-at tt, 249 s at slow, 322 s at fast), because the channels are balanced and every pulse is short.
+One ngspice thread a run. The side-by-side figures were run at once on this machine, with
+six more conversions of the same size running beside them: the tt 105 °C conversion run of
+the accuracy bench before this design (commit 315431f, schematic core, code 241) and now
+(extracted core, code 184).
 
+| Run | Before | Now |
+|---|---|---|
+| tt 105 °C conversion run | 673 CPU s | 142 CPU s (4.7 times less) |
+| the same, earlier in the session, not at the same time, with one to three other runs beside them (now: the first res_o, code 189) | 539 CPU s | 109 CPU s (4.9 times less) |
+| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | 30.8 min wall, 221 CPU min (the README's machine) | 17.9 min wall, 83.7 CPU min (this machine) |
+| accuracy bench in that run, CPU of all its runs: tt, slow, fast | | 1016 s, 969 s, 800 s |
+| extracted bench in that run | | 496 s |
+
+The target was a fifth, and the side-by-side figure is 4.7 times less, so it stays listed as missed
+(signoff/pending, conversion_cpu). A conversion now spends about 55 accepted timepoints a latch
+flip, and every flip is counted, so a count costs a quarter of the timepoints of the first
+oscillator's two periods at reltol 1e-4; the design notes (Simulation cost) hold the profile
+and the attempts.
+
+### Block areas
+
+Device area of each block from `make area` (the sum of MOS gate, resistor and MIM areas, with
+the generator's amplifiers inside it). The core is also drawn: 357.8 µm by 195.1 µm
+(69 810 µm²), with the picture in doc/core_layout.png.
+
+| Block | MOS µm² | Resistor µm² | MIM µm² | Total µm² |
+|---|---|---|---|---|
+| ota_n | 559 | 1 700 | 10 000 | 12 259 |
+| ota_p | 325 | 260 | 10 000 | 10 585 |
+| gen (one of three) | 4 466 | 1 960 | 23 364 | 29 790 |
+| ladder | 28 | 21 499 | 0 | 21 527 |
+| res_a | 0 | 8 741 | 0 | 8 741 |
+| res_b | 0 | 169 | 0 | 169 |
+| res_o | 31 | 3 854 | 0 | 3 885 |
+| core | 354 | 12 480 | 8 502 | 21 336 |
+| osc | 916 | 3 037 | 104 | 4 057 |
+| nictherm | 14 730 | 55 660 | 78 698 | 149 088 |
 
 ## Benches
 
@@ -87,15 +125,25 @@ The system bench (benches/system.sp) runs the whole circuit from a cold supply r
 calibration at the corner's own supply and temperature, and one conversion. The accuracy bench
 (nictherm/accuracy.py) runs the same deck at 27 °C and the corner's supply to calibrate, then
 converts -40, 0, 70 and 105 °C, and -40 and 105 °C at 1.08 and 1.32 V, each in a cal_skip run from
-the code found at 27 °C, at most four ngspice processes at once. It fits a line through -40 and
-105 °C and prints the worst error, the worst step per LSB between adjacent check temperatures,
-the code shift over the supply range and the CPU time of its runs.
+the code found at 27 °C, with as many ngspice processes at once as signoff gives it cores. It
+fits a line through -40 and 105 °C and prints the worst error, the worst step per LSB between
+adjacent check temperatures, the code shift over the supply range and the CPU time of its runs.
+Conversions run at reltol 1e-3 with rshunt = 1e12, and one that stops on a timestep too small is
+run again at the configuration's 1e-4 (conversions_retried). The extracted bench is the same
+program at tt without the supply runs. The mismatch bench (nictherm/mismatch.py) takes each of
+20 fixed seeds through DC block benches of the generators, ramps and inverters at -40, 27 and
+105 °C and prints each term's offset before trim and drift after it. The osc bench times the
+oscillator alone at three supplies and counts osc_clk edges in enables of 0.4 and 0.6 T_osc.
 
-The controller is compiled by Verilator and runs in ngspice's d_cosim. Its bench clock (10 MHz)
-is an XSPICE digital source, because it reaches only the controller. Every control edge into the
-analog blocks leaves the co-simulation through a bridge and passes a kit buffer inside nictherm.
-The power figure is the analog supply current over the whole run and holds no power of the
-controller's logic. The oscillator's resistor trim is held at code 8 in every bench.
+The oscillator runs while pulse is high. Its latch flips at every ramp crossing and osc_clk
+follows the latch, so the controller counts both edges, each in its own Gray counter gated by
+pulse, and ramp A starts from a preset at about half the threshold, so the first flip comes half
+a flip after enable and the count rounds to nearest. The controller is compiled by Verilator and
+runs in ngspice's d_cosim. Its bench clock (10 MHz) is an XSPICE digital source, because it
+reaches only the controller. Every control edge into the analog blocks leaves the co-simulation
+through a bridge and passes a kit buffer inside nictherm. The power figure is the analog supply
+current over the whole run and holds no power of the controller's logic. The oscillator's
+resistor trim is at code 8 in every bench.
 
 ## Running it
 
@@ -108,18 +156,27 @@ The tests (unit tests of the measurement code and the controller's own testbench
 
     make test
 
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core (build/layout/core.gds) with scripts/core_layout.py |
+| `make signoff` | `signoff run` on signoff/nictherm.toml |
+| `make crossings` | each block's shortest bench at the crossing corners, into doc/crossings.rst |
+| `make otrim` | the accuracy and osc benches at three corners and the trim sweep, into doc/oscillator_trim.rst |
+| `make area` | device area of each block |
+
 CI runs `.ci/run`, which installs what it needs, builds everything from source, runs `make test`
 and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, and its own
-configuration signoff/nictherm.toml. Only a run whose last line is SIGNOFF PASS is signed off.
-Rows that are not met yet, and parts not built yet, stand in signoff/pending with their figure and
-reason. The circuits are simulated in ngspice 45 with the IHP SG13G2 models under $PDK_ROOT, the
-controller runs inside ngspice through d_cosim as a Verilator model built by ngspice's vlnggen,
-and its testbench runs in Icarus Verilog. Python 3 with pytest and numpy runs the bench scripts
-and tests.
+configurations signoff/nictherm.toml and signoff/core.toml. Only a run whose last line is SIGNOFF
+PASS is signed off. Rows that are not met yet, and parts not built yet, stand in signoff/pending
+with their figure and reason. The circuits are simulated in ngspice 45 with the IHP SG13G2 models
+under $PDK_ROOT. The controller runs inside ngspice through d_cosim as a Verilator model built by
+ngspice's vlnggen, and its testbench runs in Icarus Verilog. The core is drawn with gdstk, and
+signoff checks it with KLayout (DRC), Netgen (LVS) and Magic (extraction). Python 3 with pytest,
+numpy and gdstk runs the scripts and tests.
 
 ## Layout of the repository
 
@@ -127,10 +184,10 @@ and tests.
 |---|---|
 | spice/ | one subcircuit per block, and the analog top level nictherm |
 | rtl/ | the controller, ctrl.sv |
-| benches/ | ngspice benches, the controller's co-simulation wrapper and the bench harness |
-| nictherm/ | bench scripts and the measurements they make |
-| scripts/ | the gm/ID table generator |
+| benches/ | ngspice benches, the controller's co-simulation wrapper, the bench harness and the crossing configuration |
+| nictherm/ | bench scripts, the measurements they make and the oscillator trim sweep |
+| scripts/ | the core's drawing script, the block-area and wire-load estimate, the gm/ID table generator |
 | tables/ | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, generated by scripts/gmid.py |
-| tests/ | unit tests, the controller testbench, and deck cases in tests/cases/ |
-| doc/ | the design review table and the design notes |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests, the controller testbench, deck cases in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | the design review table, the design notes, the crossing results, the trim sweep and the layout picture |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
