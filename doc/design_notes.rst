@@ -442,6 +442,12 @@ Supply codes at the low-supply corner
    temperature into the 1.08 V set and then refused the sets as unequal. Only the fit
    temperatures go into the supply sets now, and a test covers the slow corner's case.
 
+Search with an offset just below code 48
+   The search48 bench runs one calibration at tt on a copy of the top level, made in the bench's
+   own deck, in which generator B's low tap is 10.0 mV below vlb (16.7 units of 0.598 mV, from the
+   ladder's code 0 and 63 levels). The search found 48 with 7 LSB before and 0 LSB after, in 98
+   CPU s. The product's netlist is not changed.
+
 Mismatch
 --------
 

@@ -74,8 +74,10 @@ is still to come.
        lags by about 1.7 units, so a balance just below 48 keeps the wrong bit.
      - high
      - The controller waits 100 cycles after every change of fine before it raises run.
-     - tests/ctrl_tb.sv (a front end that lags after each fine change, balanced just below 48).
-       A transistor calibration with an offset just below code 48 is still to come.
+     - tests/ctrl_tb.sv (a front end that lags after each fine change, balanced just below 48);
+       ``search48`` bench (rows search48_trim and search48_offset at tt): a whole-circuit
+       calibration on a bench-only copy of the top level with 10 mV off generator B's low tap
+       finds code 48 with 0 LSB after it.
    * - R2
      - A last osc_clk pulse cut short when pulse falls can catch some flip-flops of a binary
        counter and not others, giving any count from 0 to 255.

@@ -1,0 +1,60 @@
+"""Calibration with a channel offset that balances just below fine code 48.
+
+A bench-only copy of the top level lowers generator B's low tap by OFFSET_V, so the search must
+raise vlb by about 16.7 units from the code it finds without it (31 at every corner), to about
+47.7. The copy lives only in this bench's deck.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import accuracy, measure, system
+
+OFFSET_V = 0.010
+GEN_B = re.compile(r"^(xgen_b\s+vdd\s+vss\s+en\s+vh\s+)vlb(\s.*)$", re.IGNORECASE | re.MULTILINE)
+
+
+def with_offset(deck, offset_v=OFFSET_V):
+    """The deck with generator B's low tap fed from vlb less offset_v."""
+    found = GEN_B.findall(deck)
+    if len(found) != 1:
+        raise measure.MeasurementError(f"the deck holds {len(found)} generator B instances, not one")
+    return GEN_B.sub(lambda match: f"{match.group(1)}vlb_search{match.group(2)}\n"
+                                   f"vsearch vlb_search vlb dc {-offset_v:g}", deck)
+
+
+def main():
+    try:
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner_vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, OSError, ValueError) as error:
+        sys.exit(f"search48: signoff's environment is incomplete: {error}")
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+    run = accuracy.Run("search48", temp, corner_vdd, 0, 32, "320u")
+    folder = workdir / run.name
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        (folder / ".spiceinit").write_text(accuracy.spiceinit(pdk_root))
+        (folder / "run.sp").write_text(with_offset(accuracy.deck_text(header, netlist, run, pdk_root)))
+        with open(folder / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, env=dict(os.environ, HOME=str(folder)))
+        if done.returncode != 0:
+            raise measure.MeasurementError(f"ngspice failed; see {folder / 'run.log'}")
+        figures = system.figures((folder / "run.log").read_text())
+    except measure.MeasurementError as error:
+        sys.exit(f"search48: {error}")
+    print(f"trim = {figures['trim']}")
+    print(f"offset_before_lsb = {figures['offset_before_lsb']}")
+    print(f"offset_after_lsb = {figures['offset_after_lsb']}")
+
+
+if __name__ == "__main__":
+    main()

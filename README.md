@@ -50,6 +50,7 @@ pending stand in signoff/pending.
 | supply: code shift from 1.08 to 1.32 V at -40 and 105 °C | ≤ 2.0 °C | 0.42 °C | 1.24 °C | 1.74 °C | | accuracy |
 | conversion time | ≤ 15 µs (stretch) | 10.9 µs | 13.0 µs | 9.1 µs | | accuracy |
 | calibration (offset after trim) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | | system |
+| search with an offset that balances just below code 48 (project rows) | code 47 or 48, ≤ 1 LSB after | 48, 0 LSB | | | | search48 |
 | power | ≤ 160 µW, tt | 112.3 µW | | | | system |
 | ramp current change over the converting ramp | ≤ 0.02% | 0.001% | 0.001% | 0.012% | | system |
 | phase margin, worst of three generators, two modes, -40 and 105 °C | ≥ 45° | 56.4° | 62.0° | 47.2° | | loop_a, loop_b, loop_o |
@@ -132,7 +133,9 @@ Conversions run at reltol 1e-3 with rshunt = 1e12, and one that stops on a times
 run again at the configuration's 1e-4 (conversions_retried). The extracted bench is the same
 program at tt without the supply runs. The mismatch bench (nictherm/mismatch.py) takes each of
 20 fixed seeds through DC block benches of the generators, ramps and inverters at -40, 27 and
-105 °C and prints each term's offset before trim and drift after it. The osc bench times the
+105 °C and prints each term's offset before trim and drift after it. The search48 bench
+calibrates once on a bench-only copy of the top level whose channel offset balances just below
+fine code 48, the hardest case for the search's wait after each change. The osc bench times the
 oscillator alone at three supplies and counts osc_clk edges in enables of 0.4 and 0.6 T_osc.
 
 The oscillator runs while pulse is high. Its latch flips at every ramp crossing and osc_clk
