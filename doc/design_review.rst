@@ -106,8 +106,8 @@ is still to come.
        from the oscillator, the flip is about 16 ns, and cal_skip conversions run at reltol 1e-3.
        The accuracy bench runs as many ngspice processes as signoff gives it cores.
      - The accuracy bench's printed CPU and the README's side-by-side table (142 CPU s, 4.7
-       times less, against the fifth aimed at, pending); the clean-clone CI run (17.9 min wall,
-       83.7 CPU min).
+       times less, against the fifth aimed at, pending); the clean-clone CI run (15.9 min wall,
+       74.7 CPU min).
    * - F2
      - No block carried an estimated wire load.
      - high

@@ -91,9 +91,9 @@ the accuracy bench before this design (commit 315431f, schematic core, code 241)
 |---|---|---|
 | tt 105 °C conversion run | 673 CPU s | 142 CPU s (4.7 times less) |
 | the same, earlier in the session, not at the same time, with one to three other runs beside them (now: the first res_o, code 189) | 539 CPU s | 109 CPU s (4.9 times less) |
-| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | 30.8 min wall, 221 CPU min (the README's machine) | 17.9 min wall, 83.7 CPU min (this machine) |
-| accuracy bench in that run, CPU of all its runs: tt, slow, fast | | 1016 s, 969 s, 800 s |
-| extracted bench in that run | | 496 s |
+| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | 30.8 min wall, 221 CPU min (on the machine of the earlier figures) | 15.9 min wall, 74.7 CPU min (this machine) |
+| accuracy bench in that run, CPU of all its runs: tt, slow, fast | | 910 s, 842 s, 688 s |
+| extracted bench in that run | | 436 s |
 
 The target was a fifth, and the side-by-side figure is 4.7 times less, so it stays listed as missed
 (signoff/pending, conversion_cpu). A conversion now spends about 55 accepted timepoints a latch
