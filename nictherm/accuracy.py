@@ -43,10 +43,15 @@ def leaf_cells():
     return [ROOT / library["schematic"].format(cell=cell) for cell in library["cells"]]
 
 
+def without_corner(header):
+    """Lines of signoff's header less its temperature and supply, which each run sets itself."""
+    return [line for line in header.splitlines()
+            if not re.match(r"\s*\.(temp|param\s+vdd\s*=)", line, re.IGNORECASE)]
+
+
 def deck_text(header, netlist, run, pdk_root, loose=True):
     """The system deck at one temperature and supply, on signoff's header and netlist."""
-    kept = [line for line in header.splitlines()
-            if not re.match(r"\s*\.(temp|param\s+vdd\s*=)", line, re.IGNORECASE)]
+    kept = without_corner(header)
     if not any(line.lstrip().lower().startswith(".lib") for line in kept):
         raise measure.MeasurementError("the header names no model library")
     body = DECK.read_text().splitlines()[1:]
@@ -84,15 +89,17 @@ def stopped_short(text):
     return "timestep too small" in text.lower()
 
 
-def simulate(run, workdir, header, netlist, pdk_root):
+def simulate(run, workdir, header, netlist, pdk_root, edit=None):
     """One run; a conversion that stops on a timestep too small at the loose tolerance is run
-    again at the configuration's own, and its CPU counts both."""
+    again at the configuration's own, and its CPU counts both. edit, if given, rewrites the
+    deck's text, for bench-only variants of the circuit."""
     folder = workdir / run.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(pdk_root))
     run.cpu_s = 0.0
     for loose in (True, False):
-        (folder / "run.sp").write_text(deck_text(header, netlist, run, pdk_root, loose))
+        deck = deck_text(header, netlist, run, pdk_root, loose)
+        (folder / "run.sp").write_text(edit(deck) if edit else deck)
         with open(folder / "run.log", "w") as log:
             child = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                      stderr=subprocess.STDOUT, env=dict(os.environ, HOME=str(folder)))
@@ -109,12 +116,17 @@ def simulate(run, workdir, header, netlist, pdk_root):
     return run
 
 
-def extracted_core(netlist_text):
-    """True when the netlist's core is an extraction: numbered devices and wiring capacitors."""
+def core_subckt(netlist_text):
+    """The core's subcircuit text in a netlist."""
     match = re.search(r"^\.subckt\s+core\s.*?^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
         raise measure.MeasurementError("the netlist holds no core")
-    body = match.group(0)
+    return match.group(0)
+
+
+def extracted_core(netlist_text):
+    """True when the netlist's core is an extraction: numbered devices and wiring capacitors."""
+    body = core_subckt(netlist_text)
     wiring = re.search(r"^Cw\d+\s", body, re.MULTILINE)
     drawn_names = re.search(r"^xramp_a1\s", body, re.IGNORECASE | re.MULTILINE)
     return bool(wiring) and not drawn_names

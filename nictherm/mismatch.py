@@ -147,11 +147,8 @@ def deck_text(deck, title, header, netlist, pdk_root):
 
 def ramp_capacitors(netlist_text):
     """Names of the core's cap_cmim instances on each ramp, from the schematic or the extraction."""
-    match = re.search(r"^\.subckt\s+core\s.*?^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise measure.MeasurementError("the netlist holds no core")
     found = {channel: [] for channel in CHANNELS}
-    for line in match.group(0).splitlines():
+    for line in accuracy.core_subckt(netlist_text).splitlines():
         fields = line.split()
         if len(fields) >= 4 and fields[0][0] in "xX" and fields[3].lower() == "cap_cmim":
             for channel in CHANNELS:

@@ -25,7 +25,7 @@ import tempfile
 from pathlib import Path
 
 from . import measure
-from .accuracy import ROOT, label, spiceinit
+from .accuracy import ROOT, label, spiceinit, without_corner
 
 CODES = range(16)
 CORNERS = ("tt", "slow", "fast")
@@ -76,9 +76,7 @@ def resistance_deck(header):
     if not match:
         raise measure.MeasurementError("the header gives no vdd")
     vdd = float(match.group(1))
-    kept = [line for line in header.splitlines()
-            if not re.match(r"\s*\.(temp|param\s+vdd\s*=)", line, re.IGNORECASE)]
-    lines = ["res_o over code and temperature", *kept, f".include {ROOT / 'spice' / 'res_o.spice'}",
+    lines = ["res_o over code and temperature", *without_corner(header), f".include {ROOT / 'spice' / 'res_o.spice'}",
              f"vh top 0 {0.75 * vdd:g}", f"vl lo 0 {0.25 * vdd:g}", f"vone one 0 {vdd:g}"]
     for code in CODES:
         bits = " ".join("one" if code >> bit & 1 else "0" for bit in range(4))

@@ -7,11 +7,10 @@ raise vlb by about 16.7 units from the code it finds without it (31 at every cor
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import accuracy, measure, system
+from . import accuracy, measure
 
 OFFSET_V = 0.010
 GEN_B = re.compile(r"^(xgen_b\s+vdd\s+vss\s+en\s+vh\s+)vlb(\s.*)$", re.IGNORECASE | re.MULTILINE)
@@ -38,17 +37,8 @@ def main():
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
 
     run = accuracy.Run("search48", temp, corner_vdd, 0, 32, "320u")
-    folder = workdir / run.name
-    folder.mkdir(parents=True, exist_ok=True)
     try:
-        (folder / ".spiceinit").write_text(accuracy.spiceinit(pdk_root))
-        (folder / "run.sp").write_text(with_offset(accuracy.deck_text(header, netlist, run, pdk_root)))
-        with open(folder / "run.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, env=dict(os.environ, HOME=str(folder)))
-        if done.returncode != 0:
-            raise measure.MeasurementError(f"ngspice failed; see {folder / 'run.log'}")
-        figures = system.figures((folder / "run.log").read_text())
+        figures = accuracy.simulate(run, workdir, header, netlist, pdk_root, edit=with_offset).figures
     except measure.MeasurementError as error:
         sys.exit(f"search48: {error}")
     print(f"trim = {figures['trim']}")
