@@ -62,7 +62,7 @@ xfeedback_b loop_b cross_b vss rhigh w=0.5u l=18u
 xpass_bn loop_b en_p sense_b vss sg13_lv_nmos w=1u l=0.13u
 xpass_bp loop_b en_n sense_b vdd sg13_lv_pmos w=1u l=0.13u
 
-* latch reset, about 1 ns after en falls
+* latch reset, about 3 ns after en falls
 * the controller gates its flip counters with pulse, so the edge that this reset can put on
 * osc_clk must come well after pulse has fallen at the counters
 xlate_1 late_p en_n vss vss sg13_lv_nmos w=0.3u l=2u
