@@ -106,8 +106,8 @@ is still to come.
        from the oscillator, the flip is about 16 ns, and cal_skip conversions run at reltol 1e-3.
        The accuracy bench runs as many ngspice processes as signoff gives it cores.
      - The accuracy bench's printed CPU and the README's side-by-side table (142 CPU s, 4.7
-       times less, against the fifth aimed at, pending); the clean-clone CI run (15.9 min wall,
-       74.7 CPU min).
+       times less, against the fifth aimed at, pending); the clean-clone CI runs (15.9 and 21.2 min
+       wall, 74.7 and 96.4 CPU min).
    * - F2
      - No block carried an estimated wire load.
      - high
@@ -165,7 +165,8 @@ is still to come.
      - The fall counter, gated by pulse, races the latch's reset edge, which came 272 to 474 ps
        after en fell, so an odd count could read one high.
      - high
-     - A chain of two l = 2 µm inverters delays the latch reset to about 2 ns after en falls.
+     - A chain of two l = 2 µm inverters delays the latch reset to 2.9 to 3.5 ns after en falls
+       (osc bench).
      - ``osc`` row osc_reset_delay (at least 1 ns). Resetting the latch from run, a constraint in
        the flow and a controller testbench case with osc_clk falling before pulse are still to
        come.

@@ -91,9 +91,12 @@ the accuracy bench before this design (commit 315431f, schematic core, code 241)
 |---|---|---|
 | tt 105 °C conversion run | 673 CPU s | 142 CPU s (4.7 times less) |
 | the same, earlier in the session, not at the same time, with one to three other runs beside them (now: the first res_o, code 189) | 539 CPU s | 109 CPU s (4.9 times less) |
-| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | 30.8 min wall, 221 CPU min (on the machine of the earlier figures) | 15.9 min wall, 74.7 CPU min (this machine) |
-| accuracy bench in that run, CPU of all its runs: tt, slow, fast | | 910 s, 842 s, 688 s |
-| extracted bench in that run | | 436 s |
+| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | 30.8 min wall, 221 CPU min (on the machine of the earlier figures) | 15.9 and 21.2 min wall, 74.7 and 96.4 CPU min (two runs on this machine, same figures) |
+| accuracy bench in those runs, CPU of all its runs: tt, slow, fast | | 910 to 1215 s, 842 to 1100 s, 688 to 928 s |
+| extracted bench in those runs | | 436 to 543 s |
+
+The two CI runs did the same work and printed the same figures, yet the second took 29% more CPU
+on the same machine, so the 100 CPU-minute budget is held with little margin.
 
 The target was a fifth, and the side-by-side figure is 4.7 times less, so it stays listed as missed
 (signoff/pending, conversion_cpu). A conversion now spends about 55 accepted timepoints a latch
