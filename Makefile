@@ -3,9 +3,9 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIG := signoff/nictherm.toml
 
-.PHONY: all rtl tables check-tables test unit logic demo signoff layout clean crossings area otrim
+.PHONY: all rtl model tables check-tables test unit logic demo signoff layout clean crossings area otrim
 
-all: rtl
+all: rtl model
 
 rtl: build/rtl/ctrl.vvp build/rtl/ctrl_vl.so
 
@@ -20,6 +20,20 @@ build/rtl/ctrl_vl.so: rtl/ctrl.sv benches/ctrl_vl.v
 	cd build/rtl/vl && ngspice vlnggen ctrl_vl.v ctrl.sv > vlnggen.log 2>&1
 	test -s build/rtl/vl/ctrl_vl.so
 	cp build/rtl/vl/ctrl_vl.so $@
+
+# real-number model of the front end with the controller, one start a run
+VERILATOR ?= verilator
+MODEL_SOURCES := model/model_params.sv model/ladder.sv model/gen.sv model/core.sv model/osc.sv \
+	model/nictherm_model.sv
+VERILATOR_FLAGS := --binary --timing -Wno-fatal -Wno-lint -Wno-style -O2
+
+model: build/model/model_run
+
+build/model/model_run: $(MODEL_SOURCES) model/model_run.sv rtl/ctrl.sv
+	@rm -rf build/model/model_run.obj && mkdir -p build/model
+	$(VERILATOR) $(VERILATOR_FLAGS) --top-module model_run --Mdir build/model/model_run.obj \
+		-o model_run $^ > build/model/model_run.log 2>&1 || { cat build/model/model_run.log; exit 1; }
+	cp build/model/model_run.obj/model_run $@
 
 build/rtl/ctrl_tb.vvp: rtl/ctrl.sv tests/ctrl_tb.sv
 	@mkdir -p build/rtl
