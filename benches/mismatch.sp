@@ -2,12 +2,18 @@ nictherm mismatch: generators, ramp mirrors and threshold inverters of one sampl
 
 vsup vdd 0 {vdd}
 
+* probe sweep in shares of vdd, and the end of the free ramp transients (none at 0)
+.csparam sweep_low=0.43333
+.csparam sweep_high=0.5
+.csparam ramp_stop=0
+
 * control drivers
 vcal cal_s 0 0
 rcal cal_s cal_d 1k
 xbuf_cal cal cal_d vdd 0 sg13g2_buf_1
 xinv_cal cal_n cal vdd 0 sg13g2_inv_1
-vrun run_s 0 {vdd}
+* run is high for the sweeps and rises at 0.5 us in the ramp transients
+vrun run_s 0 dc {vdd} pulse(0 {vdd} 0.5u 1n 1n 1 2)
 rrun run_s run_d 1k
 xbuf_run run run_d vdd 0 sg13g2_buf_1
 ven en_s 0 {vdd}
@@ -36,29 +42,41 @@ xcore vdd 0 cal cal_n run gate_a gate_b a_force_hi a_sense_hi a_force_lo a_sense
 + b_force_hi b_sense_hi b_force_lo b_sense_lo res_a_hi res_a_lo res_b_hi res_b_lo pulse sign done core
 
 * ramps held by a probe, which takes the mirror currents while the sweep crosses the thresholds
+* the ties open for the free ramp transients
 vprobe probe 0 0.55
-vprobe_a probe xcore.ramp_a 0
-vprobe_b probe xcore.ramp_b 0
+vprobe_a probe probe_a 0
+vprobe_b probe probe_b 0
+rtie_a probe_a xcore.ramp_a 1m
+rtie_b probe_b xcore.ramp_b 1m
 
 .control
-save vh vl vlb res_a_hi res_a_lo res_b_hi res_b_lo vmeter_a#branch vmeter_b#branch
+save run vh vl vlb res_a_hi res_a_lo res_b_hi res_b_lo vmeter_a#branch vmeter_b#branch
 + vprobe_a#branch vprobe_b#branch xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b
 + xcore.pair_a_hi xcore.pair_a_lo xcore.pair_b_hi xcore.pair_b_lo
 let supply = @vsup[dc]
 echo "raw_vdd = $&supply"
 
-* channels on their resistors, reset released, ramps swept across the thresholds at each temperature
-dc vprobe 0.52 0.6 0.002 temp -40 105 72.5
+* channels on their resistors, reset released, ramps swept across the thresholds at each
+* temperature, one file a temperature
+let probe_low = sweep_low*supply
+let probe_high = sweep_high*supply
 set wr_singlescale
 set wr_vecnames
-wrdata sweep.txt vmeter_a#branch vmeter_b#branch res_a_hi res_a_lo res_b_hi res_b_lo vh vl vlb
-+ xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b vprobe_a#branch vprobe_b#branch
+foreach temp_now -40 27 105
+  option temp=$temp_now
+  dc vprobe $&probe_low $&probe_high 0.002
+  wrdata sweep_$temp_now vmeter_a#branch vmeter_b#branch res_a_hi res_a_lo res_b_hi res_b_lo
+  + vh vl vlb xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b vprobe_a#branch vprobe_b#branch
+end
 
 * leakage of the ramp nodes with the mirror gates lifted above vdd
 alter vgate_a dc=-0.6
 alter vgate_b dc=-0.6
-dc vprobe 0.52 0.6 0.002 temp -40 105 72.5
-wrdata leakage.txt vprobe_a#branch vprobe_b#branch
+foreach temp_now -40 27 105
+  option temp=$temp_now
+  dc vprobe $&probe_low $&probe_high 0.002
+  wrdata leakage_$temp_now vprobe_a#branch vprobe_b#branch
+end
 alter vgate_a dc=0
 alter vgate_b dc=0
 
@@ -80,5 +98,25 @@ let cap_a = @c.xcore.xramp_a1.c1[c] + @c.xcore.xramp_a2.c1[c] + @c.xcore.xramp_a
 let cap_b = @c.xcore.xramp_b1.c1[c] + @c.xcore.xramp_b2.c1[c] + @c.xcore.xramp_b3.c1[c] + @c.xcore.xramp_b4.c1[c]
 echo "raw_cap_a = $&cap_a"
 echo "raw_cap_b = $&cap_b"
+
+* free ramps from run rising to each threshold inverter's output crossing, at each temperature
+if ramp_stop > 0
+  let half = supply/2
+  set half_level = $&half
+  foreach temp_now -40 27 105
+    reset
+    option temp=$temp_now
+    alter rtie_a = 1e15
+    alter rtie_b = 1e15
+    tran 50n $&ramp_stop
+    meas tran run_edge when v(run)=$half_level rise=1
+    meas tran cross_a when v(xcore.cross_a)=$half_level fall=1
+    meas tran cross_b when v(xcore.cross_b)=$half_level fall=1
+    let ramp_a = cross_a - run_edge
+    let ramp_b = cross_b - run_edge
+    echo "ramp a $temp_now = $&ramp_a"
+    echo "ramp b $temp_now = $&ramp_b"
+  end
+end
 .endc
 .end

@@ -29,6 +29,8 @@ let supply = @vsup[dc]
 op
 let ref_a = v(vh) - v(vl)
 let ref_b = v(vh) - v(vlb)
+let top = v(vh)
+echo "raw_ladder_vh = $&top"
 echo "raw_ladder_ref_a = $&ref_a"
 echo "raw_ladder_ref_b = $&ref_b"
 

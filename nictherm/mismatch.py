@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "mismatch.sp"
 LADDER_DECK = ROOT / "benches" / "mismatch_ladder.sp"
 LEVELS = (ROOT / "spice" / "gen.spice",)
-SWEEP_FILE = "sweep.txt"
-LEAKAGE_FILE = "leakage.txt"
+SWEEP_STEM = "sweep"
+LEAKAGE_STEM = "leakage"
 
 TEMPS_C = (-40, 27, 105)
 CALIBRATION_TEMP_C = 27
@@ -29,7 +29,7 @@ SWEEP_COLUMNS = ["v-sweep", "vmeter_a#branch", "vmeter_b#branch", "res_a_hi", "r
                  "xcore.cross_b", "vprobe_a#branch", "vprobe_b#branch"]
 LEAKAGE_COLUMNS = ["v-sweep", "vprobe_a#branch", "vprobe_b#branch"]
 LOG_NAMES = ["vdd", "cap_a", "cap_b", "i_a_cal", "i_b_cal", "v_a_cal", "v_b_cal"]
-LADDER_NAMES = ["ladder_ref_a", "ladder_ref_b", "ladder_code0", "ladder_code63"]
+LADDER_NAMES = ["ladder_vh", "ladder_ref_a", "ladder_ref_b", "ladder_code0", "ladder_code63"]
 
 _RAW = re.compile(r"^raw_([a-z0-9_]+)\s*=\s*(\S*)\s*$")
 
@@ -95,6 +95,22 @@ def table(text, columns, name):
             for block, temp in enumerate(TEMPS_C)}
 
 
+def joined_sweeps(folder, stem):
+    """The deck's sweep files of each temperature as one table, in TEMPS_C order."""
+    header, rows = None, []
+    for temp in TEMPS_C:
+        path = folder / f"{stem}_{temp:g}"
+        try:
+            lines = [line for line in path.read_text().splitlines() if line.strip()]
+        except OSError as error:
+            raise measure.MeasurementError(f"a sweep is missing in {folder}: {error}") from error
+        if not lines or (header is not None and lines[0] != header):
+            raise measure.MeasurementError(f"{path.name} is empty or has other columns")
+        header = lines[0]
+        rows += lines[1:]
+    return "\n".join([header, *rows]) + "\n"
+
+
 def sweep_values(sweep_text, leakage_text, vdd):
     """Channel currents, forced voltages, thresholds, ramp currents and ramp leakage at each temperature."""
     sweep = table(sweep_text, SWEEP_COLUMNS, "threshold sweep")
@@ -132,7 +148,22 @@ def nominal_header(header):
     return "\n".join(lines) + "\n"
 
 
-def deck_text(deck, title, header, netlist, pdk_root):
+def with_csparams(text, values):
+    """The deck with its .csparam lines set to values; every name must be there."""
+    missing = set(values)
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.csparam (\w+)=", line)
+        if match and match.group(1) in values:
+            line = f".csparam {match.group(1)}={values[match.group(1)]:g}"
+            missing.discard(match.group(1))
+        lines.append(line)
+    if missing:
+        raise measure.MeasurementError("the deck lacks .csparam " + ", ".join(sorted(missing)))
+    return "\n".join(lines) + "\n"
+
+
+def deck_text(deck, title, header, netlist, pdk_root, levels=True):
     """A bench deck on signoff's header; the netlist comes before the levels above it.
 
     The kit's standard cells follow, because the benches drive the core through kit buffers and
@@ -141,7 +172,7 @@ def deck_text(deck, title, header, netlist, pdk_root):
         raise measure.MeasurementError("the header names no model library")
     body = accuracy.inline("\n".join(deck.read_text().splitlines()[1:]))
     return "\n".join([title, header, f".include {netlist}",
-                      *[f".include {path}" for path in LEVELS],
+                      *([f".include {path}" for path in LEVELS] if levels else []),
                       f".include {pdk_root}/{accuracy.STDCELLS}", body, ""])
 
 
@@ -178,8 +209,9 @@ def with_capacitors(text, capacitors):
 def simulate(name, workdir, text, pdk_root):
     folder = workdir / name
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in (SWEEP_FILE, LEAKAGE_FILE):
-        (folder / stale).unlink(missing_ok=True)
+    for stem in (SWEEP_STEM, LEAKAGE_STEM):
+        for temp in TEMPS_C:
+            (folder / f"{stem}_{temp:g}").unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(accuracy.spiceinit(pdk_root))
     (folder / "run.sp").write_text(text)
     # notes on stderr can split an echoed line when both streams share a file, so they are kept apart
@@ -194,11 +226,8 @@ def simulate(name, workdir, text, pdk_root):
 
 def bench_values(folder):
     values = raw_values((folder / "run.log").read_text(), LOG_NAMES)
-    try:
-        sweep = (folder / SWEEP_FILE).read_text()
-        leakage = (folder / LEAKAGE_FILE).read_text()
-    except OSError as error:
-        raise measure.MeasurementError(f"a sweep is missing in {folder}: {error}") from error
+    sweep = joined_sweeps(folder, SWEEP_STEM)
+    leakage = joined_sweeps(folder, LEAKAGE_STEM)
     values.update(sweep_values(sweep, leakage, values["vdd"]))
     return values
 
@@ -333,15 +362,52 @@ def evaluate(sample, nominal):
         out[f"pair_drift_{tag}_c"] = -weights[temp] * offsets["pair"]
         out[f"trim_left_{tag}_c"] = weights[temp] * (offset - trimmed)
         residuals[temp] = weights[temp] * (sum(terms_a.values()) - sum(terms_b.values()) - trimmed)
-        out[f"residual_{tag}_c"] = residuals[temp]
+        out[f"terms_residual_{tag}_c"] = residuals[temp]
     out["pair_before_27_c"] = weights[CALIBRATION_TEMP_C] * offsets["pair"]
     out["offset_before_c"] = weights[CALIBRATION_TEMP_C] * offset
     out["offset_before_units"] = offset_units
     out["trim_code"] = TRIM_START + units
     out["trim_step_pct"] = 100 * step
     out["trim_margin_units"] = trim_margin_units(offset_units)
-    out["residual_c"] = max(abs(value) for value in residuals.values())
+    out["terms_residual_c"] = max(abs(value) for value in residuals.values())
     return out
+
+
+# the model's calibration and conversions on the sample and on the nominal circuit
+
+def ladder_table(run):
+    """vh, vl and vlb of every code, linear between the codes 0, 32 and 63 that the ladder deck
+    measures."""
+    top = run["ladder_vh"]
+    anchors = {0: run["ladder_code0"], 32: top - run["ladder_ref_b"], 63: run["ladder_code63"]}
+    codes = sorted(anchors)
+    vlb = {code: interpolate(codes, [anchors[anchor] for anchor in codes], code) for code in range(TRIM_CODES)}
+    return {"vh": top, "vl": top - run["ladder_ref_a"], "vlb": vlb}
+
+
+def model_pulses(binary, folder, frontend, taps, osc):
+    """Trim code that the model's calibration finds, and the pulse at each temperature from it."""
+    from . import model
+
+    files = {}
+    for temp in TEMPS_C:
+        files[temp] = folder / f"params_{accuracy.label(temp)}.txt"
+        model.write_parameters(files[temp], model.parameters(frontend, taps, osc, temp))
+    trim = int(model.run_model(binary, files[CALIBRATION_TEMP_C])["trim"])
+    return trim, {temp: model.run_model(binary, files[temp], trim)["pulse_ns"] for temp in TEMPS_C}
+
+
+def model_residuals_c(sample_pulses, nominal_pulses):
+    """Sample against nominal after each one's own trim, in C through the nominal slope.
+
+    The nominal's own trim leaves a small pulse at 27 C, which is taken off its curve, so the
+    sample is judged against a circuit balanced exactly at 27 C."""
+    low, high = FIT_TEMPS_C
+    slope = (nominal_pulses[high] - nominal_pulses[low]) / (high - low)
+    if slope <= 0:
+        raise measure.MeasurementError("the nominal model's pulse does not rise with temperature")
+    balance = nominal_pulses[CALIBRATION_TEMP_C]
+    return {temp: (sample_pulses[temp] - nominal_pulses[temp] + balance) / slope for temp in TEMPS_C}
 
 
 def main():
@@ -369,6 +435,29 @@ def main():
             runs[kind].update(raw_values((folder / "run.log").read_text(), LADDER_NAMES))
             cpu_s += seconds
         values = evaluate(runs["sample"], runs["nominal"])
+
+        # model fed by both runs, with the nominal oscillator at 27 C
+        from . import model
+        if not model.BINARY.is_file():
+            raise measure.MeasurementError(f"{model.BINARY} is missing; make model builds it")
+        osc_text = with_csparams(deck_text(model.OSC_DECK, "nictherm mismatch oscillator", nominal_header(header),
+                                           netlist, pdk_root, levels=False), {"all_temps": 0})
+        folder, seconds = simulate("nominal_osc", workdir, osc_text, pdk_root)
+        cpu_s += seconds
+        osc_27 = model.oscillator((folder / "run.log").read_text(), temps=(CALIBRATION_TEMP_C,))
+        osc = {temp: osc_27[CALIBRATION_TEMP_C] for temp in TEMPS_C}
+        pulses = {}
+        for kind in ("sample", "nominal"):
+            folder = workdir / kind
+            frontend = model.frontend_values(joined_sweeps(folder, SWEEP_STEM), joined_sweeps(folder, LEAKAGE_STEM),
+                                             (folder / "run.log").read_text(), whole_ramp=False)
+            taps = {temp: ladder_table(runs[kind]) for temp in TEMPS_C}
+            trim, pulses[kind] = model_pulses(model.BINARY, folder, frontend, taps, osc)
+            values[f"model_trim_{kind}"] = trim
+        residuals = model_residuals_c(pulses["sample"], pulses["nominal"])
+        for temp, residual in residuals.items():
+            values[f"residual_{accuracy.label(temp)}_c"] = residual
+        values["residual_c"] = max(abs(value) for value in residuals.values())
     except measure.MeasurementError as error:
         sys.exit(f"mismatch: {error}")
     values["cpu_s"] = cpu_s

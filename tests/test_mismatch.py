@@ -58,9 +58,9 @@ def test_known_offset_is_trimmed_and_the_drift_is_left():
     assert values["amplifiers_before_27_c"] == pytest.approx(-1.1145, abs=1e-3)
     assert values["amplifiers_drift_m40_c"] == pytest.approx(0, abs=1e-9)
     assert values["inverters_drift_m40_c"] == pytest.approx(weight_cold * math.log(1.002), rel=1e-6)
-    assert values["residual_m40_c"] == pytest.approx(0.4270, abs=1e-3)
-    assert values["residual_27_c"] == pytest.approx(0, abs=1e-9)
-    assert values["residual_c"] == pytest.approx(0.4270, abs=1e-3)
+    assert values["terms_residual_m40_c"] == pytest.approx(0.4270, abs=1e-3)
+    assert values["terms_residual_27_c"] == pytest.approx(0, abs=1e-9)
+    assert values["terms_residual_c"] == pytest.approx(0.4270, abs=1e-3)
     assert values["offset_before_units"] == pytest.approx(-6, abs=1e-6)
     assert values["trim_margin_units"] == pytest.approx(26, abs=1e-6)
 
@@ -75,7 +75,7 @@ def test_terms_add_up_to_the_residual():
     for tag in ("m40", "27", "105"):
         parts = [values[f"{name}_drift_{tag}_c"] for name in mismatch.TERMS]
         parts += [values[f"pair_drift_{tag}_c"], values[f"trim_left_{tag}_c"]]
-        assert sum(parts) == pytest.approx(values[f"residual_{tag}_c"], abs=1e-9)
+        assert sum(parts) == pytest.approx(values[f"terms_residual_{tag}_c"], abs=1e-9)
     assert values["pair_before_27_c"] == pytest.approx(8e-6 / SLOPE_S_PER_C * math.log(0.9995), rel=1e-6)
 
 
@@ -89,18 +89,18 @@ def test_hot_leakage_on_b_reads_cold():
     assert values["trim_code"] == 32
     assert values["mirrors_drift_105_c"] == pytest.approx(0, abs=1e-9)
     assert values["leakage_drift_105_c"] == pytest.approx(-weight_hot * math.log(1 / 0.995), rel=1e-6)
-    assert values["residual_c"] == pytest.approx(0.7617, abs=1e-3)
+    assert values["terms_residual_c"] == pytest.approx(0.7617, abs=1e-3)
 
 
 def test_worst_temperature_in_either_order():
     nominal = with_step(nominal_run(), EXACT_STEP)
     hot_worse = mismatch.evaluate(amplifier_offset_sample(nominal, {-40: 1.002, 105: 0.997}), nominal)
-    assert hot_worse["residual_105_c"] < 0
-    assert hot_worse["residual_c"] == pytest.approx(abs(hot_worse["residual_105_c"]))
-    assert hot_worse["residual_c"] == pytest.approx(0.4566, abs=1e-3)
+    assert hot_worse["terms_residual_105_c"] < 0
+    assert hot_worse["terms_residual_c"] == pytest.approx(abs(hot_worse["terms_residual_105_c"]))
+    assert hot_worse["terms_residual_c"] == pytest.approx(0.4566, abs=1e-3)
     cold_worse = mismatch.evaluate(amplifier_offset_sample(nominal, {-40: 1.003, 105: 0.998}), nominal)
-    assert cold_worse["residual_c"] == pytest.approx(cold_worse["residual_m40_c"])
-    assert cold_worse["residual_c"] == pytest.approx(0.6401, abs=1e-3)
+    assert cold_worse["terms_residual_c"] == pytest.approx(cold_worse["terms_residual_m40_c"])
+    assert cold_worse["terms_residual_c"] == pytest.approx(0.6401, abs=1e-3)
 
 
 def test_trim_rounds_to_nearest_and_stops_at_the_ends():
