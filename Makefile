@@ -3,9 +3,9 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIG := signoff/nictherm.toml
 
-.PHONY: all rtl model tables check-tables test unit logic demo signoff layout clean crossings area otrim
+.PHONY: all rtl model logic-build logic-bench tables check-tables test unit logic demo signoff layout clean crossings area otrim
 
-all: rtl model
+all: rtl model logic-build
 
 rtl: build/rtl/ctrl.vvp build/rtl/ctrl_vl.so
 
@@ -34,6 +34,24 @@ build/model/model_run: $(MODEL_SOURCES) model/model_run.sv rtl/ctrl.sv
 	$(VERILATOR) $(VERILATOR_FLAGS) --top-module model_run --Mdir build/model/model_run.obj \
 		-o model_run $^ > build/model/model_run.log 2>&1 || { cat build/model/model_run.log; exit 1; }
 	cp build/model/model_run.obj/model_run $@
+
+# controller bench around the model, and the controller's reset test
+LOGIC_BENCHES := build/model/logic_tb build/rtl/logic_reset.vvp
+
+logic-build: $(LOGIC_BENCHES)
+
+build/model/logic_tb: $(MODEL_SOURCES) benches/logic_tb.sv rtl/ctrl.sv
+	@rm -rf build/model/logic_tb.obj && mkdir -p build/model
+	$(VERILATOR) $(VERILATOR_FLAGS) -j 2 --top-module logic_tb --Mdir build/model/logic_tb.obj \
+		-o logic_tb $^ > build/model/logic_tb.log 2>&1 || { cat build/model/logic_tb.log; exit 1; }
+	cp build/model/logic_tb.obj/logic_tb $@
+
+build/rtl/logic_reset.vvp: rtl/ctrl.sv benches/logic_reset_tb.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s logic_reset_tb -o $@ $^
+
+logic-bench: $(LOGIC_BENCHES)
+	$(PYTHON) -m nictherm.logic
 
 build/rtl/ctrl_tb.vvp: rtl/ctrl.sv tests/ctrl_tb.sv
 	@mkdir -p build/rtl
