@@ -25,8 +25,8 @@ xgen vdd 0 en_gen vh vl o_top o_top o_bottom o_bottom gate_o gen
 xres o_top o_bottom 0 trim0 trim1 trim2 trim3 res_o
 
 * enable, one long window for the period and two short ones for the count
-.param tlong=2u tshort=2.8u tgap=0.2u wunder=5n wover=8n
-ven en_src 0 pwl(0 0 {tlong} 0 {tlong+0.2n} {vdd} {tlong+600n} {vdd} {tlong+600.2n} 0
+.param tlong=1u tshort=1.6u tgap=0.2u wunder=5n wover=8n
+ven en_src 0 pwl(0 0 {tlong} 0 {tlong+0.2n} {vdd} {tlong+400n} {vdd} {tlong+400.2n} 0
 + {tshort} 0 {tshort+0.2n} {vdd} {tshort+wunder} {vdd} {tshort+wunder+0.2n} 0
 + {tshort+tgap} 0 {tshort+tgap+0.2n} {vdd} {tshort+tgap+wover} {vdd} {tshort+tgap+wover+0.2n} 0)
 ren en_src en_in 1k
@@ -39,7 +39,7 @@ xload count count_n osc_clk count_n vdd vdd 0 sg13g2_dfrbp_1
 
 * replica of the oscillator threshold inverter, at the same sizes, on a slow input
 * ramp for its dc threshold
-vprobe probe_src 0 pwl(0 {0.35*vdd} 0.2u {0.35*vdd} 1.9u {0.6*vdd})
+vprobe probe_src 0 pwl(0 {0.35*vdd} 0.1u {0.35*vdd} 0.9u {0.6*vdd})
 rprobe probe_src probe 1k
 xprobe_n probe_out probe 0 0 sg13_lv_nmos w=1u l=1u
 xprobe_p probe_out probe vdd vdd sg13_lv_pmos w=4u l=1u
@@ -80,33 +80,33 @@ repeat 4
     alterparam wover = $&width
   end
   reset
-  tran 2n 3.2u
+  tran 2n 2u
 
   * an aborted transient leaves every meas at its old value, so count the runs that end
   let last = length(time) - 1
-  if time[last] gt 3.19u
+  if time[last] gt 1.99u
     let complete = complete + 1
   end
   let half = level/2
 
-  * period over rising edges 3 to 10 of the long window, and the first flip
+  * period over rising edges 3 to 8 of the long window, and the first flip
   * against the flip, which is half a period
-  meas tran edge1 when v(osc_clk)=$&half rise=1 from=2u to=2.6u
-  meas tran edge3 when v(osc_clk)=$&half rise=3 from=2u to=2.6u
-  meas tran edge10 when v(osc_clk)=$&half rise=10 from=2u to=2.6u
-  meas tran enable when v(en)=$&half rise=1 from=1.99u to=2.6u
-  let period = (edge10 - edge3)/7
+  meas tran edge1 when v(osc_clk)=$&half rise=1 from=1u to=1.4u
+  meas tran edge3 when v(osc_clk)=$&half rise=3 from=1u to=1.4u
+  meas tran edge8 when v(osc_clk)=$&half rise=8 from=1u to=1.4u
+  meas tran enable when v(en)=$&half rise=1 from=0.99u to=1.4u
+  let period = (edge8 - edge3)/5
   let periods[run] = period
   let firsts[run] = 2*(edge1 - enable)/period
 
   * comparator delay, the part of a half period not spent ramping from vss to the
   * replica's dc threshold; each ramp's start is extrapolated from its 0.1 V crossing
-  meas tran threshold find v(probe) when v(probe_out)=v(probe) from=0.2u to=1.9u
+  meas tran threshold find v(probe) when v(probe_out)=v(probe) from=0.1u to=0.9u
   * ramp a starts from its preset, so its first ramp never crosses 0.1 V
-  meas tran a_start when v(xosc.ramp_a)=0.1 rise=4 from=2u to=2.6u
-  meas tran a_cross when v(xosc.ramp_a)=$&threshold rise=5 from=2u to=2.6u
-  meas tran b_start when v(xosc.ramp_b)=0.1 rise=5 from=2u to=2.6u
-  meas tran b_cross when v(xosc.ramp_b)=$&threshold rise=5 from=2u to=2.6u
+  meas tran a_start when v(xosc.ramp_a)=0.1 rise=4 from=1u to=1.4u
+  meas tran a_cross when v(xosc.ramp_a)=$&threshold rise=5 from=1u to=1.4u
+  meas tran b_start when v(xosc.ramp_b)=0.1 rise=5 from=1u to=1.4u
+  meas tran b_cross when v(xosc.ramp_b)=$&threshold rise=5 from=1u to=1.4u
   let scale = threshold/(threshold - 0.1)
   let ramps = (a_cross - a_start + b_cross - b_start)*scale
   let shares[run] = 100*(period - ramps)/period
@@ -119,30 +119,30 @@ repeat 4
   let flipped = abs(clock[1,points-1] - clock[0,points-2]) gt 0.5
   let counted = flipped*enabled[1,points-1]
   let stamp = time[1,points-1]
-  let under_window = (stamp gt 2.8u) and (stamp lt 2.9u)
-  let over_window = (stamp gt 3u) and (stamp lt 3.1u)
+  let under_window = (stamp gt 1.6u) and (stamp lt 1.7u)
+  let over_window = (stamp gt 1.8u) and (stamp lt 1.9u)
   let unders[run] = mean(counted*under_window)*(points-1)
   let overs[run] = mean(counted*over_window)*(points-1)
-  meas tran over_rise when v(en)=$&half rise=1 from=2.99u to=3.1u
-  meas tran over_fall when v(en)=$&half fall=1 from=2.99u to=3.1u
+  meas tran over_rise when v(en)=$&half rise=1 from=1.79u to=1.9u
+  meas tran over_fall when v(en)=$&half fall=1 from=1.79u to=1.9u
   let over_width = 2*(over_fall - over_rise)/period
 
   * the latch's reset edge on osc_clk after en falls, which the counters must not see
   if run gt 0
-    meas tran reset_edge when v(osc_clk)=$&half fall=1 from=3u to=3.15u
+    meas tran reset_edge when v(osc_clk)=$&half fall=1 from=1.8u to=1.95u
     let resets[run] = 1e9*(reset_edge - over_fall)
   end
 
   * oscillator supply current, idle before the long window and while it runs
-  meas tran idle_current avg i(vosc) from=1u to=1.95u
-  meas tran run_current avg i(vosc) from=2u to=2.6u
+  meas tran idle_current avg i(vosc) from=0.5u to=0.95u
+  meas tran run_current avg i(vosc) from=1u to=1.4u
   let idles[run] = -1e6*idle_current
   let runs[run] = -1e6*run_current
 
   * step of gate_o when the oscillator starts, against its idle level
-  meas tran gate_idle avg v(gate_o) from=1.9u to=1.99u
-  meas tran gate_early avg v(gate_o) from=2.01u to=2.03u
-  meas tran gate_late avg v(gate_o) from=2.55u to=2.59u
+  meas tran gate_idle avg v(gate_o) from=0.9u to=0.99u
+  meas tran gate_early avg v(gate_o) from=1.01u to=1.03u
+  meas tran gate_late avg v(gate_o) from=1.35u to=1.39u
   let early_step = abs(gate_early - gate_idle)
   let late_step = abs(gate_late - gate_idle)
   let steps[run] = 1e3*(early_step + late_step + abs(early_step - late_step))/2

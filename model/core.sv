@@ -17,6 +17,7 @@ module core_model (
     logic crossed_a = 1'b0;
     logic crossed_b = 1'b0;
     int   ramp_id = 0;
+    real  ramp_a_ns, ramp_b_ns;
 
     function automatic real ramp_ns(input string channel, input real current);
         real ramp_current;
@@ -30,19 +31,18 @@ module core_model (
 
     always @(posedge run) begin : ramps
         int  id;
-        real time_a, time_b;
-        id       = ++ramp_id;
-        time_a   = ramp_ns("a", current_a);
-        time_b   = ramp_ns("b", current_b);
-        pulse_ns = time_a - time_b;
+        id        = ++ramp_id;
+        ramp_a_ns = ramp_ns("a", current_a);
+        ramp_b_ns = ramp_ns("b", current_b);
+        pulse_ns  = ramp_a_ns - ramp_b_ns;
         fork
             begin
-                #(time_a);
+                #(ramp_a_ns);
                 if (id == ramp_id && run)
                     crossed_a = 1'b1;
             end
             begin
-                #(time_b);
+                #(ramp_b_ns);
                 if (id == ramp_id && run)
                     crossed_b = 1'b1;
             end

@@ -27,6 +27,10 @@ module model_run;
 
     always #(ClockPeriod / 2) clk = !clk;
 
+    // each conversion's code and decision, for the search record
+    always @(negedge run)
+        $display("conversion fine = %0d cal = %0d sign = %0d pulse_ns = %.3f", fine, cal, sign, pulse_ns);
+
     initial begin
         if ($test$plusargs("cal_skip")) begin
             if (!$value$plusargs("trim=%d", trim))
@@ -55,6 +59,8 @@ module model_run;
         $display("offset_after = %0d", $signed(offset_after));
         $display("code = %0d", $signed(code));
         $display("pulse_ns = %.6f", pulse_ns);
+        $display("ramp_a_ns = %.6f", front_end.core.ramp_a_ns);
+        $display("ramp_b_ns = %.6f", front_end.core.ramp_b_ns);
         $display("half_period_ns = %.6f", 1.0e9 * model_params::get("half_period"));
         $display("cycles = %0d", cycles);
         $finish;

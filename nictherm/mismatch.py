@@ -375,6 +375,13 @@ def evaluate(sample, nominal):
 
 # the model's calibration and conversions on the sample and on the nominal circuit
 
+# The oscillator carries no channel mismatch, and the residual is read from the pulse, whose
+# counts these values only scale, so the model bench's typical-corner values stand in for an
+# oscillator run in every sample. The sensing resistors keep their nominal values in the sample:
+# their own spread moves the reading in both modes alike, which the pair calibration cannot see
+# and the residual does not hold.
+OSCILLATOR = {"half_period": 16.4e-9, "first_share": 0.53, "reset_delay": 3.56e-9}
+
 def ladder_table(run):
     """vh, vl and vlb of every code, linear between the codes 0, 32 and 63 that the ladder deck
     measures."""
@@ -385,8 +392,9 @@ def ladder_table(run):
     return {"vh": top, "vl": top - run["ladder_ref_a"], "vlb": vlb}
 
 
-def model_pulses(binary, folder, frontend, taps, osc):
-    """Trim code that the model's calibration finds, and the pulse at each temperature from it."""
+def model_ratios(binary, folder, frontend, taps, osc):
+    """Trim code that the model's calibration finds, and the log of the ramp times' ratio A over B
+    at each temperature from it."""
     from . import model
 
     files = {}
@@ -394,20 +402,28 @@ def model_pulses(binary, folder, frontend, taps, osc):
         files[temp] = folder / f"params_{accuracy.label(temp)}.txt"
         model.write_parameters(files[temp], model.parameters(frontend, taps, osc, temp))
     trim = int(model.run_model(binary, files[CALIBRATION_TEMP_C])["trim"])
-    return trim, {temp: model.run_model(binary, files[temp], trim)["pulse_ns"] for temp in TEMPS_C}
+    ratios = {}
+    for temp in TEMPS_C:
+        found = model.run_model(binary, files[temp], trim)
+        if found["ramp_a_ns"] <= 0 or found["ramp_b_ns"] <= 0:
+            raise measure.MeasurementError(f"a model ramp time is not positive at {temp} C")
+        ratios[temp] = math.log(found["ramp_a_ns"] / found["ramp_b_ns"])
+    return trim, ratios
 
 
-def model_residuals_c(sample_pulses, nominal_pulses):
+def model_residuals_c(sample_ratios, nominal_ratios):
     """Sample against nominal after each one's own trim, in C through the nominal slope.
 
-    The nominal's own trim leaves a small pulse at 27 C, which is taken off its curve, so the
-    sample is judged against a circuit balanced exactly at 27 C."""
+    The ratios are logs of ramp time A over B, so an error common to both channels, which the
+    two-point fit takes out and no channel mismatch makes, does not enter. The nominal's own trim
+    leaves a small ratio at 27 C, which is taken off its curve, so the sample is judged against a
+    circuit balanced exactly at 27 C."""
     low, high = FIT_TEMPS_C
-    slope = (nominal_pulses[high] - nominal_pulses[low]) / (high - low)
+    slope = (nominal_ratios[high] - nominal_ratios[low]) / (high - low)
     if slope <= 0:
-        raise measure.MeasurementError("the nominal model's pulse does not rise with temperature")
-    balance = nominal_pulses[CALIBRATION_TEMP_C]
-    return {temp: (sample_pulses[temp] - nominal_pulses[temp] + balance) / slope for temp in TEMPS_C}
+        raise measure.MeasurementError("the nominal model's ramp ratio does not rise with temperature")
+    balance = nominal_ratios[CALIBRATION_TEMP_C]
+    return {temp: (sample_ratios[temp] - nominal_ratios[temp] + balance) / slope for temp in TEMPS_C}
 
 
 def main():
@@ -436,25 +452,25 @@ def main():
             cpu_s += seconds
         values = evaluate(runs["sample"], runs["nominal"])
 
-        # model fed by both runs, with the nominal oscillator at 27 C
+        # model fed by both runs
         from . import model
         if not model.BINARY.is_file():
             raise measure.MeasurementError(f"{model.BINARY} is missing; make model builds it")
-        osc_text = with_csparams(deck_text(model.OSC_DECK, "nictherm mismatch oscillator", nominal_header(header),
-                                           netlist, pdk_root, levels=False), {"all_temps": 0})
-        folder, seconds = simulate("nominal_osc", workdir, osc_text, pdk_root)
-        cpu_s += seconds
-        osc_27 = model.oscillator((folder / "run.log").read_text(), temps=(CALIBRATION_TEMP_C,))
-        osc = {temp: osc_27[CALIBRATION_TEMP_C] for temp in TEMPS_C}
-        pulses = {}
-        for kind in ("sample", "nominal"):
+        osc = {temp: dict(OSCILLATOR) for temp in TEMPS_C}
+        frontends, ratios = {}, {}
+        for kind in ("nominal", "sample"):
             folder = workdir / kind
-            frontend = model.frontend_values(joined_sweeps(folder, SWEEP_STEM), joined_sweeps(folder, LEAKAGE_STEM),
-                                             (folder / "run.log").read_text(), whole_ramp=False)
+            frontends[kind] = model.frontend_values(joined_sweeps(folder, SWEEP_STEM),
+                                                    joined_sweeps(folder, LEAKAGE_STEM),
+                                                    (folder / "run.log").read_text(), whole_ramp=False)
+        for temp in TEMPS_C:
+            for channel in CHANNELS:
+                frontends["sample"][temp][f"r_{channel}"] = frontends["nominal"][temp][f"r_{channel}"]
+        for kind in ("nominal", "sample"):
             taps = {temp: ladder_table(runs[kind]) for temp in TEMPS_C}
-            trim, pulses[kind] = model_pulses(model.BINARY, folder, frontend, taps, osc)
+            trim, ratios[kind] = model_ratios(model.BINARY, workdir / kind, frontends[kind], taps, osc)
             values[f"model_trim_{kind}"] = trim
-        residuals = model_residuals_c(pulses["sample"], pulses["nominal"])
+        residuals = model_residuals_c(ratios["sample"], ratios["nominal"])
         for temp, residual in residuals.items():
             values[f"residual_{accuracy.label(temp)}_c"] = residual
         values["residual_c"] = max(abs(value) for value in residuals.values())

@@ -29,7 +29,8 @@ SWEEP = {"sweep_low": 0.0, "sweep_high": 0.55, "ramp_stop": 15e-6}
 _TAP = re.compile(r"^tap (vlb|vh|vl) (\d+)(?: (\d+))? = (\S+)\s*$")
 _RAMP = re.compile(r"^ramp ([ab]) (-?[0-9.]+) = (\S+)\s*$")
 _OSC = re.compile(r"^osc (half_period|first_share|reset_delay) (\d+) = (\S+)\s*$")
-_RESULT = re.compile(r"^(trim|offset_before|offset_after|code|pulse_ns|half_period_ns|cycles) = (\S+)\s*$")
+_RESULT = re.compile(r"^(trim|offset_before|offset_after|code|pulse_ns|ramp_a_ns|ramp_b_ns|half_period_ns|cycles)"
+                     r" = (\S+)\s*$")
 
 
 def number(text, line):
@@ -202,7 +203,8 @@ def model_results(text):
         match = _RESULT.match(line.strip())
         if match:
             found[match.group(1)] = number(match.group(2), line)
-    missing = [name for name in ("trim", "offset_before", "offset_after", "code", "pulse_ns", "half_period_ns")
+    missing = [name for name in ("trim", "offset_before", "offset_after", "code", "pulse_ns", "ramp_a_ns", "ramp_b_ns",
+                                 "half_period_ns")
                if name not in found]
     if missing:
         raise measure.MeasurementError("missing in the model's output: " + ", ".join(missing))

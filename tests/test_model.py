@@ -89,6 +89,7 @@ def test_code_error_is_the_worse_temperature_in_either_order():
 
 
 def test_mismatch_residual_against_the_nominal_slope():
+    # logs of the ramp time ratio, scaled by 1e4 to read like ns
     nominal = {-40: -2650.0, 27: 5.0, 105: 3100.0}
     # slope 39.66 ns/C; a sample 80 ns late at -40 C and 40 ns early at 105 C, balanced at 27
     sample = {-40: -2730.0 + 5.0, 27: 0.0, 105: 3060.0 + 5.0}

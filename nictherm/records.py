@@ -1,0 +1,215 @@
+"""Records too long for CI, on the model: the transfer curve in 1 C steps at each corner from the
+model bench's values, and the calibration over many mismatch samples."""
+
+import argparse
+import math
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+from . import measure, model
+
+CORNERS = ("tt", "slow", "fast")
+CURVE_TEMPS_C = tuple(range(-40, 106))
+BENCH_TEMPS_C = model.TEMPS_C
+_FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)\s*$")
+
+
+def read_parameters(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 2:
+            raise measure.MeasurementError(f"garbled line in {path}: {line}")
+        values[fields[0]] = model.number(fields[1], line)
+    if not values:
+        raise measure.MeasurementError(f"{path} is empty")
+    return values
+
+
+def quadratic(points, temp):
+    """Value at temp on the parabola through three (temperature, value) points."""
+    total = 0.0
+    for i, (temp_i, value_i) in enumerate(points):
+        weight = 1.0
+        for j, (temp_j, _) in enumerate(points):
+            if j != i:
+                weight *= (temp - temp_j) / (temp_i - temp_j)
+        total += weight * value_i
+    return total
+
+
+def interpolated(tables, temp):
+    """Every value at temp, on the parabola through the bench temperatures."""
+    names = set(tables[BENCH_TEMPS_C[0]])
+    if any(set(table) != names for table in tables.values()):
+        raise measure.MeasurementError("the bench temperatures hold different values")
+    return {name: quadratic([(bench, tables[bench][name]) for bench in BENCH_TEMPS_C], temp) for name in names}
+
+
+def transfer_curve(binary, folder, work):
+    """Codes from -40 to 105 C in 1 C steps from the model's own 27 C calibration."""
+    tables = {temp: read_parameters(folder / f"params_{label(temp)}.txt") for temp in BENCH_TEMPS_C}
+    calibration = model.run_model(binary, folder / "params_27.txt")
+    trim = int(calibration["trim"])
+    codes = {}
+    for temp in CURVE_TEMPS_C:
+        path = work / f"params_{temp}.txt"
+        model.write_parameters(path, interpolated(tables, temp))
+        codes[temp] = int(model.run_model(binary, path, trim)["code"])
+    return trim, codes
+
+
+def fit_errors_c(codes):
+    """Error of every temperature after the two-point fit at -40 and 105 C."""
+    slope, intercept = measure.two_point_fit({temp: codes[temp] for temp in measure.FIT_TEMPS_C})
+    return {temp: slope * code + intercept - temp for temp, code in codes.items()}, slope
+
+
+def label(temp):
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
+def sample_figures(folder):
+    """Figures that the mismatch bench printed for one sample."""
+    found = {}
+    for line in (folder / "command.log").read_text().splitlines():
+        match = _FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = model.number(match.group(2), line)
+    needed = ("offset_before_units", "offset_before_c", "model_trim_sample", "residual_27_c", "residual_c")
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise measure.MeasurementError(f"{folder.name} lacks " + ", ".join(missing))
+    return found
+
+
+def curve_record(runs, binary, rst, png):
+    lines, curves = [], {}
+    with tempfile.TemporaryDirectory() as scratch:
+        for corner in CORNERS:
+            folder = runs / corner
+            work = Path(scratch) / corner
+            work.mkdir()
+            trim, codes = transfer_curve(binary, folder, work)
+            errors, slope = fit_errors_c(codes)
+            curves[corner] = (codes, errors)
+            worst = max(errors, key=lambda temp: abs(errors[temp]))
+            steps = [codes[temp + 1] - codes[temp] for temp in CURVE_TEMPS_C[:-1]]
+            lines.append((corner, trim, codes[-40], codes[27], codes[105], slope, errors[worst], worst,
+                          min(steps), max(steps)))
+    rows = ["=======  ====  =======  ======  =======  ========  ===========  ========  ==========",
+            "Corner   Trim  -40 °C   27 °C   105 °C   °C/LSB    Worst error  at °C     Code steps",
+            "=======  ====  =======  ======  =======  ========  ===========  ========  =========="]
+    for corner, trim, cold, middle, hot, slope, error, worst, low, high in lines:
+        rows.append(f"{corner:<7}  {trim:<4}  {cold:<7}  {middle:<6}  {hot:<7}  {slope:<8.4f}  "
+                    f"{error:<+11.3f}  {worst:<8}  {low} to {high}")
+    rows.append(rows[0])
+    write_section(rst, "transfer curve", rows)
+    if png:
+        plot_curves(curves, png)
+    return lines
+
+
+def mismatch_record(runs, rst, png):
+    samples = sorted(runs.glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not samples:
+        raise measure.MeasurementError(f"no sample folders in {runs}")
+    figures = [sample_figures(folder) for folder in samples]
+    before = [figure["offset_before_units"] for figure in figures]
+    after = [figure["residual_27_c"] for figure in figures]
+    residual = [figure["residual_c"] for figure in figures]
+    over = sum(1 for value in residual if value > 0.5)
+    rows = ["==========================================  ==========",
+            "Figure                                      Value",
+            "==========================================  ==========",
+            f"samples                                     {len(figures)}",
+            f"offset before trim, widest (units)          {max(before, key=abs):+.2f}",
+            f"offset before trim, sigma (units)           {stdev(before):.2f}",
+            f"offset after trim at 27 °C, widest (°C)     {max(after, key=abs):+.3f}",
+            f"residual over the range, worst (°C)         {max(residual):.3f}",
+            f"residual, mean (°C)                         {sum(residual) / len(residual):.3f}",
+            f"samples over 0.5 °C                         {over}",
+            "==========================================  =========="]
+    write_section(rst, "mismatch samples", rows)
+    if png:
+        plot_mismatch(before, residual, png)
+    return len(figures), over
+
+
+def stdev(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / max(1, len(values) - 1))
+
+
+def write_section(rst, name, rows):
+    """Replaces the lines between '.. NAME' and the next '.. end' marker in rst."""
+    text = rst.read_text()
+    start, end = f".. {name}\n", ".. end\n"
+    if start not in text or end not in text.split(start, 1)[1]:
+        raise measure.MeasurementError(f"{rst} lacks the markers of {name}")
+    head, rest = text.split(start, 1)
+    _, tail = rest.split(end, 1)
+    rst.write_text(head + start + "\n" + "\n".join(rows) + "\n\n" + end + tail)
+
+
+def plot_curves(curves, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner, (codes, errors) in curves.items():
+        temps = sorted(codes)
+        upper.plot(temps, [codes[temp] for temp in temps], label=corner)
+        lower.plot(temps, [errors[temp] for temp in temps], label=corner)
+    upper.set_ylabel("output code (LSB)")
+    lower.set_ylabel("error after fit (°C)")
+    lower.set_xlabel("temperature (°C)")
+    upper.legend()
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+
+
+def plot_mismatch(before, residual, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(7, 3))
+    left.hist(before, bins=20)
+    left.set_xlabel("offset before trim (units)")
+    right.hist(residual, bins=20)
+    right.axvline(0.5, color="red")
+    right.set_xlabel("residual after trim (°C)")
+    left.set_ylabel("samples")
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", choices=("curve", "mismatch"))
+    parser.add_argument("runs", type=Path, help="the bench's spec folder from signoff sim")
+    parser.add_argument("--rst", type=Path, required=True)
+    parser.add_argument("--png", type=Path)
+    arguments = parser.parse_args()
+    try:
+        if arguments.record == "curve":
+            if not model.BINARY.is_file():
+                raise measure.MeasurementError(f"{model.BINARY} is missing; make model builds it")
+            for line in curve_record(arguments.runs, model.BINARY, arguments.rst, arguments.png):
+                print(" ".join(str(value) for value in line))
+        else:
+            count, over = mismatch_record(arguments.runs, arguments.rst, arguments.png)
+            print(f"samples = {count}")
+            print(f"over = {over}")
+    except (measure.MeasurementError, OSError) as error:
+        sys.exit(f"records: {error}")
+
+
+if __name__ == "__main__":
+    main()
