@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIG := signoff/nictherm.toml
 
-.PHONY: all rtl tables check-tables test unit logic demo signoff layout clean crossings area otrim
+.PHONY: all rtl tables check-tables test unit logic demo signoff layout clean crossings area otrim flow
 
 all: rtl
 
@@ -87,6 +87,10 @@ otrim:
 	@mkdir -p build
 	signoff sim -j 8 $(CONFIG) accuracy osc --out build/otrim > build/otrim.log 2>&1
 	$(PYTHON) -m nictherm.otrim build/otrim --rst doc/oscillator_trim.rst
+
+# controller through the OpenROAD flow
+flow:
+	$(PYTHON) -m nictherm.flow
 
 # active area of every block
 area:
