@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIG := signoff/nictherm.toml
 
-.PHONY: all rtl model logic-build logic-bench tables check-tables test unit logic demo signoff layout clean crossings area otrim flow
+.PHONY: all rtl model logic-build logic-bench tables check-tables test unit logic demo signoff layout clean crossings area otrim flow records
 
 all: rtl model logic-build
 
@@ -123,6 +123,24 @@ otrim:
 # controller through the OpenROAD flow
 flow:
 	$(PYTHON) -m nictherm.flow
+
+# records on the model, outside CI: the transfer curve in 1 C steps at each corner and at the
+# resistor crossings, the search, and the calibration over 200 mismatch samples, into
+# doc/model_records.rst and its plots
+records:
+	@mkdir -p build
+	signoff sim -j 8 $(CONFIG) model --out build/records/model > build/records_model.log 2>&1
+	$(PYTHON) -m nictherm.records curve build/records/model/spec/model --rst doc/model_records.rst \
+		--png doc/transfer_curve.png
+	$(PYTHON) -m nictherm.records search build/records/model/spec/model --png doc/calibration_search.png
+	signoff sim -j 8 $(CROSSINGS) model --corner ss_bcs,ff_wcs --out build/records/crossings \
+		> build/records_crossings.log 2>&1
+	$(PYTHON) -m nictherm.records curve build/records/crossings/spec/model --corners ss_bcs ff_wcs \
+		--rst doc/model_records.rst --section crossing curve
+	signoff sim -j 8 $(CONFIG) mismatch --samples 200 --out build/records/mismatch \
+		> build/records_mismatch.log 2>&1
+	$(PYTHON) -m nictherm.records mismatch build/records/mismatch/spec/mismatch --rst doc/model_records.rst \
+		--png doc/mismatch_samples.png
 
 # active area of every block
 area:

@@ -15,7 +15,7 @@ DECK = ROOT / "benches" / "system.sp"
 CONFIG = ROOT / "signoff" / "nictherm.toml"
 SUPPLIES_V = (1.08, 1.32)
 CALIBRATION_TEMP_C = 27.0
-CONVERSION_OPTIONS = ".option reltol=1e-3 rshunt=1e12"
+CONVERSION_OPTIONS = ".option reltol=1e-3 rshunt=1e12 bypass=1"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -66,7 +66,8 @@ def deck_text(header, netlist, run, pdk_root, loose=True):
     # conversions from a stored code take reltol 1e-3, which halves the timepoints of every
     # oscillator flip; the calibration keeps the header's, since the extracted core's
     # search stopped there on a timestep too small. rshunt (1 pA at 1 V, against nA of ramp
-    # leakage) cleared such a stop in one conversion
+    # leakage) cleared such a stop in one conversion. bypass skips devices whose terminals did
+    # not move, which took a tenth off a conversion with the same codes
     options = [CONVERSION_OPTIONS] if run.skip and loose else []
     return "\n".join([f"nictherm accuracy run {run.name}", *kept, *options,
                       f".temp {run.temp:g}", f".param vdd={run.vdd:g}",

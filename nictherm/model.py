@@ -278,6 +278,12 @@ def main():
         calibration = run_model(BINARY, files[CALIBRATION_TEMP_C])
         trim = int(calibration["trim"])
         model_codes = {temp: int(run_model(BINARY, files[temp], trim)["code"]) for temp in CONVERSION_TEMPS_C}
+        if "--model-only" in sys.argv[1:]:
+            for temp in CONVERSION_TEMPS_C:
+                print(f"model_code_{accuracy.label(temp)} = {model_codes[temp]}")
+            print(f"model_trim = {trim}")
+            print(f"cpu_blocks_s = {cpu_blocks:.6g}")
+            return
 
         runs = [accuracy.Run(f"t{temp:g}", temp, corner_vdd, 1, trim, "120u") for temp in CONVERSION_TEMPS_C]
         with ThreadPoolExecutor(max(1, int(os.environ.get("OMP_NUM_THREADS", "1")))) as pool:

@@ -53,17 +53,23 @@ def transfer_curve(binary, folder, work):
     tables = {temp: read_parameters(folder / f"params_{label(temp)}.txt") for temp in BENCH_TEMPS_C}
     calibration = model.run_model(binary, folder / "params_27.txt")
     trim = int(calibration["trim"])
-    codes = {}
+    codes, counts = {}, {}
     for temp in CURVE_TEMPS_C:
         path = work / f"params_{temp}.txt"
         model.write_parameters(path, interpolated(tables, temp))
-        codes[temp] = int(model.run_model(binary, path, trim)["code"])
-    return trim, codes
+        found = model.run_model(binary, path, trim)
+        codes[temp] = int(found["code"])
+        counts[temp] = found["pulse_ns"] / found["half_period_ns"]
+    return trim, codes, counts
 
 
 def fit_errors_c(codes):
     """Error of every temperature after the two-point fit at -40 and 105 C."""
-    slope, intercept = measure.two_point_fit({temp: codes[temp] for temp in measure.FIT_TEMPS_C})
+    low, high = (codes[temp] for temp in measure.FIT_TEMPS_C)
+    if high == low:
+        raise measure.MeasurementError("equal codes at the fit temperatures")
+    slope = (measure.FIT_TEMPS_C[1] - measure.FIT_TEMPS_C[0]) / (high - low)
+    intercept = measure.FIT_TEMPS_C[0] - slope * low
     return {temp: slope * code + intercept - temp for temp, code in codes.items()}, slope
 
 
@@ -85,28 +91,30 @@ def sample_figures(folder):
     return found
 
 
-def curve_record(runs, binary, rst, png):
+def curve_record(runs, binary, rst, png, corners=CORNERS, section="transfer curve"):
     lines, curves = [], {}
     with tempfile.TemporaryDirectory() as scratch:
-        for corner in CORNERS:
+        for corner in corners:
             folder = runs / corner
             work = Path(scratch) / corner
             work.mkdir()
-            trim, codes = transfer_curve(binary, folder, work)
+            trim, codes, counts = transfer_curve(binary, folder, work)
             errors, slope = fit_errors_c(codes)
-            curves[corner] = (codes, errors)
+            bows, _ = fit_errors_c(counts)
+            curves[corner] = (codes, errors, bows)
             worst = max(errors, key=lambda temp: abs(errors[temp]))
+            bow = max(bows.values(), key=abs)
             steps = [codes[temp + 1] - codes[temp] for temp in CURVE_TEMPS_C[:-1]]
-            lines.append((corner, trim, codes[-40], codes[27], codes[105], slope, errors[worst], worst,
+            lines.append((corner, trim, codes[-40], codes[27], codes[105], slope, errors[worst], worst, bow,
                           min(steps), max(steps)))
-    rows = ["=======  ====  =======  ======  =======  ========  ===========  ========  ==========",
-            "Corner   Trim  -40 °C   27 °C   105 °C   °C/LSB    Worst error  at °C     Code steps",
-            "=======  ====  =======  ======  =======  ========  ===========  ========  =========="]
-    for corner, trim, cold, middle, hot, slope, error, worst, low, high in lines:
+    rows = ["=======  ====  =======  ======  =======  ========  ===========  ========  ========  ==========",
+            "Corner   Trim  -40 °C   27 °C   105 °C   °C/LSB    Worst error  at °C     Bow °C    Code steps",
+            "=======  ====  =======  ======  =======  ========  ===========  ========  ========  =========="]
+    for corner, trim, cold, middle, hot, slope, error, worst, bow, low, high in lines:
         rows.append(f"{corner:<7}  {trim:<4}  {cold:<7}  {middle:<6}  {hot:<7}  {slope:<8.4f}  "
-                    f"{error:<+11.3f}  {worst:<8}  {low} to {high}")
+                    f"{error:<+11.3f}  {worst:<8}  {bow:<+8.3f}  {low} to {high}")
     rows.append(rows[0])
-    write_section(rst, "transfer curve", rows)
+    write_section(rst, section, rows)
     if png:
         plot_curves(curves, png)
     return lines
@@ -160,12 +168,14 @@ def plot_curves(curves, png):
     from matplotlib import pyplot
 
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 5), sharex=True)
-    for corner, (codes, errors) in curves.items():
+    for corner, (codes, errors, bows) in curves.items():
         temps = sorted(codes)
-        upper.plot(temps, [codes[temp] for temp in temps], label=corner)
-        lower.plot(temps, [errors[temp] for temp in temps], label=corner)
+        line, = upper.plot(temps, [codes[temp] for temp in temps], label=corner)
+        lower.plot(temps, [errors[temp] for temp in temps], color=line.get_color(), linewidth=0.5, alpha=0.5)
+        lower.plot(temps, [bows[temp] for temp in temps], color=line.get_color(), linewidth=2)
     upper.set_ylabel("output code (LSB)")
     lower.set_ylabel("error after fit (°C)")
+    lower.set_title("codes (thin) and count before rounding (thick)", fontsize=9)
     lower.set_xlabel("temperature (°C)")
     upper.legend()
     for axes in (upper, lower):
@@ -190,18 +200,75 @@ def plot_mismatch(before, residual, png):
     figure.savefig(png, dpi=80)
 
 
+_CONVERSION = re.compile(r"^conversion fine = (\d+) cal = ([01]) sign = ([01]) pulse_ns = (\S+)\s*$")
+
+
+def search_trace(text):
+    """Fine code, mode and pulse of every conversion of a calibration, in order."""
+    steps = []
+    for line in text.splitlines():
+        match = _CONVERSION.match(line.strip())
+        if match:
+            fine, cal, sign, pulse = match.groups()
+            steps.append((int(fine), cal == "1", sign == "1", model.number(pulse, line)))
+    if len(steps) != 9:
+        raise measure.MeasurementError(f"a calibration holds nine conversions, not {len(steps)}")
+    return steps
+
+
+def search_record(binary, params, png):
+    import subprocess
+
+    done = subprocess.run([str(binary), f"+params={params}"], capture_output=True, text=True, timeout=120)
+    if done.returncode != 0:
+        raise measure.MeasurementError(f"the model failed: {done.stdout[-400:]}")
+    steps = search_trace(done.stdout)
+    if png:
+        plot_search(steps, png)
+    return steps
+
+
+def plot_search(steps, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    names = ["before", "bit 5", "bit 4", "bit 3", "bit 2", "bit 1", "bit 0", "after", "convert"]
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 4), sharex=True)
+    upper.step(range(len(steps)), [step[0] for step in steps], where="mid")
+    upper.set_ylabel("fine code")
+    lower.bar(range(len(steps)), [step[3] for step in steps],
+              color=["tab:blue" if step[1] else "tab:gray" for step in steps])
+    lower.axhline(0, color="black", linewidth=0.5)
+    lower.set_ylabel("pulse, B early > 0 (ns)")
+    lower.set_xticks(range(len(steps)), names, rotation=30)
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=("curve", "mismatch"))
+    parser.add_argument("record", choices=("curve", "mismatch", "search"))
     parser.add_argument("runs", type=Path, help="the bench's spec folder from signoff sim")
-    parser.add_argument("--rst", type=Path, required=True)
+    parser.add_argument("--rst", type=Path)
     parser.add_argument("--png", type=Path)
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--section", nargs="+", default=None)
     arguments = parser.parse_args()
     try:
-        if arguments.record == "curve":
+        if arguments.record != "search" and arguments.rst is None:
+            raise measure.MeasurementError("--rst names the record to write")
+        if arguments.record == "search":
+            for step in search_record(model.BINARY, arguments.runs / "tt" / "params_27.txt", arguments.png):
+                print(" ".join(str(value) for value in step))
+        elif arguments.record == "curve":
             if not model.BINARY.is_file():
                 raise measure.MeasurementError(f"{model.BINARY} is missing; make model builds it")
-            for line in curve_record(arguments.runs, model.BINARY, arguments.rst, arguments.png):
+            section = " ".join(arguments.section) if arguments.section else "transfer curve"
+            for line in curve_record(arguments.runs, model.BINARY, arguments.rst, arguments.png,
+                                     tuple(arguments.corners), section):
                 print(" ".join(str(value) for value in line))
         else:
             count, over = mismatch_record(arguments.runs, arguments.rst, arguments.png)

@@ -52,3 +52,18 @@ def test_write_section_replaces_between_markers(tmp_path):
     assert rst.read_text() == "Title\n\n.. curve\n\nnew\n\n.. end\nafter\n"
     with pytest.raises(measure.MeasurementError):
         records.write_section(rst, "mismatch", ["x"])
+
+
+def test_search_trace_needs_nine_conversions_in_order():
+    lines = [f"conversion fine = {fine} cal = 1 sign = {sign} pulse_ns = {pulse}"
+             for fine, sign, pulse in ((32, 0, -0.8), (32, 0, -0.8), (16, 1, 114.1), (24, 1, 57.1), (28, 1, 28.2),
+                                       (30, 1, 13.7), (31, 1, 6.5), (31, 1, 6.5))]
+    lines.append("conversion fine = 31 cal = 0 sign = 1 pulse_ns = 5.4")
+    steps = records.search_trace("\n".join(lines))
+    assert [step[0] for step in steps][:3] == [32, 32, 16]
+    assert steps[0][2] is False and steps[2][2] is True and steps[8][1] is False
+    assert steps[0][3] < 0 < steps[2][3]
+    with pytest.raises(measure.MeasurementError):
+        records.search_trace("\n".join(lines[:-1]))
+    with pytest.raises(measure.MeasurementError):
+        records.search_trace("\n".join(lines).replace("pulse_ns = 5.4", "pulse_ns = 5.4.1"))

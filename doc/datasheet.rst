@@ -1,0 +1,184 @@
+Nictherm datasheet
+==================
+
+Nictherm is an on-die temperature sensor for SG13G2 optical-link transceivers. It converts die
+temperature from -40 to 105 °C into a signed 12-bit code of about 0.43 °C per LSB, on a 1.08 to
+1.32 V supply, and calibrates its own channel offset at start-up in about 200 µs.
+
+Two reference current generators force VDD/2 across an rsil resistor (channel A) and an rhigh
+resistor (channel B), whose temperature coefficients have opposite signs. Copies of the two
+currents charge two matched MIM ramps, and matched inverters mark each ramp's threshold
+crossing. The time between the two crossings is counted by a relaxation oscillator fed by a
+third generator on a near-zero-TC resistor, and the edge-order latch gives the sign. Threshold,
+supply and a common shift of sheet resistance cancel in the count. At start-up both channels are
+switched onto the two halves of one common-centroid rppd pair, and a six-bit successive
+approximation of channel B's fine trim nulls the offset between the channels.
+
+Block diagram
+-------------
+
+::
+
+    VDD ─── ladder (rppd) ── vh = 3VDD/4, vl = VDD/4, vlb = vl + trim(fine[5:0])
+                │ vh,vl            │ vh,vlb           │ vh,vl
+            ┌───┴────┐        ┌────┴───┐        ┌─────┴──┐
+            │ gen A  │        │ gen B  │        │ gen O  │   ota_n + ota_p + pass pair
+            └─┬────┬─┘        └─┬────┬─┘        └─┬────┬─┘
+     force/sense   gate_a         gate_b   force/sense  gate_o
+              ▼    ▼            ▼    ▼            ▼      ▼
+     res_a ─┬─ core: cal switches, rppd pair, ─┐   res_o    osc ── osc_clk
+     res_b ─┘  mirrors, ramps, inverters,      │  (rsil +    ▲ en = pulse
+               XOR, edge-order latch           │   rhigh,    │
+               pulse   sign   done ────────────┘   otrim)    │
+                 ▼       ▼      ▼                            │
+               ctrl (bench clock) ─ code, offset_before, offset_after, fine, ready
+                 ▲ trim_in[5:0], cal_skip
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 74
+
+   * - Pin
+     - Dir
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V analog supply; the controller's logic runs on the core supply
+   * - clk
+     - in
+     - controller clock, 10 MHz in every bench; every timing below is in its cycles
+   * - rst_n
+     - in
+     - asynchronous reset, active low; aborts any step with run, cal and en_gen low
+   * - start
+     - in
+     - rising edge starts a sequence; ignored while busy
+   * - cal_skip
+     - in
+     - sampled at start: high loads fine from trim_in and converts without calibrating
+   * - trim_in[5:0]
+     - in
+     - stored fine-trim code for a cal_skip start
+   * - otrim[3:0]
+     - in
+     - coefficient trim of the oscillator's resistor; code 8 at every corner
+   * - code[11:0]
+     - out
+     - signed output code, two's complement, valid while ready is high
+   * - offset_before[7:0]
+     - out
+     - signed channel offset counted at fine code 32, before the search
+   * - offset_after[7:0]
+     - out
+     - signed channel offset counted at the code found
+   * - fine[5:0]
+     - out
+     - fine-trim code in use; store it to restart with cal_skip
+   * - ready
+     - out
+     - high when code is valid; low from start to the end of the sequence
+
+Sequence
+--------
+
+A start with cal_skip low powers up the generators, calibrates and converts. Timing is in clock
+cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Step
+     - Cycles
+     - Action
+   * - power-up
+     - 200
+     - en_gen high; generators start and settle
+   * - calibrate
+     - 150
+     - cal high; both channels on the rppd pair
+   * - offset before
+     - one conversion
+     - signed count at fine code 32 into offset_before
+   * - search
+     - six conversions
+     - bit 5 down, each bit kept while channel B is early, with 100 cycles after each change
+   * - offset after
+     - one conversion
+     - signed count at the code found into offset_after
+   * - convert
+     - 150 + one conversion
+     - cal low, loops settle, signed count into code; ready rises and en_gen falls
+
+A conversion raises run, waits for both ramps to pass threshold, waits two cycles, latches the
+count and sign, and drops run for ten cycles to discharge the ramps. A conversion that sees no
+done within 400 cycles ends there. With cal_skip high, fine is loaded from trim_in and the
+sequence goes from power-up straight to convert (350 cycles and one conversion). A calibrated
+start takes about 2 000 cycles (200 µs at 10 MHz) and a cal_skip start about 460 cycles.
+
+The oscillator runs only while pulse is high, and the controller counts both edges of osc_clk,
+each in its own Gray counter gated by pulse. osc_clk and clk are asynchronous, and the count is
+read only after done has passed the two-stage synchroniser.
+
+Integration
+-----------
+
+- Calibrate once after power-up at any temperature, store fine, and restart later conversions
+  with cal_skip and trim_in set to the stored code. Each conversion restarts the generators, so
+  en_gen is low between conversions and the analog blocks draw only leakage.
+- Convert the code to temperature with a two-point fit made at test (two temperatures, for
+  example -40 and 105 °C or any two that the test floor offers), or with the typical slope and
+  the 27 °C code where ±2.5 °C suffices.
+- Hold otrim at code 8.
+- clk may be any clock up to 10 MHz whose cycles give the settling times above; a slower clock
+  lengthens every step in proportion.
+- The analog blocks take their supply from vdd; keep switching logic off that net, because the
+  supply sensitivity below is for a static supply.
+
+Results
+-------
+
+Every figure names where it comes from: the whole circuit on transistors with the core as drawn
+and extracted and every other block on its schematic with estimated wire loads (transistors),
+the core's own extracted bench (extracted), or the real-number model fed by block benches at the
+same corner (model). Corners: tt (1.2 V, 27 °C), slow (ss, wcs, 1.08 V, -40 °C), fast (ff, bcs,
+1.32 V, 105 °C). The figures are those of the clean-clone CI run recorded in README.md.
+
+.. results table
+.. end
+
+Transfer curve and error after the fit
+--------------------------------------
+
+.. image:: transfer_curve.png
+
+The curve is the model's, in 1 °C steps at each corner (doc/model_records.rst). At the five check
+temperatures the transistor codes are in the table above.
+
+Calibration
+-----------
+
+.. image:: calibration_search.png
+
+The model's calibration at the typical corner, conversion by conversion. The calibration pair's B
+half is half a trim unit smaller than its A half, so that channel B runs half a unit early while
+the search runs and the code found is the one nearest to balance.
+
+Over the mismatch samples the widest offset before trim and the residual after it are given in
+doc/model_records.rst and in the results above.
+
+.. image:: mismatch_samples.png
+
+Layout
+------
+
+The core is drawn (357.8 µm by 195.1 µm) with common-centroid ramps inside dummy rings, an
+interdigitated calibration pair and the mirror units inside their pass devices. The other
+blocks are schematics with estimated wire loads. Device area of the whole IP is about
+0.15 mm². The controller, placed and routed on sg13g2_stdcell by the stock flow, takes about
+0.04 mm² of die.
+
+.. image:: core_layout.png

@@ -1,0 +1,55 @@
+Model records
+=============
+
+These records are too long for CI and run on the real-number model (``make records``). The model
+takes its values from the block benches of the model bench at each corner (the front end's
+sweeps and free ramps, the ladder's taps and the oscillator's periods at -40, 27 and 105 °C) and
+calibrates at 27 °C with the controller's own search. Between the three bench temperatures every
+value is taken on the parabola through them, so the curve's bow is the one that those three
+points carry. The model bench itself holds the model to the transistors at -40 and 105 °C
+(model_agreement). Figures below are model figures, and every run of ``make records`` rewrites
+the tables and plots.
+
+Transfer curve
+--------------
+
+Codes from -40 to 105 °C in 1 °C steps at each sign-off corner, each from the model's own 27 °C
+calibration, and the error of every temperature after the two-point fit at -40 and 105 °C. The
+bow is the worst error of the count before rounding (the pulse over the half period), fitted the
+same way, which shows the curvature without the ±0.2 °C of rounding. The code steps column gives
+the smallest and largest change of the code over 1 °C.
+
+.. transfer curve
+.. end
+
+.. image:: transfer_curve.png
+
+Resistor crossings
+------------------
+
+The same curve at the crossings ss_bcs and ff_wcs of benches/crossings.toml, where the res_o
+coefficient follows the resistor corner by more than its trim spans (design review O7).
+
+.. crossing curve
+.. end
+
+Calibration search
+------------------
+
+The nine conversions of the model's calibration at the typical corner: the offset before at
+code 32, the six trials from bit 5 down, the offset after, and the first conversion. The bar is
+the pulse, positive where channel B is early.
+
+.. image:: calibration_search.png
+
+Mismatch samples
+----------------
+
+The mismatch bench over 200 fixed-seed samples at the typical corner on the extracted core. The
+offset before trim is in units of the fine trim. The offset after trim is the model's residual at
+27 °C, and the residual is the worst of -40, 27 and 105 °C.
+
+.. mismatch samples
+.. end
+
+.. image:: mismatch_samples.png
