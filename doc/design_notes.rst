@@ -389,6 +389,26 @@ Twenty pass instances
    area, which the mismatch bench found to give nearly the same spread, so the pass device is one
    instance again.
 
+Looser tolerance and device bypass in conversions
+   The tt conversions of the model bench (trim 31) were run again beside each other. At reltol
+   2e-3 the 105 °C code stayed at 184 (134 CPU s) but the -40 °C code went from -159 to -172, so
+   the tolerance stays at 1e-3. With ``bypass=1`` added, which skips devices whose terminal
+   voltages did not move, the codes stayed at 184 and -159 and the 105 °C run took 138 CPU s
+   against 155 s beside it without bypass. Conversions now run with bypass.
+
+Cost of the model bench
+   The model bench's block benches take about 57 to 61 CPU s a corner (front end about 17 s,
+   ladder about 6 s, oscillator about 33 s), and its two transistor conversions 277 s at fast,
+   296 s at tt and 534 s at slow (one run of ``signoff sim`` on three corners, 21.4 CPU minutes
+   in all). The oscillator deck measures the half period over flips 3 to 9 only, which gave the
+   same half period to 0.003% as flips 3 to 17 in 25% less time.
+
+Shorter oscillator bench
+   The oscillator bench's idle stretch was cut from 2 µs to 1 µs and its long window from 600 to
+   400 ns, with the period taken over rising edges 3 to 8. At the slow corner the figures moved
+   by at most 0.07 points of share (5.63 to 5.56% delay share) and the run took 99 s instead of
+   116 s, both under load.
+
 Controller and co-simulation
 ----------------------------
 
@@ -510,6 +530,51 @@ Mismatch bench on the extracted core
    names, are renumbered by the extraction. The bench now includes the kit's standard cells after
    signoff's netlist, and takes the names of the capacitor units on each ramp from the core in
    that netlist, schematic or extracted.
+
+Mismatch sweep temperatures
+   The front-end deck swept temperature with ``temp -40 105 72.5``, which runs at -40, 32.5 and
+   105 °C, while the bench labelled the middle block 27 °C. Every 27 °C term and the calibration
+   weight were taken 5.5 °C too hot. The deck now runs one sweep a temperature at exactly -40, 27
+   and 105 °C. The model bench found it: its first 27 °C code was 13 against the transistors' 0,
+   from R_A and R_B 3% apart at 32.5 °C.
+
+Residual from the model
+   Each sample's DC benches now feed the model with the sample's and the nominal circuit's values,
+   the controller's own search runs on the model, and the residual is the sample's log ramp
+   ratio A over B against the nominal's after each one's own trim, through the nominal slope. A
+   first version compared pulses and gave 0.45 and 1.97 °C on two samples whose term sum was
+   0.09 and 0.38 °C. Two effects were in it that are not channel mismatch. The sensing resistors'
+   own spread (rhigh in res_b is 169 µm², 0.76% off in one sample) moves the reading in both
+   modes alike and the pair calibration cannot see it; the sample keeps the nominal res_a and
+   res_b. An error common to both ramps scales the pulse, which the two-point fit takes out; the
+   log ratio leaves it out. The oscillator carries no channel mismatch and only scales the
+   counts, so the bench gives the model the typical corner's oscillator values instead of an
+   oscillator run a sample (about 17 CPU s each).
+
+Search rounds down
+   The model's search ends one code below the term sum's nearest code in every sample, because
+   the controller keeps a bit while B is early and so finds the largest code at which B is early.
+   The half-unit segment below vlb moves every tap alike and cannot change that. The logic bench
+   showed it on a balance of 47.9 (fine 47, 0.9 unit left).
+
+Ramp leakage at 105 °C
+   With the mirror gates lifted the ramp node leaks 4.4 nA at tt and 17 nA at fast at 105 °C,
+   0.9% and 3.4% of the 0.5 µA ramp current against the plan's 0.1%. Its spread between the
+   channels is the largest term of the residual: over 20 samples the leakage drift at 105 °C
+   reached -0.61 °C, and the model's residual was 0.77 °C worst with five samples over 0.5 °C.
+
+Model
+-----
+
+Ramp time from DC alone
+   The model's first ramp times came from the DC sweep alone (the drawn MIM capacitance, the
+   mirror current integrated over the ramp and the inverter's DC threshold) and fell 2 to 3% short
+   of the whole circuit's: at tt the model gave -156 and 179 at -40 and 105 °C against the
+   transistors' -159 and 184. The ramp node also carries wiring, junction and the inverter's input
+   capacitance. The front-end deck now releases the ramps once at each temperature and times them
+   to the inverter's crossing, and the model's capacitance is the drawn one scaled by that time
+   over the DC integral's. The model bench then gave 0 LSB against the transistors at tt, slow and
+   fast (one ``signoff sim`` of the model bench, schematic blocks and extracted core).
 
 Layout
 ------
