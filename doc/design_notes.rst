@@ -483,11 +483,31 @@ Amplifier offset drift
    leakage at 105 °C).
 
 Ramp leakage at 105 °C
-   The ramp reset switch (NMOS, 1 µm by 0.5 µm) leaks 4.5 nA at 105 °C with the ramp near its
-   threshold, 1.1% of channel A's 0.40 µA ramp current, against under 0.1% planned at the fast
-   corner. The two switches leak unequally, so the count moves by 0.27 °C at 1σ at 105 °C after
-   the trim (0.49 °C at worst), more than the mirrors' own drift (0.09 °C at -40 °C). This is not
-   fixed yet. A longer or stacked reset switch, or a lower-leakage device, is needed.
+   The ramp reset switch (NMOS, 1 µm by 0.5 µm) leaked 4.5 nA at 105 °C with the ramp near its
+   threshold, 1.1% of channel A's 0.40 µA ramp current, and 17 nA at the fast corner, against
+   under 0.1% planned there. The two switches leaked unequally, so the count moved by 0.27 °C at
+   1σ at 105 °C after the trim (0.49 °C at worst), more than the mirrors' own drift (0.09 °C at
+   -40 °C). Nearly all of it was the switch's subthreshold current: the mirror's drain junction
+   and the inverter gates put 0.2 nA and 0.05 nA into the ramp at the fast corner, and the
+   capacitors none. A thin-oxide NMOS leaks more per square as it grows longer (1 µm wide at the
+   fast corner: 2.2 nA at 0.13 µm, 17 nA at 0.5 µm, 6.5 nA at 5 µm), and a stack gains only about
+   three times, so no thin-oxide switch that holds the ramp within 1 mV of vss through the rest
+   leaks under about 0.5 nA. The switch is now a thick-oxide NMOS of 4 µm by 0.45 µm, which leaks
+   0.076 nA at the fast corner (0.015%) and 0.017 nA at tt, and the channels differ by 0.013 nA
+   at 1σ at the fast corner, against 3.7 nA before. What is left on the node is 0.15 to 0.17 nA
+   flowing into it at the fast corner (0.03%), mostly from the mirror's drain junction. After the
+   ten-cycle rest at the slow corner the ramp stands 0.67 mV above vss (0.75 mV before), the
+   mirror current across the switch.
+
+Search rounding on the calibration pair
+   The search keeps a bit while channel B is early, so it ends at the largest code at which B is
+   early and leaves up to a whole trim unit (0.1%) where the budget takes half. Half B of the
+   rppd pair is now 0.05% below half A, half a unit, so B runs half a unit early in calibration
+   only and the code found is the one nearest balance. The model's 260 Ω/sq on 5.206 µm gives
+   49.9 Ω/µm, so 30 Ω of the half's 59 965 Ω is one segment 0.6 µm short (149.4 µm, its own
+   PCell variant in the same place of the ABBA order). The halves' ratio through the core's
+   Kelvin ports is -0.0499% at -40, 27 and 105 °C, since the heads, with their own coefficient,
+   are the same in both halves.
 
 Ramp crossings timed in a transient
    The first bench timed each ramp to its inverter in a transient. On a 75 mV/µs ramp the
@@ -515,7 +535,7 @@ Layout
 ------
 
 The core is drawn by ``scripts/core_layout.py`` (``make layout``) and measures 357.8 µm by
-195.1 µm (69 810 µm²). The ramp array and the calibration pair sit above a channel of metal3
+195.3 µm (69 885 µm²). The ramp array and the calibration pair sit above a channel of metal3
 tracks, one a net, and the transistors and kit cells sit in one row below it. Figures below come
 from ``signoff run signoff/core.toml`` on the extracted netlist.
 

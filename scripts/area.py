@@ -12,7 +12,7 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 BLOCKS = ["ota_n", "ota_p", "gen", "ladder", "res_a", "res_b", "res_o", "core", "osc", "nictherm"]
 
 # kit devices: routed terminals and area kind
-MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 RESISTORS = {"rsil", "rppd", "rhigh"}
 MIM = {"cap_cmim"}
 

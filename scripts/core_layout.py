@@ -23,10 +23,11 @@ PCELLS = {
     "nmos_w5": ("nmos", {"w": "5u", "l": "0.25u"}),
     "nmos_w1": ("nmos", {"w": "1u", "l": "0.25u"}),
     "pmos_mirror": ("pmos", {"w": "8u", "l": "20u"}),
-    "nmos_reset": ("nmos", {"w": "1u", "l": "0.5u"}),
+    "nmos_reset": ("nmosHV", {"w": "4u", "l": "0.45u"}),
     "nmos_threshold": ("nmos", {"w": "0.75u", "l": "1u"}),
     "pmos_threshold": ("pmos", {"w": "3u", "l": "1u"}),
     "rppd_segment": ("rppd", {"w": "5.2u", "l": "150u", "b": "0"}),
+    "rppd_short": ("rppd", {"w": "5.2u", "l": "149.4u", "b": "0"}),
     "cmim_unit": ("cmim", {"w": "32.6u", "l": "32.6u"}),
     "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
     "ptap": ("ptap1", {"w": "1u", "l": "1u"}),
@@ -38,7 +39,7 @@ source = pya.Layout()
 source.technology_name = "sg13g2"
 target = pya.Layout()
 for name, (pcell, params) in {pcells!r}.items():
-    params = dict(params, ng="1") if pcell in ("nmos", "pmos") else params
+    params = dict(params, ng="1") if pcell in ("nmos", "pmos", "nmosHV") else params
     variant = source.create_cell(pcell, "SG13_dev", params)
     target.create_cell(name).copy_tree(variant)
 target.write({path!r})
@@ -216,13 +217,18 @@ class Core:
     # calibration pair, strips 2 to 17 interleaved ABBA, two grounded dummies at each end
 
     def pair(self, x0, y0):
-        segment, pitch = self.devices["rppd_segment"], 6.2
+        segment, short, pitch = self.devices["rppd_segment"], self.devices["rppd_short"], 6.2
         kinds = "DD" + "ABBA" * 4 + "DD"
         near, far = y0 + 0.33, y0 + 150.94
         centre = [x0 + i * pitch + 2.6 for i in range(len(kinds))]
-        for i in range(len(kinds)):
-            self.place(segment, x0 + i * pitch, y0 + 0.61)
         chains = {kind: [i for i, k in enumerate(kinds) if k == kind] for kind in "AB"}
+        last = chains["B"][-1]
+        for i in range(len(kinds)):
+            self.place(short if i == last else segment, x0 + i * pitch, y0 + 0.61)
+
+        # the short segment's far head metal runs up to the other heads' links
+        lift = length("rppd_segment") - length("rppd_short")
+        self.rect(METAL[1], centre[last] - 2.58, far - lift - 0.15, centre[last] + 2.58, far + 0.15)
 
         # series links alternate ends: metal1 between neighbours, metal2 over the other half
         for kind, chain in chains.items():
@@ -274,6 +280,10 @@ class Core:
                 self.via(x, y, 3, 4)
             if net in ports:
                 self.cell.add(gdstk.Label(net, (snap(min(xs) - 0.3), snap(y)), layer=METAL[3][0], texttype=LABEL))
+
+
+def length(name):
+    return float(PCELLS[name][1]["l"].rstrip("u"))
 
 
 def cell_width(cell):

@@ -41,7 +41,9 @@ xpair_b4 pair_b3 pair_b4 vss rppd w=5.2u l=150u
 xpair_b5 pair_b4 pair_b5 vss rppd w=5.2u l=150u
 xpair_b6 pair_b5 pair_b6 vss rppd w=5.2u l=150u
 xpair_b7 pair_b6 pair_b7 vss rppd w=5.2u l=150u
-xpair_b8 pair_b7 pair_b_lo vss rppd w=5.2u l=150u
+* b8 is 0.6 um short, 0.05% of the half or half a trim unit, so that the search, which keeps a bit
+* while b is early, ends on the code nearest balance once the channels leave the pair
+xpair_b8 pair_b7 pair_b_lo vss rppd w=5.2u l=149.4u
 
 * ramp mirrors, the pass unit of each generator
 xmirror_a ramp_a gate_a vdd vdd sg13_lv_pmos w=8u l=20u
@@ -59,8 +61,10 @@ xramp_b4 ramp_b vss cap_cmim w=32.6u l=32.6u
 
 * ramp reset
 xrun_n run_n run vdd vss sg13g2_inv_1
-xreset_a ramp_a run_n vss vss sg13_lv_nmos w=1u l=0.5u
-xreset_b ramp_b run_n vss vss sg13_lv_nmos w=1u l=0.5u
+* thick oxide, as no thin-oxide switch that still resets in time leaks under 0.1% of the ramp
+* current at ff and 105 c; 4 um wide leaves under 1 mV after the rest at the slow corner
+xreset_a ramp_a run_n vss vss sg13_hv_nmos w=4u l=0.45u
+xreset_b ramp_b run_n vss vss sg13_hv_nmos w=4u l=0.45u
 
 * threshold inverters, n:p 1:4 puts the threshold near 0.46 vdd and keeps the
 * crowbar current under 20 uA at the fast corner

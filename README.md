@@ -57,8 +57,8 @@ pending stand in signoff/pending.
 | start-up to 1% | ≤ 20 µs | 8.8 µs | 12.4 µs | 7.2 µs | | startup at -40 and 105 °C |
 | start-up to 0.02% (project row) | ≤ 15 µs | 10.8 µs | 14.9 µs | 10.1 µs | | startup at -40 and 105 °C |
 | ladder largest and smallest step | 1.1 and 0.9 units | 1.003, 0.997 | 1.006, 0.992 | 1.024, 0.996 | | ladder, all 64 codes |
-| core pulse share, A on the larger current and B (project rows) | 7 to 11% | | | | 9.03, 9.11% tt; 9.20, 9.28% slow; 8.88, 8.98% fast | core (signoff/core.toml) |
-| core offset between the two orders (project row) | ±0.3% | | | | 0.040% tt, 0.035% slow, 0.046% fast | core |
+| core pulse share, A on the larger current and B (project rows) | 7 to 11% | | | | 9.02, 9.11% tt; 9.20, 9.27% slow; 8.73, 8.82% fast | core (signoff/core.toml) |
+| core offset between the two orders (project row) | ±0.3% | | | | 0.039% tt, 0.035% slow, 0.046% fast | core |
 | residual mismatch after trim, worst of 20 samples | ≤ 0.5 °C | 0.709 °C (pending) | | | | mismatch, tt |
 | oscillator delay share of a half period | ≤ 3% | 3.77% (pending) | 5.63% (pending) | 3.31% (pending) | | osc |
 | T_osc change from 1.08 to 1.32 V | ≤ 1% | 1.73% (pending) | 0.29% | 2.05% (pending) | | osc |
@@ -107,8 +107,8 @@ and the attempts.
 ### Block areas
 
 Device area of each block from `make area` (the sum of MOS gate, resistor and MIM areas, with
-the generator's amplifiers inside it). The core is also drawn: 357.8 µm by 195.1 µm
-(69 810 µm²), with the picture in doc/core_layout.png.
+the generator's amplifiers inside it). The core is also drawn: 357.8 µm by 195.3 µm
+(69 885 µm²), with the picture in doc/core_layout.png.
 
 | Block | MOS µm² | Resistor µm² | MIM µm² | Total µm² |
 |---|---|---|---|---|
@@ -119,9 +119,9 @@ the generator's amplifiers inside it). The core is also drawn: 357.8 µm by 195.
 | res_a | 0 | 8 741 | 0 | 8 741 |
 | res_b | 0 | 169 | 0 | 169 |
 | res_o | 31 | 3 854 | 0 | 3 885 |
-| core | 354 | 12 480 | 8 502 | 21 336 |
+| core | 356 | 12 477 | 8 502 | 21 335 |
 | osc | 916 | 3 037 | 104 | 4 057 |
-| nictherm | 14 730 | 55 660 | 78 698 | 149 088 |
+| nictherm | 14 732 | 55 657 | 78 698 | 149 087 |
 
 ## Benches
 
