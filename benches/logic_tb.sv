@@ -119,8 +119,11 @@ class model_equations;
 
     // generator B's pair resistor, or its calibration gain, that balances the channels at a real
     // fine position
+    // the pair's B half is drawn half a unit short, so on the pair the channels balance half a
+    // unit above their own balance, which makes the search end on the nearest code
     static function void balance_at(input real position, input string knob);
         real current_b;
+        position = position + 0.5;
         current_b = (value("cap_b") * value("vth_b") / (1.0e-9 * time_a(1'b1)) + value("leak_b"))
                   / value("mirror_b");
         if (knob == "gain_cal_b")
@@ -417,7 +420,7 @@ module logic_tb;
         tally.check_count($signed(offset_before), model_equations::expected_count(32, 1'b1, 127), "offset_before");
         tally.check_count($signed(offset_before), observed_count(conversions[0], 127), "offset_before against flips in pulse");
         if (model_equations::expected_count(32, 1'b1, 127) != 0)
-            tally.check((position > 32.0) == ($signed(offset_before) > 0),
+            tally.check((position + 0.5 > 32.0) == ($signed(offset_before) > 0),
                   $sformatf("offset_before %0d has the sign of balance %.2f against 32", $signed(offset_before), position));
 
         tally.check_count($signed(offset_after), model_equations::expected_count(found, 1'b1, 127), "offset_after");

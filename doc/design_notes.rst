@@ -517,7 +517,9 @@ Ramp leakage at 105 °C
    at 1σ at the fast corner, against 3.7 nA before. What is left on the node is 0.15 to 0.17 nA
    flowing into it at the fast corner (0.03%), mostly from the mirror's drain junction. After the
    ten-cycle rest at the slow corner the ramp stands 0.67 mV above vss (0.75 mV before), the
-   mirror current across the switch.
+   mirror current across the switch. Before the change the model-fed mismatch bench gave a worst
+   residual of 0.77 °C over 20 samples, five over 0.5 °C, with the leakage drift at 105 °C up to
+   -0.61 °C in one sample.
 
 Search rounding on the calibration pair
    The search keeps a bit while channel B is early, so it ends at the largest code at which B is
@@ -570,18 +572,6 @@ Residual from the model
    log ratio leaves it out. The oscillator carries no channel mismatch and only scales the
    counts, so the bench gives the model the typical corner's oscillator values instead of an
    oscillator run a sample (about 17 CPU s each).
-
-Search rounds down
-   The model's search ends one code below the term sum's nearest code in every sample, because
-   the controller keeps a bit while B is early and so finds the largest code at which B is early.
-   The half-unit segment below vlb moves every tap alike and cannot change that. The logic bench
-   showed it on a balance of 47.9 (fine 47, 0.9 unit left).
-
-Ramp leakage at 105 °C
-   With the mirror gates lifted the ramp node leaks 4.4 nA at tt and 17 nA at fast at 105 °C,
-   0.9% and 3.4% of the 0.5 µA ramp current against the plan's 0.1%. Its spread between the
-   channels is the largest term of the residual: over 20 samples the leakage drift at 105 °C
-   reached -0.61 °C, and the model's residual was 0.77 °C worst with five samples over 0.5 °C.
 
 Model
 -----

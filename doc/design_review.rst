@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 specification and the plan alone. Each fault below was shown with a failing case. A second reading
 of the plan added R1 to R3. F1 to F8 are repairs made while closing the corners and mismatch, and
 O1 to O11 come from two readings of the changed oscillator, res_o and amplifiers by reviewers who
-had no part in them. The last column names the test or run that covers the fix, or says that it
-is still to come.
+had no part in them. M1 to M5 were found by the model, its benches and the controller's bench.
+The last column names the test or run that covers the fix, or says that it is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -22,25 +22,26 @@ is still to come.
        code 31 to 32 is 1.5 to 2 units and the search, which rounds down, leaves up to a whole step.
      - high
      - Each segment has a series and a bypass switch with exactly one closed, so six switch
-       resistances stand on each side of vlb at every code. A half-unit segment below vlb makes
-       the search round to nearest.
+       resistances stand on each side of vlb at every code. The half-unit segment below vlb did
+       not make the search round to nearest (M3), which the calibration pair now does.
      - ``ladder`` bench (rows ladder_step_max, ladder_step_min, ladder_monotonic) at every corner;
-       the calibration row. The residual_mismatch row is still to come.
+       the calibration row; the ``logic`` and ``mismatch`` benches.
    * - DR2
      - Converting at -40 °C from the code found at 27 °C needs a new ngspice run, and without a
        trim input the controller would calibrate again and trim out the drift being measured.
      - high
      - The controller has trim_in[5:0] and cal_skip. With cal_skip at start, fine is loaded from
        trim_in and the sequence goes from power-up to convert.
-     - ``accuracy`` bench (every conversion is a cal_skip run); tests/ctrl_tb.sv. The model bench
-       and the signoff logic bench are still to come.
+     - ``accuracy`` and ``model`` benches (every conversion is a cal_skip run); the ``logic``
+       bench's cal_skip cases; tests/ctrl_tb.sv.
    * - DR3
      - The residual budget counted the rppd pair at 1σ, ignored the mirror's threshold mismatch
        drifting with gm/ID, and ignored the 1.16 weight of channel B at -40 °C.
      - high
      - rppd halves of at least 6000 µm², ramp mirror units of 160 µm² (w 8 µm, l 20 µm), budget
        redone at -40 °C for the worst of 20 samples.
-     - The mismatch bench (residual_mismatch row) is still to come.
+     - ``mismatch`` bench (residual_mismatch row), 20 samples in CI and 200 in
+       doc/model_records.rst.
    * - DR4
      - A conversion at the fast corner and 105 °C takes 100 to 600 s of CPU, and repeating the
        calibration in every bench overruns CI.
@@ -84,8 +85,8 @@ is still to come.
      - high
      - The cycle counter is a Gray-code counter on osc_clk, so a cut pulse changes at most one
        count.
-     - tests/ctrl_tb.sv stops osc_clk with a cut pulse at the carry from 127 to 128. The signoff
-       logic bench is still to come.
+     - ``logic`` bench: pulse ends 1 ns after flips 127, 255, 511 and 1023 and 0.5 ns before
+       flips 127 and 128, each checked against the flips counted in the bench; tests/ctrl_tb.sv.
    * - R3
      - If the first counted edge falls a whole period after enable, every pulse shorter than
        T_osc gives 0 for either sign, and code 0 is twice as wide as the others.
@@ -202,14 +203,17 @@ is still to come.
        code 8) by more than the trim's 115 ppm/K, and the sign-off corners tie each resistor
        corner to one MOS corner and temperature.
      - medium
-     - Open: the accuracy at the ss_bcs and ff_wcs crossings has not been run.
-     - Still to come.
+     - Run on the model (``make records``): after the fit the worst error over -40 to 105 °C in
+       1 °C steps is +2.04 °C at ss_bcs and -1.54 °C at ff_wcs, inside the 2.5 °C of a corner.
+       No transistor accuracy run at the crossings was made.
+     - doc/model_records.rst, Resistor crossings (model).
    * - O8
      - The trim is chosen from whole codes, whose rounding (about ±0.2 °C) is five times the bow
        that one trim step moves.
      - low
-     - Open: a continuous count (pulse over mean flip) is not printed yet.
-     - Still to come, with the model.
+     - The model's count before rounding (pulse over half period) is fitted like the codes and
+       printed as the bow of each corner.
+     - doc/model_records.rst, Transfer curve (model).
    * - O9
      - The ramp A preset resistor is 38% rsil, no longer res_o's mix, so the first edge drifts by
        about ±0.013 flip over temperature.
@@ -228,3 +232,40 @@ is still to come.
      - ``make crossings`` rerun with the new amplifiers.
      - doc/crossings.rst (every loop at least 56.4°; settle_fine 17.4 µs at ss_cold_high,
        pending).
+   * - M1
+     - The mismatch deck swept ``temp -40 105 72.5``, which runs at 32.5 °C, not 27 °C, so every
+       27 °C term and the calibration weight were 5.5 °C off; the model's first 27 °C code was 13
+       against the transistors' 0.
+     - medium
+     - One sweep a temperature at exactly -40, 27 and 105 °C.
+     - ``model`` bench (model_agreement) and ``mismatch`` bench.
+   * - M2
+     - Ramp times from DC alone miss the ramp node's wiring, junction and inverter capacitance,
+       2 to 3% of the ramp, and the model read 3 to 5 LSB off at tt.
+     - medium
+     - The front-end deck times a free ramp at each temperature, and the model's capacitance is
+       scaled by it.
+     - ``model`` bench, 0 LSB at tt, slow and fast.
+   * - M3
+     - The search keeps a bit while B is early and so ends on the largest code at which B is
+       early, up to a whole unit from balance; the half-unit segment below vlb (DR1) moves every
+       tap alike and does not make it round to nearest. A balance of 47.9 ended at 47.
+     - medium
+     - Half B of the calibration pair is 0.05% (half a unit) short, so B runs half a unit early
+       in calibration only and the search ends on the nearest code.
+     - ``logic`` bench (logic_bench), cases at balances 5.2 to 60.4; ``core`` bench; DRC and LVS.
+   * - M4
+     - The ramp reset switch leaked 4.5 nA at tt and 17 nA at the fast corner at 105 °C, 0.9% and
+       3.5% of the ramp current against 0.1% planned, and its spread between the channels was the
+       largest residual term (0.77 °C worst of 20 samples).
+     - high
+     - Thick-oxide reset switch, 4 µm by 0.45 µm: 0.076 nA at the fast corner.
+     - ``mismatch`` bench (residual_mismatch); ``core`` bench.
+   * - M5
+     - The mismatch residual taken on pulses held the sensing resistors' own spread and errors
+       common to both ramps, which no channel mismatch makes and the pair calibration cannot
+       see, and read 1.97 °C on a sample whose terms gave 0.38 °C.
+     - medium
+     - The residual is taken on the log ramp ratio A over B, with res_a and res_b at their nominal
+       values in the sample.
+     - ``mismatch`` bench, with the term-by-term sum printed beside it.
