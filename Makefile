@@ -126,18 +126,19 @@ flow:
 
 # records on the model, outside CI: the transfer curve in 1 C steps at each corner and at the
 # resistor crossings, the search, and the calibration over 200 mismatch samples, into
-# doc/model_records.rst and its plots
+# doc/model_records.rst and its plots; a missed row still leaves its runs for the record, and
+# the record refuses runs that printed no figures
 records:
 	@mkdir -p build
-	signoff sim -j 8 $(CONFIG) model --out build/records/model > build/records_model.log 2>&1
+	-signoff sim -j 8 $(CONFIG) model --out build/records/model > build/records_model.log 2>&1
 	$(PYTHON) -m nictherm.records curve build/records/model/spec/model --rst doc/model_records.rst \
 		--png doc/transfer_curve.png
 	$(PYTHON) -m nictherm.records search build/records/model/spec/model --png doc/calibration_search.png
-	signoff sim -j 8 $(CROSSINGS) model --corner ss_bcs,ff_wcs --out build/records/crossings \
+	-signoff sim -j 8 $(CROSSINGS) model --corner ss_bcs,ff_wcs --out build/records/crossings \
 		> build/records_crossings.log 2>&1
 	$(PYTHON) -m nictherm.records curve build/records/crossings/spec/model --corners ss_bcs ff_wcs \
 		--rst doc/model_records.rst --section crossing curve
-	signoff sim -j 8 $(CONFIG) mismatch --samples 200 --out build/records/mismatch \
+	-signoff sim -j 8 $(CONFIG) mismatch --samples 200 --out build/records/mismatch \
 		> build/records_mismatch.log 2>&1
 	$(PYTHON) -m nictherm.records mismatch build/records/mismatch/spec/mismatch --rst doc/model_records.rst \
 		--png doc/mismatch_samples.png

@@ -276,17 +276,31 @@ Oscillator trim and the rsil share of res_o
    43.5% rsil (with p:n 2.5)       +65 ppm/K     0.47    0.49    0.51    8
    42.7% rsil                      +22 ppm/K     0.76    0.50    0.90    15, at the end
    41% rsil                        -68 ppm/K     0.34    0.45    0.50    9 (8 kept)
+   38% rsil, thick-oxide resets    -270 ppm/K    0.46    1.13    1.20    8 (model)
    ==============================  ============  ======  ======  ======  ================
 
-   Figures are the error after the fit in °C. The 43.5% row came with the 2.5 µm oscillator PMOS,
+   Figures are the error after the fit in °C, from the accuracy bench except the last row, which
+   is the model's. The 43.5% row came with the 2.5 µm oscillator PMOS,
    whose threshold drifts against the core's by about +130 ppm/K and took part of the bow (see
    the entry above), so it was not kept. With the last share the sweep (doc/oscillator_trim.rst)
    gives 0.495 °C at code 8 and 0.484 °C at code 9. The 0.011 °C between them is far inside the
    ±0.2 °C that rounding the codes puts on each prediction (design review O8), so the benches keep
    code 8, which leaves the trim's range on both sides. R_O's coefficient still follows the resistor corners
    (-187 ppm/K on wcs sheets, +111 ppm/K on bcs at code 8), by more than the trim spans, so the
-   code is chosen for the sign-off corners only, and the accuracy at the ss_bcs and ff_wcs
-   crossings has not been run.
+   code is chosen for the sign-off corners only.
+
+   The ramp leakage of the old reset switches had been part of that fit: at the fast corner and
+   105 °C it slowed ramp A by about 3%, which raised the code at 105 °C by 9 LSB and flattened the
+   fast corner's bow. With the thick-oxide switches the model (values from the model bench,
+   ``make records``) gave the error after the fit at the five check temperatures as 1.04 °C at
+   tt, 0.50 at slow and 2.13 at fast. The model then scaled each corner's half period by
+   1 + α (T - 27 °C) to stand for another coefficient of R_O: at α = -200 ppm/K the five-point
+   errors were 0.23, 1.28 and 1.26 °C, with slow and fast about balanced. res_o was moved by that
+   much, to 38% rsil (rsil 3115 µm, rhigh 53.1 µm, about -270 ppm/K at code 8), and the model
+   bench's blocks on the new res_o gave 0.46, 1.13 and 1.20 °C. doc/oscillator_trim.rst
+   predates the change: it was made on the 41% share with the leaky switches, and the code stays
+   at 8, in the middle of the trim. At the ss_bcs and ff_wcs crossings the model gives +1.93
+   and +1.06 °C on the 41% share and +0.99 and +0.44 °C on the 38% share (doc/model_records.rst).
 
 Simulation cost
 ---------------
@@ -394,7 +408,11 @@ Looser tolerance and device bypass in conversions
    2e-3 the 105 °C code stayed at 184 (134 CPU s) but the -40 °C code went from -159 to -172, so
    the tolerance stays at 1e-3. With ``bypass=1`` added, which skips devices whose terminal
    voltages did not move, the codes stayed at 184 and -159 and the 105 °C run took 138 CPU s
-   against 155 s beside it without bypass. Conversions now run with bypass.
+   against 155 s beside it without bypass. Conversions now run with bypass. Side by side with
+   the tt 105 °C conversion of the design before the whole-circuit rework (commit 315431f,
+   schematic core, code 241), the same conversion of this design (extracted core, thick-oxide
+   resets, trim 32, code 181) took 144 CPU s against 744 s, 5.2 times less, which meets the
+   fifth aimed at.
 
 Cost of the model bench
    The model bench's block benches take about 57 to 61 CPU s a corner (front end about 17 s,

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 specification and the plan alone. Each fault below was shown with a failing case. A second reading
 of the plan added R1 to R3. F1 to F8 are repairs made while closing the corners and mismatch, and
 O1 to O11 come from two readings of the changed oscillator, res_o and amplifiers by reviewers who
-had no part in them. M1 to M5 were found by the model, its benches and the controller's bench.
+had no part in them. M1 to M6 were found by the model, its benches and the controller's bench.
 The last column names the test or run that covers the fix, or says that it is still to come.
 
 .. list-table::
@@ -204,8 +204,8 @@ The last column names the test or run that covers the fix, or says that it is st
        corner to one MOS corner and temperature.
      - medium
      - Run on the model (``make records``): after the fit the worst error over -40 to 105 °C in
-       1 °C steps is +2.04 °C at ss_bcs and -1.54 °C at ff_wcs, inside the 2.5 °C of a corner.
-       No transistor accuracy run at the crossings was made.
+       1 °C steps is +0.99 °C at ss_bcs and +0.44 °C at ff_wcs with res_o at 38% rsil. No
+       transistor accuracy run at the crossings was made.
      - doc/model_records.rst, Resistor crossings (model).
    * - O8
      - The trim is chosen from whole codes, whose rounding (about ±0.2 °C) is five times the bow
@@ -269,3 +269,11 @@ The last column names the test or run that covers the fix, or says that it is st
      - The residual is taken on the log ramp ratio A over B, with res_a and res_b at their nominal
        values in the sample.
      - ``mismatch`` bench, with the term-by-term sum printed beside it.
+   * - M6
+     - With the reset switches' leakage gone (M4), the model put the fast corner's error after the
+       fit at 2.13 °C over the five check temperatures (1.04 at tt, 0.50 at slow): the leakage
+       had raised the 105 °C code by 9 LSB and hidden the fast corner's bow.
+     - medium
+     - res_o at 38% rsil (about -270 ppm/K at code 8), chosen on the model's transfer curves:
+       0.46, 1.13 and 1.20 °C.
+     - ``accuracy`` bench at three corners; doc/model_records.rst.

@@ -20,6 +20,15 @@ same way, which shows the curvature without the ±0.2 °C of rounding. The code 
 the smallest and largest change of the code over 1 °C.
 
 .. transfer curve
+
+=======  ====  =======  ======  =======  ========  ===========  ========  ========  ==========
+Corner   Trim  -40 °C   27 °C   105 °C   °C/LSB    Worst error  at °C     Bow °C    Code steps
+=======  ====  =======  ======  =======  ========  ===========  ========  ========  ==========
+tt       32    -157     0       183      0.4265    -0.574       -10       +0.307    2 to 3
+slow     33    -202     -43     148      0.4143    -1.286       11        -1.132    2 to 3
+fast     31    -96      57      230      0.4448    +1.411       60        +1.428    2 to 3
+=======  ====  =======  ======  =======  ========  ===========  ========  ========  ==========
+
 .. end
 
 .. image:: transfer_curve.png
@@ -31,6 +40,14 @@ The same curve at the crossings ss_bcs and ff_wcs of benches/crossings.toml, whe
 coefficient follows the resistor corner by more than its trim spans (design review O7).
 
 .. crossing curve
+
+=======  ====  =======  ======  =======  ========  ===========  ========  ========  ==========
+Corner   Trim  -40 °C   27 °C   105 °C   °C/LSB    Worst error  at °C     Bow °C    Code steps
+=======  ====  =======  ======  =======  ========  ===========  ========  ========  ==========
+ss_bcs   32    -97      57      233      0.4394    +0.985       57        +0.939    2 to 3
+ff_wcs   32    -199     -41     143      0.4240    +0.442       77        -0.366    2 to 3
+=======  ====  =======  ======  =======  ========  ===========  ========  ========  ==========
+
 .. end
 
 Calibration search
@@ -50,6 +67,19 @@ offset before trim is in units of the fine trim. The offset after trim is the mo
 27 °C, and the residual is the worst of -40, 27 and 105 °C.
 
 .. mismatch samples
+
+==========================================  ==========
+Figure                                      Value
+==========================================  ==========
+samples                                     200
+offset before trim, widest (units)          +21.12
+offset before trim, sigma (units)           7.37
+offset after trim at 27 °C, widest (°C)     +0.187
+residual over the range, worst (°C)         0.515
+residual, mean (°C)                         0.182
+samples over 0.5 °C                         2
+==========================================  ==========
+
 .. end
 
 .. image:: mismatch_samples.png

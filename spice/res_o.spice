@@ -1,10 +1,10 @@
 .subckt res_o hi lo vss trim0 trim1 trim2 trim3
 * about 60 kohm, so generator O gives the oscillator's ramps their current at vh - vl
-* rsil is 41% of it at code 8 (typical corner, -68 ppm/K) against 36% in the first plan,
-* because the count bowed below the two-point fit by 1.2 to 1.9 c at every corner; the
-* share comes from the accuracy runs, see oscillator trim in doc/design_notes.rst
-xhigh hi m vss rhigh w=2u l=49.8u
-xsil m t3 vss rsil w=1u l=3432u
+* rsil is 38% of it at code 8 (typical corner, about -270 ppm/K) against 36% in the first plan;
+* the share comes from the model's transfer curves at three corners, see oscillator trim in
+* doc/design_notes.rst
+xhigh hi m vss rhigh w=2u l=53.1u
+xsil m t3 vss rsil w=1u l=3115u
 
 * coefficient trim, a high bit bypasses its rsil segment
 * codes 0 to 15 move the coefficient by about +60 to -56 ppm/K around code 8

@@ -141,6 +141,19 @@ calibrates once on a bench-only copy of the top level whose channel offset balan
 fine code 48, the hardest case for the search's wait after each change. The osc bench times the
 oscillator alone at three supplies and counts osc_clk edges in enables of 0.4 and 0.6 T_osc.
 
+The model bench (nictherm/model.py) runs three block benches at the corner through signoff's
+header and netlist: the front end in DC at -40, 27 and 105 °C (generator currents and forced
+voltages, the mirror current over the whole ramp, thresholds, leakage, the calibration pair) with
+one free ramp at each temperature, the ladder's taps, and the oscillator's half period and first
+flip. These values feed the real-number model (model/), which calibrates at 27 °C with the
+controller RTL under Verilator. The model and the transistors then convert -40 and 105 °C from the
+model's code through cal_skip, and the bench prints the worse code difference. The mismatch bench
+feeds the same model with each sample's DC benches and the nominal circuit's, and its residual is
+the sample's ramp ratio against the nominal's after each one's own search. The logic bench runs
+the controller's self-checking bench (benches/logic_tb.sv) on the model under Verilator and the
+Icarus reset test, and the flow bench (nictherm/flow.py) takes the controller through the stock
+OpenROAD flow and times the routed design at the slow and fast library corners with a 5% derate.
+
 The oscillator runs while pulse is high. Its latch flips at every ramp crossing and osc_clk
 follows the latch, so the controller counts both edges, each in its own Gray counter gated by
 pulse, and ramp A starts from a preset at about half the threshold, so the first flip comes half
@@ -164,7 +177,11 @@ The tests (unit tests of the measurement code and the controller's own testbench
 
 | Target | What it does |
 |---|---|
+| `make all` | the controller's co-simulation model, the real-number model and the logic benches |
 | `make layout` | draws the core (build/layout/core.gds) with scripts/core_layout.py |
+| `make flow` | the controller through the stock OpenROAD flow on sg13g2_stdcell, with its slacks |
+| `make logic-bench` | the controller's self-checking bench on the model and the reset test |
+| `make records` | the model's transfer curve at each corner and at the resistor crossings, the search, and 200 mismatch samples, into doc/model_records.rst and its plots |
 | `make signoff` | `signoff run` on signoff/nictherm.toml |
 | `make crossings` | each block's shortest bench at the crossing corners, into doc/crossings.rst |
 | `make otrim` | the accuracy and osc benches at three corners and the trim sweep, into doc/oscillator_trim.rst |
@@ -173,6 +190,9 @@ The tests (unit tests of the measurement code and the controller's own testbench
 CI runs `.ci/run`, which installs what it needs, builds everything from source, runs `make test`
 and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
+The datasheet, doc/datasheet.rst, describes the IP for integration: pins, sequence, results at
+every corner and the plots.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, and its own
@@ -180,9 +200,11 @@ configurations signoff/nictherm.toml and signoff/core.toml. Only a run whose las
 PASS is signed off. Rows that are not met yet, and parts not built yet, stand in signoff/pending
 with their figure and reason. The circuits are simulated in ngspice 45 with the IHP SG13G2 models
 under $PDK_ROOT. The controller runs inside ngspice through d_cosim as a Verilator model built by
-ngspice's vlnggen, and its testbench runs in Icarus Verilog. The core is drawn with gdstk, and
+ngspice's vlnggen, and its testbench runs in Icarus Verilog. The real-number model of the front end
+and the controller's self-checking bench are built by Verilator, the reset test runs in Icarus, and
+the controller is placed and routed by OpenROAD-flow-scripts ($FLOW_HOME) with Yosys. The core is drawn with gdstk, and
 signoff checks it with KLayout (DRC), Netgen (LVS) and Magic (extraction). Python 3 with pytest,
-numpy and gdstk runs the scripts and tests.
+numpy and gdstk runs the scripts and tests, and matplotlib draws the plots of `make records`.
 
 ## Layout of the repository
 
@@ -190,8 +212,10 @@ numpy and gdstk runs the scripts and tests.
 |---|---|
 | spice/ | one subcircuit per block, and the analog top level nictherm |
 | rtl/ | the controller, ctrl.sv |
+| model/ | the real-number model of the ladder, generators, core and oscillator, and its run top |
+| flow/ | the controller's OpenROAD configuration, constraints and hooks |
 | benches/ | ngspice benches, the controller's co-simulation wrapper, the bench harness and the crossing configuration |
-| nictherm/ | bench scripts, the measurements they make and the oscillator trim sweep |
+| nictherm/ | bench scripts, the measurements they make, the oscillator trim sweep and the model records |
 | scripts/ | the core's drawing script, the block-area and wire-load estimate, the gm/ID table generator |
 | tables/ | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, generated by scripts/gmid.py |
 | tests/ | unit tests, the controller testbench, deck cases in tests/cases/ and planted faults in tests/faults/ |
