@@ -69,12 +69,13 @@ foreach temp_now -40 27 105
   + vh vl vlb xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b vprobe_a#branch vprobe_b#branch
 end
 
-* leakage of the ramp nodes with the mirror gates lifted above vdd
+* leakage of the ramp nodes with the mirror gates lifted above vdd, on a coarser step, since it
+* is smooth in the ramp voltage and the lifted gates make each point slow to converge
 alter vgate_a dc=-0.6
 alter vgate_b dc=-0.6
 foreach temp_now -40 27 105
   option temp=$temp_now
-  dc vprobe $&probe_low $&probe_high 0.002
+  dc vprobe $&probe_low $&probe_high 0.01
   wrdata leakage_$temp_now vprobe_a#branch vprobe_b#branch
 end
 alter vgate_a dc=0

@@ -133,8 +133,9 @@ Integration
   example -40 and 105 °C or any two that the test floor offers), or with the typical slope and
   the 27 °C code where ±2.5 °C suffices.
 - Hold otrim at code 8.
-- clk may be any clock up to 10 MHz whose cycles give the settling times above; a slower clock
-  lengthens every step in proportion.
+- The settling steps are counted for a 10 MHz clock, the one every bench uses. A slower clock
+  lengthens every step in proportion; a faster one shortens the settling below what the benches
+  cover.
 - The analog blocks take their supply from vdd; keep switching logic off that net, because the
   supply sensitivity below is for a static supply.
 
@@ -147,8 +148,92 @@ the core's own extracted bench (extracted), or the real-number model fed by bloc
 same corner (model). Corners: tt (1.2 V, 27 °C), slow (ss, wcs, 1.08 V, -40 °C), fast (ff, bcs,
 1.32 V, 105 °C). The figures are those of the clean-clone CI run recorded in README.md.
 
-.. results table
-.. end
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 25
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+     - From
+   * - Error after the 27 °C calibration and the two-point fit, worst of -40, 0, 27, 70, 105 °C
+     - ±2.0 °C typical, ±2.5 °C a corner
+     - 0.46 °C
+     - 1.13 °C
+     - 1.64 °C
+     - transistors; extracted bench 0.46 °C
+   * - Resolution, worst step between check temperatures
+     - 0.5 °C/LSB
+     - 0.432
+     - 0.426
+     - 0.467
+     - transistors
+   * - Code shift from 1.08 to 1.32 V at -40 and 105 °C
+     - 2.0 °C
+     - 0.43 °C
+     - 1.24 °C
+     - 1.33 °C
+     - transistors
+   * - Conversion, start of run to result
+     - 15 µs (stretch)
+     - 10.8 µs
+     - 13.1 µs
+     - 8.9 µs
+     - transistors
+   * - Channel offset after the search
+     - 1 LSB
+     - 0
+     - 0
+     - 0
+     - transistors
+   * - Average power over calibration and one conversion
+     - 160 µW
+     - 112.0 µW
+     -
+     -
+     - transistors
+   * - Residual channel mismatch after trim, worst of 20 samples
+     - 0.5 °C
+     - 0.376 °C
+     -
+     -
+     - model fed by transistor benches
+   * - Model against transistors at -40 and 105 °C
+     - 2 LSB
+     - 0
+     - 0
+     - 0
+     - model and transistors
+   * - Worst phase margin of the generators' loops
+     - 45°
+     - 56.4°
+     - 62.0°
+     - 47.2°
+     - transistors
+   * - Start-up to 1%
+     - 20 µs
+     - 8.8 µs
+     - 12.3 µs
+     - 7.2 µs
+     - transistors
+   * - Error after the fit over -40 to 105 °C in 1 °C steps
+     -
+     - 0.57 °C
+     - 1.29 °C
+     - 1.41 °C
+     - model
+   * - Controller: setup and hold slack, route violations
+     - ≥ 0, 0
+     - 20.86 ns, 0.122 ns, 0
+     -
+     -
+     - routed netlist, slow and fast libraries, 5% derate
+
+The accuracy stretch of 1.5 °C is missed at the fast corner (1.64 °C at 70 °C). Over 200
+mismatch samples the residual is at most 0.515 °C, with two samples over 0.5 °C (model).
+The core's device area is 69 885 µm² drawn (357.8 µm by 195.3 µm).
 
 Transfer curve and error after the fit
 --------------------------------------
@@ -175,7 +260,7 @@ doc/model_records.rst and in the results above.
 Layout
 ------
 
-The core is drawn (357.8 µm by 195.1 µm) with common-centroid ramps inside dummy rings, an
+The core is drawn (357.8 µm by 195.3 µm) with common-centroid ramps inside dummy rings, an
 interdigitated calibration pair and the mirror units inside their pass devices. The other
 blocks are schematics with estimated wire loads. Device area of the whole IP is about
 0.15 mm². The controller, placed and routed on sg13g2_stdcell by the stock flow, takes about

@@ -421,6 +421,21 @@ Cost of the model bench
    in all). The oscillator deck measures the half period over flips 3 to 9 only, which gave the
    same half period to 0.003% as flips 3 to 17 in 25% less time.
 
+Coarser leakage sweep
+   The sweep with the mirror gates lifted converged slowly at every point and took about half of
+   a front-end DC run. Leakage is smooth in the ramp voltage, so it is now swept in 10 mV steps
+   instead of 2 mV. Three mismatch samples gave the same residuals to six digits, and a sample
+   took about 16 CPU s instead of about 17.
+
+Cost of the whole CI run
+   The clean-clone run of ``.ci/run`` on the commit with the model, logic and flow benches took
+   21.5 min wall and 109.5 CPU minutes (user and system, /usr/bin/time), against the 100 aimed at.
+   Its main parts, from the benches' own CPU figures or their logs' times: accuracy 2724 s,
+   model 891 s (its block benches 188 s), system 874 s, extracted 505 s, mismatch 349 s and its
+   planted fault as much again, osc 212 s, flow 128 s, search48 about 120 s. The three cuts above
+   and bypass take about 7 minutes off; the rest is the whole-circuit conversions that the
+   accuracy, extracted and model benches each run for themselves.
+
 Shorter oscillator bench
    The oscillator bench's idle stretch was cut from 2 µs to 1 µs and its long window from 600 to
    400 ns, with the period taken over rising edges 3 to 8. At the slow corner the figures moved
@@ -485,6 +500,11 @@ Search with an offset just below code 48
    own deck, in which generator B's low tap is 10.0 mV below vlb (16.7 units of 0.598 mV, from the
    ladder's code 0 and 63 levels). The search found 48 with 7 LSB before and 0 LSB after, in 98
    CPU s. The product's netlist is not changed.
+   Once the pair's B half was made half a unit short, the same 10 mV put the balance on the pair
+   near 48.6, and the search rightly found 49, outside the bench's rows. The bench's purpose is a
+   balance on the pair just below 48, where the trial at 48 is the closest call, so the offset is
+   now 9.2 mV (15.4 units from the balance near 32.4 on the pair), and the search finds 47 with 0
+   LSB after.
 
 Mismatch
 --------

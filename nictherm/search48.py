@@ -1,8 +1,9 @@
 """Calibration with a channel offset that balances just below fine code 48.
 
-A bench-only copy of the top level lowers generator B's low tap by OFFSET_V, so the search must
-raise vlb by about 16.7 units from the code it finds without it (31 at every corner), to about
-47.7. The copy lives only in this bench's deck.
+A bench-only copy of the top level lowers generator B's low tap by OFFSET_V, 15.4 units of
+0.598 mV. On the calibration pair, whose B half is half a unit short, the channels balance near
+fine 32.4 at tt without it, so with it they balance near 47.7 and the trial at 48 is the closest
+call of the search. The copy lives only in this bench's deck.
 """
 
 import os
@@ -12,7 +13,7 @@ from pathlib import Path
 
 from . import accuracy, measure
 
-OFFSET_V = 0.010
+OFFSET_V = 0.0092
 GEN_B = re.compile(r"^(xgen_b\s+vdd\s+vss\s+en\s+vh\s+)vlb(\s.*)$", re.IGNORECASE | re.MULTILINE)
 
 

@@ -31,78 +31,75 @@ VDD ─── ladder (rppd) ── vh = 3VDD/4, vl = VDD/4, vlb = vl + trim(fine
 
 ## Results
 
-The figures come from the committed sources, each from the bench named in the last column,
-printed by `signoff sim signoff/nictherm.toml BENCH` and by the `signoff run` of the clean-clone
-CI run below, which gave the same values. The corners are tt (1.2 V, 27 °C), slow (ss, wcs
-resistors and capacitors, 1.08 V, -40 °C) and fast (ff, bcs, 1.32 V, 105 °C). The whole-circuit
-benches (accuracy, extracted, system, mismatch) simulate the core as drawn and extracted with
-capacitance, and every other block on its schematic with its estimated wire loads. The
-extracted column is the extracted bench, which runs the accuracy conversions at tt and refuses a
-core that is not the extracted one, and the core's own bench in signoff/core.toml. Rows marked
-pending stand in signoff/pending.
+The figures come from the `signoff run` of the clean-clone CI run of the committed sources
+(`bash .ci/run` with an empty HOME on 8 cores), each from the bench named in the last column. The
+corners are tt (1.2 V, 27 °C), slow (ss, wcs resistors and capacitors, 1.08 V, -40 °C) and fast
+(ff, bcs, 1.32 V, 105 °C). The whole-circuit benches (accuracy, extracted, system, model, search48)
+simulate the core as drawn and extracted with capacitance, and every other block on its
+schematic with its estimated wire loads. The extracted column is the extracted bench, which runs
+the accuracy conversions at tt and refuses a core that is not the extracted one, and the core's
+own bench in signoff/core.toml. Figures marked (model) come from the real-number model, fed by
+block benches at the same corner. Rows marked pending stand in signoff/pending. The datasheet,
+doc/datasheet.rst, holds the same table with the plots.
 
 | Row | Limit | tt | slow | fast | extracted | Bench |
 |---|---|---|---|---|---|---|
-| function_typical, accuracy_extracted: error after the 27 °C calibration and the two-point fit | ≤ 2.0 °C, tt | 0.34 °C | | | 0.34 °C | accuracy, extracted |
-| accuracy: the same, each corner with its own fit | ≤ 2.5 °C | 0.34 °C | 0.45 °C | 0.50 °C | | accuracy |
-| accuracy_stretch | ≤ 1.5 °C (stretch) | met | met | met | | accuracy |
-| resolution | ≤ 0.5 °C/LSB | 0.427 | 0.417 | 0.443 | | accuracy |
-| supply: code shift from 1.08 to 1.32 V at -40 and 105 °C | ≤ 2.0 °C | 0.42 °C | 1.24 °C | 1.74 °C | | accuracy |
-| conversion time | ≤ 15 µs (stretch) | 10.9 µs | 13.0 µs | 9.1 µs | | accuracy |
+| function_typical, accuracy_extracted: error after the 27 °C calibration and the two-point fit | ≤ 2.0 °C, tt | 0.46 °C | | | 0.46 °C | accuracy, extracted |
+| accuracy: the same, each corner with its own fit | ≤ 2.5 °C | 0.46 °C | 1.13 °C | 1.64 °C | | accuracy |
+| accuracy_stretch | ≤ 1.5 °C (stretch) | met | met | 1.64 °C, missed | | accuracy |
+| resolution | ≤ 0.5 °C/LSB | 0.432 | 0.426 | 0.467 | | accuracy |
+| supply: code shift from 1.08 to 1.32 V at -40 and 105 °C | ≤ 2.0 °C | 0.43 °C | 1.24 °C | 1.33 °C | | accuracy |
+| conversion time | ≤ 15 µs (stretch) | 10.8 µs | 13.1 µs | 8.9 µs | | accuracy |
 | calibration (offset after trim) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | | system |
-| search with an offset that balances just below code 48 (project rows) | code 47 or 48, ≤ 1 LSB after | 48, 0 LSB | | | | search48 |
-| power | ≤ 160 µW, tt | 112.3 µW | | | | system |
-| ramp current change over the converting ramp | ≤ 0.02% | 0.001% | 0.001% | 0.012% | | system |
+| power | ≤ 160 µW, tt | 112.0 µW | | | | system |
+| model against transistors at -40 and 105 °C | ≤ 2 LSB | 0 LSB | 0 LSB | 0 LSB | | model |
+| residual channel mismatch after trim, worst of 20 samples (model fed by transistor benches) | ≤ 0.5 °C | 0.376 °C | | | | mismatch |
+| controller bench on the model, failed checks of 2985 | 0 | 0 | | | | logic |
+| controller outputs unknown after reset (Icarus) | 0 | 0 | | | | logic |
+| routed controller: setup slack, hold slack, route violations (slow and fast libraries, 5% derate) | ≥ 0, ≥ 0, 0 | 20.86 ns, 0.122 ns, 0 | | | | flow |
+| search with an offset that balances just below code 48 on the pair (project rows) | code 47 or 48, ≤ 1 LSB after | 47, 0 LSB | | | | search48 |
+| ramp current change over the converting ramp | ≤ 0.02% | 0.002% | 0.001% | 0.010% | | system |
 | phase margin, worst of three generators, two modes, -40 and 105 °C | ≥ 45° | 56.4° | 62.0° | 47.2° | | loop_a, loop_b, loop_o |
-| start-up to 1% | ≤ 20 µs | 8.8 µs | 12.4 µs | 7.2 µs | | startup at -40 and 105 °C |
+| start-up to 1% | ≤ 20 µs | 8.8 µs | 12.3 µs | 7.2 µs | | startup at -40 and 105 °C |
 | start-up to 0.02% (project row) | ≤ 15 µs | 10.8 µs | 14.9 µs | 10.1 µs | | startup at -40 and 105 °C |
 | ladder largest and smallest step | 1.1 and 0.9 units | 1.003, 0.997 | 1.006, 0.992 | 1.024, 0.996 | | ladder, all 64 codes |
 | core pulse share, A on the larger current and B (project rows) | 7 to 11% | | | | 9.02, 9.11% tt; 9.20, 9.27% slow; 8.73, 8.82% fast | core (signoff/core.toml) |
 | core offset between the two orders (project row) | ±0.3% | | | | 0.039% tt, 0.035% slow, 0.046% fast | core |
-| residual mismatch after trim, worst of 20 samples | ≤ 0.5 °C | 0.709 °C (pending) | | | | mismatch, tt |
-| oscillator delay share of a half period | ≤ 3% | 3.77% (pending) | 5.63% (pending) | 3.31% (pending) | | osc |
-| T_osc change from 1.08 to 1.32 V | ≤ 1% | 1.73% (pending) | 0.29% | 2.05% (pending) | | osc |
-| first osc_clk edge after enable | 0.4 to 0.6 flip | 0.530 | 0.510 | 0.575 | | osc |
-| counts for enables of 0.4 and 0.6 T_osc | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | | osc |
+| oscillator delay share of a half period | ≤ 3% | 3.72% (pending) | 5.47% (pending) | 3.32% (pending) | | osc |
+| T_osc change from 1.08 to 1.32 V | ≤ 1% | 1.74% (pending) | 0.31% | 2.05% (pending) | | osc |
+| first osc_clk edge after enable | 0.4 to 0.6 flip | 0.531 | 0.522 | 0.567 | | osc |
 | latch reset edge after en falls | ≥ 1 ns | 3.13 ns | 2.89 ns | 3.51 ns | | osc |
+| counts for enables of 0.4 and 0.6 of a flip | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | | osc |
 
-The output codes at -40, 0, 27, 70 and 105 °C are -159, -64, 0, 102 and 184 at tt, -204,
--108, -42, 64 and 148 at slow, and -98, -5, 57, 154 and 235 at fast, each from a cal_skip
-conversion with the trim code found at 27 °C (31 at every corner) and the oscillator's resistor
-trim at code 8 (see doc/oscillator_trim.rst and the oscillator trim in doc/design_notes.rst).
-T_osc is 32.8 ns at tt, 42.4 ns at slow and 27.1 ns at fast. Two rows are held with less margin
-than the design aims for: the supply row at the fast corner (1.74 °C, 4 LSB at 105 °C, against
-the 1.5 °C wanted), and settle_fine at the slow corner and 105 °C (14.92 µs against 15 µs).
-
-In the mismatch bench (20 samples on the extracted core) the channel offset before trim is
-at most 23.6 units of the fine trim (seed 17), which leaves 8.4 of the 32 units a side. The
-crossing corners, outside sign-off, are in doc/crossings.rst (`make crossings`): every loop
-holds at least 56.4° and start-up to 1% at most 9.8 µs, and settle_fine misses at ss, wcs,
-1.32 V and -40 °C (17.4 µs).
+The output codes at -40, 0, 27, 70 and 105 °C are -157, -64, 0, 102 and 183 at tt, -201,
+-107, -42, 63 and 149 at slow, and -97, -5, 57, 154 and 229 at fast, each from a cal_skip
+conversion with the trim code found at 27 °C (32 at every corner) and the oscillator's resistor
+trim at code 8. The model bench calibrated the model to codes 32, 33 and 31 and converted -40 and
+105 °C to -160 and 181 (tt), -206 and 147 (slow) and -97 and 226 (fast), the same codes as the
+transistors from those trims. The accuracy stretch of 1.5 °C is missed at the fast corner (1.64
+°C at 70 °C), after the thick-oxide ramp resets removed a leakage that had flattened the fast
+corner's bow; design review M6 and the oscillator trim in doc/design_notes.rst give the history.
+In the mismatch bench (20 samples on the extracted core) the model's residual is at most 0.376 °C
+(seed 2); over 200 samples it is at most 0.515 °C with two samples over 0.5 °C
+(doc/model_records.rst).
 
 ### Simulation cost
 
-One ngspice thread a run. The side-by-side figures were run at once on this machine, with
-six more conversions of the same size running beside them: the tt 105 °C conversion run of
-the accuracy bench before this design (commit 315431f, schematic core, code 241) and now
-(extracted core, code 184).
+One ngspice thread a run. The side-by-side figure was run at once on this machine: the tt 105 °C
+conversion run of the accuracy bench before the whole-circuit rework (commit 315431f, schematic
+core, code 241) and now (extracted core, thick-oxide ramp resets, code 181).
 
 | Run | Before | Now |
 |---|---|---|
-| tt 105 °C conversion run | 673 CPU s | 142 CPU s (4.7 times less) |
-| the same, earlier in the session, not at the same time, with one to three other runs beside them (now: the first res_o, code 189) | 539 CPU s | 109 CPU s (4.9 times less) |
-| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | 30.8 min wall, 221 CPU min (on the machine of the earlier figures) | 15.9 and 21.2 min wall, 74.7 and 96.4 CPU min (two runs on this machine, same figures) |
-| accuracy bench in those runs, CPU of all its runs: tt, slow, fast | | 910 to 1215 s, 842 to 1100 s, 688 to 928 s |
-| extracted bench in those runs | | 436 to 543 s |
+| tt 105 °C conversion run | 744 CPU s | 144 CPU s (5.2 times less) |
+| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | | 21.5 min wall, 109.5 CPU min (pending, ci_cpu) |
+| accuracy bench in that run, CPU of all its runs: tt, slow, fast | | 1014 s, 983 s, 727 s |
+| model bench in that run: block benches and two conversions, tt, slow, fast | | 70 + 216 s, 60 + 247 s, 58 + 240 s |
+| extracted bench, mismatch bench (20 samples) | | 505 s, 349 s |
 
-The two CI runs did the same work and printed the same figures, yet the second took 29% more CPU
-on the same machine, so the 100 CPU-minute budget is held with little margin.
-
-The target was a fifth, and the side-by-side figure is 4.7 times less, so it stays listed as missed
-(signoff/pending, conversion_cpu). A conversion now spends about 55 accepted timepoints a latch
-flip, and every flip is counted, so a count costs a quarter of the timepoints of the first
-oscillator's two periods at reltol 1e-4; the design notes (Simulation cost) hold the profile
-and the attempts.
+A conversion spends about 55 accepted timepoints a latch flip, and every flip is counted; the
+design notes (Simulation cost) hold the profile and the attempts. The whole CI run holds 9.5 CPU
+minutes over the 100 aimed at, and stands in signoff/pending as ci_cpu.
 
 ### Block areas
 
