@@ -13,19 +13,24 @@ class MeasurementError(RuntimeError):
     pass
 
 
+def number(text, line):
+    """A finite number read from one log line; anything else is refused with the line."""
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise MeasurementError(f"garbled value in line: {line.strip()}") from error
+    if not math.isfinite(value):
+        raise MeasurementError(f"non-finite value in line: {line.strip()}")
+    return value
+
+
 def read_figures(text, names):
     """Values of `name = number` lines of a log; the last one wins."""
     found = {}
     for line in text.splitlines():
         match = _FIGURE.match(line)
         if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError as error:
-                raise MeasurementError(f"garbled value in line: {line.strip()}") from error
-            if not math.isfinite(value):
-                raise MeasurementError(f"non-finite value in line: {line.strip()}")
-            found[match.group(1)] = value
+            found[match.group(1)] = number(match.group(2), line)
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasurementError("missing in simulator output: " + ", ".join(missing))

@@ -42,13 +42,7 @@ def raw_values(text, names):
         if not match:
             continue
         name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError as error:
-            raise measure.MeasurementError(f"garbled value in line: {line.strip()}") from error
-        if not math.isfinite(number):
-            raise measure.MeasurementError(f"non-finite value in line: {line.strip()}")
-        found[name] = number
+        found[name] = measure.number(value, line)
     missing = [name for name in names if name not in found]
     if missing:
         raise measure.MeasurementError("missing in simulator output: " + ", ".join(missing))
@@ -457,12 +451,8 @@ def main():
         if not model.BINARY.is_file():
             raise measure.MeasurementError(f"{model.BINARY} is missing; make model builds it")
         osc = {temp: dict(OSCILLATOR) for temp in TEMPS_C}
-        frontends, ratios = {}, {}
-        for kind in ("nominal", "sample"):
-            folder = workdir / kind
-            frontends[kind] = model.frontend_values(joined_sweeps(folder, SWEEP_STEM),
-                                                    joined_sweeps(folder, LEAKAGE_STEM),
-                                                    (folder / "run.log").read_text(), whole_ramp=False)
+        frontends = {kind: model.frontend_values(runs[kind]) for kind in ("nominal", "sample")}
+        ratios = {}
         for temp in TEMPS_C:
             for channel in CHANNELS:
                 frontends["sample"][temp][f"r_{channel}"] = frontends["nominal"][temp][f"r_{channel}"]

@@ -1,7 +1,6 @@
 """Model bench: block benches give the real-number model its values at the corner; the model
 calibrates at 27 C, and the model and the transistors convert -40 and 105 C from its code."""
 
-import math
 import os
 import re
 import subprocess
@@ -17,11 +16,11 @@ LADDER_DECK = ROOT / "benches" / "model_ladder.sp"
 OSC_DECK = ROOT / "benches" / "model_osc.sp"
 BINARY = ROOT / "build" / "model" / "model_run"
 TEMPS_C = mismatch.TEMPS_C
-CALIBRATION_TEMP_C = 27
+CALIBRATION_TEMP_C = mismatch.CALIBRATION_TEMP_C
 CONVERSION_TEMPS_C = (-40, 105)
-TRIM_CODES = 64
+TRIM_CODES = mismatch.TRIM_CODES
 ANCHOR_CODES = (0, 32, 63)
-CHANNELS = ("a", "b")
+CHANNELS = mismatch.CHANNELS
 
 # the probe sweeps each ramp from 0 V to past its threshold, then the ramps run free
 SWEEP = {"sweep_low": 0.0, "sweep_high": 0.55, "ramp_stop": 15e-6}
@@ -31,16 +30,6 @@ _RAMP = re.compile(r"^ramp ([ab]) (-?[0-9.]+) = (\S+)\s*$")
 _OSC = re.compile(r"^osc (half_period|first_share|reset_delay) (\d+) = (\S+)\s*$")
 _RESULT = re.compile(r"^(trim|offset_before|offset_after|code|pulse_ns|ramp_a_ns|ramp_b_ns|half_period_ns|cycles)"
                      r" = (\S+)\s*$")
-
-
-def number(text, line):
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise measure.MeasurementError(f"garbled value in line: {line.strip()}") from error
-    if not math.isfinite(value):
-        raise measure.MeasurementError(f"non-finite value in line: {line.strip()}")
-    return value
 
 
 def ladder_taps(text):
@@ -60,9 +49,9 @@ def ladder_taps(text):
         if name == "vlb":
             if code is None or int(code) >= TRIM_CODES:
                 raise measure.MeasurementError(f"bad code in line: {line.strip()}")
-            taps[temp]["vlb"][int(code)] = number(value, line)
+            taps[temp]["vlb"][int(code)] = measure.number(value, line)
         else:
-            taps[temp][name] = number(value, line)
+            taps[temp][name] = measure.number(value, line)
     if len(taps[CALIBRATION_TEMP_C]["vlb"]) != TRIM_CODES:
         raise measure.MeasurementError("the ladder log lacks codes at 27 C")
     full = taps[CALIBRATION_TEMP_C]["vlb"]
@@ -88,7 +77,7 @@ def oscillator(text, temps=TEMPS_C):
         name, index, value = match.groups()
         if int(index) >= len(temps):
             raise measure.MeasurementError(f"temperature index out of range in line: {line.strip()}")
-        found[temps[int(index)]][name] = number(value, line)
+        found[temps[int(index)]][name] = measure.number(value, line)
     if CALIBRATION_TEMP_C not in found or "reset_delay" not in found[CALIBRATION_TEMP_C]:
         raise measure.MeasurementError("the oscillator log holds no reset delay")
     for temp, values in found.items():
@@ -125,7 +114,7 @@ def free_ramps(text):
         match = _RAMP.match(line.strip())
         if match:
             channel, temp, value = match.groups()
-            found[(channel, float(temp))] = number(value, line)
+            found[(channel, float(temp))] = measure.number(value, line)
     for temp in TEMPS_C:
         for channel in CHANNELS:
             if not 0 < found.get((channel, temp), -1) < 1e-4:
@@ -133,49 +122,51 @@ def free_ramps(text):
     return found
 
 
-def frontend_values(sweep_text, leakage_text, log_text, whole_ramp=True):
-    """Generator, mirror, ramp and threshold values of each channel at each temperature.
-
-    With whole_ramp, the mirror ratio is averaged over the ramp from the probe sweep, and the
-    capacitance is the drawn one scaled by the free ramp's time against that sweep's, so that it
-    holds the ramp node's wiring, junction and inverter load too. Without it, as in the mismatch
-    bench's short sweep, the ratio is taken at the threshold and the capacitance as drawn."""
-    logged = mismatch.raw_values(log_text, mismatch.LOG_NAMES)
-    ramps = free_ramps(log_text) if whole_ramp else None
-    vdd = logged["vdd"]
+def whole_ramps(sweep_text, log_text, run):
+    """Free ramp time and integral of dV / I from 0 V to the threshold, for each channel and
+    temperature of a front-end run whose probe sweep spans the whole ramp."""
+    ramps = free_ramps(log_text)
     sweep = mismatch.table(sweep_text, mismatch.SWEEP_COLUMNS, "probe sweep")
-    lifted = mismatch.table(leakage_text, mismatch.LEAKAGE_COLUMNS, "leakage sweep")
-    values = {}
+    found = {}
     for temp in TEMPS_C:
         block = sweep[temp]
-        out = values[temp] = {}
-        for channel, low_tap in (("a", "vl"), ("b", "vlb")):
-            ramp = block[f"xcore.ramp_{channel}"]
-            threshold = mismatch.crossing(ramp, block[f"xcore.cross_{channel}"], vdd / 2)
+        for channel in CHANNELS:
             charging = [-current for current in block[f"vprobe_{channel}#branch"]]
-            current = block[f"vmeter_{channel}#branch"][0]
-            forced = block[f"res_{channel}_hi"][0] - block[f"res_{channel}_lo"][0]
-            reference = block["vh"][0] - block[low_tap][0]
-            leak = mismatch.interpolate(lifted[temp]["v-sweep"], lifted[temp][f"vprobe_{channel}#branch"],
-                                        threshold)
-            drawn = logged[f"cap_{channel}"]
-            if whole_ramp:
-                ramp_s = drawn * ramp_integral(ramp, charging, threshold)
-                cap = drawn * ramps[(channel, float(temp))] / ramp_s
+            integral = ramp_integral(block[f"xcore.ramp_{channel}"], charging, run[f"vth_{channel}_t{temp}"])
+            found[(channel, temp)] = (ramps[(channel, float(temp))], integral)
+    return found
+
+
+def frontend_values(run, whole=None):
+    """Generator, mirror, ramp and threshold values of each channel at each temperature, from a
+    front-end run's values as mismatch.bench_values reads them.
+
+    With whole (from whole_ramps), the mirror ratio is averaged over the ramp, and the capacitance
+    is the drawn one scaled by the free ramp's time against the integral's, so that it holds the
+    ramp node's wiring, junction and inverter load too. Without it, as in the mismatch bench's
+    short sweep, the ratio is taken at the threshold and the capacitance as drawn."""
+    values = {}
+    for temp in TEMPS_C:
+        out = values[temp] = {}
+        for channel in CHANNELS:
+            tag = f"{channel}_t{temp}"
+            current, forced, threshold, leak = (run[f"i_{tag}"], run[f"v_{tag}"], run[f"vth_{tag}"],
+                                                run[f"leak_{tag}"])
+            if whole:
+                free, integral = whole[(channel, temp)]
+                charging = threshold / integral
+                out[f"cap_{channel}"] = free / integral
             else:
-                ramp_s = drawn * threshold / mismatch.interpolate(ramp, charging, threshold)
-                cap = drawn
-            if current <= 0 or forced <= 0 or reference <= 0:
-                raise measure.MeasurementError(f"channel {channel} is not running at {temp} C")
-            out[f"gain_{channel}"] = forced / reference
+                charging = run[f"mirror_{tag}"]
+                out[f"cap_{channel}"] = run[f"cap_{channel}"]
+            out[f"gain_{channel}"] = forced / run[f"ref_{tag}"]
             out[f"r_{channel}"] = forced / current
             out[f"vth_{channel}"] = threshold
-            out[f"cap_{channel}"] = cap
             out[f"leak_{channel}"] = leak
-            out[f"mirror_{channel}"] = (drawn * threshold / ramp_s + leak) / current
+            out[f"mirror_{channel}"] = (charging + leak) / current
             if temp == CALIBRATION_TEMP_C:
-                out[f"gain_cal_{channel}"] = logged[f"v_{channel}_cal"] / reference
-                out[f"r_pair_{channel}"] = logged[f"v_{channel}_cal"] / logged[f"i_{channel}_cal"]
+                out[f"gain_cal_{channel}"] = run[f"v_{channel}_cal"] / run[f"ref_{tag}"]
+                out[f"r_pair_{channel}"] = run[f"v_{channel}_cal"] / run[f"i_{channel}_cal"]
     return values
 
 
@@ -202,7 +193,7 @@ def model_results(text):
     for line in text.splitlines():
         match = _RESULT.match(line.strip())
         if match:
-            found[match.group(1)] = number(match.group(2), line)
+            found[match.group(1)] = measure.number(match.group(2), line)
     missing = [name for name in ("trim", "offset_before", "offset_after", "code", "pulse_ns", "ramp_a_ns", "ramp_b_ns",
                                  "half_period_ns")
                if name not in found]
@@ -243,9 +234,9 @@ def block_benches(workdir, header, netlist, netlist_text, pdk_root):
         done = dict(zip(jobs, pool.map(lambda item: mismatch.simulate(item[0], workdir, item[1], pdk_root),
                                        jobs.items())))
     folder = done["frontend"][0]
-    sweep = mismatch.joined_sweeps(folder, mismatch.SWEEP_STEM)
-    leakage = mismatch.joined_sweeps(folder, mismatch.LEAKAGE_STEM)
-    values = frontend_values(sweep, leakage, (folder / "run.log").read_text())
+    run = mismatch.bench_values(folder)
+    whole = whole_ramps(mismatch.joined_sweeps(folder, mismatch.SWEEP_STEM), (folder / "run.log").read_text(), run)
+    values = frontend_values(run, whole)
     taps = ladder_taps((done["ladder"][0] / "run.log").read_text())
     osc_values = oscillator((done["osc"][0] / "run.log").read_text())
     cpu_s = sum(seconds for _, seconds in done.values())

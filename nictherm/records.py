@@ -22,7 +22,7 @@ def read_parameters(path):
         fields = line.split()
         if len(fields) != 2:
             raise measure.MeasurementError(f"garbled line in {path}: {line}")
-        values[fields[0]] = model.number(fields[1], line)
+        values[fields[0]] = measure.number(fields[1], line)
     if not values:
         raise measure.MeasurementError(f"{path} is empty")
     return values
@@ -83,7 +83,7 @@ def sample_figures(folder):
     for line in (folder / "command.log").read_text().splitlines():
         match = _FIGURE.match(line.strip())
         if match:
-            found[match.group(1)] = model.number(match.group(2), line)
+            found[match.group(1)] = measure.number(match.group(2), line)
     needed = ("offset_before_units", "offset_before_c", "model_trim_sample", "residual_27_c", "residual_c")
     missing = [name for name in needed if name not in found]
     if missing:
@@ -210,7 +210,7 @@ def search_trace(text):
         match = _CONVERSION.match(line.strip())
         if match:
             fine, cal, sign, pulse = match.groups()
-            steps.append((int(fine), cal == "1", sign == "1", model.number(pulse, line)))
+            steps.append((int(fine), cal == "1", sign == "1", measure.number(pulse, line)))
     if len(steps) != 9:
         raise measure.MeasurementError(f"a calibration holds nine conversions, not {len(steps)}")
     return steps
