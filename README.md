@@ -75,7 +75,7 @@ The output codes at -40, 0, 27, 70 and 105 °C are -157, -64, 0, 102 and 183 at 
 -107, -42, 63 and 149 at slow, and -97, -5, 57, 154 and 229 at fast, each from a cal_skip
 conversion with the trim code found at 27 °C (32 at every corner) and the oscillator's resistor
 trim at code 8. The model bench calibrated the model to codes 32, 33 and 31 and converted -40 and
-105 °C to -160 and 181 (tt), -206 and 147 (slow) and -97 and 226 (fast), the same codes as the
+105 °C to -157 and 183 (tt), -202 and 148 (slow) and -96 and 230 (fast), the same codes as the
 transistors from those trims. The accuracy stretch of 1.5 °C is missed at the fast corner (1.64
 °C at 70 °C), after the thick-oxide ramp resets removed a leakage that had flattened the fast
 corner's bow; design review M6 and the oscillator trim in doc/design_notes.rst give the history.
