@@ -431,8 +431,8 @@ Cost of the whole CI run
    The clean-clone run of ``.ci/run`` on the commit with the model, logic and flow benches took
    21.5 min wall and 109.5 CPU minutes (user and system, /usr/bin/time), against the 100 aimed at,
    and failed on search48 (entry under Benches). The run after that fix and the coarser leakage
-   sweep took 22.0 min and 113.3 CPU minutes, with the same figures; the machine's own spread
-   is larger than the cut.
+   sweep took 22.0 min and 113.3 CPU minutes, and the next, on the final sources, 20.6 min and
+   109.1 CPU minutes, with the same figures; the machine's own spread is larger than the cut.
    Its main parts, from the benches' own CPU figures or their logs' times: accuracy 2724 s,
    model 891 s (its block benches 188 s), system 874 s, extracted 505 s, mismatch 349 s and its
    planted fault as much again, osc 212 s, flow 128 s, search48 about 120 s. The three cuts above

@@ -92,15 +92,15 @@ core, code 241) and now (extracted core, thick-oxide ramp resets, code 181).
 | Run | Before | Now |
 |---|---|---|
 | tt 105 °C conversion run | 744 CPU s | 144 CPU s (5.2 times less) |
-| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | | 22.0 min wall, 113.3 CPU min (pending, ci_cpu) |
+| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | | 20.6 min wall, 109.1 CPU min (pending, ci_cpu) |
 | accuracy bench in that run, CPU of all its runs: tt, slow, fast | | 1084 s, 1008 s, 774 s |
 | model bench in that run: block benches and two conversions, tt, slow, fast | | 63 + 252 s, 55 + 255 s, 64 + 234 s |
 | extracted bench, mismatch bench (20 samples) | | 534 s, 410 s |
 
 A conversion spends about 55 accepted timepoints a latch flip, and every flip is counted; the
-design notes (Simulation cost) hold the profile and the attempts. The whole CI run takes 13.3 CPU
-minutes over the 100 aimed at (an earlier run of the same benches took 109.5), and stands in
-signoff/pending as ci_cpu.
+design notes (Simulation cost) hold the profile and the attempts. The whole CI run takes 9.1 CPU
+minutes over the 100 aimed at (earlier runs of the same benches took 113.3 and 109.5), and stands
+in signoff/pending as ci_cpu. The per-bench figures above are from the 113.3-minute run.
 
 ### Block areas
 
