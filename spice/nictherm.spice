@@ -74,6 +74,6 @@ cw_o_lo o_lo vss 45.5f
 cw_gate_o gate_o vss 37.1f
 cw_res_a_hi res_a_hi vss 37.1f
 cw_res_a_lo res_a_lo vss 37.1f
-cw_res_b_hi res_b_hi vss 37.1f
-cw_res_b_lo res_b_lo vss 37.1f
+cw_res_b_hi res_b_hi vss 40.8f
+cw_res_b_lo res_b_lo vss 40.8f
 .ends nictherm
