@@ -62,7 +62,7 @@ let probe_low = sweep_low*supply
 let probe_high = sweep_high*supply
 set wr_singlescale
 set wr_vecnames
-foreach temp_now -40 27 105
+foreach temp_now -40 27 60 105
   option temp=$temp_now
   dc vprobe $&probe_low $&probe_high 0.002
   wrdata sweep_$temp_now vmeter_a#branch vmeter_b#branch res_a_hi res_a_lo res_b_hi res_b_lo
@@ -73,7 +73,7 @@ end
 * is smooth in the ramp voltage and the lifted gates make each point slow to converge
 alter vgate_a dc=-0.6
 alter vgate_b dc=-0.6
-foreach temp_now -40 27 105
+foreach temp_now -40 27 60 105
   option temp=$temp_now
   dc vprobe $&probe_low $&probe_high 0.01
   wrdata leakage_$temp_now vprobe_a#branch vprobe_b#branch
@@ -100,24 +100,23 @@ let cap_b = @c.xcore.xramp_b1.c1[c] + @c.xcore.xramp_b2.c1[c] + @c.xcore.xramp_b
 echo "raw_cap_a = $&cap_a"
 echo "raw_cap_b = $&cap_b"
 
-* free ramps from run rising to each threshold inverter's output crossing, at each temperature
+* free ramps from run rising to each threshold inverter's output crossing at 27 C, which set the
+* model's ramp capacitance for every temperature
 if ramp_stop > 0
   let half = supply/2
   set half_level = $&half
-  foreach temp_now -40 27 105
-    reset
-    option temp=$temp_now
-    alter rtie_a = 1e15
-    alter rtie_b = 1e15
-    tran 50n $&ramp_stop
-    meas tran run_edge when v(run)=$half_level rise=1
-    meas tran cross_a when v(xcore.cross_a)=$half_level fall=1
-    meas tran cross_b when v(xcore.cross_b)=$half_level fall=1
-    let ramp_a = cross_a - run_edge
-    let ramp_b = cross_b - run_edge
-    echo "ramp a $temp_now = $&ramp_a"
-    echo "ramp b $temp_now = $&ramp_b"
-  end
+  reset
+  option temp=27
+  alter rtie_a = 1e15
+  alter rtie_b = 1e15
+  tran 50n $&ramp_stop
+  meas tran run_edge when v(run)=$half_level rise=1
+  meas tran cross_a when v(xcore.cross_a)=$half_level fall=1
+  meas tran cross_b when v(xcore.cross_b)=$half_level fall=1
+  let ramp_a = cross_a - run_edge
+  let ramp_b = cross_b - run_edge
+  echo "ramp a 27 = $&ramp_a"
+  echo "ramp b 27 = $&ramp_b"
 end
 .endc
 .end

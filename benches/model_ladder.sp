@@ -28,12 +28,13 @@ save v(vlb) v(vl) v(vh)
 let supply = @vsup[dc]
 set curplot = new
 set sweep = $curplot
-let temps = vector(3)
+let temps = vector(4)
 let temps[0] = -40
 let temps[1] = 27
-let temps[2] = 105
+let temps[2] = 60
+let temps[3] = 105
 let run = 0
-repeat 3
+repeat 4
   let temp_now = temps[run]
   option temp=$&temp_now
   let code = 0

@@ -1,5 +1,5 @@
 """Model bench: block benches give the real-number model its values at the corner; the model
-calibrates at 27 C, and the model and the transistors convert -40 and 105 C from its code."""
+calibrates at 27 C, and the model and the transistors convert -40, 60 and 105 C from its code."""
 
 import os
 import re
@@ -8,44 +8,47 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import accuracy, measure, mismatch
+from . import accuracy, frontend, measure
 
 ROOT = Path(__file__).resolve().parent.parent
-FRONTEND_DECK = ROOT / "benches" / "mismatch.sp"
 LADDER_DECK = ROOT / "benches" / "model_ladder.sp"
 OSC_DECK = ROOT / "benches" / "model_osc.sp"
 BINARY = ROOT / "build" / "model" / "model_run"
-TEMPS_C = mismatch.TEMPS_C
-CALIBRATION_TEMP_C = mismatch.CALIBRATION_TEMP_C
-CONVERSION_TEMPS_C = (-40, 105)
-TRIM_CODES = mismatch.TRIM_CODES
+TEMPS_C = frontend.TEMPS_C
+CALIBRATION_TEMP_C = frontend.CALIBRATION_TEMP_C
+# model_agreement judges -40 and 105 C, and 60 C is printed on its own row, where the bow is large
+AGREEMENT_TEMPS_C = (-40, 105)
+BOW_TEMP_C = 60
+CONVERSION_TEMPS_C = (-40, BOW_TEMP_C, 105)
+TRIM_CODES = 64
 ANCHOR_CODES = (0, 32, 63)
-CHANNELS = mismatch.CHANNELS
+CHANNELS = frontend.CHANNELS
 
 # the probe sweeps each ramp from 0 V to past its threshold, then the ramps run free
 SWEEP = {"sweep_low": 0.0, "sweep_high": 0.55, "ramp_stop": 15e-6}
 
 _TAP = re.compile(r"^tap (vlb|vh|vl) (\d+)(?: (\d+))? = (\S+)\s*$")
-_RAMP = re.compile(r"^ramp ([ab]) (-?[0-9.]+) = (\S+)\s*$")
 _OSC = re.compile(r"^osc (half_period|first_share|reset_delay) (\d+) = (\S+)\s*$")
+_CONVERSION = re.compile(r"^conversion fine = (\d+) cal = ([01]) sign = ([01]) pulse_ns = (\S+)\s*$")
 _RESULT = re.compile(r"^(trim|offset_before|offset_after|code|pulse_ns|ramp_a_ns|ramp_b_ns|half_period_ns|cycles)"
                      r" = (\S+)\s*$")
 
 
-def ladder_taps(text):
-    """vh, vl and vlb of every code at each bench temperature, from the ladder deck's log.
+def ladder_taps(text, temps=TEMPS_C):
+    """vh, vl and vlb of every code at each of temps, from the ladder deck's log.
 
     The deck gives every code at 27 C and codes 0, 32 and 63 elsewhere, where vlb takes the 27 C
-    table shifted by the measured change, linear in the code between those three."""
-    taps = {temp: {"vlb": {}} for temp in TEMPS_C}
+    table shifted by the measured change, linear in the code between those three. The deck
+    numbers its runs in the order of temps."""
+    taps = {temp: {"vlb": {}} for temp in temps}
     for line in text.splitlines():
         match = _TAP.match(line.strip())
         if not match:
             continue
         name, index, code, value = match.groups()
-        if int(index) >= len(TEMPS_C):
+        if int(index) >= len(temps):
             raise measure.MeasurementError(f"temperature index out of range in line: {line.strip()}")
-        temp = TEMPS_C[int(index)]
+        temp = temps[int(index)]
         if name == "vlb":
             if code is None or int(code) >= TRIM_CODES:
                 raise measure.MeasurementError(f"bad code in line: {line.strip()}")
@@ -59,7 +62,7 @@ def ladder_taps(text):
         if "vh" not in values or "vl" not in values or not set(ANCHOR_CODES) <= set(values["vlb"]):
             raise measure.MeasurementError(f"the ladder log is incomplete at {temp} C")
         shift = {code: values["vlb"][code] - full[code] for code in ANCHOR_CODES}
-        values["vlb"] = {code: full[code] + mismatch.interpolate(ANCHOR_CODES, [shift[c] for c in ANCHOR_CODES], code)
+        values["vlb"] = {code: full[code] + frontend.interpolate(ANCHOR_CODES, [shift[c] for c in ANCHOR_CODES], code)
                          for code in range(TRIM_CODES)}
         if not values["vh"] > values["vlb"][TRIM_CODES - 1] > values["vlb"][0] > 0:
             raise measure.MeasurementError(f"the ladder's taps are out of order at {temp} C")
@@ -88,86 +91,6 @@ def oscillator(text, temps=TEMPS_C):
                 and 0 < values["reset_delay"] < values["half_period"]):
             raise measure.MeasurementError(f"oscillator values out of range at {temp} C: {values}")
     return found
-
-
-def ramp_integral(voltages, currents, threshold):
-    """Integral of dV / I from the first point to the threshold, trapezoidal on 1 / I."""
-    if voltages[0] > 0.02 * threshold or voltages[-1] < threshold:
-        raise measure.MeasurementError("the probe sweep does not span the ramp")
-    total = 0.0
-    for index in range(1, len(voltages)):
-        low, high = voltages[index - 1], min(voltages[index], threshold)
-        if high <= low:
-            break
-        current_low = currents[index - 1]
-        current_high = mismatch.interpolate(voltages, currents, high)
-        if current_low <= 0 or current_high <= 0:
-            raise measure.MeasurementError("the ramp current is not positive below the threshold")
-        total += (high - low) * (1 / current_low + 1 / current_high) / 2
-    return total
-
-
-def free_ramps(text):
-    """Time from run rising to each threshold inverter's crossing, at each temperature."""
-    found = {}
-    for line in text.splitlines():
-        match = _RAMP.match(line.strip())
-        if match:
-            channel, temp, value = match.groups()
-            found[(channel, float(temp))] = measure.number(value, line)
-    for temp in TEMPS_C:
-        for channel in CHANNELS:
-            if not 0 < found.get((channel, temp), -1) < 1e-4:
-                raise measure.MeasurementError(f"no free ramp time of channel {channel} at {temp} C")
-    return found
-
-
-def whole_ramps(sweep_text, log_text, run):
-    """Free ramp time and integral of dV / I from 0 V to the threshold, for each channel and
-    temperature of a front-end run whose probe sweep spans the whole ramp."""
-    ramps = free_ramps(log_text)
-    sweep = mismatch.table(sweep_text, mismatch.SWEEP_COLUMNS, "probe sweep")
-    found = {}
-    for temp in TEMPS_C:
-        block = sweep[temp]
-        for channel in CHANNELS:
-            charging = [-current for current in block[f"vprobe_{channel}#branch"]]
-            integral = ramp_integral(block[f"xcore.ramp_{channel}"], charging, run[f"vth_{channel}_t{temp}"])
-            found[(channel, temp)] = (ramps[(channel, float(temp))], integral)
-    return found
-
-
-def frontend_values(run, whole=None):
-    """Generator, mirror, ramp and threshold values of each channel at each temperature, from a
-    front-end run's values as mismatch.bench_values reads them.
-
-    With whole (from whole_ramps), the mirror ratio is averaged over the ramp, and the capacitance
-    is the drawn one scaled by the free ramp's time against the integral's, so that it holds the
-    ramp node's wiring, junction and inverter load too. Without it, as in the mismatch bench's
-    short sweep, the ratio is taken at the threshold and the capacitance as drawn."""
-    values = {}
-    for temp in TEMPS_C:
-        out = values[temp] = {}
-        for channel in CHANNELS:
-            tag = f"{channel}_t{temp}"
-            current, forced, threshold, leak = (run[f"i_{tag}"], run[f"v_{tag}"], run[f"vth_{tag}"],
-                                                run[f"leak_{tag}"])
-            if whole:
-                free, integral = whole[(channel, temp)]
-                charging = threshold / integral
-                out[f"cap_{channel}"] = free / integral
-            else:
-                charging = run[f"mirror_{tag}"]
-                out[f"cap_{channel}"] = run[f"cap_{channel}"]
-            out[f"gain_{channel}"] = forced / run[f"ref_{tag}"]
-            out[f"r_{channel}"] = forced / current
-            out[f"vth_{channel}"] = threshold
-            out[f"leak_{channel}"] = leak
-            out[f"mirror_{channel}"] = (charging + leak) / current
-            if temp == CALIBRATION_TEMP_C:
-                out[f"gain_cal_{channel}"] = run[f"v_{channel}_cal"] / run[f"ref_{tag}"]
-                out[f"r_pair_{channel}"] = run[f"v_{channel}_cal"] / run[f"i_{channel}_cal"]
-    return values
 
 
 def parameters(frontend, taps, osc, temp):
@@ -202,7 +125,22 @@ def model_results(text):
     return found
 
 
+def search_trace(text):
+    """Fine code, mode, sign and pulse of every conversion of a calibration, in order."""
+    steps = []
+    for line in text.splitlines():
+        match = _CONVERSION.match(line.strip())
+        if match:
+            fine, cal, sign, pulse = match.groups()
+            steps.append((int(fine), cal == "1", sign == "1", measure.number(pulse, line)))
+    if len(steps) != 9:
+        raise measure.MeasurementError(f"a calibration holds nine conversions, not {len(steps)}")
+    return steps
+
+
 def run_model(binary, parameter_file, trim=None, timeout_s=120):
+    """One start of the model: a calibration, whose conversions come with the results, or with a
+    trim a cal_skip conversion."""
     arguments = [str(binary), f"+params={parameter_file}"]
     if trim is not None:
         arguments += ["+cal_skip", f"+trim={trim}"]
@@ -212,7 +150,17 @@ def run_model(binary, parameter_file, trim=None, timeout_s=120):
         raise measure.MeasurementError(f"the model did not run: {error}") from error
     if done.returncode != 0:
         raise measure.MeasurementError(f"the model failed: {done.stdout[-400:]} {done.stderr[-400:]}")
-    return model_results(done.stdout)
+    found = model_results(done.stdout)
+    if trim is None:
+        found["conversions"] = search_trace(done.stdout)
+    return found
+
+
+def calibrate_then_convert(binary, calibration_file, conversion_files):
+    """The model's own calibration, then a cal_skip conversion from its trim for each file."""
+    calibration = run_model(binary, calibration_file)
+    trim = int(calibration["trim"])
+    return calibration, {key: run_model(binary, path, trim) for key, path in conversion_files.items()}
 
 
 def code_error_lsb(model_codes, transistor_codes):
@@ -224,27 +172,26 @@ def code_error_lsb(model_codes, transistor_codes):
 
 def block_benches(workdir, header, netlist, netlist_text, pdk_root):
     """Front end, ladder and oscillator values at the bench temperatures, and their CPU."""
-    capacitors = mismatch.ramp_capacitors(netlist_text)
-    frontend = with_capacitors_and_sweep(
-        mismatch.deck_text(FRONTEND_DECK, "nictherm model: front end", header, netlist, pdk_root), capacitors)
-    ladder = mismatch.deck_text(LADDER_DECK, "nictherm model: ladder", header, netlist, pdk_root, levels=False)
-    osc = mismatch.deck_text(OSC_DECK, "nictherm model: oscillator", header, netlist, pdk_root, levels=False)
-    jobs = {"frontend": frontend, "ladder": ladder, "osc": osc}
+    capacitors = frontend.ramp_capacitors(netlist_text)
+    frontend_deck = frontend.with_csparams(
+        frontend.with_capacitors(
+            frontend.deck_text(frontend.DECK, "nictherm model: front end", header, netlist, pdk_root), capacitors),
+        SWEEP)
+    ladder = frontend.deck_text(LADDER_DECK, "nictherm model: ladder", header, netlist, pdk_root, levels=False)
+    osc = frontend.deck_text(OSC_DECK, "nictherm model: oscillator", header, netlist, pdk_root, levels=False)
+    jobs = {"frontend": frontend_deck, "ladder": ladder, "osc": osc}
     with ThreadPoolExecutor(max(1, int(os.environ.get("OMP_NUM_THREADS", "1")))) as pool:
-        done = dict(zip(jobs, pool.map(lambda item: mismatch.simulate(item[0], workdir, item[1], pdk_root),
+        done = dict(zip(jobs, pool.map(lambda item: frontend.simulate(item[0], workdir, item[1], pdk_root),
                                        jobs.items())))
     folder = done["frontend"][0]
-    run = mismatch.bench_values(folder)
-    whole = whole_ramps(mismatch.joined_sweeps(folder, mismatch.SWEEP_STEM), (folder / "run.log").read_text(), run)
-    values = frontend_values(run, whole)
+    run = frontend.bench_values(folder)
+    integrals = frontend.whole_ramps(frontend.joined_sweeps(folder, frontend.SWEEP_STEM), run)
+    free = frontend.free_ramps((folder / "run.log").read_text())
+    values = frontend.frontend_values(run, integrals, free)
     taps = ladder_taps((done["ladder"][0] / "run.log").read_text())
     osc_values = oscillator((done["osc"][0] / "run.log").read_text())
     cpu_s = sum(seconds for _, seconds in done.values())
     return values, taps, osc_values, cpu_s
-
-
-def with_capacitors_and_sweep(text, capacitors):
-    return mismatch.with_csparams(mismatch.with_capacitors(text, capacitors), SWEEP)
 
 
 def main():
@@ -261,14 +208,15 @@ def main():
         sys.exit(f"model: {BINARY} is missing; make model builds it")
 
     try:
-        frontend, taps, osc, cpu_blocks = block_benches(workdir, header, netlist, netlist_text, pdk_root)
+        frontend_values, taps, osc, cpu_blocks = block_benches(workdir, header, netlist, netlist_text, pdk_root)
         files = {}
         for temp in TEMPS_C:
             files[temp] = workdir / f"params_{accuracy.label(temp)}.txt"
-            write_parameters(files[temp], parameters(frontend, taps, osc, temp))
-        calibration = run_model(BINARY, files[CALIBRATION_TEMP_C])
+            write_parameters(files[temp], parameters(frontend_values, taps, osc, temp))
+        calibration, converted = calibrate_then_convert(
+            BINARY, files[CALIBRATION_TEMP_C], {temp: files[temp] for temp in CONVERSION_TEMPS_C})
         trim = int(calibration["trim"])
-        model_codes = {temp: int(run_model(BINARY, files[temp], trim)["code"]) for temp in CONVERSION_TEMPS_C}
+        model_codes = {temp: int(found["code"]) for temp, found in converted.items()}
         if "--model-only" in sys.argv[1:]:
             for temp in CONVERSION_TEMPS_C:
                 print(f"model_code_{accuracy.label(temp)} = {model_codes[temp]}")
@@ -280,11 +228,14 @@ def main():
         with ThreadPoolExecutor(max(1, int(os.environ.get("OMP_NUM_THREADS", "1")))) as pool:
             list(pool.map(lambda run: accuracy.simulate(run, workdir, header, netlist, pdk_root), runs))
         transistor_codes = {run.temp: int(run.figures["code"]) for run in runs}
-        error = code_error_lsb(model_codes, transistor_codes)
+        error = code_error_lsb({temp: model_codes[temp] for temp in AGREEMENT_TEMPS_C},
+                               {temp: transistor_codes[temp] for temp in AGREEMENT_TEMPS_C})
+        error_bow = code_error_lsb({BOW_TEMP_C: model_codes[BOW_TEMP_C]}, {BOW_TEMP_C: transistor_codes[BOW_TEMP_C]})
     except measure.MeasurementError as failure:
         sys.exit(f"model: {failure}")
 
     print(f"code_error_lsb = {error}")
+    print(f"code_error_{BOW_TEMP_C}_lsb = {error_bow}")
     print(f"model_trim = {trim}")
     print(f"model_offset_before_lsb = {int(calibration['offset_before'])}")
     print(f"model_offset_after_lsb = {int(calibration['offset_after'])}")
@@ -293,6 +244,8 @@ def main():
         print(f"transistor_code_{accuracy.label(temp)} = {transistor_codes[temp]}")
     for temp in TEMPS_C:
         print(f"half_period_{accuracy.label(temp)}_ns = {1e9 * osc[temp]['half_period']:.6g}")
+    for channel in CHANNELS:
+        print(f"ramp_cap_{channel}_pf = {1e12 * frontend_values[CALIBRATION_TEMP_C][f'cap_{channel}']:.6g}")
     print(f"cpu_blocks_s = {cpu_blocks:.6g}")
     print(f"cpu_conversions_s = {sum(run.cpu_s for run in runs):.6g}")
 

@@ -28,8 +28,8 @@ def read_parameters(path):
     return values
 
 
-def quadratic(points, temp):
-    """Value at temp on the parabola through three (temperature, value) points."""
+def through_points(points, temp):
+    """Value at temp on the polynomial through the (temperature, value) points."""
     total = 0.0
     for i, (temp_i, value_i) in enumerate(points):
         weight = 1.0
@@ -41,26 +41,24 @@ def quadratic(points, temp):
 
 
 def interpolated(tables, temp):
-    """Every value at temp, on the parabola through the bench temperatures."""
+    """Every value at temp, on the cubic through the bench temperatures."""
     names = set(tables[BENCH_TEMPS_C[0]])
     if any(set(table) != names for table in tables.values()):
         raise measure.MeasurementError("the bench temperatures hold different values")
-    return {name: quadratic([(bench, tables[bench][name]) for bench in BENCH_TEMPS_C], temp) for name in names}
+    return {name: through_points([(bench, tables[bench][name]) for bench in BENCH_TEMPS_C], temp) for name in names}
 
 
 def transfer_curve(binary, folder, work):
     """Codes from -40 to 105 C in 1 C steps from the model's own 27 C calibration."""
     tables = {temp: read_parameters(folder / f"params_{label(temp)}.txt") for temp in BENCH_TEMPS_C}
-    calibration = model.run_model(binary, folder / "params_27.txt")
-    trim = int(calibration["trim"])
-    codes, counts = {}, {}
+    files = {}
     for temp in CURVE_TEMPS_C:
-        path = work / f"params_{temp}.txt"
-        model.write_parameters(path, interpolated(tables, temp))
-        found = model.run_model(binary, path, trim)
-        codes[temp] = int(found["code"])
-        counts[temp] = found["pulse_ns"] / found["half_period_ns"]
-    return trim, codes, counts
+        files[temp] = work / f"params_{temp}.txt"
+        model.write_parameters(files[temp], interpolated(tables, temp))
+    calibration, converted = model.calibrate_then_convert(binary, folder / "params_27.txt", files)
+    codes = {temp: int(found["code"]) for temp, found in converted.items()}
+    counts = {temp: found["pulse_ns"] / found["half_period_ns"] for temp, found in converted.items()}
+    return int(calibration["trim"]), codes, counts
 
 
 def fit_errors_c(codes):
@@ -200,29 +198,8 @@ def plot_mismatch(before, residual, png):
     figure.savefig(png, dpi=80)
 
 
-_CONVERSION = re.compile(r"^conversion fine = (\d+) cal = ([01]) sign = ([01]) pulse_ns = (\S+)\s*$")
-
-
-def search_trace(text):
-    """Fine code, mode and pulse of every conversion of a calibration, in order."""
-    steps = []
-    for line in text.splitlines():
-        match = _CONVERSION.match(line.strip())
-        if match:
-            fine, cal, sign, pulse = match.groups()
-            steps.append((int(fine), cal == "1", sign == "1", measure.number(pulse, line)))
-    if len(steps) != 9:
-        raise measure.MeasurementError(f"a calibration holds nine conversions, not {len(steps)}")
-    return steps
-
-
 def search_record(binary, params, png):
-    import subprocess
-
-    done = subprocess.run([str(binary), f"+params={params}"], capture_output=True, text=True, timeout=120)
-    if done.returncode != 0:
-        raise measure.MeasurementError(f"the model failed: {done.stdout[-400:]}")
-    steps = search_trace(done.stdout)
+    steps = model.run_model(binary, params)["conversions"]
     if png:
         plot_search(steps, png)
     return steps

@@ -1,19 +1,20 @@
 import pytest
 
-from nictherm import measure, records
+from nictherm import measure, model, records
 
 
-def test_quadratic_through_three_points():
+def test_polynomial_through_three_points():
     points = [(-40, 1600.0), (27, 0.0), (105, 5.0)]
     for temp, value in points:
-        assert records.quadratic(points, temp) == pytest.approx(value)
+        assert records.through_points(points, temp) == pytest.approx(value)
     parabola = [(temp, 2 * temp * temp - 3 * temp + 1) for temp in (-40, 27, 105)]
-    assert records.quadratic(parabola, 70) == pytest.approx(2 * 4900 - 210 + 1)
+    assert records.through_points(parabola, 70) == pytest.approx(2 * 4900 - 210 + 1)
 
 
 def test_interpolated_refuses_unequal_tables():
-    tables = {temp: {"cap_a": 1.0, "vh": 0.9} for temp in (-40, 27, 105)}
+    tables = {temp: {"cap_a": 1.0 + 1e-3 * temp ** 3, "vh": 0.9} for temp in records.BENCH_TEMPS_C}
     assert records.interpolated(tables, 0)["vh"] == pytest.approx(0.9)
+    assert records.interpolated(tables, 80)["cap_a"] == pytest.approx(1.0 + 512.0)
     del tables[105]["vh"]
     with pytest.raises(measure.MeasurementError):
         records.interpolated(tables, 0)
@@ -59,11 +60,11 @@ def test_search_trace_needs_nine_conversions_in_order():
              for fine, sign, pulse in ((32, 0, -0.8), (32, 0, -0.8), (16, 1, 114.1), (24, 1, 57.1), (28, 1, 28.2),
                                        (30, 1, 13.7), (31, 1, 6.5), (31, 1, 6.5))]
     lines.append("conversion fine = 31 cal = 0 sign = 1 pulse_ns = 5.4")
-    steps = records.search_trace("\n".join(lines))
+    steps = model.search_trace("\n".join(lines))
     assert [step[0] for step in steps][:3] == [32, 32, 16]
     assert steps[0][2] is False and steps[2][2] is True and steps[8][1] is False
     assert steps[0][3] < 0 < steps[2][3]
     with pytest.raises(measure.MeasurementError):
-        records.search_trace("\n".join(lines[:-1]))
+        model.search_trace("\n".join(lines[:-1]))
     with pytest.raises(measure.MeasurementError):
-        records.search_trace("\n".join(lines).replace("pulse_ns = 5.4", "pulse_ns = 5.4.1"))
+        model.search_trace("\n".join(lines).replace("pulse_ns = 5.4", "pulse_ns = 5.4.1"))

@@ -1,0 +1,267 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from nictherm import frontend
+from nictherm.measure import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+# the case sweeps hold three temperatures
+CASE_TEMPS_C = (-40, 27, 105)
+
+
+def test_sweep_gives_thresholds_and_mirror_currents():
+    values = frontend.sweep_values((CASES / "mismatch_sweep.txt").read_text(),
+                                   (CASES / "mismatch_leakage.txt").read_text(), 1.2, CASE_TEMPS_C)
+    assert values["vth_a_t-40"] == pytest.approx(0.552)
+    assert values["vth_b_t-40"] == pytest.approx(0.558)
+    assert values["mirror_a_t-40"] == pytest.approx(12.5e-6 / 20 * 1.012)
+    assert values["mirror_b_t105"] == pytest.approx(12e-6 / 20 * 0.982)
+    assert values["i_b_t27"] == pytest.approx(10e-6)
+    assert values["v_a_t27"] == pytest.approx(0.601)
+    assert values["v_b_t27"] == pytest.approx(0.599)
+    assert values["leak_a_t27"] == pytest.approx(2.2e-9)
+    assert values["leak_b_t105"] == pytest.approx(5.6e-9)
+
+
+def test_sweep_missing_or_garbled_fails():
+    text = (CASES / "mismatch_sweep.txt").read_text()
+    leakage = (CASES / "mismatch_leakage.txt").read_text()
+    with pytest.raises(MeasurementError):
+        frontend.sweep_values("\n".join(text.splitlines()[:-1]), leakage, 1.2, CASE_TEMPS_C)
+    with pytest.raises(MeasurementError):
+        frontend.sweep_values(text.replace("5.5000000000e-01", "5.5O00000000e-01", 1), leakage, 1.2, CASE_TEMPS_C)
+    with pytest.raises(MeasurementError):
+        frontend.sweep_values(text.replace("vprobe_b#branch", "vprobe_c#branch"), leakage, 1.2, CASE_TEMPS_C)
+    with pytest.raises(MeasurementError):
+        frontend.sweep_values(text, leakage, 3.0, CASE_TEMPS_C)
+    with pytest.raises(MeasurementError):
+        frontend.sweep_values("", leakage, 1.2, CASE_TEMPS_C)
+    with pytest.raises(MeasurementError):
+        frontend.sweep_values(text, "\n".join(leakage.splitlines()[:5]), 1.2, CASE_TEMPS_C)
+
+
+def test_log_values_missing_or_garbled_fail():
+    names = ["vdd", "cap_a"]
+    assert frontend.raw_values("raw_vdd = 1.2\nraw_cap_a = 6.4e-12\n", names) == {"vdd": 1.2, "cap_a": 6.4e-12}
+    with pytest.raises(MeasurementError):
+        frontend.raw_values("raw_vdd = 1.2\n", names)
+    with pytest.raises(MeasurementError):
+        frontend.raw_values("raw_vdd = 1.2\nraw_cap_a = \n", names)
+    with pytest.raises(MeasurementError):
+        frontend.raw_values("raw_vdd = 1.2\nraw_cap_a = nan\n", names)
+    with pytest.raises(MeasurementError):
+        frontend.raw_values("raw_vdd = 1.2\nraw_cap_a = -6.4e-12\n", names)
+
+
+def test_nominal_header_drops_mismatch_but_keeps_the_resistors():
+    header = ("* tt sample 3\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerRES.lib res_typ_mismatch\n"
+              ".lib /kit/cornerCAP.lib cap_typ_mismatch\n.lib /kit/cornerDIO.lib dio_tt\n.option seed=3\n")
+    nominal = frontend.nominal_header(header)
+    assert ".lib /kit/cornerMOSlv.lib mos_tt\n" in nominal
+    assert ".lib /kit/cornerCAP.lib cap_typ\n" in nominal
+    assert ".lib /kit/cornerRES.lib res_typ_mismatch\n" in nominal
+    assert "mos_tt_mismatch" not in nominal and ".option seed=3" in nominal
+    with pytest.raises(MeasurementError):
+        frontend.nominal_header(nominal)
+
+
+NETLIST = """.subckt res_b hi lo vss
+xr hi lo vss rhigh w=20u l=846u
+cw_hi hi vss 1.3f
+.ends
+.subckt core vdd vss pair_a_hi
+X11 net_243 pair_a_hi vss rppd l=0.15m w=5.2u b=0
+X12 net_243 vss vss sg13_lv_nmos w=1u l=1u
+xlong a b
++ vss rsil w=1u l=8741u
+xcell a b vdd vss sg13g2_buf_1
+.ends
+"""
+
+
+def test_nominal_netlist_holds_every_kit_resistor_at_its_mean():
+    text = frontend.nominal_netlist(NETLIST)
+    assert "xr hi lo vss rhigh w=20u l=846u mm_ok=0\n" in text
+    assert "X11 net_243 pair_a_hi vss rppd l=0.15m w=5.2u b=0 mm_ok=0\n" in text
+    assert "+ vss rsil w=1u l=8741u mm_ok=0\n" in text
+    assert text.count("mm_ok=0") == 3
+    assert "sg13_lv_nmos w=1u l=1u\n" in text and "sg13g2_buf_1\n" in text
+    with pytest.raises(MeasurementError):
+        frontend.nominal_netlist(text)
+    with pytest.raises(MeasurementError):
+        frontend.nominal_netlist("xcell a b vdd vss sg13g2_buf_1\n")
+
+
+def test_every_front_end_deck_loops_over_the_bench_temperatures():
+    assert frontend.deck_temps(frontend.DECK.read_text()) == frontend.TEMPS_C
+    with pytest.raises(MeasurementError):
+        frontend.deck_temps("foreach temp_now -40 27 105\n")
+    with pytest.raises(MeasurementError):
+        frontend.deck_temps("echo no loop\n")
+
+
+def test_free_ramps_need_both_channels_at_27():
+    lines = ["ramp a 27 = 7.9e-06", "ramp b 27 = 8.1e-06"]
+    assert frontend.free_ramps("\n".join(lines)) == {"a": pytest.approx(7.9e-6), "b": pytest.approx(8.1e-6)}
+    with pytest.raises(MeasurementError):
+        frontend.free_ramps(lines[0])
+    with pytest.raises(MeasurementError):
+        frontend.free_ramps("\n".join([lines[0], "ramp b 27 = "]))
+    with pytest.raises(MeasurementError):
+        frontend.free_ramps("\n".join(lines + ["ramp a 105 = 8e-06"]))
+
+
+def test_deck_puts_the_netlist_before_the_generator():
+    header = "* tt sample 1\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.option seed=1\n"
+    text = frontend.deck_text(frontend.DECK, "title", header, "/tmp/cells.spice", "/kit")
+    assert text.index(".include /tmp/cells.spice") < text.index("gen.spice")
+    assert text.index(".include /tmp/cells.spice") < text.index("/kit/ihp-sg13g2/libs.ref/sg13g2_stdcell")
+    assert "$ROOT" not in text
+    with pytest.raises(MeasurementError):
+        frontend.deck_text(frontend.DECK, "title", "* empty\n", "/tmp/cells.spice", "/kit")
+
+
+EXTRACTED_RAMPS = """* core as extracted, ramp units and a dummy
+.subckt core vdd vss ramp_a ramp_b
+X10 vss vss cap_cmim l=32.6u w=32.6u
+X31 ramp_a vss cap_cmim l=32.6u w=32.6u
+X38 ramp_b vss cap_cmim l=32.6u w=32.6u
+X53 ramp_b vss cap_cmim l=32.6u w=32.6u
+X57 ramp_a vss cap_cmim l=32.6u w=32.6u
+.ends
+.subckt other ramp_a vss
+X99 ramp_a vss cap_cmim l=1u w=1u
+.ends
+"""
+
+
+def test_ramp_capacitors_takes_the_units_of_each_ramp_from_the_core():
+    found = frontend.ramp_capacitors(EXTRACTED_RAMPS)
+    assert found == {"a": ["x31", "x57"], "b": ["x38", "x53"]}
+    schematic = "\n".join([".subckt core ramp_a ramp_b vss",
+                           "xramp_b1 ramp_b vss cap_cmim w=32.6u l=32.6u",
+                           "xramp_a1 ramp_a vss cap_cmim w=32.6u l=32.6u", ".ends"])
+    assert frontend.ramp_capacitors(schematic) == {"a": ["xramp_a1"], "b": ["xramp_b1"]}
+
+
+def test_ramp_capacitors_refuses_a_lopsided_or_missing_core():
+    with pytest.raises(MeasurementError):
+        frontend.ramp_capacitors(EXTRACTED_RAMPS.replace("X53 ramp_b", "X53 vss"))
+    with pytest.raises(MeasurementError):
+        frontend.ramp_capacitors(EXTRACTED_RAMPS.replace(".subckt core", ".subckt nocore"))
+
+
+def test_with_capacitors_rewrites_both_sums():
+    deck = "let cap_a = @c.xcore.xramp_a1.c1[c]\nlet cap_b = @c.xcore.xramp_b1.c1[c]\necho done\n"
+    text = frontend.with_capacitors(deck, {"a": ["x31", "x57"], "b": ["x38", "x53"]})
+    assert "let cap_a = @c.xcore.x31.c1[c] + @c.xcore.x57.c1[c]" in text
+    assert "let cap_b = @c.xcore.x38.c1[c] + @c.xcore.x53.c1[c]" in text
+    with pytest.raises(MeasurementError):
+        frontend.with_capacitors("echo done\n", {"a": ["x31"], "b": ["x38"]})
+
+
+def test_ramp_integral_of_a_constant_and_a_falling_current():
+    voltages = [0.01 * index for index in range(61)]
+    assert frontend.ramp_integral(voltages, [1e-6] * 61, 0.55) == pytest.approx(0.55e6)
+    # current falling linearly from 2 to 1 uA over 0.5 V: integral is ln 2 / 2 uA per V
+    falling = [2e-6 - 2e-6 * voltage for voltage in voltages]
+    assert frontend.ramp_integral(voltages, falling, 0.5) == pytest.approx(0.5e6 * 0.6931, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        frontend.ramp_integral(voltages[10:], [1e-6] * 51, 0.55)
+    with pytest.raises(MeasurementError):
+        frontend.ramp_integral(voltages, [-1e-6] * 61, 0.55)
+
+
+# a hand-built front end: A and B force 0.6 V on 60 and 75 kOhm, gains 0.998 and 1.003, and the
+# mirrors give k = 1/20 and 1/25 at 0 V, falling by 2% to 0.6 V; B's ramp leaks 1 nA
+VOLTAGES = [0.01 * index for index in range(61)]
+CURRENTS = {"a": 0.6 / 60e3, "b": 0.6 / 75e3}
+RATIOS = {"a": 1 / 20, "b": 1 / 25}
+GAINS = {"a": 0.998, "b": 1.003}
+LEAKS = {"a": 0.0, "b": 1e-9}
+THRESHOLD = 0.55
+
+
+def mirror_current(channel, voltage, temp):
+    return RATIOS[channel] * CURRENTS[channel] * (1 - 0.02 * voltage / 0.6) * (1 + 1e-4 * (temp - 27))
+
+
+def built_run(probe_sign=-1):
+    run = {"cap_a": 6.4e-12, "cap_b": 6.5e-12, "i_a_cal": 10e-6, "i_b_cal": 10.1e-6, "v_a_cal": 0.6,
+           "v_b_cal": 0.603}
+    rows = []
+    for temp in frontend.TEMPS_C:
+        for channel in frontend.CHANNELS:
+            tag = f"{channel}_t{temp}"
+            run[f"i_{tag}"] = CURRENTS[channel]
+            run[f"v_{tag}"] = 0.6 * GAINS[channel]
+            run[f"ref_{tag}"] = 0.6
+            run[f"vth_{tag}"] = THRESHOLD
+            run[f"leak_{tag}"] = LEAKS[channel]
+            run[f"mirror_{tag}"] = mirror_current(channel, THRESHOLD, temp) - LEAKS[channel]
+        for voltage in VOLTAGES:
+            # the probe takes the charging current, so its branch current is negative
+            probe = {channel: probe_sign * (mirror_current(channel, voltage, temp) - LEAKS[channel])
+                     for channel in "ab"}
+            rows.append([voltage, 0, 0, 0, 0, 0, 0, 0, 0, 0, voltage, voltage, 0, 0, probe["a"], probe["b"]])
+    header = " ".join(frontend.SWEEP_COLUMNS)
+    sweep = "\n".join([header] + [" ".join(f"{value:.12e}" for value in row) for row in rows]) + "\n"
+    return run, sweep
+
+
+def test_whole_ramps_integrate_the_charging_current_with_its_sign():
+    run, sweep = built_run()
+    integrals = frontend.whole_ramps(sweep, run)
+    for temp in frontend.TEMPS_C:
+        for channel in frontend.CHANNELS:
+            # integral of dV / (I0 (1 - a V) - leak), closed form
+            start = RATIOS[channel] * CURRENTS[channel] * (1 + 1e-4 * (temp - 27))
+            slope = start * 0.02 / 0.6
+            exact = math.log((start - LEAKS[channel]) / (start - LEAKS[channel] - slope * THRESHOLD)) / slope
+            assert integrals[(channel, temp)] == pytest.approx(exact, rel=1e-4)
+    assert integrals[("a", 27)] == pytest.approx(THRESHOLD / (RATIOS["a"] * CURRENTS["a"]) * 1.00924, rel=1e-3)
+    _, flipped = built_run(probe_sign=1)
+    with pytest.raises(MeasurementError):
+        frontend.whole_ramps(flipped, run)
+    with pytest.raises(MeasurementError):
+        frontend.whole_ramps("\n".join(sweep.splitlines()[:-3]), run)
+
+
+def test_front_end_values_from_a_known_run():
+    run, sweep = built_run()
+    integrals = frontend.whole_ramps(sweep, run)
+    free = {"a": 7.2e-6, "b": 8.4e-6}
+    values = frontend.frontend_values(run, integrals, free)
+    for channel in frontend.CHANNELS:
+        capacitance = free[channel] / integrals[(channel, 27)]
+        for temp in frontend.TEMPS_C:
+            out = values[temp]
+            assert out[f"cap_{channel}"] == pytest.approx(capacitance)
+            assert out[f"gain_{channel}"] == pytest.approx(GAINS[channel])
+            assert out[f"r_{channel}"] == pytest.approx({"a": 60e3, "b": 75e3}[channel] * GAINS[channel])
+            assert out[f"vth_{channel}"] == THRESHOLD
+            assert out[f"leak_{channel}"] == LEAKS[channel]
+            # averaged ratio with the leakage added back: slightly under k at 0 V
+            averaged = (THRESHOLD / integrals[(channel, temp)] + LEAKS[channel]) / CURRENTS[channel]
+            assert out[f"mirror_{channel}"] == pytest.approx(averaged)
+            at_zero = RATIOS[channel] * (1 + 1e-4 * (temp - 27))
+            assert 0.985 * at_zero < out[f"mirror_{channel}"] < at_zero
+    # the model's ramp at 27 C replays the free ramp, and elsewhere it follows the integral
+    out = values[27]
+    model_ramp = out["cap_b"] * out["vth_b"] / (out["mirror_b"] * CURRENTS["b"] - out["leak_b"])
+    assert model_ramp == pytest.approx(free["b"], rel=1e-9)
+    out = values[105]
+    model_ramp = out["cap_a"] * out["vth_a"] / (out["mirror_a"] * CURRENTS["a"] - out["leak_a"])
+    assert model_ramp == pytest.approx(free["a"] / (1 + 78e-4), rel=2e-4)
+    assert values[27]["gain_cal_b"] == pytest.approx(0.603 / 0.6)
+    assert values[27]["r_pair_b"] == pytest.approx(0.603 / 10.1e-6)
+    assert "gain_cal_a" not in values[105]
+
+
+def test_front_end_values_without_the_whole_ramp_take_the_drawn_capacitance():
+    run, _ = built_run()
+    values = frontend.frontend_values(run)
+    assert values[60]["cap_b"] == 6.5e-12
+    assert values[60]["mirror_a"] == pytest.approx(mirror_current("a", THRESHOLD, 60) / CURRENTS["a"])
