@@ -74,8 +74,10 @@ logic: build/rtl/ctrl_tb.vvp
 
 test: rtl check-tables unit logic
 
-demo: rtl
-	signoff sim $(CONFIG) system --corner tt
+# the system bench simulates the extracted core, so the demo draws it first
+demo: rtl layout
+	signoff sim -j 2 $(CONFIG) system --corner tt --out build/demo
+	$(PYTHON) -m nictherm.demo build/demo
 
 signoff: rtl
 	signoff run $(CONFIG)

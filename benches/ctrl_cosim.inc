@@ -24,23 +24,25 @@ aclk clk_ctl d_clk bench_clock
 * controller, verilated through benches/ctrl_vl.v
 actrl [d_clk d_rst_n d_start d_cal_skip d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 + d_pulse d_sign d_done d_osc_clk]
-+ [d_en_gen d_cal d_run d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_ready
++ [d_en_gen d_cal d_run d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_ready d_fault
 + d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_ob7 d_ob6 d_ob5 d_ob4 d_ob3 d_ob2 d_ob1 d_ob0
 + d_oa7 d_oa6 d_oa5 d_oa4 d_oa3 d_oa2 d_oa1 d_oa0] ctrl_rtl
 .model ctrl_rtl d_cosim simulation="$ROOT/build/rtl/ctrl_vl.so" delay=10p
 
 * outputs
+* fault has no pin, so every instance keeps its pin list, and a bench probes it inside
+* (xh.xctrl.fault in the system bench)
 aout [d_en_gen d_cal d_run d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 + d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_ob7 d_ob6 d_ob5 d_ob4 d_ob3 d_ob2 d_ob1 d_ob0
-+ d_oa7 d_oa6 d_oa5 d_oa4 d_oa3 d_oa2 d_oa1 d_oa0 d_ready]
++ d_oa7 d_oa6 d_oa5 d_oa4 d_oa3 d_oa2 d_oa1 d_oa0 d_ready d_fault]
 + [%vd(en_gen vss) %vd(cal vss) %vd(run vss)
 + %vd(fine5 vss) %vd(fine4 vss) %vd(fine3 vss) %vd(fine2 vss) %vd(fine1 vss) %vd(fine0 vss)
 + %vd(code11 vss) %vd(code10 vss) %vd(code9 vss) %vd(code8 vss) %vd(code7 vss) %vd(code6 vss)
 + %vd(code5 vss) %vd(code4 vss) %vd(code3 vss) %vd(code2 vss) %vd(code1 vss) %vd(code0 vss)
 + %vd(ob7 vss) %vd(ob6 vss) %vd(ob5 vss) %vd(ob4 vss) %vd(ob3 vss) %vd(ob2 vss) %vd(ob1 vss) %vd(ob0 vss)
 + %vd(oa7 vss) %vd(oa6 vss) %vd(oa5 vss) %vd(oa4 vss) %vd(oa3 vss) %vd(oa2 vss) %vd(oa1 vss) %vd(oa0 vss)
-+ %vd(ready vss)] ctrl_out
++ %vd(ready vss) %vd(fault vss)] ctrl_out
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 .ends ctrl_cosim

@@ -13,7 +13,7 @@ module logic_reset_tb;
     logic        sign = 1'b0;
     logic        done = 1'b0;
     logic        osc_clk = 1'b0;
-    logic        en_gen, cal, run, ready;
+    logic        en_gen, cal, run, ready, fault;
     logic [5:0]  fine;
     logic [11:0] code;
     logic [7:0]  offset_before, offset_after;
@@ -41,6 +41,7 @@ module logic_reset_tb;
         count_bits("offset_before", {56'd0, offset_before}, 8, moment);
         count_bits("offset_after", {56'd0, offset_after}, 8, moment);
         count_bits("ready", {63'd0, ready}, 1, moment);
+        count_bits("fault", {63'd0, fault}, 1, moment);
     endtask
 
     // the first checks follow clock edges, which apply the reset even if the initial low rst_n

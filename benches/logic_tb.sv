@@ -175,7 +175,7 @@ module logic_tb;
     logic [5:0]  trim_in = '0;
     logic        refresh = 1'b0;
     logic        pulse, sign, done, osc_clk;
-    logic        en_gen, cal, run, ready;
+    logic        en_gen, cal, run, ready, fault;
     logic [5:0]  fine;
     logic [11:0] code;
     logic [7:0]  offset_before, offset_after;
@@ -219,6 +219,7 @@ module logic_tb;
     conversion_t now;
 
     int  en_rises[$], en_falls[$], cal_rises[$], cal_falls[$], ready_rises[$], ready_falls[$];
+    int  fault_rises[$], fault_falls[$];
     int  start_cycle;
     real osc_rise_time;
     real pulse_fall_time;
@@ -270,6 +271,8 @@ module logic_tb;
     always @(negedge cal)    cal_falls.push_back(cycle);
     always @(posedge ready)  ready_rises.push_back(cycle);
     always @(negedge ready)  ready_falls.push_back(cycle);
+    always @(posedge fault)  fault_rises.push_back(cycle);
+    always @(negedge fault)  fault_falls.push_back(cycle);
 
     task automatic clear_records();
         conversions.delete();
@@ -279,6 +282,8 @@ module logic_tb;
         cal_falls.delete();
         ready_rises.delete();
         ready_falls.delete();
+        fault_rises.delete();
+        fault_falls.delete();
     endtask
 
     // model values
@@ -388,6 +393,7 @@ module logic_tb;
             tally.check(en_falls.size() == 1 && en_falls[0] == ready_rises[0], "en_gen falls with ready");
         end
         tally.check(!run && !cal && !en_gen && ready, "idle outputs after ready");
+        tally.check(!fault && fault_rises.size() == 0, "no fault");
 
         // search
         search_code = 32;
@@ -450,7 +456,7 @@ module logic_tb;
     endtask
 
     // one conversion from a stored code
-    task automatic check_stored(input int trim, input bit crossing);
+    task automatic check_stored(input int trim);
         tally.check_count(conversions.size(), 1, "conversions");
         tally.check_count(cal_rises.size(), 0, "cal rises");
         tally.check(en_rises.size() == 1 && en_rises[0] == start_cycle, "en_gen rises once, at the start");
@@ -462,18 +468,46 @@ module logic_tb;
         tally.check_count(conversions[0].rise - start_cycle, PowerCycles + SettleCycles, "cycles from start to run");
         tally.check_count(ready_rises[0] - conversions[0].fall, RestCycles, "cycles from the conversion to ready");
         tally.check_count($signed(code), observed_count(conversions[0], 2047), "code against flips in pulse");
-        if (crossing) begin
-            tally.check(conversions[0].done_seen, "conversion ends on done");
-            tally.check_count(conversions[0].fall - conversions[0].done_at, DoneToLatch, "cycles from done to latch");
-            tally.check_count($signed(code), model_equations::expected_count(trim, 1'b0, 2047), "code");
-        end
+        tally.check(conversions[0].done_seen, "conversion ends on done");
+        tally.check_count(conversions[0].fall - conversions[0].done_at, DoneToLatch, "cycles from done to latch");
+        tally.check_count($signed(code), model_equations::expected_count(trim, 1'b0, 2047), "code");
+        tally.check(!fault && fault_rises.size() == 0, "no fault");
+    endtask
+
+    // a sequence that a timeout ended in its last conversion, against the results held at its start
+    task automatic check_timeout(input int converted, input logic [11:0] held_code);
+        conversion_t last;
+        tally.check_count(conversions.size(), converted, "conversions");
+        tally.check_count(ready_rises.size(), 1, "ready rises");
+        if (conversions.size() != converted || ready_rises.size() != 1)
+            return;
+        last = conversions[converted - 1];
+        for (int k = 0; k < converted - 1; k++)
+            tally.check(conversions[k].done_seen, $sformatf("conversion %0d ends on done", k));
+        tally.check(!last.done_seen, "no done in the last conversion");
+        tally.check_count(last.fall - last.rise, TimeoutCycles + HoldCycles, "run cycles of the last conversion");
+        tally.check(fault_rises.size() == 1 && fault_rises[0] == last.fall - HoldCycles,
+                    "fault rises once, as the timeout ends the conversion");
+        tally.check_count(ready_rises[0] - last.fall, RestCycles, "cycles from the last conversion to ready");
+        tally.check(en_falls.size() == 1 && en_falls[0] == ready_rises[0], "en_gen falls with ready");
+        if (last.cal)
+            tally.check(cal_falls.size() == 1 && cal_falls[0] == ready_rises[0], "cal falls with ready");
+        tally.check_count($signed(code), $signed(held_code), "code held");
+        tally.check(!run && !cal && !en_gen && ready && fault, "idle outputs and fault after ready");
+    endtask
+
+    // ramp B stops crossing from the next conversion on
+    task automatic drop_ramp_b(input int state, input int phase, input int converted, input string what);
+        wait_state(state, phase, converted, what);
+        model_params::set("leak_b", 1.0e-6);
+        apply_values();
     endtask
 
     task automatic convert_stored(input int trim);
         clear_records();
         pulse_start(1'b1, 6'(trim));
         wait_ready();
-        check_stored(trim, 1'b1);
+        check_stored(trim);
         summary();
     endtask
 
@@ -498,7 +532,7 @@ module logic_tb;
         clear_records();
         pulse_start(1'b1, 6'd32);
         wait_ready();
-        check_stored(32, 1'b1);
+        check_stored(32);
         summary();
         if (conversions.size() != 1)
             return;
@@ -543,9 +577,9 @@ module logic_tb;
     end
 
     initial begin
-        int          reference_length, reference_fine;
-        logic [11:0] reference_code;
-        logic [7:0]  reference_before, reference_after;
+        int          reference_length, reference_fine, expected;
+        logic [11:0] reference_code, held_code;
+        logic [7:0]  reference_before, reference_after, held_before, held_after;
 
         base_values();
         reset_controller();
@@ -669,51 +703,157 @@ module logic_tb;
             check_calibration(40.3);
         end
 
-        // missing done
-        tally.case_name = "timeout, channel A never crosses";
+        // missing done in the final conversion
+        tally.case_name = "conversion before the timeouts";
         base_values();
+        convert_stored(44);
+        tally.case_name = "timeout in the final conversion, channel A never crosses";
+        held_code = code;
         model_params::set("leak_a", 1.0e-6);
         apply_values();
         clear_records();
         pulse_start(1'b1, 6'd32);
         wait_ready();
-        check_stored(32, 1'b0);
+        check_timeout(1, held_code);
+        tally.check_count(fine, 32, "fine keeps the stored trim");
+        tally.check(conversions.size() == 1 && conversions[0].flips > 0, "the count ran on in the pulse");
         summary();
-        if (conversions.size() == 1) begin
-            tally.check(!conversions[0].done_seen, "no done");
-            tally.check_count(conversions[0].fall - conversions[0].rise, TimeoutCycles + HoldCycles, "run cycles");
-            tally.check($signed(code) > 0, "code positive");
-        end
 
-        tally.case_name = "timeout, neither channel crosses";
+        tally.case_name = "timeout in the final conversion, neither channel crosses";
         model_params::set("leak_b", 1.0e-6);
         apply_values();
         clear_records();
-        pulse_start(1'b1, 6'd32);
+        pulse_start(1'b1, 6'd17);
         wait_ready();
-        check_stored(32, 1'b0);
+        check_timeout(1, held_code);
+        tally.check(fault_falls.size() == 1 && fault_falls[0] == start_cycle, "fault falls at the start");
+        tally.check_count(fine, 17, "fine keeps the stored trim");
         summary();
-        tally.check_count($signed(code), 0, "code");
-        if (conversions.size() == 1)
-            tally.check_count(conversions[0].fall - conversions[0].rise, TimeoutCycles + HoldCycles, "run cycles");
 
-        tally.case_name = "timeout in every conversion of a calibration, channel B never crosses";
+        tally.case_name = "conversion after a timeout";
         base_values();
+        clear_records();
+        pulse_start(1'b1, 6'd44);
+        wait_ready();
+        tally.check(fault_falls.size() == 1 && fault_falls[0] == start_cycle, "fault falls at the start");
+        check_stored(44);
+        tally.check_count($signed(code), $signed(held_code), "code of the same conversion before the timeouts");
+        summary();
+
+        // missing done in a calibration
+        tally.case_name = "timeout in the offset before conversion";
+        base_values();
+        model_equations::balance_at(40.3, "r_pair_b");
         model_params::set("leak_b", 1.0e-6);
+        apply_values();
+        held_code   = code;
+        held_before = offset_before;
+        held_after  = offset_after;
+        clear_records();
+        pulse_start(1'b0, '0);
+        wait_ready();
+        check_timeout(1, held_code);
+        tally.check_count(fine, 32, "fine at mid code");
+        tally.check(offset_before == held_before && offset_after == held_after, "offsets held");
+        summary();
+
+        tally.case_name = "timeout in the fourth search step";
+        base_values();
+        model_equations::balance_at(12.3, "r_pair_b");
+        apply_values();
+        held_after = offset_after;
+        expected   = model_equations::expected_count(32, 1'b1, 127);
+        clear_records();
+        pulse_start(1'b0, '0);
+        drop_ramp_b(StateSettle, PhaseSearch, 4, "the fourth search step");
+        tally.check_count(fine, 12, "fine before the fourth search step");
+        wait_ready();
+        check_timeout(5, held_code);
+        tally.check_count(fine, 32, "fine at mid code");
+        tally.check_count($signed(offset_before), expected, "offset_before");
+        tally.check_count(offset_after, held_after, "offset_after held");
+        summary();
+
+        tally.case_name = "calibration after a search timeout";
+        base_values();
+        model_equations::balance_at(12.3, "r_pair_b");
         apply_values();
         clear_records();
         pulse_start(1'b0, '0);
         wait_ready();
-        tally.check_count(conversions.size(), 9, "conversions");
-        tally.check_count(ready_rises.size(), 1, "ready rises");
-        tally.check_count(fine, 0, "fine");
-        tally.check_count($signed(offset_before), -127, "offset_before");
-        foreach (conversions[k])
-            tally.check_count(conversions[k].fall - conversions[k].rise, TimeoutCycles + HoldCycles,
-                        $sformatf("conversion %0d run cycles", k));
-        if (conversions.size() == 9)
-            tally.check_count($signed(code), observed_count(conversions[8], 2047), "code against flips in pulse");
+        tally.check(fault_falls.size() == 1 && fault_falls[0] == start_cycle, "fault falls at the start");
+        check_calibration(12.3);
         summary();
+
+        tally.case_name = "timeout in the first search step";
+        base_values();
+        model_equations::balance_at(47.9, "r_pair_b");
+        apply_values();
+        held_code = code;
+        clear_records();
+        pulse_start(1'b0, '0);
+        drop_ramp_b(StateSettle, PhaseSearch, 1, "the first search step");
+        wait_ready();
+        check_timeout(2, held_code);
+        tally.check_count(fine, 32, "fine at mid code");
+        summary();
+
+        tally.case_name = "timeout in the offset after conversion";
+        base_values();
+        model_equations::balance_at(20.3, "r_pair_b");
+        apply_values();
+        held_code  = code;
+        held_after = offset_after;
+        clear_records();
+        pulse_start(1'b0, '0);
+        drop_ramp_b(StateSettle, PhaseAfter, 7, "the offset after conversion");
+        wait_ready();
+        check_timeout(8, held_code);
+        tally.check_count(fine, 32, "fine at mid code");
+        tally.check_count(offset_after, held_after, "offset_after held");
+        summary();
+
+        tally.case_name = "timeout in the final conversion of a calibration";
+        base_values();
+        model_equations::balance_at(20.3, "r_pair_b");
+        apply_values();
+        expected = model_equations::expected_count(20, 1'b1, 127);
+        clear_records();
+        pulse_start(1'b0, '0);
+        drop_ramp_b(StateSettle, PhaseFinal, 8, "the final conversion");
+        wait_ready();
+        check_timeout(9, held_code);
+        tally.check_count(fine, 20, "fine keeps the found trim");
+        tally.check_count($signed(offset_after), expected, "offset_after");
+        summary();
+
+        tally.case_name = "calibration after a final timeout";
+        base_values();
+        model_equations::balance_at(20.3, "r_pair_b");
+        apply_values();
+        clear_records();
+        pulse_start(1'b0, '0);
+        wait_ready();
+        tally.check(fault_falls.size() == 1 && fault_falls[0] == start_cycle, "fault falls at the start");
+        check_calibration(20.3);
+        summary();
+
+        // reset clears the fault
+        tally.case_name = "reset after a timeout";
+        model_params::set("leak_a", 1.0e-6);
+        apply_values();
+        clear_records();
+        pulse_start(1'b1, 6'd32);
+        wait_ready();
+        tally.check(fault, "fault before the reset");
+        #(0.3 * ClockPeriod);
+        rst_n = 1'b0;
+        #0.001;
+        tally.check(!fault, "fault low at once");
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (3) @(negedge clk);
+        tally.check(!fault && !ready, "fault and ready low after the reset");
 
         $display("bench cycles %0d", cycle);
         $display("checks = %0d", tally.checks);

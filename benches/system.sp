@@ -53,7 +53,7 @@ xh vdd 0 rst_n start cal_skip trim0 trim1 trim2 trim3 trim4 trim5
 + fine0 fine1 fine2 fine3 fine4 fine5 run harness
 
 .control
-save vdd#branch ready run xh.done xh.xdut.res_a_hi xh.xdut.res_a_lo xh.xdut.res_b_hi xh.xdut.res_b_lo
+save vdd#branch ready run xh.done xh.xctrl.fault xh.xdut.res_a_hi xh.xdut.res_a_lo xh.xdut.res_b_hi xh.xdut.res_b_lo
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
 + ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 oa0 oa1 oa2 oa3 oa4 oa5 oa6 oa7 fine0 fine1 fine2 fine3 fine4 fine5
 let half = supply / 2
@@ -87,5 +87,7 @@ foreach node code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 
   let level = v($node)[last]
   echo "raw_$node = $&level"
 end
+let level = v(xh.xctrl.fault)[last]
+echo "raw_fault = $&level"
 .endc
 .end

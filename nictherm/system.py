@@ -16,7 +16,7 @@ def bus_names():
 
 
 def figures(text):
-    raw = read_figures(text, TIMES + bus_names())
+    raw = read_figures(text, TIMES + bus_names() + ["raw_fault"])
     vdd = raw["raw_vdd"]
     if not 0.9 < vdd < 1.5:
         raise MeasurementError(f"supply of {vdd} V is outside the sensor's range")
@@ -38,6 +38,7 @@ def figures(text):
         "conversion_us": (raw["raw_t_ready"] - raw["raw_t_run"]) * 1e6,
         "ready_us": raw["raw_t_ready"] * 1e6,
         "gen_error_pct": 100 * max(errors),
+        "fault": decode_bits([raw["raw_fault"]], vdd, signed=False),
     }
 
 

@@ -17,7 +17,8 @@ module ctrl (
     output logic [11:0] code,
     output logic [7:0]  offset_before,
     output logic [7:0]  offset_after,
-    output logic        ready
+    output logic        ready,
+    output logic        fault
 );
 
     localparam int PowerCycles   = 200;
@@ -138,6 +139,7 @@ module ctrl (
             offset_before <= '0;
             offset_after  <= '0;
             ready         <= 1'b0;
+            fault         <= 1'b0;
         end else begin
             if (timer != 0)
                 timer <= timer - 1'b1;
@@ -146,6 +148,7 @@ module ctrl (
                 Idle:
                     if (start_rise) begin
                         ready  <= 1'b0;
+                        fault  <= 1'b0;
                         en_gen <= 1'b1;
                         timer  <= 9'(PowerCycles - 1);
                         state  <= Power;
@@ -172,29 +175,43 @@ module ctrl (
                         state <= Convert;
                     end
 
-                // a missing done ends the conversion at the timeout
+                // a missing done ends the conversion at the timeout and raises fault
                 Convert:
                     if (done_sync || timer == 0) begin
+                        fault <= !done_sync;
                         timer <= 9'(HoldCycles - 1);
                         state <= Hold;
                     end
 
+                // a high fault here is always the ending conversion's own, since the first timeout
+                // ends the sequence
                 Hold:
                     if (timer == 0) begin
                         early <= sign;
-                        case (phase)
-                            OffsetBefore: offset_before <= signed_offset(sign, count);
-                            OffsetAfter:  offset_after  <= signed_offset(sign, count);
-                            Final:        code          <= signed_code(sign, count);
-                            default:      ;
-                        endcase
+                        if (!fault)
+                            case (phase)
+                                OffsetBefore: offset_before <= signed_offset(sign, count);
+                                OffsetAfter:  offset_after  <= signed_offset(sign, count);
+                                Final:        code          <= signed_code(sign, count);
+                                default:      ;
+                            endcase
                         run   <= 1'b0;
                         timer <= 9'(RestCycles - 1);
                         state <= Rest;
                     end
 
+                // a timeout ends the sequence after its rest, with ready high and no new result. A
+                // calibration stops its search there and leaves fine at mid code, because a trim
+                // found on ramps that stop crossing means nothing.
                 Rest:
-                    if (timer == 0) begin
+                    if (timer == 0 && fault) begin
+                        cal    <= 1'b0;
+                        en_gen <= 1'b0;
+                        ready  <= 1'b1;
+                        state  <= Idle;
+                        if (phase != Final)
+                            fine <= FineMid;
+                    end else if (timer == 0) begin
                         timer <= 9'(FineCycles - 1);
                         state <= Settle;
                         case (phase)

@@ -14,7 +14,7 @@ module ctrl_tb;
     logic        sign = 1'b0;
     logic        done = 1'b0;
     logic        osc_clk = 1'b0;
-    logic        en_gen, cal, run, ready;
+    logic        en_gen, cal, run, ready, fault;
     logic [5:0]  fine;
     logic [11:0] code;
     logic [7:0]  offset_before, offset_after;
@@ -196,7 +196,7 @@ module ctrl_tb;
     endtask
 
     task automatic check_known(input string name);
-        check(^{en_gen, cal, run, fine, code, offset_before, offset_after, ready} !== 1'bx, name);
+        check(^{en_gen, cal, run, fine, code, offset_before, offset_after, ready, fault} !== 1'bx, name);
     endtask
 
     // whole calibration against the reference model
@@ -227,6 +227,7 @@ module ctrl_tb;
         check_value($rtoi((cal_time - en_gen_time) / ClockPeriod + 0.5), 200, {name, " power-up cycles"});
         check_value($rtoi((first_run_time - cal_time) / ClockPeriod + 0.5), 150, {name, " calibrate cycles"});
         check(!cal && !en_gen && !run, {name, " idle outputs low"});
+        check(!fault, {name, " no fault"});
     endtask
 
     // one conversion from a stored code
@@ -246,6 +247,7 @@ module ctrl_tb;
         check_value($rtoi((first_run_time - en_gen_time) / ClockPeriod + 0.5), 350,
                     {name, " cycles to run"});
         check_value($signed(code), saturate(signed_count(lead_ns(trim, 1'b0)), 2047), {name, " code"});
+        check(!fault, {name, " no fault"});
     endtask
 
     // gray counter stopped at a carry
@@ -293,7 +295,7 @@ module ctrl_tb;
 
         #(3.5 * ClockPeriod);
         check_known("reset outputs known");
-        check(!en_gen && !cal && !run && !ready, "reset outputs low");
+        check(!en_gen && !cal && !run && !ready && !fault, "reset outputs low");
         rst_n = 1'b1;
         repeat (5) @(posedge clk);
 
@@ -311,16 +313,53 @@ module ctrl_tb;
         convert_stored("cal_skip saturated", 6'd32, 29000.0);
         ramp_ns = 8000.0;
 
-        // missing done
+        // missing done in the final conversion
+        reference_code = code;
         drop_done = 1'b1;
         clear_monitors();
         skew_ns = 650.0;
         pulse_start(1'b1, 6'd32);
+        check(!fault, "timeout fault clear at start");
         wait_ready(seen);
         check(seen, "timeout ready");
         check_value($rtoi((run_fall_time - run_rise_time) / ClockPeriod + 0.5), 402, "timeout run cycles");
-        check_value($signed(code), signed_count(650.0), "timeout code");
+        check(fault, "timeout fault");
+        check_value(code, reference_code, "timeout code kept");
+        check_value(fine, 32, "timeout fine kept");
+        check(!run && !cal && !en_gen, "timeout idle outputs low");
         drop_done = 1'b0;
+        convert_stored("after a timeout", 6'd40, 1500.0);
+
+        // missing done in the first search step
+        balance = 20.3;
+        step_ns = 8.0;
+        skew_ns = 900.0;
+        reference_code = code;
+        clear_monitors();
+        pulse_start(1'b0, 6'd0);
+        @(posedge run);
+        @(posedge run);
+        drop_done = 1'b1;
+        wait_ready(seen);
+        drop_done = 1'b0;
+        check(seen, "search timeout ready");
+        check_value(conversions, 2, "search timeout conversions");
+        check(fault, "search timeout fault");
+        check_value(fine, 32, "search timeout fine at mid code");
+        check_value($signed(offset_before), saturate(signed_count(lead_ns(32, 1'b1)), 127),
+                    "search timeout offset_before");
+        check_value(code, reference_code, "search timeout code kept");
+        check(!run && !cal && !en_gen, "search timeout idle outputs low");
+
+        // reset clears the fault
+        @(negedge clk);
+        rst_n = 1'b0;
+        #1;
+        check(!fault, "reset clears fault");
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (5) @(posedge clk);
+        calibrate("balance 20.3 after a search timeout", 20.3, 8.0, 900.0);
 
         // start while busy
         balance = 47.9;

@@ -5,7 +5,8 @@ import pytest
 from nictherm import system
 from nictherm.measure import MeasurementError
 
-CASE = Path(__file__).parent / "cases" / "system_tt.log"
+CASES = Path(__file__).parent / "cases"
+CASE = CASES / "system_fault_tt.log"
 
 
 def levels(text, bus, value, width):
@@ -22,10 +23,16 @@ def replace(text, name, value):
 
 def test_recorded_run_gives_its_figures():
     values = system.figures(CASE.read_text())
-    assert values["trim"] == 31
+    assert values["trim"] == 32
     assert values["code"] == 0
-    assert values["conversion_us"] == pytest.approx((197.1 - 188.6), rel=1e-3)
-    assert 100 < values["power_uw"] < 160
+    assert values["fault"] == 0
+    assert values["conversion_us"] == pytest.approx((201.7 - 192.9), rel=1e-3)
+    assert values["power_uw"] == pytest.approx(112.0, abs=0.1)
+
+
+def test_fault_bit_reads_high_and_low():
+    assert system.figures(replace(CASE.read_text(), "raw_fault", "1.2"))["fault"] == 1
+    assert system.figures(replace(CASE.read_text(), "raw_fault", "0.001"))["fault"] == 0
 
 
 def test_codes_and_offsets_keep_their_sign():
@@ -58,7 +65,7 @@ def test_current_error_takes_the_worse_channel_in_either_order():
 def test_out_of_order_or_missing_or_garbled_runs_fail():
     text = CASE.read_text()
     with pytest.raises(MeasurementError):
-        system.figures(replace(text, "raw_t_done", "0.0002"))
+        system.figures(replace(text, "raw_t_done", "0.00021"))
     with pytest.raises(MeasurementError):
         system.figures("\n".join(line for line in text.splitlines() if "raw_code7" not in line))
     with pytest.raises(MeasurementError):
@@ -67,3 +74,12 @@ def test_out_of_order_or_missing_or_garbled_runs_fail():
         system.figures(replace(text, "raw_i_avg", ""))
     with pytest.raises(MeasurementError):
         system.figures("")
+
+
+def test_missing_or_floating_fault_fails():
+    with pytest.raises(MeasurementError, match="raw_fault"):
+        system.figures((CASES / "system_tt.log").read_text())
+    with pytest.raises(MeasurementError):
+        system.figures("\n".join(line for line in CASE.read_text().splitlines() if "raw_fault" not in line))
+    with pytest.raises(MeasurementError):
+        system.figures(replace(CASE.read_text(), "raw_fault", "0.6"))
