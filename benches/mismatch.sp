@@ -69,13 +69,15 @@ foreach temp_now -40 27 60 105
   + vh vl vlb xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b vprobe_a#branch vprobe_b#branch
 end
 
-* leakage of the ramp nodes with the mirror gates lifted above vdd, on a coarser step, since it
-* is smooth in the ramp voltage and the lifted gates make each point slow to converge
+* leakage of the ramp nodes with the mirror gates lifted above vdd, in four steps over the
+* sweep, since it is smooth in the ramp voltage and the lifted gates make each point slow to
+* converge
 alter vgate_a dc=-0.6
 alter vgate_b dc=-0.6
+let leak_step = (probe_high - probe_low)/4
 foreach temp_now -40 27 60 105
   option temp=$temp_now
-  dc vprobe $&probe_low $&probe_high 0.01
+  dc vprobe $&probe_low $&probe_high $&leak_step
   wrdata leakage_$temp_now vprobe_a#branch vprobe_b#branch
 end
 alter vgate_a dc=0

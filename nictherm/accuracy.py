@@ -15,7 +15,7 @@ DECK = ROOT / "benches" / "system.sp"
 CONFIG = ROOT / "signoff" / "nictherm.toml"
 SUPPLIES_V = (1.08, 1.32)
 CALIBRATION_TEMP_C = 27.0
-CONVERSION_OPTIONS = ".option reltol=1e-3 rshunt=1e12 bypass=1"
+LOOSE_OPTIONS = ".option reltol=1e-3 rshunt=1e12 bypass=1"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -63,12 +63,11 @@ def deck_text(header, netlist, run, pdk_root, loose=True):
     if settings:
         raise measure.MeasurementError("benches/system.sp lacks .param " + ", ".join(settings))
     text = inline("\n".join(body))
-    # conversions from a stored code take reltol 1e-3, which halves the timepoints of every
-    # oscillator flip; the calibration keeps the header's, since the extracted core's
-    # search stopped there on a timestep too small. rshunt (1 pA at 1 V, against nA of ramp
-    # leakage) cleared such a stop in one conversion. bypass skips devices whose terminals did
-    # not move, which took a tenth off a conversion with the same codes
-    options = [CONVERSION_OPTIONS] if run.skip and loose else []
+    # every run first takes reltol 1e-3, which halves the timepoints of every oscillator flip.
+    # rshunt (1 pA at 1 V, against nA of ramp leakage) cleared a timestep too small in one
+    # conversion, and bypass skips devices whose terminals did not move, which took a tenth off
+    # a conversion with the same codes
+    options = [LOOSE_OPTIONS] if loose else []
     return "\n".join([f"nictherm accuracy run {run.name}", *kept, *options,
                       f".temp {run.temp:g}", f".param vdd={run.vdd:g}",
                       f".include {netlist}", *[f".include {path}" for path in leaf_cells()],
@@ -91,9 +90,10 @@ def stopped_short(text):
 
 
 def simulate(run, workdir, header, netlist, pdk_root, edit=None):
-    """One run; a conversion that stops on a timestep too small at the loose tolerance is run
-    again at the configuration's own, and its CPU counts both. edit, if given, rewrites the
-    deck's text, for bench-only variants of the circuit."""
+    """One run, first at the loose tolerance. A run that fails there in any way, a timestep too
+    small or a stop short of its figures, is run again at the configuration's own tolerance,
+    which decides, and its CPU counts both. edit, if given, rewrites the deck's text, for
+    bench-only variants of the circuit."""
     folder = workdir / run.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(pdk_root))
@@ -107,7 +107,13 @@ def simulate(run, workdir, header, netlist, pdk_root, edit=None):
             _, status, usage = os.wait4(child.pid, 0)
         run.cpu_s += usage.ru_utime + usage.ru_stime
         text = (folder / "run.log").read_text()
-        if not (run.skip and loose and stopped_short(text)):
+        failed = os.waitstatus_to_exitcode(status) != 0 or stopped_short(text)
+        if not failed:
+            try:
+                run.figures = system.figures(text)
+            except measure.MeasurementError:
+                failed = True
+        if not (loose and failed):
             break
         (folder / "run.loose.log").write_text(text)
         run.retried = True
@@ -168,6 +174,7 @@ def evaluate(calibration, runs, corner_vdd, supplies=True):
         "cpu_conversion_max_s": max(run.cpu_s for run in runs),
         "cpu_total_s": calibration.cpu_s + sum(run.cpu_s for run in runs),
         "conversions_retried": sum(1 for run in runs if run.retried),
+        "calibration_retried": int(calibration.retried),
     }
     for temp, error in measure.errors_c(codes).items():
         out[f"error_{label(temp)}_c"] = error

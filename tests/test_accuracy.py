@@ -1,9 +1,12 @@
+import os
 from pathlib import Path
 
 import pytest
 
 from nictherm import accuracy
 from nictherm.measure import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
 
 HEADER = """* tt
 .lib /kit/cornerMOSlv.lib mos_tt
@@ -99,15 +102,72 @@ def test_plan_without_supplies_converts_the_check_temperatures_only():
     assert names == ["t-40", "t0", "t70", "t105"]
 
 
-def test_conversions_take_the_loose_tolerance_unless_run_again():
-    conversion = accuracy.Run("t105", 105.0, 1.2, 1, 31, "120u")
-    calibration = accuracy.Run("cal27", 27.0, 1.2, 0, 32, "320u")
-    assert accuracy.CONVERSION_OPTIONS in accuracy.deck_text(HEADER, "/tmp/cells.spice", conversion, "/kit")
-    assert accuracy.CONVERSION_OPTIONS not in accuracy.deck_text(HEADER, "/tmp/cells.spice", conversion, "/kit",
-                                                                 loose=False)
-    assert accuracy.CONVERSION_OPTIONS not in accuracy.deck_text(HEADER, "/tmp/cells.spice", calibration, "/kit")
+def test_every_run_takes_the_loose_tolerance_unless_run_again():
+    conversion = accuracy.Run("t105", 105, 1.2, 1, 31, "120u")
+    calibration = accuracy.Run("cal27", 27, 1.2, 0, 32, "320u")
+    assert accuracy.LOOSE_OPTIONS in accuracy.deck_text(HEADER, "/tmp/cells.spice", conversion, "/kit")
+    assert accuracy.LOOSE_OPTIONS in accuracy.deck_text(HEADER, "/tmp/cells.spice", calibration, "/kit")
+    assert accuracy.LOOSE_OPTIONS not in accuracy.deck_text(HEADER, "/tmp/cells.spice", conversion, "/kit",
+                                                            loose=False)
+    assert accuracy.LOOSE_OPTIONS not in accuracy.deck_text(HEADER, "/tmp/cells.spice", calibration, "/kit",
+                                                            loose=False)
 
 
 def test_stopped_short_reads_the_timestep_message():
     assert accuracy.stopped_short("doAnalyses: TRAN:  Timestep too small; time = 3.0461e-07")
     assert not accuracy.stopped_short("raw_t_end_us = 4.81e-05\nNote: Simulation executed")
+
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import sys
+import os
+from pathlib import Path
+deck = Path(sys.argv[-1]).read_text()
+loose = "reltol=1e-3" in deck
+mode = Path(__file__).with_name("mode").read_text().strip()
+if loose and mode == "stop":
+    print("doAnalyses: TRAN:  Timestep too small; time = 3.0e-07")
+elif loose and mode == "short":
+    print("raw_vdd = 1.2")
+elif mode == "broken" or (loose and mode == "exit"):
+    sys.exit(1)
+else:
+    print(Path(__file__).with_name("good.log").read_text())
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    (tools / "good.log").write_text((CASES / "system_fault_tt.log").read_text())
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    kit = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    kit.mkdir(parents=True)
+    (kit / "psp103.osdi").write_text("")
+    return tools
+
+
+@pytest.mark.parametrize("mode", ["stop", "short", "exit"])
+def test_a_loose_run_that_fails_is_run_again_at_the_configured_tolerance(tmp_path, fake_ngspice, mode):
+    (fake_ngspice / "mode").write_text(mode)
+    run = accuracy.simulate(accuracy.Run("cal27", 27, 1.2, 0, 32, "320u"), tmp_path / "work", HEADER,
+                            "/tmp/cells.spice", str(tmp_path / "kit"))
+    assert run.retried and run.figures["trim"] == 32
+    assert accuracy.LOOSE_OPTIONS not in (tmp_path / "work" / "cal27" / "run.sp").read_text()
+    assert (tmp_path / "work" / "cal27" / "run.loose.log").is_file()
+
+
+def test_a_loose_run_that_succeeds_is_kept_and_a_broken_one_fails(tmp_path, fake_ngspice):
+    (fake_ngspice / "mode").write_text("good")
+    run = accuracy.simulate(accuracy.Run("t105", 105, 1.2, 1, 32, "120u"), tmp_path / "work", HEADER,
+                            "/tmp/cells.spice", str(tmp_path / "kit"))
+    assert not run.retried and run.figures["code"] == 0
+    assert accuracy.LOOSE_OPTIONS in (tmp_path / "work" / "t105" / "run.sp").read_text()
+    (fake_ngspice / "mode").write_text("broken")
+    with pytest.raises(MeasurementError):
+        accuracy.simulate(accuracy.Run("t-40", -40, 1.2, 1, 32, "120u"), tmp_path / "work", HEADER,
+                          "/tmp/cells.spice", str(tmp_path / "kit"))
