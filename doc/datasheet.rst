@@ -67,7 +67,7 @@ Pins
      - coefficient trim of the oscillator's resistor; code 8 at every corner
    * - code[11:0]
      - out
-     - signed output code, two's complement, valid while ready is high
+     - signed output code, two's complement, valid while ready is high and fault low
    * - offset_before[7:0]
      - out
      - signed channel offset counted at fine code 32, before the search
@@ -79,7 +79,11 @@ Pins
      - fine-trim code in use; store it to restart with cal_skip
    * - ready
      - out
-     - high when code is valid; low from start to the end of the sequence
+     - high at the end of a sequence; low from start to the end of the sequence
+   * - fault
+     - out
+     - asserted when a conversion ended at the 400-cycle time-out instead of on done, so that its
+       result is invalid; cleared by rst_n and by the next start
 
 Sequence
 --------
@@ -115,7 +119,9 @@ cycles.
 
 A conversion raises run, waits for both ramps to pass threshold, waits two cycles, latches the
 count and sign, and drops run for ten cycles to discharge the ramps. A conversion that sees no
-done within 400 cycles ends there. With cal_skip high, fine is loaded from trim_in and the
+done within 400 cycles ends there and asserts fault. Its count is discarded, so code and the
+offsets keep their earlier values, and the sequence ends with ready high and en_gen, cal and run
+low. A calibration that times out stops its search and leaves fine at 32. With cal_skip high, fine is loaded from trim_in and the
 sequence goes from power-up straight to convert (350 cycles and one conversion). A calibrated
 start takes about 2 000 cycles (200 µs at 10 MHz) and a cal_skip start about 460 cycles.
 
@@ -127,11 +133,16 @@ Integration
 -----------
 
 - Calibrate once after power-up at any temperature, store fine, and restart later conversions
-  with cal_skip and trim_in set to the stored code. Each conversion restarts the generators, so
-  en_gen is low between conversions and the analog blocks draw only leakage.
-- Convert the code to temperature with a two-point fit made at test (two temperatures, for
-  example -40 and 105 °C or any two that the test floor offers), or with the typical slope and
-  the 27 °C code where ±2.5 °C suffices.
+  with cal_skip and trim_in set to the stored code. Each conversion restarts the generators, and
+  en_gen is low between conversions. The ladder string (about 1.2 MΩ of rppd) and the
+  oscillator's cascode divider (about 1.0 MΩ of rhigh) have no enable, so with en_gen low the
+  analog supply still carries about 2.2 µA at 1.2 V by their resistances, beside leakage. No
+  bench measures the idle current yet.
+- Convert the code to temperature with a two-point fit made at test, at two temperatures (for
+  example -40 and 105 °C or any two that the test floor offers). A single 27 °C point with the
+  typical slope (145 °C over 340 LSB, 0.4265 °C/LSB) is not enough for the specification's
+  accuracy: from the accuracy bench's codes it leaves at most 0.50 °C at tt, but +3.46 °C at
+  105 °C at the slow corner and -4.65 °C at 105 °C at the fast corner.
 - Hold otrim at code 8.
 - The settling steps are counted for a 10 MHz clock, the one every bench uses. A slower clock
   lengthens every step in proportion; a faster one shortens the settling below what the benches
@@ -161,7 +172,7 @@ same corner (model). Corners: tt (1.2 V, 27 °C), slow (ss, wcs, 1.08 V, -40 °C
    * - Error after the 27 °C calibration and the two-point fit, worst of -40, 0, 27, 70, 105 °C
      - ±2.0 °C typical, ±2.5 °C a corner
      - 0.46 °C
-     - 1.13 °C
+     - 1.17 °C
      - 1.64 °C
      - transistors; extracted bench 0.46 °C
    * - Resolution, worst step between check temperatures
@@ -173,7 +184,7 @@ same corner (model). Corners: tt (1.2 V, 27 °C), slow (ss, wcs, 1.08 V, -40 °C
    * - Code shift from 1.08 to 1.32 V at -40 and 105 °C
      - 2.0 °C
      - 0.43 °C
-     - 1.24 °C
+     - 0.83 °C
      - 1.33 °C
      - transistors
    * - Conversion, start of run to result
@@ -194,45 +205,101 @@ same corner (model). Corners: tt (1.2 V, 27 °C), slow (ss, wcs, 1.08 V, -40 °C
      -
      -
      - transistors
-   * - Residual channel mismatch after trim, worst of 20 samples
+   * - Residual channel mismatch after trim, worst of 20 samples, sensing resistors in
      - 0.5 °C
-     - 0.376 °C
+     - 0.363 °C
      -
      -
      - model fed by transistor benches
-   * - Model against transistors at -40 and 105 °C
+   * - Model against transistors at -40 and 105 °C, predicted from one 27 °C capacitance
      - 2 LSB
-     - 0
-     - 0
-     - 0
+     - 2
+     - 1
+     - 1
+     - model and transistors
+   * - Model against transistors at 60 °C
+     - 2 LSB
+     - 1
+     - 1
+     - 1
      - model and transistors
    * - Worst phase margin of the generators' loops
      - 45°
      - 56.4°
      - 62.0°
-     - 47.2°
+     - 49.4°
      - transistors
    * - Start-up to 1%
      - 20 µs
-     - 8.8 µs
-     - 12.3 µs
-     - 7.2 µs
+     - 8.7 µs
+     - 12.2 µs
+     - 7.4 µs
      - transistors
    * - Error after the fit over -40 to 105 °C in 1 °C steps
      -
      - 0.57 °C
      - 1.29 °C
      - 1.41 °C
-     - model
+     - model, interpolated between its bench temperatures, earlier model (see below)
    * - Controller: setup and hold slack, route violations
      - ≥ 0, 0
-     - 20.86 ns, 0.122 ns, 0
+     - 20.49 ns, 0.120 ns, 0
      -
      -
      - routed netlist, slow and fast libraries, 5% derate
 
-The accuracy stretch of 1.5 °C is missed at the fast corner (1.64 °C at 70 °C). Over 200
-mismatch samples the residual is at most 0.515 °C, with two samples over 0.5 °C (model).
+The accuracy stretch of 1.5 °C is missed at the fast corner (1.64 °C at 70 °C). The 1 °C-step
+row is the model's curve between its bench temperatures, from the records made with the earlier
+model in doc/model_records.rst, and it reads below the transistors' 1.64 °C at 70 °C at the fast
+corner, so the transistor figure is the one to use. The model's codes at -40, 60 and 105 °C are
+1 or 2 LSB larger in magnitude than the transistors' at every corner. Over 200 mismatch samples
+the earlier residual, without the sensing resistors' spread, was at most 0.515 °C (model).
+
+The residual's terms, from the mismatch bench's DC runs of the same 20 samples, as 1σ and the
+largest magnitude in °C after the trim:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Term
+     - 1σ, -40 °C
+     - worst, -40 °C
+     - 1σ, 105 °C
+     - worst, 105 °C
+   * - Amplifier offset drift
+     - 0.060
+     - -0.146
+     - 0.105
+     - -0.281
+   * - Sensing resistors (res_a, res_b)
+     - 0.073
+     - +0.157
+     - 0.054
+     - +0.117
+   * - Ramp mirrors
+     - 0.081
+     - -0.215
+     - 0.056
+     - +0.135
+   * - Inverter thresholds
+     - 0.068
+     - +0.172
+     - 0.074
+     - -0.186
+   * - Calibration pair
+     - 0.078
+     - +0.168
+     - 0.058
+     - +0.125
+   * - Trim rounding
+     - 0.048
+     - -0.092
+     - 0.036
+     - -0.069
+
+Ramp leakage adds at most 0.002 °C, and the ladder's and capacitors' errors are ratios that the
+trim removes.
 The core's device area is 69 885 µm² drawn (357.8 µm by 195.3 µm).
 
 Transfer curve and error after the fit
@@ -260,10 +327,13 @@ doc/model_records.rst and in the results above.
 Layout
 ------
 
-The core is drawn (357.8 µm by 195.3 µm) with common-centroid ramps inside dummy rings, an
-interdigitated calibration pair and the mirror units inside their pass devices. The other
-blocks are schematics with estimated wire loads. Device area of the whole IP is about
-0.15 mm². The controller, placed and routed on sg13g2_stdcell by the stock flow, takes about
+The core is drawn (357.8 µm by 195.3 µm) with the two ramps in one common-centroid array inside
+a ring of dummy units and an interdigitated calibration pair with two dummy strips at each end.
+The two ramp mirror units are drawn alone in the core's device row, without dummies and apart
+from the generators' pass devices that they copy, and the calibration pair's force and sense
+meet at its switches, so each half's track lies inside its sense loop. The other blocks are
+schematics with estimated wire loads. Device area of the whole IP is about
+0.17 mm². The controller, placed and routed on sg13g2_stdcell by the stock flow, takes about
 0.04 mm² of die.
 
 .. image:: core_layout.png

@@ -158,6 +158,21 @@ Systematic offset of the long loads
    10 µm) raise d1 and bring it to 2.1 mV. The offset is the same in every generator, so it moves
    the forced voltages of A, B and O together and cancels in the count to first order.
 
+Substrate capacitance of the larger res_b
+   res_b is one rhigh device of 20 µm by 878.8 µm (17 576 µm², 60.0 kΩ at 27 °C), which holds
+   its own spread to about 0.037% at 1σ. The kit's model puts its substrate capacitance, about
+   0.81 pF, on each end, so both force nodes of generator B carry it. On force_lo it adds to the
+   5 pF that the low loop integrates on, and the in-phase locus crosses over 12 to 21% lower, which
+   raises its margin by 3 to 11°. At force_hi it makes a pole near 3 MHz with the 60 kΩ, which
+   costs the antiphase locus 1 to 6°. Every locus still crosses unity once, at the sign-off corners
+   and at the four crossings, and the worst margin is 57.8° (in phase, fast corner, -40 °C), where
+   the small resistor left 47.2°. At the ss_cold_high crossing the antiphase locus peaks at
+   -3.9 dB near 840 kHz, no closer to a second crossing than before. The same pole slows B's
+   settling to 0.02% at 105 °C by 0.7 to 1.5 µs, so B now sets the row at the slow corner with
+   14.8 µs against 15 µs. The compensation is unchanged. At ss, 1.32 V and -40 °C, B still settles
+   in 17.1 µs because of the start-up injector (above). Figures from ``signoff sim`` of loop_b and
+   startup at the three corners and at the crossings of benches/crossings.toml, schematic.
+
 Ladder
 ------
 
@@ -468,6 +483,23 @@ Icarus and ngspice control language
    In ngspice's control language ``>`` redirects output, so comparisons use ``gt`` and ``ge``,
    and a ``meas ... when`` level must be a number, so the decks substitute it with ``$&``.
 
+Conversion that never ends
+   A conversion whose done did not arrive within 400 bench-clock cycles latched its count like any
+   other, so a ramp that never crossed gave a code that nothing marked. The controller now raises
+   fault when the time-out ends a conversion, latches nothing from it, and ends the sequence after
+   the rest with ready high and en_gen, cal and run low. A calibration stops its search there and
+   leaves fine at 32, and a final conversion keeps its earlier code. The logic bench makes a ramp
+   never cross with a leakage set from the bench, in every phase of a calibration and in a
+   conversion from a stored trim. Its first expected offsets were computed after the leakage was
+   set, so they predicted a ramp that never crosses, and they are now computed before it.
+
+Demo on a fresh clone
+   ``make demo`` ran the system bench alone and failed on a fresh clone, because the bench needs
+   the drawn core (build/layout/core.gds). The target now draws the core and builds the
+   co-simulation model first, and nictherm/demo.py prints the trim, the offsets, the code and its
+   temperature by the typical fit. In a copy of the tracked files with no build folder it took
+   105.6 CPU s.
+
 Benches
 -------
 
@@ -614,6 +646,40 @@ Residual from the model
    counts, so the bench gives the model the typical corner's oscillator values instead of an
    oscillator run a sample (about 17 CPU s each).
 
+Sensing resistors left out of the residual
+   The residual above gave res_a and res_b their nominal values in the sample, so their own spread
+   was in no figure, while the pair calibration never sees them. With 169 µm² of rhigh, res_b was
+   off its nominal by -0.38 to +0.77% over the 20 seeds of a CI run (σ 0.32%), about 1.4 °C at
+   the worst sample. The sample now keeps its own resistors in the model, the term figures have a
+   resistors term (the log of the sample's forced voltage over current against the nominal's, at
+   each temperature, with no share in the calibration), and res_b is one rhigh device of 20 µm by
+   878.8 µm (17 576 µm², 60.0 kΩ at 27 °C). Over the 20 seeds of one ``signoff sim`` of the
+   mismatch bench at tt, res_b now sits -0.073 to +0.038% off the nominal (σ 0.030%) and res_a
+   -0.031 to +0.032%, and the resistors term at -40 °C spans -0.09 to +0.16 °C.
+
+Nominal at the mean of the kit's resistor draws
+   The kit draws each resistor's mismatch factors as gauss(1, 1, ·), so samples centre on +1σ of
+   each resistor's own spread, while its plain resistor section switches mismatch off. Against a
+   nominal on the plain sections, res_b in 16 of 20 seeds sat high, +0.27% on average. The nominal
+   run now keeps the resistor mismatch section and holds every kit resistor of the netlist at
+   mm_ok=0, which gives exactly +1σ, and takes the plain MOS, capacitor and bipolar sections,
+   whose draws centre on their nominal. res_b's mean offset over the 20 seeds is now -0.006%.
+
+Weight of a ratio error
+   The model residual turned the log ramp ratio into degrees through the log ratio's own slope,
+   while the sensor counts the pulse t_A - t_B. At -40 °C, where t_B is the longer ramp, an error
+   on B read about 14% low, and at 105 °C one on A about 20% low, against the term figures, which
+   weigh B's nominal ramp time over the pulse's slope. Both now use that weight, from the bench's
+   ramp times in the term figures and from the nominal model's ramp times in the residual.
+
+Rounding of the nominal's own trim
+   The nominal's search leaves a ratio at 27 °C, which was taken off its curve in full. With the
+   nominal's resistors at the draws' mean that ratio was -0.099%, partly a systematic offset
+   between the pair and the sensing resistors, and it entered every sample: one seed read
+   -0.26 °C at 27 °C where its terms gave -0.08 °C. Only the rounding of the nominal's trim is
+   now taken off: the log ratio that the offset-after conversion leaves on the pair, less the
+   pair's designed half-unit skew, -0.049% for the nominal at tt.
+
 Model
 -----
 
@@ -626,6 +692,20 @@ Ramp time from DC alone
    to the inverter's crossing, and the model's capacitance is the drawn one scaled by that time
    over the DC integral's. The model bench then gave 0 LSB against the transistors at tt, slow and
    fast (one ``signoff sim`` of the model bench, schematic blocks and extracted core).
+
+One capacitance a channel, fitted at 27 °C
+   The model's ramp capacitance was fitted at every bench temperature from the free ramp there,
+   so its codes at -40 and 105 °C replayed the transistors' ramps. The front-end deck now times the
+   free ramps at 27 °C only, and each channel's capacitance from that run serves every
+   temperature, so the model's codes elsewhere are predictions. The model bench (one ``signoff
+   sim`` of the model bench, extracted core, schematic blocks) then gave -159, 79 and 185 against
+   the transistors' -157, 78 and 183 at -40, 60 and 105 °C at tt, -203, 39 and 149 against -202, 38
+   and 148 at slow, and -97, 133 and 231 against -96, 132 and 230 at fast: within 2 LSB
+   everywhere, and every model code 1 or 2 LSB larger in magnitude. Free ramps timed at -40, 27,
+   60 and 105 °C at tt outside the bench show why: the capacitance that a free ramp implies falls
+   as the ramp lengthens, by 0.17% on A's 9.36 µs ramp at 105 °C and 0.20% on B's 8.44 µs ramp at
+   -40 °C, and rises by 0.13 and 0.15% on the 5.78 and 6.30 µs ramps, which reads as a part of
+   each ramp that does not grow with the charge integral. The model does not hold that part yet.
 
 Layout
 ------

@@ -6,6 +6,9 @@ specification and the plan alone. Each fault below was shown with a failing case
 of the plan added R1 to R3. F1 to F8 are repairs made while closing the corners and mismatch, and
 O1 to O11 come from two readings of the changed oscillator, res_o and amplifiers by reviewers who
 had no part in them. M1 to M6 were found by the model, its benches and the controller's bench.
+G1 to G11 come from a review of the built circuit, its drawing script, the model and the bench
+code, and H1 from a reading of the changed plan by a reviewer who had no part in it. G4, G5, G6,
+G9 (its osc_clk part) and G11 are not built yet and stand in signoff/pending.
 The last column names the test or run that covers the fix, or says that it is still to come.
 
 .. list-table::
@@ -277,3 +280,74 @@ The last column names the test or run that covers the fix, or says that it is st
      - res_o at 38% rsil (about -270 ppm/K at code 8), chosen on the model's transfer curves:
        0.46, 1.13 and 1.20 °C.
      - ``accuracy`` bench at three corners; doc/model_records.rst.
+   * - G1
+     - The mismatch residual gave the sample the nominal res_a and res_b, so their own spread was
+       in no figure. Over 20 seeds of a CI run, res_b (169 µm² of rhigh) was -0.38 to +0.77% off its
+       nominal, about 1.4 °C at the worst sample.
+     - high
+     - The sample keeps its own resistors in the model, the term figures have a resistors term,
+       and res_b is 17 576 µm² of rhigh. res_b's spread over the 20 seeds is now σ 0.030%, and the
+       residual 0.363 °C worst of 20.
+     - ``mismatch`` bench (residual_mismatch); ``loop_b`` and ``startup`` with the larger res_b.
+   * - G2
+     - The model's ramp capacitance was fitted from the transistors' free ramp at every bench
+       temperature, -40 and 105 °C included, so model_agreement held by construction.
+     - medium
+     - One capacitance a channel, fitted at 27 °C. The predicted codes are 1 or 2 LSB larger in
+       magnitude than the transistors' at -40, 60 and 105 °C at every corner, which the design
+       notes trace to a part of the ramp that does not grow with the charge integral.
+     - ``model`` bench (model_agreement, and model_agreement_60 at 60 °C); tests of
+       frontend_values, whole_ramps, parameters and model_ramps on hand-built runs.
+   * - G3
+     - The model residual turned the log ramp ratio into degrees through its own slope, while the
+       sensor counts the pulse: an error on B read about 14% low at -40 °C, one on A about 20% low
+       at 105 °C.
+     - medium
+     - Each temperature weighs B's nominal ramp time over the pulse's slope, in the terms and the
+       model residual alike. The worst-of pick is one function, tested in both orders.
+     - ``mismatch`` bench; tests of pulse_weights_c, model_residuals_c and worst_c.
+   * - G7
+     - ``make demo`` failed on a fresh clone, because the system bench needs the drawn core, and
+       printed raw values only.
+     - medium
+     - The demo target draws the core and builds the co-simulation model first, and ends with the
+       trim, the offsets, the code and its temperature by the typical fit, in words.
+     - tests/test_demo.py (``make -n demo`` in a copy with no build folder); ``make demo`` run in
+       such a copy.
+   * - G8
+     - The datasheet offered the typical slope and the 27 °C code where ±2.5 °C suffices, while the
+       codes give -4.65 °C at the fast corner and 105 °C that way, and its 1 °C-step row was the
+       model's interpolation, below the transistors' figure.
+     - medium
+     - The datasheet gives what a one-point use leaves at each corner, from the accuracy bench's
+       codes, and names the 1 °C-step row as the model's interpolation.
+     - Datasheet read against the CI run's codes.
+   * - G9
+     - A conversion whose ramp never crossed ended at the time-out with its count latched as a
+       valid code. osc_clk drives the routed controller's 24 clock pins from a buf_1, while the
+       benches load it with one flip-flop.
+     - low
+     - The controller raises fault when the time-out ends a conversion, latches nothing from it
+       and ends the sequence with ready high. The osc_clk load is not built yet.
+     - ``logic`` bench (time-outs in every phase), Icarus reset test, ``system`` bench
+       (conversion_fault); osc_clk_load in signoff/pending.
+   * - G10
+     - nictherm/mismatch.py and nictherm/model.py imported each other.
+     - low
+     - The front-end deck, its constants and its reading are in nictherm/frontend.py, which both
+       use, and the calibrate-then-convert sequence is one function of nictherm/model.py.
+     - Structure; tests/test_frontend.py.
+   * - G11
+     - The datasheet said the analog blocks draw only leakage with en_gen low, but the ladder
+       string and the oscillator's cascode divider have no enable, about 2.2 µA by their
+       resistances.
+     - medium
+     - The datasheet says so. The gated paths and a standby row are not built yet.
+     - standby_current in signoff/pending.
+   * - H1
+     - The kit's resistor mismatch draws centre on +1σ while its plain section switches mismatch
+       off, so every sample carried a +1σ offset against the nominal (res_b +0.27% on average).
+     - medium
+     - The nominal runs on the resistor mismatch section with every kit resistor at mm_ok=0, at
+       the draws' mean. res_b's mean offset over 20 seeds is -0.006%.
+     - ``mismatch`` bench; test of nominal_netlist and nominal_header.

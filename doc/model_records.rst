@@ -3,12 +3,16 @@ Model records
 
 These records are too long for CI and run on the real-number model (``make records``). The model
 takes its values from the block benches of the model bench at each corner (the front end's
-sweeps and free ramps, the ladder's taps and the oscillator's periods at -40, 27 and 105 °C) and
-calibrates at 27 °C with the controller's own search. Between the three bench temperatures every
-value is taken on the parabola through them, so the curve's bow is the one that those three
-points carry. The model bench itself holds the model to the transistors at -40 and 105 °C
-(model_agreement). Figures below are model figures, and every run of ``make records`` rewrites
-the tables and plots.
+sweeps and its free ramps at 27 °C, the ladder's taps and the oscillator's periods at -40, 27,
+60 and 105 °C) and calibrates at 27 °C with the controller's own search. Between the bench
+temperatures every value is taken on the cubic through them. The model bench itself holds the
+model to the transistors at -40 and 105 °C (model_agreement) and at 60 °C (model_agreement_60).
+Figures below are model figures, and every run of ``make records`` rewrites the tables and plots.
+
+The tables and plots below were made before the sensing resistors entered the mismatch residual,
+before res_b grew to 17 576 µm², and before the model's ramp capacitance was fitted at 27 °C
+alone, with values at three bench temperatures and a parabola between them. They have not been
+made again since, so they describe the earlier model and residual.
 
 Transfer curve
 --------------

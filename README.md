@@ -25,7 +25,7 @@ VDD ─── ladder (rppd) ── vh = 3VDD/4, vl = VDD/4, vlb = vl + trim(fine
            XOR, edge-order latch           │   rhigh,    │
            pulse   sign   done ────────────┘   trim)     │
              ▼       ▼      ▼                            │
-           ctrl (SystemVerilog, bench clock) ─ code[11:0], offset_before, offset_after, fine, ready
+           ctrl (SystemVerilog, bench clock) ─ code[11:0], offset_before, offset_after, fine, ready, fault
              ▲ trim_in[5:0], cal_skip
 ```
 
@@ -45,23 +45,25 @@ doc/datasheet.rst, holds the same table with the plots.
 | Row | Limit | tt | slow | fast | extracted | Bench |
 |---|---|---|---|---|---|---|
 | function_typical, accuracy_extracted: error after the 27 °C calibration and the two-point fit | ≤ 2.0 °C, tt | 0.46 °C | | | 0.46 °C | accuracy, extracted |
-| accuracy: the same, each corner with its own fit | ≤ 2.5 °C | 0.46 °C | 1.13 °C | 1.64 °C | | accuracy |
+| accuracy: the same, each corner with its own fit | ≤ 2.5 °C | 0.46 °C | 1.17 °C | 1.64 °C | | accuracy |
 | accuracy_stretch | ≤ 1.5 °C (stretch) | met | met | 1.64 °C, missed | | accuracy |
 | resolution | ≤ 0.5 °C/LSB | 0.432 | 0.426 | 0.467 | | accuracy |
-| supply: code shift from 1.08 to 1.32 V at -40 and 105 °C | ≤ 2.0 °C | 0.43 °C | 1.24 °C | 1.33 °C | | accuracy |
+| supply: code shift from 1.08 to 1.32 V at -40 and 105 °C | ≤ 2.0 °C | 0.43 °C | 0.83 °C | 1.33 °C | | accuracy |
 | conversion time | ≤ 15 µs (stretch) | 10.8 µs | 13.1 µs | 8.9 µs | | accuracy |
 | calibration (offset after trim) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | | system |
 | power | ≤ 160 µW, tt | 112.0 µW | | | | system |
-| model against transistors at -40 and 105 °C | ≤ 2 LSB | 0 LSB | 0 LSB | 0 LSB | | model |
-| residual channel mismatch after trim, worst of 20 samples (model fed by transistor benches) | ≤ 0.5 °C | 0.376 °C | | | | mismatch |
-| controller bench on the model, failed checks of 2985 | 0 | 0 | | | | logic |
+| model against transistors at -40 and 105 °C, predicted from one 27 °C capacitance a channel | ≤ 2 LSB | 2 LSB | 1 LSB | 1 LSB | | model |
+| model against transistors at 60 °C (project row) | ≤ 2 LSB | 1 LSB | 1 LSB | 1 LSB | | model |
+| residual channel mismatch after trim, worst of 20 samples, sensing resistors in (model fed by transistor benches) | ≤ 0.5 °C | 0.363 °C | | | | mismatch |
+| controller bench on the model, failed checks of 3297 | 0 | 0 | | | | logic |
 | controller outputs unknown after reset (Icarus) | 0 | 0 | | | | logic |
-| routed controller: setup slack, hold slack, route violations (slow and fast libraries, 5% derate) | ≥ 0, ≥ 0, 0 | 20.86 ns, 0.122 ns, 0 | | | | flow |
+| routed controller: setup slack, hold slack, route violations (slow and fast libraries, 5% derate) | ≥ 0, ≥ 0, 0 | 20.49 ns, 0.120 ns, 0 | | | | flow |
 | search with an offset that balances just below code 48 on the pair (project rows) | code 47 or 48, ≤ 1 LSB after | 47, 0 LSB | | | | search48 |
-| ramp current change over the converting ramp | ≤ 0.02% | 0.002% | 0.001% | 0.010% | | system |
-| phase margin, worst of three generators, two modes, -40 and 105 °C | ≥ 45° | 56.4° | 62.0° | 47.2° | | loop_a, loop_b, loop_o |
-| start-up to 1% | ≤ 20 µs | 8.8 µs | 12.3 µs | 7.2 µs | | startup at -40 and 105 °C |
-| start-up to 0.02% (project row) | ≤ 15 µs | 10.8 µs | 14.9 µs | 10.1 µs | | startup at -40 and 105 °C |
+| ramp current change over the converting ramp | ≤ 0.02% | 0.0005% | 0.0002% | 0.009% | | system |
+| conversions ended at the time-out, fault flag (project row) | 0 | 0 | 0 | 0 | | system |
+| phase margin, worst of three generators, two modes, -40 and 105 °C | ≥ 45° | 56.4° | 62.0° | 49.4° | | loop_a, loop_b, loop_o |
+| start-up to 1% | ≤ 20 µs | 8.7 µs | 12.2 µs | 7.4 µs | | startup at -40 and 105 °C |
+| start-up to 0.02% (project row) | ≤ 15 µs | 11.9 µs | 14.8 µs | 10.8 µs | | startup at -40 and 105 °C |
 | ladder largest and smallest step | 1.1 and 0.9 units | 1.003, 0.997 | 1.006, 0.992 | 1.024, 0.996 | | ladder, all 64 codes |
 | core pulse share, A on the larger current and B (project rows) | 7 to 11% | | | | 9.02, 9.11% tt; 9.20, 9.27% slow; 8.73, 8.82% fast | core (signoff/core.toml) |
 | core offset between the two orders (project row) | ±0.3% | | | | 0.039% tt, 0.035% slow, 0.046% fast | core |
@@ -71,17 +73,39 @@ doc/datasheet.rst, holds the same table with the plots.
 | latch reset edge after en falls | ≥ 1 ns | 3.13 ns | 2.89 ns | 3.51 ns | | osc |
 | counts for enables of 0.4 and 0.6 of a flip | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | | osc |
 
-The output codes at -40, 0, 27, 70 and 105 °C are -157, -64, 0, 102 and 183 at tt, -201,
--107, -42, 63 and 149 at slow, and -97, -5, 57, 154 and 229 at fast, each from a cal_skip
+The output codes at -40, 0, 27, 70 and 105 °C are -157, -64, 0, 102 and 183 at tt, -202,
+-108, -42, 63 and 149 at slow, and -97, -5, 57, 154 and 229 at fast, each from a cal_skip
 conversion with the trim code found at 27 °C (32 at every corner) and the oscillator's resistor
-trim at code 8. The model bench calibrated the model to codes 32, 33 and 31 and converted -40 and
-105 °C to -157 and 183 (tt), -202 and 148 (slow) and -96 and 230 (fast), the same codes as the
-transistors from those trims. The accuracy stretch of 1.5 °C is missed at the fast corner (1.64
-°C at 70 °C), after the thick-oxide ramp resets removed a leakage that had flattened the fast
-corner's bow; design review M6 and the oscillator trim in doc/design_notes.rst give the history.
-In the mismatch bench (20 samples on the extracted core) the model's residual is at most 0.376 °C
-(seed 2); over 200 samples it is at most 0.515 °C with two samples over 0.5 °C
-(doc/model_records.rst).
+trim at code 8. The model bench calibrated the model to codes 32, 33 and 31. Each channel's ramp
+capacitance comes from one free ramp at 27 °C, so its codes elsewhere are predictions: -159, 79
+and 185 at -40, 60 and 105 °C at tt against the transistors' -157, 78 and 183 from the same trim,
+-203, 39 and 149 against -202, 38 and 148 at slow, and -97, 133 and 231 against -96, 132 and 230
+at fast. The model's codes are 1 or 2 LSB larger in magnitude at every corner, which the design
+notes (Model) trace to a part of each ramp that does not grow with the charge integral. The
+accuracy stretch of 1.5 °C is missed at the fast corner (1.64 °C at 70 °C), after the thick-oxide
+ramp resets removed a leakage that had flattened the fast corner's bow; design review M6 and the
+oscillator trim in doc/design_notes.rst give the history.
+
+In the mismatch bench (20 samples on the extracted core) the model's residual is at most
+0.363 °C (seed 2, at 105 °C), with every sample's own sensing resistors and judged against a
+nominal run at the mean of the kit's draws. The terms below come from the same bench's DC runs,
+as 1σ over the 20 samples and the largest magnitude, in °C after the trim, at -40 and 105 °C.
+Their sum per sample is at most 0.354 °C. The 200-sample record in doc/model_records.rst was made
+before the sensing resistors entered the residual and has not been made again.
+
+| Term | 1σ at -40 °C | worst at -40 °C | 1σ at 105 °C | worst at 105 °C |
+|---|---|---|---|---|
+| amplifier offset drift | 0.060 | -0.146 | 0.105 | -0.281 |
+| sensing resistors (res_a, res_b) | 0.073 | +0.157 | 0.054 | +0.117 |
+| ramp mirrors | 0.081 | -0.215 | 0.056 | +0.135 |
+| inverter thresholds | 0.068 | +0.172 | 0.074 | -0.186 |
+| calibration pair | 0.078 | +0.168 | 0.058 | +0.125 |
+| trim rounding | 0.048 | -0.092 | 0.036 | -0.069 |
+| ramp leakage | under 0.001 | under 0.001 | 0.001 | +0.002 |
+
+The ladder's and the ramp capacitors' errors are pure ratios, which the trim removes at every
+temperature. Over the 20 samples res_b sits -0.073 to +0.038% off the nominal (σ 0.030%) and
+res_a -0.031 to +0.032%.
 
 ### Simulation cost
 
@@ -92,15 +116,17 @@ core, code 241) and now (extracted core, thick-oxide ramp resets, code 181).
 | Run | Before | Now |
 |---|---|---|
 | tt 105 °C conversion run | 744 CPU s | 144 CPU s (5.2 times less) |
-| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | | 20.6 min wall, 109.1 CPU min (pending, ci_cpu) |
-| accuracy bench in that run, CPU of all its runs: tt, slow, fast | | 1084 s, 1008 s, 774 s |
-| model bench in that run: block benches and two conversions, tt, slow, fast | | 63 + 252 s, 55 + 255 s, 64 + 234 s |
-| extracted bench, mismatch bench (20 samples) | | 534 s, 410 s |
+| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | | 20.7 min wall, 108.1 CPU min (pending, ci_cpu) |
+| accuracy bench in that run, CPU of all its runs: tt, slow, fast | | 946 s, 890 s, 716 s |
+| model bench in that run: block benches and three conversions, tt, slow, fast | | 56 + 283 s, 54 + 268 s, 62 + 321 s |
+| extracted bench, mismatch bench (20 samples) | | 450 s, 379 s |
 
 A conversion spends about 55 accepted timepoints a latch flip, and every flip is counted; the
-design notes (Simulation cost) hold the profile and the attempts. The whole CI run takes 9.1 CPU
-minutes over the 100 aimed at (earlier runs of the same benches took 113.3 and 109.5), and stands
-in signoff/pending as ci_cpu. The per-bench figures above are from the 113.3-minute run.
+design notes (Simulation cost) hold the profile and the attempts. The whole CI run takes 8.1 CPU
+minutes over the 100 aimed at, with the model bench's third conversion a corner (60 °C) in it,
+and stands in signoff/pending as ci_cpu. At the slow corner the -40 °C conversion at 1.32 V
+stopped on a timestep too small at reltol 1e-3 and was run again at 1e-4, which took 283 of the
+accuracy bench's 890 CPU s there.
 
 ### Block areas
 
@@ -115,11 +141,11 @@ the generator's amplifiers inside it). The core is also drawn: 357.8 µm by 195.
 | gen (one of three) | 4 466 | 1 960 | 23 364 | 29 790 |
 | ladder | 28 | 21 499 | 0 | 21 527 |
 | res_a | 0 | 8 741 | 0 | 8 741 |
-| res_b | 0 | 169 | 0 | 169 |
-| res_o | 31 | 3 854 | 0 | 3 885 |
+| res_b | 0 | 17 576 | 0 | 17 576 |
+| res_o | 31 | 3 544 | 0 | 3 575 |
 | core | 356 | 12 477 | 8 502 | 21 335 |
 | osc | 916 | 3 037 | 104 | 4 057 |
-| nictherm | 14 732 | 55 657 | 78 698 | 149 087 |
+| nictherm | 14 732 | 72 754 | 78 698 | 166 184 |
 
 ## Benches
 
@@ -133,21 +159,26 @@ adjacent check temperatures, the code shift over the supply range and the CPU ti
 Conversions run at reltol 1e-3 with rshunt = 1e12, and one that stops on a timestep too small is
 run again at the configuration's 1e-4 (conversions_retried). The extracted bench is the same
 program at tt without the supply runs. The mismatch bench (nictherm/mismatch.py) takes each of
-20 fixed seeds through DC block benches of the generators, ramps and inverters at -40, 27 and
-105 °C and prints each term's offset before trim and drift after it. The search48 bench
+20 fixed seeds through DC block benches of the generators, sensing resistors, ramps and inverters
+at -40, 27, 60 and 105 °C, beside a nominal run at the mean of the kit's draws, and prints each
+term's offset before trim and drift after it. The search48 bench
 calibrates once on a bench-only copy of the top level whose channel offset balances just below
 fine code 48, the hardest case for the search's wait after each change. The osc bench times the
 oscillator alone at three supplies and counts osc_clk edges in enables of 0.4 and 0.6 T_osc.
 
 The model bench (nictherm/model.py) runs three block benches at the corner through signoff's
-header and netlist: the front end in DC at -40, 27 and 105 °C (generator currents and forced
+header and netlist: the front end in DC at -40, 27, 60 and 105 °C (generator currents and forced
 voltages, the mirror current over the whole ramp, thresholds, leakage, the calibration pair) with
-one free ramp at each temperature, the ladder's taps, and the oscillator's half period and first
-flip. These values feed the real-number model (model/), which calibrates at 27 °C with the
-controller RTL under Verilator. The model and the transistors then convert -40 and 105 °C from the
-model's code through cal_skip, and the bench prints the worse code difference. The mismatch bench
-feeds the same model with each sample's DC benches and the nominal circuit's, and its residual is
-the sample's ramp ratio against the nominal's after each one's own search. The logic bench runs
+one free ramp at 27 °C, the ladder's taps, and the oscillator's half period and first flip. The
+free ramp sets each channel's ramp capacitance once, and the same capacitance serves every
+temperature. These values feed the real-number model (model/), which calibrates at 27 °C with the
+controller RTL under Verilator. The model and the transistors then convert -40, 60 and 105 °C from
+the model's code through cal_skip, and the bench prints the worse code difference at -40 and
+105 °C and the difference at 60 °C, where the count's bow is largest. The mismatch bench feeds the
+same model with each sample's DC benches and the nominal circuit's, each with its own sensing
+resistors. Its residual is the sample's log ramp ratio A over B against the nominal's after each
+one's own trim, less the rounding of the nominal's trim, weighed at each temperature by channel
+B's nominal ramp time over the pulse's slope, as the term figures are. The logic bench runs
 the controller's self-checking bench (benches/logic_tb.sv) on the model under Verilator and the
 Icarus reset test, and the flow bench (nictherm/flow.py) takes the controller through the stock
 OpenROAD flow and times the routed design at the slow and fast library corners with a 5% derate.
@@ -160,12 +191,18 @@ runs in ngspice's d_cosim. Its bench clock (10 MHz) is an XSPICE digital source,
 reaches only the controller. Every control edge into the analog blocks leaves the co-simulation
 through a bridge and passes a kit buffer inside nictherm. The power figure is the analog supply
 current over the whole run and holds no power of the controller's logic. The oscillator's
-resistor trim is at code 8 in every bench.
+resistor trim is at code 8 in every bench. A conversion whose done does not come within 400
+bench-clock cycles ends at that time-out and raises the controller's fault output, and its count
+is discarded. The logic bench makes a ramp that never crosses in every phase of the sequence, and
+the system bench prints the fault bit, which the conversion_fault row holds at 0.
 
 ## Running it
 
-The main job builds the controller's model for ngspice and runs one whole-circuit calibration and
-conversion at the typical corner, printing the trim code, the offsets and the output code:
+The main job draws the core, builds the controller's model for ngspice, runs one whole-circuit
+calibration and conversion at the typical corner with the extracted core, and ends with a summary
+in words: the trim code found, the channel offset before and after the search, the output code and
+the temperature that code means by the typical corner's two-point fit. It takes about two CPU
+minutes and leaves its runs in build/demo.
 
     make demo
 
