@@ -93,12 +93,12 @@ def oscillator(text, temps=TEMPS_C):
     return found
 
 
-def parameters(frontend, taps, osc, temp):
+def parameters(front_end, taps, osc, temp):
     """The model's values at one bench temperature; calibration values are those of 27 C."""
-    values = dict(frontend[temp])
+    values = dict(front_end[temp])
     for channel in CHANNELS:
         for name in (f"gain_cal_{channel}", f"r_pair_{channel}"):
-            values[name] = frontend[CALIBRATION_TEMP_C][name]
+            values[name] = front_end[CALIBRATION_TEMP_C][name]
     values["vh"], values["vl"] = taps[temp]["vh"], taps[temp]["vl"]
     for code, level in taps[temp]["vlb"].items():
         values[f"vlb_{code}"] = level
@@ -208,11 +208,11 @@ def main():
         sys.exit(f"model: {BINARY} is missing; make model builds it")
 
     try:
-        frontend_values, taps, osc, cpu_blocks = block_benches(workdir, header, netlist, netlist_text, pdk_root)
+        front_end, taps, osc, cpu_blocks = block_benches(workdir, header, netlist, netlist_text, pdk_root)
         files = {}
         for temp in TEMPS_C:
             files[temp] = workdir / f"params_{accuracy.label(temp)}.txt"
-            write_parameters(files[temp], parameters(frontend_values, taps, osc, temp))
+            write_parameters(files[temp], parameters(front_end, taps, osc, temp))
         calibration, converted = calibrate_then_convert(
             BINARY, files[CALIBRATION_TEMP_C], {temp: files[temp] for temp in CONVERSION_TEMPS_C})
         trim = int(calibration["trim"])
@@ -245,7 +245,7 @@ def main():
     for temp in TEMPS_C:
         print(f"half_period_{accuracy.label(temp)}_ns = {1e9 * osc[temp]['half_period']:.6g}")
     for channel in CHANNELS:
-        print(f"ramp_cap_{channel}_pf = {1e12 * frontend_values[CALIBRATION_TEMP_C][f'cap_{channel}']:.6g}")
+        print(f"ramp_cap_{channel}_pf = {1e12 * front_end[CALIBRATION_TEMP_C][f'cap_{channel}']:.6g}")
     print(f"cpu_blocks_s = {cpu_blocks:.6g}")
     print(f"cpu_conversions_s = {sum(run.cpu_s for run in runs):.6g}")
 

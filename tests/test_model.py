@@ -1,5 +1,4 @@
 import math
-import os
 import stat
 from pathlib import Path
 
