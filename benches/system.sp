@@ -13,11 +13,10 @@ nictherm system: start-up, calibration and one conversion
 .csparam supply={vdd}
 .csparam tstop={tmax}
 
-* supply ramps up in 2 us from a cold start, reset is released at 2 us and start pulses at 2.3 us
+* supply ramps up in 1 us from a cold start, reset is released at 2 us and start pulses at 2.3 us
 * the run starts from zero rather than an operating point, which does not converge at the
-* slow corner below 0 C and would leave the latches undefined. a 1 us ramp stopped the slow
-* corner's conversion at -40 C and 1.32 V on a timestep too small as it crossed 0.4 V
-vdd vdd 0 pwl(0 0 2u {vdd})
+* slow corner below 0 C and would leave the latches undefined
+vdd vdd 0 pwl(0 0 1u {vdd})
 vrst rst_s 0 pwl(0 0 2u 0 2.001u {vdd})
 rrst rst_s rst_n 1k
 vstart start_s 0 pwl(0 0 2.3u 0 2.301u {vdd} 2.6u {vdd} 2.601u 0)
