@@ -207,7 +207,7 @@ same corner (model). Corners: tt (1.2 V, 27 °C), slow (ss, wcs, 1.08 V, -40 °C
      - transistors
    * - Residual channel mismatch after trim, worst of 20 samples, sensing resistors in
      - 0.5 °C
-     - 0.363 °C
+     - 0.364 °C
      -
      -
      - model fed by transistor benches
@@ -281,7 +281,7 @@ largest magnitude in °C after the trim:
      - 0.081
      - -0.215
      - 0.056
-     - +0.135
+     - +0.134
    * - Inverter thresholds
      - 0.068
      - +0.172
@@ -298,7 +298,7 @@ largest magnitude in °C after the trim:
      - 0.036
      - -0.069
 
-Ramp leakage adds at most 0.002 °C, and the ladder's and capacitors' errors are ratios that the
+Ramp leakage adds under 0.001 °C, and the ladder's and capacitors' errors are ratios that the
 trim removes.
 The core's device area is 69 885 µm² drawn (357.8 µm by 195.3 µm).
 

@@ -454,6 +454,36 @@ Cost of the whole CI run
    and bypass take about 7 minutes off; the rest is the whole-circuit conversions that the
    accuracy, extracted and model benches each run for themselves.
 
+   With the model bench's 60 °C conversions, the larger res_b, the fault flag and the entries
+   below, three clean-clone runs took 108.1, 110.9 and 117.3 CPU minutes (20.7, 21.0 and 23.3 min
+   wall). The last is on the present sources and printed the same figures as the
+   first but for the residual's fourth digit. The same
+   conversion deck run alone took 124.7 and 134.5 CPU s half an hour apart, so the machine's
+   spread is as large as the cuts below, and the budget is not met.
+
+Every whole-circuit run at the loose tolerance first
+   The accuracy, extracted, model and search48 benches now run every deck first at reltol 1e-3
+   with rshunt and bypass, calibrations included, and run it again at the configuration's 1e-4
+   when the loose run fails in any way: a timestep too small, a non-zero exit or a log short of
+   its figures. In the clean-clone runs the 27 °C calibration of the accuracy bench took 66 CPU s
+   against 109 s at tt and 111 s against 173 s at fast, with the same trim (32) and offsets (0 and
+   0 LSB). At the slow corner the loose calibration stopped at 107 µs, inside the search, with no
+   timestep message, without ready and with a non-zero exit, so it is run again at 1e-4 and costs
+   188 and 210 s in two runs against 148 s.
+
+Supply ramp and the slow corner's timestep stop
+   At the slow corner the conversion at -40 °C and 1.32 V stops at 0.30 µs at reltol 1e-3, while
+   the supply crosses 0.4 V, and its rerun at 1e-4 took 283 of the accuracy bench's 890 CPU s
+   there. A 2 µs supply ramp cleared the stop (157 CPU s at 1e-3, with the same code, -204), but
+   made every conversion dearer: the tt 105 °C conversion took 138.7 CPU s with it against
+   124.7 s with the 1 µs ramp, run side by side, and a clean-clone run with it took 110.9 CPU
+   minutes. The ramp stays at 1 µs.
+
+Leakage sweep in four steps
+   The 10 mV leakage sweep still took 3.2 of a mismatch run's 7.6 s of analysis. Four steps over
+   the sweep took the mismatch bench from 379 to 302 CPU s over its 20 samples and moved the
+   residuals by at most 0.0003 °C.
+
 Shorter oscillator bench
    The oscillator bench's idle stretch was cut from 2 µs to 1 µs and its long window from 600 to
    400 ns, with the period taken over rising edges 3 to 8. At the slow corner the figures moved

@@ -287,7 +287,7 @@ The last column names the test or run that covers the fix, or says that it is st
      - high
      - The sample keeps its own resistors in the model, the term figures have a resistors term,
        and res_b is 17 576 µm² of rhigh. res_b's spread over the 20 seeds is now σ 0.030%, and the
-       residual 0.363 °C worst of 20.
+       residual 0.364 °C worst of 20.
      - ``mismatch`` bench (residual_mismatch); ``loop_b`` and ``startup`` with the larger res_b.
    * - G2
      - The model's ramp capacitance was fitted from the transistors' free ramp at every bench

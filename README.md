@@ -54,7 +54,7 @@ doc/datasheet.rst, holds the same table with the plots.
 | power | ≤ 160 µW, tt | 112.0 µW | | | | system |
 | model against transistors at -40 and 105 °C, predicted from one 27 °C capacitance a channel | ≤ 2 LSB | 2 LSB | 1 LSB | 1 LSB | | model |
 | model against transistors at 60 °C (project row) | ≤ 2 LSB | 1 LSB | 1 LSB | 1 LSB | | model |
-| residual channel mismatch after trim, worst of 20 samples, sensing resistors in (model fed by transistor benches) | ≤ 0.5 °C | 0.363 °C | | | | mismatch |
+| residual channel mismatch after trim, worst of 20 samples, sensing resistors in (model fed by transistor benches) | ≤ 0.5 °C | 0.364 °C | | | | mismatch |
 | controller bench on the model, failed checks of 3297 | 0 | 0 | | | | logic |
 | controller outputs unknown after reset (Icarus) | 0 | 0 | | | | logic |
 | routed controller: setup slack, hold slack, route violations (slow and fast libraries, 5% derate) | ≥ 0, ≥ 0, 0 | 20.49 ns, 0.120 ns, 0 | | | | flow |
@@ -87,7 +87,7 @@ ramp resets removed a leakage that had flattened the fast corner's bow; design r
 oscillator trim in doc/design_notes.rst give the history.
 
 In the mismatch bench (20 samples on the extracted core) the model's residual is at most
-0.363 °C (seed 2, at 105 °C), with every sample's own sensing resistors and judged against a
+0.364 °C (seed 2, at 105 °C), with every sample's own sensing resistors and judged against a
 nominal run at the mean of the kit's draws. The terms below come from the same bench's DC runs,
 as 1σ over the 20 samples and the largest magnitude, in °C after the trim, at -40 and 105 °C.
 Their sum per sample is at most 0.354 °C. The 200-sample record in doc/model_records.rst was made
@@ -97,11 +97,11 @@ before the sensing resistors entered the residual and has not been made again.
 |---|---|---|---|---|
 | amplifier offset drift | 0.060 | -0.146 | 0.105 | -0.281 |
 | sensing resistors (res_a, res_b) | 0.073 | +0.157 | 0.054 | +0.117 |
-| ramp mirrors | 0.081 | -0.215 | 0.056 | +0.135 |
+| ramp mirrors | 0.081 | -0.215 | 0.056 | +0.134 |
 | inverter thresholds | 0.068 | +0.172 | 0.074 | -0.186 |
 | calibration pair | 0.078 | +0.168 | 0.058 | +0.125 |
 | trim rounding | 0.048 | -0.092 | 0.036 | -0.069 |
-| ramp leakage | under 0.001 | under 0.001 | 0.001 | +0.002 |
+| ramp leakage | under 0.001 | under 0.001 | under 0.001 | under 0.001 |
 
 The ladder's and the ramp capacitors' errors are pure ratios, which the trim removes at every
 temperature. Over the 20 samples res_b sits -0.073 to +0.038% off the nominal (σ 0.030%) and
@@ -116,17 +116,22 @@ core, code 241) and now (extracted core, thick-oxide ramp resets, code 181).
 | Run | Before | Now |
 |---|---|---|
 | tt 105 °C conversion run | 744 CPU s | 144 CPU s (5.2 times less) |
-| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | | 20.7 min wall, 108.1 CPU min (pending, ci_cpu) |
-| accuracy bench in that run, CPU of all its runs: tt, slow, fast | | 946 s, 890 s, 716 s |
-| model bench in that run: block benches and three conversions, tt, slow, fast | | 56 + 283 s, 54 + 268 s, 62 + 321 s |
-| extracted bench, mismatch bench (20 samples) | | 450 s, 379 s |
+| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | | 23.3 min wall, 117.3 CPU min (pending, ci_cpu) |
+| accuracy bench in that run, CPU of all its runs: tt, slow, fast | | 1020 s, 1117 s, 744 s |
+| model bench in that run: block benches and three conversions, tt, slow, fast | | 57 + 313 s, 53 + 307 s, 68 + 387 s |
+| extracted bench, mismatch bench (20 samples) | | 489 s, 317 s |
 
 A conversion spends about 55 accepted timepoints a latch flip, and every flip is counted; the
-design notes (Simulation cost) hold the profile and the attempts. The whole CI run takes 8.1 CPU
-minutes over the 100 aimed at, with the model bench's third conversion a corner (60 °C) in it,
-and stands in signoff/pending as ci_cpu. At the slow corner the -40 °C conversion at 1.32 V
-stopped on a timestep too small at reltol 1e-3 and was run again at 1e-4, which took 283 of the
-accuracy bench's 890 CPU s there.
+design notes (Simulation cost) hold the profile and the attempts. The whole CI run is over the 100
+CPU minutes aimed at and stands in signoff/pending as ci_cpu. Three clean-clone runs were made
+with the model bench's third conversion a corner (60 °C) in them: 108.1 CPU minutes before the
+calibrations took the loose tolerance, 110.9 with that and a 2 µs supply ramp, and 117.3 on the
+present sources, whose benches printed the same figures as the first but for the residual's
+fourth digit. Between them the calibrations got 40% cheaper at tt and fast and the mismatch
+bench 20%, while the same conversion decks cost 8 to 20% more from run to run. The same conversion deck run alone took
+124.7 and then 134.5 CPU s half an hour apart, so this machine's own spread is as large as the
+cuts. At the slow corner the -40 °C conversion at 1.32 V stops on a timestep too small at reltol
+1e-3 and is run again at 1e-4. The design notes (Simulation cost) hold the attempts.
 
 ### Block areas
 
