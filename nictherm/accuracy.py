@@ -107,20 +107,18 @@ def simulate(run, workdir, header, netlist, pdk_root, edit=None):
             _, status, usage = os.wait4(child.pid, 0)
         run.cpu_s += usage.ru_utime + usage.ru_stime
         text = (folder / "run.log").read_text()
-        failed = os.waitstatus_to_exitcode(status) != 0 or stopped_short(text)
-        if not failed:
-            try:
-                run.figures = system.figures(text)
-            except measure.MeasurementError:
-                failed = True
-        if not (loose and failed):
-            break
+        try:
+            if os.waitstatus_to_exitcode(status) != 0:
+                raise measure.MeasurementError(f"ngspice failed in run {run.name}; see {folder / 'run.log'}")
+            if loose and stopped_short(text):
+                raise measure.MeasurementError(f"run {run.name} stopped on a timestep too small")
+            run.figures = system.figures(text)
+            return run
+        except measure.MeasurementError:
+            if not loose:
+                raise
         (folder / "run.loose.log").write_text(text)
         run.retried = True
-    if os.waitstatus_to_exitcode(status) != 0:
-        raise measure.MeasurementError(f"ngspice failed in run {run.name}; see {folder / 'run.log'}")
-    run.figures = system.figures(text)
-    return run
 
 
 def core_subckt(netlist_text):

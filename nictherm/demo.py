@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import system
+from . import accuracy, system
 from .measure import FIT_TEMPS_C, MeasurementError, read_figures, two_point_fit
 
 # codes at -40 and 105 C from the accuracy bench at tt in the last clean-clone CI run
@@ -25,8 +25,7 @@ def core_netlist(run):
     cells = run / "cells.spice"
     if not cells.is_file():
         raise MeasurementError(f"no cells file in {run}")
-    head = cells.read_text(errors="replace").splitlines()[:5]
-    return "extracted" if any(line.startswith("* core, extracted") for line in head) else "schematic"
+    return "extracted" if accuracy.extracted_core(cells.read_text(errors="replace")) else "schematic"
 
 
 def bench_temperature_c(run):

@@ -299,10 +299,8 @@ def main():
         values["residual_c"] = abs(worst)
         values["residual_worst_temp_c"] = worst_temp
         for channel in CHANNELS:
-            tag = f"{channel}_t{CALIBRATION_TEMP_C}"
-            values[f"r_{channel}_shift_pct"] = 100 * (
-                (runs["sample"][f"v_{tag}"] / runs["sample"][f"i_{tag}"])
-                / (runs["nominal"][f"v_{tag}"] / runs["nominal"][f"i_{tag}"]) - 1)
+            shift = resistor_error(runs["sample"], runs["nominal"], channel, CALIBRATION_TEMP_C)
+            values[f"r_{channel}_shift_pct"] = 100 * math.expm1(shift)
     except measure.MeasurementError as error:
         sys.exit(f"mismatch: {error}")
     values["cpu_s"] = cpu_s

@@ -23,7 +23,11 @@ def replace(text, name, value):
                      for line in text.splitlines()) + "\n"
 
 
-def run_folder(tmp_path, log, deck=".temp 27\n", cells="* The cells of bench system\n* core, extracted by Magic\n"):
+EXTRACTED = "* core, extracted by Magic\n.subckt core vdd vss\nX0 a b vss vss sg13_lv_nmos w=1u l=1u\nCw0 a vss 1f\n.ends\n"
+SCHEMATIC = ".subckt core vdd vss\nxramp_a1 ramp_a vss cap_cmim w=32.6u l=32.6u\n.ends\n"
+
+
+def run_folder(tmp_path, log, deck=".temp 27\n", cells=EXTRACTED):
     run = tmp_path / "spec" / "system" / "tt"
     run.mkdir(parents=True)
     (run / "run.log").write_text(log)
@@ -56,7 +60,7 @@ def test_code_sign_moves_the_temperature(tmp_path):
 
 
 def test_schematic_core_is_named(tmp_path):
-    lines, _ = demo.summary(run_folder(tmp_path, CASE.read_text(), cells="* The cells of bench system\n"))
+    lines, _ = demo.summary(run_folder(tmp_path, CASE.read_text(), cells=SCHEMATIC))
     assert "schematic core" in lines[0]
 
 
