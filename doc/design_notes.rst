@@ -455,11 +455,11 @@ Cost of the whole CI run
    accuracy, extracted and model benches each run for themselves.
 
    With the model bench's 60 °C conversions, the larger res_b, the fault flag and the entries
-   below, three clean-clone runs took 108.1, 110.9 and 117.3 CPU minutes (20.7, 21.0 and 23.3 min
-   wall). The last is on the present sources and printed the same figures as the
-   first but for the residual's fourth digit. The same
-   conversion deck run alone took 124.7 and 134.5 CPU s half an hour apart, so the machine's
-   spread is as large as the cuts below, and the budget is not met.
+   below, four clean-clone runs took 108.1, 110.9, 117.3 and 129.2 CPU minutes (20.7, 21.0, 23.3
+   and 24.3 min wall). The last two differ in code structure only, and both printed the same
+   figures as the first but for the residual's fourth digit. The same conversion deck run alone
+   took 124.7, 134.5 and 140.7 CPU s over one hour, so the machine's drift is larger than the cuts
+   below, and the budget is not met.
 
 Every whole-circuit run at the loose tolerance first
    The accuracy, extracted, model and search48 benches now run every deck first at reltol 1e-3

@@ -116,21 +116,23 @@ core, code 241) and now (extracted core, thick-oxide ramp resets, code 181).
 | Run | Before | Now |
 |---|---|---|
 | tt 105 °C conversion run | 744 CPU s | 144 CPU s (5.2 times less) |
-| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | | 23.3 min wall, 117.3 CPU min (pending, ci_cpu) |
-| accuracy bench in that run, CPU of all its runs: tt, slow, fast | | 1020 s, 1117 s, 744 s |
-| model bench in that run: block benches and three conversions, tt, slow, fast | | 57 + 313 s, 53 + 307 s, 68 + 387 s |
-| extracted bench, mismatch bench (20 samples) | | 489 s, 317 s |
+| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | | 24.3 min wall, 129.2 CPU min (pending, ci_cpu) |
+| accuracy bench in that run, CPU of all its runs: tt, slow, fast | | 1128 s, 1173 s, 843 s |
+| model bench in that run: block benches and three conversions, tt, slow, fast | | 79 + 407 s, 79 + 368 s, 76 + 388 s |
+| extracted bench, mismatch bench (20 samples) | | 526 s, 317 s |
 
 A conversion spends about 55 accepted timepoints a latch flip, and every flip is counted; the
 design notes (Simulation cost) hold the profile and the attempts. The whole CI run is over the 100
-CPU minutes aimed at and stands in signoff/pending as ci_cpu. Three clean-clone runs were made
+CPU minutes aimed at and stands in signoff/pending as ci_cpu. Four clean-clone runs were made
 with the model bench's third conversion a corner (60 °C) in them: 108.1 CPU minutes before the
-calibrations took the loose tolerance, 110.9 with that and a 2 µs supply ramp, and 117.3 on the
-present sources, whose benches printed the same figures as the first but for the residual's
-fourth digit. Between them the calibrations got 40% cheaper at tt and fast and the mismatch
+calibrations took the loose tolerance, 110.9 with that and a 2 µs supply ramp, 117.3 with the
+ramp back at 1 µs, and 129.2 on the present sources, which differ from the third in code
+structure only. The last two printed the same figures as the first but for the residual's fourth
+digit. Between them the calibrations got 40% cheaper at tt and fast and the mismatch
 bench 20%, while the same conversion decks cost 8 to 20% more from run to run. The same conversion deck run alone took
-124.7 and then 134.5 CPU s half an hour apart, so this machine's own spread is as large as the
-cuts. At the slow corner the -40 °C conversion at 1.32 V stops on a timestep too small at reltol
+124.7, 134.5 and 140.7 CPU s over one hour, so this machine's own drift is larger than the cuts.
+At 129.2 CPU minutes, a machine half as fast with 2 cores would need about 129 of CI's 120
+minutes. At the slow corner the -40 °C conversion at 1.32 V stops on a timestep too small at reltol
 1e-3 and is run again at 1e-4. The design notes (Simulation cost) hold the attempts.
 
 ### Block areas
