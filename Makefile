@@ -87,11 +87,14 @@ signoff: rtl
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := loop_a loop_b loop_o startup ladder osc
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs ff_wcs
+comma := ,
+space := $(subst ,, )
 
 crossings:
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-		signoff sim -j 2 $(CROSSINGS) $$bench > build/crossings/$$bench.log 2>&1; \
+		signoff sim -j 2 $(CROSSINGS) $$bench --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) \
+			> build/crossings/$$bench.log 2>&1; \
 		cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.csv; \
 		cp build/signoff/crossings.sim.$$bench/spec/table.md build/crossings/$$bench.md; \
 	done
@@ -132,7 +135,7 @@ flow:
 # the record refuses runs that printed no figures
 records:
 	@mkdir -p build
-	-signoff sim -j 8 $(CONFIG) model --out build/records/model > build/records_model.log 2>&1
+	-signoff sim -j 8 $(CROSSINGS) model --corner tt,slow,fast --out build/records/model > build/records_model.log 2>&1
 	$(PYTHON) -m nictherm.records curve build/records/model/spec/model --rst doc/model_records.rst \
 		--png doc/transfer_curve.png
 	$(PYTHON) -m nictherm.records search build/records/model/spec/model --png doc/calibration_search.png

@@ -51,6 +51,12 @@ class model_equations;
         model_params::set("cap_b", 6.4e-12);
         model_params::set("vth_a", 0.6);
         model_params::set("vth_b", 0.6);
+        model_params::set("couple_a", 0.0);
+        model_params::set("couple_b", 0.0);
+        model_params::set("delay_a", 0.0);
+        model_params::set("delay_b", 0.0);
+        model_params::set("delay_slope_a", 0.0);
+        model_params::set("delay_slope_b", 0.0);
         model_params::set("half_period", 16.4e-9);
         model_params::set("first_share", 0.53);
         model_params::set("reset_delay", 3.0e-9);
@@ -72,12 +78,14 @@ class model_equations;
     endfunction
 
     // a ramp that never crosses gets a time far beyond any run
+    // the bench holds the ramps' coupling at zero, so each ramp is its own
     static function real ramp_ns(input string channel, input real current);
-        real ramp_current;
+        real ramp_current, delay;
         ramp_current = value({"mirror_", channel}) * current - value({"leak_", channel});
         if (ramp_current <= 0.0)
             return 1.0e12;
-        return 1.0e9 * value({"cap_", channel}) * value({"vth_", channel}) / ramp_current;
+        delay = value({"delay_", channel}) + value({"delay_slope_", channel}) / ramp_current;
+        return 1.0e9 * (value({"cap_", channel}) * value({"vth_", channel}) / ramp_current + delay);
     endfunction
 
     static function real time_a(input bit calibrating);

@@ -2,9 +2,12 @@ nictherm mismatch: generators, ramp mirrors and threshold inverters of one sampl
 
 vsup vdd 0 {vdd}
 
-* probe sweep in shares of vdd, and the end of the free ramp transients (none at 0)
+* probe sweep in shares of vdd with its step in volts, the leakage sweep's steps over the same
+* span, and the end of the free ramp transients (none at 0)
 .csparam sweep_low=0.43333
 .csparam sweep_high=0.5
+.csparam sweep_step=0.002
+.csparam leak_steps=1
 .csparam ramp_stop=0
 
 * control drivers
@@ -35,8 +38,15 @@ vmeter_a a_pass a_force_hi 0
 vmeter_b b_pass b_force_hi 0
 vgate_a a_gate gate_a 0
 vgate_b b_gate gate_b 0
-xres_a res_a_hi res_a_lo 0 res_a
-xres_b res_b_hi res_b_lo 0 res_b
+xres_a res_a_hi res_a_end 0 res_a
+xres_b res_b_hi res_b_end 0 res_b
+
+* bench-only scaling of the channel currents for the model's free ramps: a series and a parallel
+* resistor on each sensing resistor, idle at 1 mohm and 1 Tohm
+rseries_a res_a_end res_a_lo 1m
+rseries_b res_b_end res_b_lo 1m
+rparallel_a res_a_hi res_a_lo 1T
+rparallel_b res_b_hi res_b_lo 1T
 
 xcore vdd 0 cal cal_n run gate_a gate_b a_force_hi a_sense_hi a_force_lo a_sense_lo
 + b_force_hi b_sense_hi b_force_lo b_sense_lo res_a_hi res_a_lo res_b_hi res_b_lo pulse sign done core
@@ -49,6 +59,10 @@ vprobe_b probe probe_b 0
 rtie_a probe_a xcore.ramp_a 1m
 rtie_b probe_b xcore.ramp_b 1m
 
+* the sensing resistors' nodes float while the channels are on the pair, and an operating point
+* there found no solution at -40 C without a shunt; 1 pA at 1 V is under 0.5% of the ramp leakage
+.option rshunt=1e12
+
 .control
 save run vh vl vlb res_a_hi res_a_lo res_b_hi res_b_lo vmeter_a#branch vmeter_b#branch
 + vprobe_a#branch vprobe_b#branch xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b
@@ -56,26 +70,28 @@ save run vh vl vlb res_a_hi res_a_lo res_b_hi res_b_lo vmeter_a#branch vmeter_b#
 let supply = @vsup[dc]
 echo "raw_vdd = $&supply"
 
-* channels on their resistors, reset released, ramps swept across the thresholds at each
-* temperature, one file a temperature
+* every vector that a later analysis reads is made here, in the constant plot, since a let after
+* an analysis lands in that analysis's plot and is gone from the next one
 let probe_low = sweep_low*supply
 let probe_high = sweep_high*supply
+let leak_step = (probe_high - probe_low)/leak_steps
 set wr_singlescale
 set wr_vecnames
-foreach temp_now -40 27 60 105
+
+* channels on their resistors, reset released, ramps swept across the thresholds at each
+* temperature, one file a temperature
+foreach temp_now -40 0 27 70 105
   option temp=$temp_now
-  dc vprobe $&probe_low $&probe_high 0.002
+  dc vprobe $&probe_low $&probe_high $&sweep_step
   wrdata sweep_$temp_now vmeter_a#branch vmeter_b#branch res_a_hi res_a_lo res_b_hi res_b_lo
   + vh vl vlb xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b vprobe_a#branch vprobe_b#branch
 end
 
-* leakage of the ramp nodes with the mirror gates lifted above vdd, in four steps over the
-* sweep, since it is smooth in the ramp voltage and the lifted gates make each point slow to
-* converge
+* leakage of the ramp nodes with the mirror gates lifted above vdd, in a few steps over the sweep,
+* since it is smooth in the ramp voltage and the lifted gates make each point slow to converge
 alter vgate_a dc=-0.6
 alter vgate_b dc=-0.6
-let leak_step = (probe_high - probe_low)/4
-foreach temp_now -40 27 60 105
+foreach temp_now -40 0 27 70 105
   option temp=$temp_now
   dc vprobe $&probe_low $&probe_high $&leak_step
   wrdata leakage_$temp_now vprobe_a#branch vprobe_b#branch
@@ -83,18 +99,22 @@ end
 alter vgate_a dc=0
 alter vgate_b dc=0
 
-* channels on the calibration pair at 27 C
-option temp=27
+* channels on the calibration pair at 27 C, where the sequence calibrates, and at both ends of
+* the range
 alter vcal dc=$&supply
-op
-let i_a = vmeter_a#branch
-let i_b = vmeter_b#branch
-let v_a = v(xcore.pair_a_hi) - v(xcore.pair_a_lo)
-let v_b = v(xcore.pair_b_hi) - v(xcore.pair_b_lo)
-echo "raw_i_a_cal = $&i_a"
-echo "raw_i_b_cal = $&i_b"
-echo "raw_v_a_cal = $&v_a"
-echo "raw_v_b_cal = $&v_b"
+foreach pair_temp -40 27 105
+  option temp=$pair_temp
+  op
+  let i_a = vmeter_a#branch
+  let i_b = vmeter_b#branch
+  let v_a = v(xcore.pair_a_hi) - v(xcore.pair_a_lo)
+  let v_b = v(xcore.pair_b_hi) - v(xcore.pair_b_lo)
+  echo "cal $pair_temp i_a = $&i_a"
+  echo "cal $pair_temp i_b = $&i_b"
+  echo "cal $pair_temp v_a = $&v_a"
+  echo "cal $pair_temp v_b = $&v_b"
+end
+alter vcal dc=0
 
 * capacitance of each ramp, as drawn in this sample
 let cap_a = @c.xcore.xramp_a1.c1[c] + @c.xcore.xramp_a2.c1[c] + @c.xcore.xramp_a3.c1[c] + @c.xcore.xramp_a4.c1[c]
@@ -102,23 +122,44 @@ let cap_b = @c.xcore.xramp_b1.c1[c] + @c.xcore.xramp_b2.c1[c] + @c.xcore.xramp_b
 echo "raw_cap_a = $&cap_a"
 echo "raw_cap_b = $&cap_b"
 
-* free ramps from run rising to each threshold inverter's output crossing at 27 C, which set the
-* model's ramp capacitance for every temperature
+* free ramps from run rising, at each temperature, and at 27 C with the channel currents scaled on
+* the bench, A up and B down, then the reverse, each scale with its probe sweep; the 27 C ramps
+* give the model its ramp equation and the others check it
 if ramp_stop > 0
-  let half = supply/2
-  set half_level = $&half
-  reset
   option temp=27
+  alter rparallel_a = 240k
+  alter rparallel_b = 240k
+  dc vprobe $&probe_low $&probe_high 0.01
+  wrdata scaled_high vmeter_a#branch vmeter_b#branch res_a_hi res_a_lo res_b_hi res_b_lo
+  + vh vl vlb xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b vprobe_a#branch vprobe_b#branch
+  alter rparallel_a = 1T
+  alter rparallel_b = 1T
+  alter rseries_a = 15k
+  alter rseries_b = 15k
+  dc vprobe $&probe_low $&probe_high 0.01
+  wrdata scaled_low vmeter_a#branch vmeter_b#branch res_a_hi res_a_lo res_b_hi res_b_lo
+  + vh vl vlb xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b vprobe_a#branch vprobe_b#branch
+  alter rseries_a = 1m
+  alter rseries_b = 1m
+
   alter rtie_a = 1e15
   alter rtie_b = 1e15
+  foreach temp_now -40 0 27 70 105
+    option temp=$temp_now
+    tran 50n $&ramp_stop
+    wrdata free_$temp_now run xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b
+  end
+  option temp=27
+  alter rparallel_a = 240k
+  alter rseries_b = 15k
   tran 50n $&ramp_stop
-  meas tran run_edge when v(run)=$half_level rise=1
-  meas tran cross_a when v(xcore.cross_a)=$half_level fall=1
-  meas tran cross_b when v(xcore.cross_b)=$half_level fall=1
-  let ramp_a = cross_a - run_edge
-  let ramp_b = cross_b - run_edge
-  echo "ramp a 27 = $&ramp_a"
-  echo "ramp b 27 = $&ramp_b"
+  wrdata free_high run xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b
+  alter rparallel_a = 1T
+  alter rseries_b = 1m
+  alter rseries_a = 15k
+  alter rparallel_b = 240k
+  tran 50n $&ramp_stop
+  wrdata free_low run xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b
 end
 .endc
 .end

@@ -1,5 +1,5 @@
 model parameters of the ladder: vh, vl and vlb of every fine code at 27 C, and of codes 0, 32
-* and 63 at -40 and 105 C
+* and 63 at the other check temperatures
 vsup vdd 0 {vdd}
 xdut vdd 0 vh vl vlb fine0 fine1 fine2 fine3 fine4 fine5 ladder
 
@@ -28,13 +28,14 @@ save v(vlb) v(vl) v(vh)
 let supply = @vsup[dc]
 set curplot = new
 set sweep = $curplot
-let temps = vector(4)
+let temps = vector(5)
 let temps[0] = -40
-let temps[1] = 27
-let temps[2] = 60
-let temps[3] = 105
+let temps[1] = 0
+let temps[2] = 27
+let temps[3] = 70
+let temps[4] = 105
 let run = 0
-repeat 4
+repeat 5
   let temp_now = temps[run]
   option temp=$&temp_now
   let code = 0

@@ -49,12 +49,13 @@ let short_start = 2*window_start + window_long
 * and the temperature is set after each reset, which reloads the deck's own
 set curplot = new
 set results = $curplot
-let temps = vector(4)
+let temps = vector(5)
 let temps[0] = -40
-let temps[1] = 27
-let temps[2] = 60
-let temps[3] = 105
-let count = 4
+let temps[1] = 0
+let temps[2] = 27
+let temps[3] = 70
+let temps[4] = 105
+let count = 5
 if all_temps = 0
   let temps[0] = 27
   let count = 1

@@ -440,7 +440,10 @@ Coarser leakage sweep
    The sweep with the mirror gates lifted converged slowly at every point and took about half of
    a front-end DC run. Leakage is smooth in the ramp voltage, so it is now swept in 10 mV steps
    instead of 2 mV. Three mismatch samples gave the same residuals to six digits, and a sample
-   took about 16 CPU s instead of about 17.
+   took about 16 CPU s instead of about 17. Those runs, and every mismatch and model run up to the
+   fix under Model (Leakage sweeps after the first temperature), swept the leakage at the first
+   temperature alone, so their leakage at the other temperatures was that of -40 °C and their
+   CPU was lower than a run that sweeps every temperature.
 
 Cost of the whole CI run
    The clean-clone run of ``.ci/run`` on the commit with the model, logic and flow benches took
@@ -735,7 +738,67 @@ One capacitance a channel, fitted at 27 °C
    60 and 105 °C at tt outside the bench show why: the capacitance that a free ramp implies falls
    as the ramp lengthens, by 0.17% on A's 9.36 µs ramp at 105 °C and 0.20% on B's 8.44 µs ramp at
    -40 °C, and rises by 0.13 and 0.15% on the 5.78 and 6.30 µs ramps, which reads as a part of
-   each ramp that does not grow with the charge integral. The model does not hold that part yet.
+   each ramp that does not grow with the charge integral. The two entries below give its cause
+   and the fix.
+
+Delay folded into the capacitance
+   The capacitance fitted from a free ramp's time from run's edge to the inverter's output held
+   everything that does not scale with the charge: the reset switch's release and the
+   inverter's own delay of 16 to 21 ns, at 1.1 to 1.7 mV of overdrive. Folded into C, that part
+   scaled with each channel's charge integral, longer at one end of the range and shorter at the
+   other. The front-end deck now writes each free ramp's waveforms, and the model takes the
+   capacitance from the ramp node's own crossings of a tenth of the threshold and of the
+   threshold, over the DC integral of dV / I between the two levels. What is left of run's edge
+   to the inverter's output is a delay of its own, d_0 + d_1 / i, where i is the charging
+   current. Its two values come from free ramps at 27 °C with the channel currents scaled on the
+   bench, by a parallel 240 kΩ (about 1.25 times the current) or a series 15 kΩ (about 0.8
+   times) on each sensing resistor.
+
+Coupling between the ramps
+   The capacitance read from the node's crossings still moved with temperature, at tt from
+   6.595 pF at -40 °C to 6.580 pF at 105 °C on channel A and from 6.574 to 6.597 pF on B, so it
+   looked like a capacitance that rises with the charging current (one front-end run of the
+   extracted core, outside the bench). With both channels' currents scaled together at 27 °C it
+   did not move at all (6.5893 pF at 400, 500 and 625 nA on A). With one channel scaled alone it
+   did: A at 1.25 times the current read 6.5941 pF and B beside it, unchanged, 6.5809 pF. A ramp
+   node that rises faster than the other carries more capacitance and the slower one less, which
+   is a capacitance between the two nodes. The extracted core holds 24.4 fF between ramp_a and
+   ramp_b, where B's top-metal bus runs into A's gaps in the ramp array (Unequal ramp wiring,
+   under Layout). The model now carries C = C_0 + C_c (1 - i_o / i), with i_o the other
+   channel's current, and the front-end deck's scaled ramps at 27 °C run A high with B low and
+   then the reverse. The fit gave C_c = 24.2 fF for A and 24.4 fF for B, the extracted
+   figure. The mirror's gate-drain capacitance, the first suspect, does not enter: the scaled
+   runs move each mirror's own current and leave C unchanged. The coupling is a deterministic
+   part of the transfer curve, which the two-point fit and the bow see as they see the rest. A
+   redrawn ramp array can shield the two buses from each other.
+
+Free ramps against the ramp equation
+   On the same front-end run at tt, the equation fitted at 27 °C predicted the free ramps at the
+   other check temperatures within 2.2 ns on a channel and 1.2 ns on the pulse, against +14 to
+   -23 ns on the pulse with one capacitance from the whole free ramp. The accuracy bench prints
+   these differences (free_ramp, ramp_error and pulse_error figures) at every check temperature
+   as a diagnostic; nothing is fitted to them.
+
+Leakage sweeps after the first temperature
+   The front-end deck defined the leakage sweep's step with ``let`` after the threshold sweeps,
+   so the vector lived in the plot of the last sweep and was gone once the first leakage sweep
+   made a new plot. The sweeps at the second and later temperatures stopped with "no such
+   variable", and ``wrdata`` wrote the first temperature's leakage again under their names, so
+   every temperature read the leakage of -40 °C (0.17 nA at 0 V at tt, where 105 °C gives
+   0.60 nA). Every vector that a later analysis reads is now made before the first analysis, in
+   the constant plot. The mismatch bench's leakage term stays under 0.001 °C with the true
+   figures.
+
+Calibration pair at both ends of the range
+   The mismatch bench prints the residual for a power-up calibration at -40 and at 105 °C too,
+   so the deck puts the channels on the calibration pair at those temperatures. A plain
+   operating point there did not converge at -40 °C: gmin and source stepping failed, and the
+   transient operating point stopped on a timestep too small at the cal driver, with a singular
+   matrix at a node of the extracted core. A sweep of temperature from 27 °C converged but took
+   88 of a sample run's 115 CPU s, since each of its points fell back to the transient operating
+   point. The nodes of the sensing resistors float while the channels are on the pair, and with
+   rshunt = 1e12 (1 pA at 1 V, under 0.5% of the ramp leakage) the three operating points
+   converge at once, and the run takes 25 CPU s.
 
 Layout
 ------

@@ -8,7 +8,8 @@ O1 to O11 come from two readings of the changed oscillator, res_o and amplifiers
 had no part in them. M1 to M6 were found by the model, its benches and the controller's bench.
 G1 to G11 come from a review of the built circuit, its drawing script, the model and the bench
 code, and H1 from a reading of the changed plan by a reviewer who had no part in it. G4, G5, G6,
-G9 (its osc_clk part) and G11 are not built yet and stand in signoff/pending.
+G9 (its osc_clk part) and G11 are not built yet and stand in signoff/pending. J1 to J7 come from
+a review of the residual and the model, and K1 and K2 were found while fixing J1 and J3.
 The last column names the test or run that covers the fix, or says that it is still to come.
 
 .. list-table::
@@ -351,3 +352,77 @@ The last column names the test or run that covers the fix, or says that it is st
      - The nominal runs on the resistor mismatch section with every kit resistor at mm_ok=0, at
        the draws' mean. res_b's mean offset over 20 seeds is -0.006%.
      - ``mismatch`` bench; test of nominal_netlist and nominal_header.
+   * - J1
+     - The model's codes leaned outward at every corner (-159 and 185 against the transistors'
+       -157 and 183 at tt), so model_agreement sat at its 2 LSB limit at tt. The 27 °C fit folded
+       the inverter's 16 to 21 ns delay into the ramp capacitance, and the capacitance read from
+       free ramps seemed to rise with the charging current.
+     - high
+     - The capacitance comes from the ramp node's own crossings at two levels, the delay is a term
+       of its own, d_0 + d_1 / i, and the apparent current dependence is the 24 fF between the
+       two ramp nodes (K2), C = C_0 + C_c (1 - i_o / i), all fitted at 27 °C on free ramps with the
+       channel currents scaled on the bench.
+     - ``accuracy`` bench: model_agreement at -40 and 105 °C, model_agreement_mid at 0 and
+       70 °C, each a prediction at every corner; the free-ramp figures beside the ramp equation;
+       tests of the fit in tests/test_frontend.py.
+   * - J2
+     - The conversion_fault row could not read 1: the system bench measured done with rise=last
+       and refused a run whose last done rise came before run's, which a timed-out conversion
+       gives.
+     - medium
+     - The flag is decoded first, and a set flag prints fault = 1 without the done-based figures;
+       done is measured from run's last rise. A real timed-out log from a bench-only edit of the
+       system deck is in tests/cases.
+     - tests/test_system.py and tests/test_demo.py on the timed-out log; ``system`` bench.
+   * - J3
+     - The datasheet offered a power-up calibration at any temperature, while every figure takes
+       the 27 °C trim, and the drift terms reverse sign through the calibration temperature.
+     - medium
+     - The datasheet says 27 °C. The mismatch bench puts the channels on the calibration pair at
+       -40 and 105 °C too, and prints the residual for a calibration at each end.
+     - ``mismatch`` bench (residual_cal_m40_c, residual_cal_105_c); the datasheet's integration
+       paragraph.
+   * - J4
+     - The 60 °C model row sat where a replaced model put the bow; the transistors' largest error
+       after the fit is at 70 °C at tt and fast and at 0 °C at slow.
+     - low
+     - The model is judged at 0 and 70 °C on the accuracy bench's own conversions, and the 60 °C
+       conversions are gone.
+     - model_agreement_mid at every corner.
+   * - J5
+     - The 400-cycle time-out holds only up to about 30 MHz of bench clock.
+     - low
+     - The time-out is a parameter of the controller, and the datasheet gives the clock range
+       from the slowest conversion.
+     - ``logic`` bench at the edge of the clock range.
+   * - J6
+     - The extracted bench and the model bench repeated the accuracy bench's whole-circuit
+       conversions.
+     - medium
+     - The accuracy bench refuses a core that is not the extracted one and runs the model's block
+       benches and the model beside its own conversions; the extracted and model benches are
+       gone from signoff/nictherm.toml, and the model alone stays for records.
+     - The CPU of the clean-clone CI run (signoff/pending, ci_cpu).
+   * - J7
+     - Nothing estimated the code's noise from one conversion to the next.
+     - medium
+     - A noise bench integrates .noise of each ramp node's current and each inverter's input
+       over the ramp, turns it into time by the ramp's slope, and adds the oscillator's jitter
+       over the count, as an estimate that says so.
+     - ``noise`` bench, project row code_noise.
+   * - K1
+     - The front-end deck's leakage sweeps after the first temperature stopped on a vector that
+       an earlier analysis's plot had taken with it, and wrote the first temperature's leakage
+       under every later temperature's name.
+     - medium
+     - Every vector that a later analysis reads is made before the first analysis.
+     - The leakage files of a front-end run differ by temperature (0.17 and 0.60 nA at 0 V at
+       -40 and 105 °C at tt).
+   * - K2
+     - The drawn core holds 24.4 fF between ramp_a and ramp_b, so a ramp that rises faster than
+       the other carries about 0.1% more capacitance.
+     - low
+     - Modelled (J1). The coupling is deterministic and part of the transfer curve, which the
+       fit and calibration see; a shield between the ramp buses belongs to the core's redrawing.
+     - The ramp equation's couple figures on the ``accuracy`` bench.
+

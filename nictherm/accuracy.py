@@ -1,4 +1,6 @@
-"""Accuracy bench: calibrate at 27 C, then convert the check temperatures and supplies from that code."""
+"""Accuracy bench: calibrate at 27 C, then convert the check temperatures and supplies from that
+code; the model, fed by its block benches at the corner, converts the same temperatures from the
+same code."""
 
 import os
 import re
@@ -8,33 +10,24 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import measure, system
+from . import frontend, measure, model, system
+from .decks import STDCELLS, extracted_core, inline, spiceinit
+from .measure import label
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "system.sp"
 CONFIG = ROOT / "signoff" / "nictherm.toml"
 SUPPLIES_V = (1.08, 1.32)
 CALIBRATION_TEMP_C = 27.0
+# the model is judged at the fit temperatures on the locked row, and between them on its own
+MID_TEMPS_C = (0.0, 70.0)
 LOOSE_OPTIONS = ".option reltol=1e-3 rshunt=1e12 bypass=1"
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 class Run:
     def __init__(self, name, temp, vdd, skip, trim, tmax):
         self.name, self.temp, self.vdd, self.skip, self.trim, self.tmax = name, temp, vdd, skip, trim, tmax
         self.figures, self.cpu_s, self.retried = None, None, False
-
-
-def inline(text):
-    """Project includes written out in place, with $ROOT resolved, as signoff does for decks."""
-    lines = []
-    for line in text.splitlines():
-        match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
-        if match:
-            lines.append(inline((ROOT / match.group(1)).read_text()))
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join(lines)
 
 
 def leaf_cells():
@@ -74,16 +67,6 @@ def deck_text(header, netlist, run, pdk_root, loose=True):
                       f".include {pdk_root}/{STDCELLS}", text, ""])
 
 
-def spiceinit(pdk_root):
-    osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    compiled = sorted(osdi.glob("*.osdi"))
-    if not compiled:
-        raise measure.MeasurementError(f"no compiled device models in {osdi}")
-    lines += [f"osdi {path}" for path in compiled]
-    return "\n".join(lines) + "\n"
-
-
 def stopped_short(text):
     """True when ngspice gave up on a timestep too small."""
     return "timestep too small" in text.lower()
@@ -121,34 +104,16 @@ def simulate(run, workdir, header, netlist, pdk_root, edit=None):
         run.retried = True
 
 
-def core_subckt(netlist_text):
-    """The core's subcircuit text in a netlist."""
-    match = re.search(r"^\.subckt\s+core\s.*?^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise measure.MeasurementError("the netlist holds no core")
-    return match.group(0)
-
-
-def extracted_core(netlist_text):
-    """True when the netlist's core is an extraction: numbered devices and wiring capacitors."""
-    body = core_subckt(netlist_text)
-    wiring = re.search(r"^Cw\d+\s", body, re.MULTILINE)
-    drawn_names = re.search(r"^xramp_a1\s", body, re.IGNORECASE | re.MULTILINE)
-    return bool(wiring) and not drawn_names
-
-
-def plan(corner_vdd, trim, supplies=True):
+def plan(corner_vdd, trim):
     runs = [Run(f"t{temp:g}", temp, corner_vdd, 1, trim, "120u")
             for temp in measure.CHECK_TEMPS_C if temp != CALIBRATION_TEMP_C]
-    if not supplies:
-        return runs
     for vdd in SUPPLIES_V:
         if abs(vdd - corner_vdd) > 1e-6:
             runs += [Run(f"t{temp:g}_v{vdd:g}", temp, vdd, 1, trim, "120u") for temp in measure.FIT_TEMPS_C]
     return runs
 
 
-def evaluate(calibration, runs, corner_vdd, supplies=True):
+def evaluate(calibration, runs, corner_vdd):
     codes = {CALIBRATION_TEMP_C: calibration.figures["code"]}
     supply = {vdd: {} for vdd in SUPPLIES_V}
     for run in runs:
@@ -163,7 +128,7 @@ def evaluate(calibration, runs, corner_vdd, supplies=True):
         "resolution_c_per_lsb": measure.resolution_c_per_lsb(codes),
         "conversion_max_us": max([calibration.figures["conversion_us"]] +
                                  [run.figures["conversion_us"] for run in runs if abs(run.vdd - corner_vdd) < 1e-6]),
-        "code_shift_c": measure.code_shift_c(supply[SUPPLIES_V[0]], supply[SUPPLIES_V[1]], slope) if supplies else None,
+        "code_shift_c": measure.code_shift_c(supply[SUPPLIES_V[0]], supply[SUPPLIES_V[1]], slope),
         "slope_c_per_lsb": slope,
         "trim": calibration.figures["trim"],
         "offset_before_lsb": calibration.figures["offset_before_lsb"],
@@ -184,8 +149,27 @@ def evaluate(calibration, runs, corner_vdd, supplies=True):
     return out
 
 
-def label(temp):
-    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+def model_figures(blocks, workdir, trim, codes):
+    """The model's calibration, and its conversions of every check temperature from the
+    transistors' trim, against the transistors' codes."""
+    if set(codes) != set(measure.CHECK_TEMPS_C):
+        raise measure.MeasurementError(f"transistor codes at {sorted(codes)} C, not at every check temperature")
+    files = model.parameter_files(workdir, blocks)
+    own = model.run_model(model.BINARY, files[CALIBRATION_TEMP_C])
+    model_codes = {float(temp): int(model.run_model(model.BINARY, path, trim)["code"]) for temp, path in files.items()}
+    out = {
+        "model_code_error_lsb": model.code_error_lsb({temp: model_codes[temp] for temp in measure.FIT_TEMPS_C},
+                                                     {temp: codes[temp] for temp in measure.FIT_TEMPS_C}),
+        "model_code_error_mid_lsb": model.code_error_lsb({temp: model_codes[temp] for temp in MID_TEMPS_C},
+                                                         {temp: codes[temp] for temp in MID_TEMPS_C}),
+        "model_trim": int(own["trim"]),
+        "model_trim_error_codes": abs(int(own["trim"]) - trim),
+        "model_offset_before_lsb": int(own["offset_before"]),
+    }
+    for temp, code in sorted(model_codes.items()):
+        out[f"model_code_{label(temp)}"] = code
+    out.update(model.block_figures(blocks))
+    return out
 
 
 def main():
@@ -193,28 +177,36 @@ def main():
         workdir = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
+        netlist_text = Path(netlist).read_text()
         corner_vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, OSError, ValueError) as error:
         sys.exit(f"accuracy: signoff's environment is incomplete: {error}")
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    extracted = "--extracted" in sys.argv[1:]
 
     try:
-        if extracted and not extracted_core(Path(netlist).read_text()):
+        if not extracted_core(netlist_text):
             raise measure.MeasurementError("the core in the netlist is not the extracted one")
-        calibration = simulate(Run("cal27", CALIBRATION_TEMP_C, corner_vdd, 0, 32, "320u"),
-                               workdir, header, netlist, pdk_root)
-        runs = plan(corner_vdd, calibration.figures["trim"], supplies=not extracted)
-        # signoff hands each command its cores through OMP_NUM_THREADS
+        if not model.BINARY.is_file():
+            raise measure.MeasurementError(f"{model.BINARY} is missing; make model builds it")
+        # signoff hands each command its cores through OMP_NUM_THREADS; the model's block benches
+        # run beside the calibration, and the conversions wait for its trim
         with ThreadPoolExecutor(max(1, int(os.environ.get("OMP_NUM_THREADS", "1")))) as pool:
+            calibrating = pool.submit(simulate, Run("cal27", CALIBRATION_TEMP_C, corner_vdd, 0, 32, "320u"),
+                                      workdir, header, netlist, pdk_root)
+            decks = model.block_decks(header, netlist, netlist_text, pdk_root)
+            blocks = {name: pool.submit(frontend.simulate, name, workdir, text, pdk_root)
+                      for name, text in decks.items()}
+            calibration = calibrating.result()
+            runs = plan(corner_vdd, calibration.figures["trim"])
             list(pool.map(lambda run: simulate(run, workdir, header, netlist, pdk_root), runs))
-        values = evaluate(calibration, runs, corner_vdd, supplies=not extracted)
+            blocks = model.block_values({name: job.result() for name, job in blocks.items()})
+        values = evaluate(calibration, runs, corner_vdd)
+        codes = {temp: values[f"code_{label(temp)}"] for temp in measure.CHECK_TEMPS_C}
+        values.update(model_figures(blocks, workdir, calibration.figures["trim"], codes))
+        values["cpu_total_s"] += blocks["cpu_s"]
     except measure.MeasurementError as error:
         sys.exit(f"accuracy: {error}")
-    for name, value in values.items():
-        if value is None:
-            continue
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    model.print_figures(values)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import accuracy, measure
+from . import decks, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "mismatch.sp"
@@ -15,22 +15,34 @@ LADDER_DECK = ROOT / "benches" / "mismatch_ladder.sp"
 LEVELS = (ROOT / "spice" / "gen.spice",)
 SWEEP_STEM = "sweep"
 LEAKAGE_STEM = "leakage"
+FREE_STEM = "free"
+SCALED_STEM = "scaled"
 
-# every front-end deck sweeps these, in this order; 60 C lies where the count's bow is largest
-TEMPS_C = (-40, 27, 60, 105)
+# every front-end deck sweeps the check temperatures, in this order, and puts the channels on the
+# calibration pair at 27 C and at both ends of the range
+TEMPS_C = (-40, 0, 27, 70, 105)
 CALIBRATION_TEMP_C = 27
+PAIR_TEMPS_C = (-40, 27, 105)
 CHANNELS = ("a", "b")
+# the free ramps at 27 C with the channel currents scaled on the bench, beside the plain one: in
+# "high" A runs on the higher current and B on the lower, in "low" the reverse
+SCALES = ("high", "low")
+OTHER_SCALE = {"high": "low", "low": "high"}
+# the ramp node's lower crossing for the capacitance, as a share of the threshold, above the step
+# that the reset switch leaves as it opens
+LOW_SHARE = 0.1
 RESISTOR_MODELS = ("rsil", "rhigh", "rppd")
 
 SWEEP_COLUMNS = ["v-sweep", "vmeter_a#branch", "vmeter_b#branch", "res_a_hi", "res_a_lo", "res_b_hi",
                  "res_b_lo", "vh", "vl", "vlb", "xcore.ramp_a", "xcore.ramp_b", "xcore.cross_a",
                  "xcore.cross_b", "vprobe_a#branch", "vprobe_b#branch"]
 LEAKAGE_COLUMNS = ["v-sweep", "vprobe_a#branch", "vprobe_b#branch"]
-LOG_NAMES = ["vdd", "cap_a", "cap_b", "i_a_cal", "i_b_cal", "v_a_cal", "v_b_cal"]
+FREE_COLUMNS = ["time", "run", "xcore.ramp_a", "xcore.ramp_b", "xcore.cross_a", "xcore.cross_b"]
+LOG_NAMES = ["vdd", "cap_a", "cap_b"]
 LADDER_NAMES = ["ladder_vh", "ladder_ref_a", "ladder_ref_b", "ladder_code0", "ladder_code63"]
 
 _RAW = re.compile(r"^raw_([a-z0-9_]+)\s*=\s*(\S*)\s*$")
-_RAMP = re.compile(r"^ramp ([ab]) (-?[0-9.]+) = (\S+)\s*$")
+_PAIR = re.compile(r"^cal (-?\d+) ([iv])_([ab]) = (\S+)\s*$")
 
 
 def raw_values(text, names):
@@ -128,12 +140,14 @@ def sweep_values(sweep_text, leakage_text, vdd, temps=TEMPS_C):
 
 
 def deck_temps(text):
-    """Temperatures of every foreach loop in a deck; each loop must hold TEMPS_C."""
-    loops = [tuple(int(temp) for temp in line.split()[2:]) for line in text.splitlines()
-             if line.strip().startswith("foreach temp_now")]
-    if not loops or any(loop != TEMPS_C for loop in loops):
-        raise measure.MeasurementError(f"the deck's temperature loops {loops} are not {TEMPS_C}")
-    return loops[0]
+    """Temperatures of the deck's foreach loops: every temp_now loop must hold TEMPS_C and every
+    pair_temp loop PAIR_TEMPS_C."""
+    for variable, temps in (("temp_now", TEMPS_C), ("pair_temp", PAIR_TEMPS_C)):
+        loops = [tuple(int(temp) for temp in line.split()[2:]) for line in text.splitlines()
+                 if line.split()[:2] == ["foreach", variable]]
+        if not loops or any(loop != temps for loop in loops):
+            raise measure.MeasurementError(f"the deck's {variable} loops {loops} are not {temps}")
+    return TEMPS_C
 
 
 # the nominal circuit
@@ -205,16 +219,16 @@ def deck_text(deck, title, header, netlist, pdk_root, levels=True):
     the extracted core's netlist brings only the cells that the core holds."""
     if not any(line.lstrip().lower().startswith(".lib") for line in header.splitlines()):
         raise measure.MeasurementError("the header names no model library")
-    body = accuracy.inline("\n".join(deck.read_text().splitlines()[1:]))
+    body = decks.inline("\n".join(deck.read_text().splitlines()[1:]))
     return "\n".join([title, header, f".include {netlist}",
                       *([f".include {path}" for path in LEVELS] if levels else []),
-                      f".include {pdk_root}/{accuracy.STDCELLS}", body, ""])
+                      f".include {pdk_root}/{decks.STDCELLS}", body, ""])
 
 
 def ramp_capacitors(netlist_text):
     """Names of the core's cap_cmim instances on each ramp, from the schematic or the extraction."""
     found = {channel: [] for channel in CHANNELS}
-    for line in accuracy.core_subckt(netlist_text).splitlines():
+    for line in decks.core_subckt(netlist_text).splitlines():
         fields = line.split()
         if len(fields) >= 4 and fields[0][0] in "xX" and fields[3].lower() == "cap_cmim":
             for channel in CHANNELS:
@@ -244,10 +258,13 @@ def with_capacitors(text, capacitors):
 def simulate(name, workdir, text, pdk_root):
     folder = workdir / name
     folder.mkdir(parents=True, exist_ok=True)
-    for stem in (SWEEP_STEM, LEAKAGE_STEM):
+    for stem in (SWEEP_STEM, LEAKAGE_STEM, FREE_STEM):
         for temp in TEMPS_C:
             (folder / f"{stem}_{temp:g}").unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(accuracy.spiceinit(pdk_root))
+    for stem in (FREE_STEM, SCALED_STEM):
+        for scale in SCALES:
+            (folder / f"{stem}_{scale}").unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(decks.spiceinit(pdk_root))
     (folder / "run.sp").write_text(text)
     # notes on stderr can split an echoed line when both streams share a file, so they are kept apart
     with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
@@ -259,8 +276,28 @@ def simulate(name, workdir, text, pdk_root):
     return folder, usage.ru_utime + usage.ru_stime
 
 
+def pair_values(text):
+    """Current and forced voltage of each channel on its calibration pair half, at each of
+    PAIR_TEMPS_C, from the deck's `cal TEMP i_a = number` lines."""
+    found = {}
+    for line in text.splitlines():
+        match = _PAIR.match(line.strip())
+        if match:
+            temp, kind, channel, value = match.groups()
+            found[f"{kind}_{channel}_cal_t{int(temp)}"] = measure.number(value, line)
+    for temp in PAIR_TEMPS_C:
+        for channel in CHANNELS:
+            for kind in "iv":
+                name = f"{kind}_{channel}_cal_t{temp}"
+                if found.get(name, 0) <= 0:
+                    raise measure.MeasurementError(f"no positive {name} in the front-end log")
+    return found
+
+
 def bench_values(folder):
-    values = raw_values((folder / "run.log").read_text(), LOG_NAMES)
+    text = (folder / "run.log").read_text()
+    values = raw_values(text, LOG_NAMES)
+    values.update(pair_values(text))
     sweep = joined_sweeps(folder, SWEEP_STEM)
     leakage = joined_sweeps(folder, LEAKAGE_STEM)
     values.update(sweep_values(sweep, leakage, values["vdd"]))
@@ -286,20 +323,130 @@ def ramp_integral(voltages, currents, threshold):
     return total
 
 
-def free_ramps(text):
-    """Time from run rising to each threshold inverter's crossing at 27 C, by channel."""
+def edge_time(times, values, level, rising, after=0.0):
+    """First time after `after` that values pass level in the given direction, linear between
+    the points either side."""
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        before, now = values[index - 1], values[index]
+        if (before < level <= now) if rising else (before > level >= now):
+            share = (level - before) / (now - before)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise measure.MeasurementError(f"no {'rising' if rising else 'falling'} pass of {level:g} V")
+
+
+def free_ramp(text, vdd, thresholds, name):
+    """Times of one free ramp transient for each channel: run's rising edge, the ramp node at
+    LOW_SHARE of its threshold and at the threshold, and the inverter's falling output."""
+    wave = table(text, FREE_COLUMNS, f"free ramp {name}", temps=(name,))[name]
+    time = wave["time"]
+    start = edge_time(time, wave["run"], vdd / 2, rising=True)
     found = {}
-    for line in text.splitlines():
-        match = _RAMP.match(line.strip())
-        if match:
-            channel, temp, value = match.groups()
-            if float(temp) != CALIBRATION_TEMP_C:
-                raise measure.MeasurementError(f"a free ramp at {temp} C, where only 27 C is run")
-            found[channel] = measure.number(value, line)
     for channel in CHANNELS:
-        if not 0 < found.get(channel, -1) < 1e-4:
-            raise measure.MeasurementError(f"no free ramp time of channel {channel} at 27 C")
+        node, threshold = wave[f"xcore.ramp_{channel}"], thresholds[channel]
+        found[channel] = {
+            "start": start,
+            "low": edge_time(time, node, LOW_SHARE * threshold, rising=True, after=start),
+            "threshold": edge_time(time, node, threshold, rising=True, after=start),
+            "out": edge_time(time, wave[f"xcore.cross_{channel}"], vdd / 2, rising=False, after=start),
+        }
     return found
+
+
+def ramp_point(times, voltages, currents, threshold):
+    """Charging current, capacitance and delay of one channel's free ramp.
+
+    The capacitance comes from the node's own crossings, the time between LOW_SHARE of the
+    threshold and the threshold over the integral of dV / I between them, so no delay enters it.
+    The delay is what is left of run's edge to the inverter's output: the reset switch's release
+    and the inverter's own delay."""
+    whole = ramp_integral(voltages, currents, threshold)
+    part = whole - ramp_integral(voltages, currents, LOW_SHARE * threshold)
+    capacitance = (times["threshold"] - times["low"]) / part
+    delay = times["out"] - times["start"] - capacitance * whole
+    return {"current": threshold / whole, "cap": capacitance, "delay": delay}
+
+
+def line_fit(xs, ys):
+    """Intercept and slope of the least-squares line through the points."""
+    count = len(xs)
+    mean_x, mean_y = sum(xs) / count, sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if count < 2 or spread <= 0:
+        raise measure.MeasurementError("a line needs two points at different currents")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return mean_y - slope * mean_x, slope
+
+
+def ramp_equation(points):
+    """The ramp equation of one channel from its free ramps, each with its own charging current i
+    and the other channel's i_o: C = cap + couple (1 - i_o / i) and t_d = delay + delay_slope / i.
+
+    The two ramp nodes share a coupling capacitance, which adds to a node's capacitance while it
+    rises faster than the other and takes from it while it rises slower."""
+    cap, couple = line_fit([1 - point["other"] / point["current"] for point in points],
+                           [point["cap"] for point in points])
+    delay, delay_slope = line_fit([1 / point["current"] for point in points], [point["delay"] for point in points])
+    return {"cap": cap, "couple": couple, "delay": delay, "delay_slope": delay_slope}
+
+
+def ramp_time(equation, current, other, integral):
+    """Run's edge to the inverter's output by the ramp equation, for a charging current's
+    integral of dV / I from 0 V to the threshold, beside the other channel's current."""
+    capacitance = equation["cap"] + equation["couple"] * (1 - other / current)
+    return capacitance * integral + equation["delay"] + equation["delay_slope"] / current
+
+
+def channel_ramp(block, channel):
+    """Voltages and charging currents of one channel from a probe sweep block. The probe source
+    takes the mirror's current, so its branch current is the charging current with the sign
+    turned."""
+    return block[f"xcore.ramp_{channel}"], [-current for current in block[f"vprobe_{channel}#branch"]]
+
+
+def free_ramps(folder, run):
+    """The free ramps of a front-end run: the ramp equation of each channel, fitted at 27 C on
+    the plain ramp and the two with scaled currents, and each check temperature's free ramp with
+    the equation's prediction beside it."""
+    vdd = run["vdd"]
+    every = table(joined_sweeps(folder, SWEEP_STEM), SWEEP_COLUMNS, "probe sweep")
+    thresholds = {channel: run[f"vth_{channel}_t{CALIBRATION_TEMP_C}"] for channel in CHANNELS}
+    sweeps = {"plain": every[CALIBRATION_TEMP_C]}
+    for scale in SCALES:
+        sweeps[scale] = table(read(folder / f"{SCALED_STEM}_{scale}"), SWEEP_COLUMNS, f"{scale} probe sweep",
+                              temps=(scale,))[scale]
+    runs = {CALIBRATION_TEMP_C: {"a": "plain", "b": "plain"},
+            **{scale: {"a": scale, "b": OTHER_SCALE[scale]} for scale in SCALES}}
+    points = {channel: [] for channel in CHANNELS}
+    for key, scales in runs.items():
+        times = free_ramp(read(folder / f"{FREE_STEM}_{key}"), vdd, thresholds, key)
+        found = {channel: ramp_point(times[channel], *channel_ramp(sweeps[scales[channel]], channel),
+                                     thresholds[channel])
+                 for channel in CHANNELS}
+        for channel, other in zip(CHANNELS, reversed(CHANNELS)):
+            points[channel].append(dict(found[channel], other=found[other]["current"]))
+    equations = {channel: ramp_equation(points[channel]) for channel in CHANNELS}
+
+    checks = {}
+    for temp in TEMPS_C:
+        levels = {channel: run[f"vth_{channel}_t{temp}"] for channel in CHANNELS}
+        times = free_ramp(read(folder / f"{FREE_STEM}_{temp:g}"), vdd, levels, temp)
+        integrals = {channel: ramp_integral(*channel_ramp(every[temp], channel), levels[channel])
+                     for channel in CHANNELS}
+        currents = {channel: levels[channel] / integrals[channel] for channel in CHANNELS}
+        for channel, other in zip(CHANNELS, reversed(CHANNELS)):
+            checks[(channel, temp)] = (times[channel]["out"] - times[channel]["start"],
+                                       ramp_time(equations[channel], currents[channel], currents[other],
+                                                 integrals[channel]))
+    return equations, points, checks
+
+
+def read(path):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise measure.MeasurementError(f"a front-end file is missing: {error}") from error
 
 
 def whole_ramps(sweep_text, run):
@@ -309,24 +456,22 @@ def whole_ramps(sweep_text, run):
     sweep = table(sweep_text, SWEEP_COLUMNS, "probe sweep")
     found = {}
     for temp in TEMPS_C:
-        block = sweep[temp]
         for channel in CHANNELS:
-            charging = [-current for current in block[f"vprobe_{channel}#branch"]]
-            found[(channel, temp)] = ramp_integral(block[f"xcore.ramp_{channel}"], charging,
-                                                   run[f"vth_{channel}_t{temp}"])
+            threshold = run[f"vth_{channel}_t{temp}"]
+            found[(channel, temp)] = ramp_integral(*channel_ramp(sweep[temp], channel), threshold)
     return found
 
 
-def frontend_values(run, integrals=None, free=None):
+def frontend_values(run, integrals=None, equations=None):
     """Generator, mirror, ramp and threshold values of each channel at each temperature, from a
     front-end run's values as bench_values reads them.
 
-    With integrals (from whole_ramps) and the free ramp times at 27 C, the mirror ratio is
-    averaged over the ramp, and each channel's capacitance is the one that makes the model's
-    ramp at 27 C last as long as the free ramp: the drawn MIM with the ramp node's wiring,
-    junction and inverter load and the inverter's delay. The same capacitance serves every
-    temperature, so the model's ramps elsewhere are predictions. Without them, as in the mismatch
-    bench's short sweep, the ratio is taken at the threshold and the capacitance as drawn."""
+    With integrals (from whole_ramps) and each channel's ramp equation (from free_ramps), the
+    mirror ratio is averaged over the ramp, and the capacitance, its current coefficient and the
+    delay are those fitted at 27 C, so the model's ramps at every other temperature are
+    predictions. Without them, as in the mismatch bench's short sweep, the ratio is taken at the
+    threshold, the capacitance as drawn, and there is no delay."""
+    flat = {"cap": None, "couple": 0.0, "delay": 0.0, "delay_slope": 0.0}
     values = {}
     for temp in TEMPS_C:
         out = values[temp] = {}
@@ -336,16 +481,19 @@ def frontend_values(run, integrals=None, free=None):
                                                 run[f"leak_{tag}"])
             if integrals:
                 charging = threshold / integrals[(channel, temp)]
-                out[f"cap_{channel}"] = free[channel] / integrals[(channel, CALIBRATION_TEMP_C)]
+                equation = equations[channel]
             else:
                 charging = run[f"mirror_{tag}"]
-                out[f"cap_{channel}"] = run[f"cap_{channel}"]
+                equation = dict(flat, cap=run[f"cap_{channel}"])
+            for name, value in equation.items():
+                out[f"{name}_{channel}"] = value
             out[f"gain_{channel}"] = forced / run[f"ref_{tag}"]
             out[f"r_{channel}"] = forced / current
             out[f"vth_{channel}"] = threshold
             out[f"leak_{channel}"] = leak
             out[f"mirror_{channel}"] = (charging + leak) / current
-            if temp == CALIBRATION_TEMP_C:
-                out[f"gain_cal_{channel}"] = run[f"v_{channel}_cal"] / run[f"ref_{tag}"]
-                out[f"r_pair_{channel}"] = run[f"v_{channel}_cal"] / run[f"i_{channel}_cal"]
+            if temp in PAIR_TEMPS_C:
+                pair = f"{channel}_cal_t{temp}"
+                out[f"gain_cal_{channel}"] = run[f"v_{pair}"] / run[f"ref_{tag}"]
+                out[f"r_pair_{channel}"] = run[f"v_{pair}"] / run[f"i_{pair}"]
     return values

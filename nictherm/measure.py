@@ -89,3 +89,8 @@ def code_shift_c(low_supply, high_supply, slope_c_per_lsb):
     if set(low_supply) != set(high_supply) or not low_supply:
         raise MeasurementError("supply codes are not at the same temperatures")
     return max(abs(high_supply[temp] - low_supply[temp]) * abs(slope_c_per_lsb) for temp in low_supply)
+
+
+def label(temp):
+    """A temperature as it stands in a figure's name: m40 for -40 C."""
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import accuracy, frontend, measure, model
+from . import frontend, measure, model
 
 TEMPS_C = frontend.TEMPS_C
 CALIBRATION_TEMP_C = frontend.CALIBRATION_TEMP_C
@@ -29,12 +29,12 @@ def amplifier_error(sample, nominal, channel, temp):
 
 
 def amplifier_calibration_error(sample, nominal, channel):
-    forced, tap = f"v_{channel}_cal", f"ref_{channel}_t{CALIBRATION_TEMP_C}"
+    forced, tap = f"v_{channel}_cal_t{CALIBRATION_TEMP_C}", f"ref_{channel}_t{CALIBRATION_TEMP_C}"
     return math.log((nominal[forced] / nominal[tap]) / (sample[forced] / sample[tap]))
 
 
 def pair_error(sample, nominal, channel):
-    forced, current = f"v_{channel}_cal", f"i_{channel}_cal"
+    forced, current = f"v_{channel}_cal_t{CALIBRATION_TEMP_C}", f"i_{channel}_cal_t{CALIBRATION_TEMP_C}"
     return math.log((sample[forced] / sample[current]) / (nominal[forced] / nominal[current]))
 
 
@@ -165,7 +165,7 @@ def evaluate(sample, nominal):
     for temp in TEMPS_C:
         terms_a = term_errors(sample, nominal, "a", temp)
         terms_b = term_errors(sample, nominal, "b", temp)
-        tag = accuracy.label(temp)
+        tag = measure.label(temp)
         for name in TERMS:
             difference = terms_a[name] - terms_b[name]
             out[f"{name}_before_{tag}_c"] = weights[temp] * difference
@@ -202,30 +202,28 @@ def ladder_table(run):
     return {"vh": top, "vl": top - run["ladder_ref_a"], "vlb": vlb}
 
 
-def trim_remainder(calibration, ramp_b_ns, values):
+def trim_remainder(calibration, ramp_b_ns, values, calibration_temp=CALIBRATION_TEMP_C):
     """Log ratio that the search leaves on the pair, against the pair's designed half-unit skew:
     the part of the trim's rounding that a continuous trim would not leave. The last conversion on
     the pair is the offset after the search, and its pulse is t_A - t_B."""
     after = [pulse for _, on_pair, _, pulse in calibration["conversions"] if on_pair][-1]
-    skew = math.log(values[CALIBRATION_TEMP_C]["r_pair_a"] / values[CALIBRATION_TEMP_C]["r_pair_b"])
-    return after / ramp_b_ns - skew
+    pair = values[calibration_temp]
+    return after / ramp_b_ns - math.log(pair["r_pair_a"] / pair["r_pair_b"])
 
 
-def model_ramps(binary, folder, values, taps, osc):
-    """Trim code that the model's calibration finds, the ramp times of both channels at each
-    temperature from it, in ns, and the rounding that the trim left."""
+def model_ramps(binary, folder, values, taps, osc, calibration_temp=CALIBRATION_TEMP_C):
+    """Trim code that the model's calibration at calibration_temp finds, the ramp times of both
+    channels at each temperature from it, in ns, and the rounding that the trim left."""
     folder.mkdir(parents=True, exist_ok=True)
-    files = {}
-    for temp in TEMPS_C:
-        files[temp] = folder / f"params_{accuracy.label(temp)}.txt"
-        model.write_parameters(files[temp], model.parameters(values, taps, osc, temp))
-    calibration, converted = model.calibrate_then_convert(binary, files[CALIBRATION_TEMP_C], files)
+    blocks = {"front_end": values, "taps": taps, "osc": osc}
+    files = model.parameter_files(folder, blocks, calibration_temp)
+    calibration, converted = model.calibrate_then_convert(binary, files[calibration_temp], files)
     ramps = {}
     for temp, found in converted.items():
         if found["ramp_a_ns"] <= 0 or found["ramp_b_ns"] <= 0:
             raise measure.MeasurementError(f"a model ramp time is not positive at {temp} C")
         ramps[temp] = (found["ramp_a_ns"], found["ramp_b_ns"])
-    remainder = trim_remainder(calibration, ramps[CALIBRATION_TEMP_C][1], values)
+    remainder = trim_remainder(calibration, ramps[calibration_temp][1], values, calibration_temp)
     return int(calibration["trim"]), ramps, remainder
 
 
@@ -283,21 +281,25 @@ def main():
             cpu_s += seconds
         values = evaluate(runs["sample"], runs["nominal"])
 
-        # the model fed by both runs, each with its own sensing resistors
+        # the model fed by both runs, each with its own sensing resistors, calibrated at 27 C as
+        # every figure is, and at both ends of the range for a power-up calibration there
         osc = {temp: dict(OSCILLATOR) for temp in TEMPS_C}
-        ramps, remainders = {}, {}
-        for kind in ("nominal", "sample"):
-            taps = {temp: ladder_table(runs[kind]) for temp in TEMPS_C}
-            trim, ramps[kind], remainders[kind] = model_ramps(model.BINARY, workdir / f"{kind}_model",
-                                                              frontend.frontend_values(runs[kind]), taps, osc)
-            values[f"model_trim_{kind}"] = trim
-            values[f"model_remainder_{kind}_pct"] = 100 * remainders[kind]
-        residuals = model_residuals_c(ramps["sample"], ramps["nominal"], remainders["nominal"])
-        for temp, residual in residuals.items():
-            values[f"residual_{accuracy.label(temp)}_c"] = residual
-        worst, worst_temp = worst_c(residuals)
-        values["residual_c"] = abs(worst)
-        values["residual_worst_temp_c"] = worst_temp
+        for calibration_temp in (CALIBRATION_TEMP_C, *FIT_TEMPS_C):
+            ramps, remainders = {}, {}
+            suffix = "" if calibration_temp == CALIBRATION_TEMP_C else f"_cal_{measure.label(calibration_temp)}"
+            for kind in ("nominal", "sample"):
+                taps = {temp: ladder_table(runs[kind]) for temp in TEMPS_C}
+                trim, ramps[kind], remainders[kind] = model_ramps(
+                    model.BINARY, workdir / f"{kind}_model{suffix}", frontend.frontend_values(runs[kind]), taps, osc,
+                    calibration_temp)
+                values[f"model_trim_{kind}{suffix}"] = trim
+                values[f"model_remainder_{kind}{suffix}_pct"] = 100 * remainders[kind]
+            residuals = model_residuals_c(ramps["sample"], ramps["nominal"], remainders["nominal"])
+            for temp, residual in residuals.items():
+                values[f"residual{suffix}_{measure.label(temp)}_c"] = residual
+            worst, worst_temp = worst_c(residuals)
+            values[f"residual{suffix}_c"] = abs(worst)
+            values[f"residual{suffix}_worst_temp_c"] = worst_temp
         for channel in CHANNELS:
             shift = resistor_error(runs["sample"], runs["nominal"], channel, CALIBRATION_TEMP_C)
             values[f"r_{channel}_shift_pct"] = 100 * math.expm1(shift)

@@ -1,5 +1,5 @@
-"""Model bench: block benches give the real-number model its values at the corner; the model
-calibrates at 27 C, and the model and the transistors convert -40, 60 and 105 C from its code."""
+"""The real-number model's values from block benches at a corner, and runs of the model: its
+own calibration at 27 C and cal_skip conversions from a given trim."""
 
 import os
 import re
@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import accuracy, frontend, measure
+from . import frontend, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 LADDER_DECK = ROOT / "benches" / "model_ladder.sp"
@@ -16,16 +16,14 @@ OSC_DECK = ROOT / "benches" / "model_osc.sp"
 BINARY = ROOT / "build" / "model" / "model_run"
 TEMPS_C = frontend.TEMPS_C
 CALIBRATION_TEMP_C = frontend.CALIBRATION_TEMP_C
-# model_agreement judges -40 and 105 C, and 60 C is printed on its own row, where the bow is large
-AGREEMENT_TEMPS_C = (-40, 105)
-BOW_TEMP_C = 60
-CONVERSION_TEMPS_C = (-40, BOW_TEMP_C, 105)
 TRIM_CODES = 64
 ANCHOR_CODES = (0, 32, 63)
 CHANNELS = frontend.CHANNELS
 
-# the probe sweeps each ramp from 0 V to past its threshold, then the ramps run free
-SWEEP = {"sweep_low": 0.0, "sweep_high": 0.55, "ramp_stop": 15e-6}
+# the probe sweeps each ramp from 0 V to past its threshold, then the ramps run free; a 4 mV step
+# moves the threshold by 0.02 mV against a 2 mV step, the same in both channels, and the leakage,
+# which bends over that span, takes four steps
+SWEEP = {"sweep_low": 0.0, "sweep_high": 0.55, "sweep_step": 0.004, "leak_steps": 4, "ramp_stop": 15e-6}
 
 _TAP = re.compile(r"^tap (vlb|vh|vl) (\d+)(?: (\d+))? = (\S+)\s*$")
 _OSC = re.compile(r"^osc (half_period|first_share|reset_delay) (\d+) = (\S+)\s*$")
@@ -93,12 +91,14 @@ def oscillator(text, temps=TEMPS_C):
     return found
 
 
-def parameters(front_end, taps, osc, temp):
-    """The model's values at one bench temperature; calibration values are those of 27 C."""
-    values = dict(front_end[temp])
+def parameters(front_end, taps, osc, temp, calibration_temp=CALIBRATION_TEMP_C):
+    """The model's values at one bench temperature; the calibration pair's are those of the
+    temperature at which the sequence calibrated."""
+    values = {name: value for name, value in front_end[temp].items()
+              if not name.startswith(("gain_cal_", "r_pair_"))}
     for channel in CHANNELS:
         for name in (f"gain_cal_{channel}", f"r_pair_{channel}"):
-            values[name] = front_end[CALIBRATION_TEMP_C][name]
+            values[name] = front_end[calibration_temp][name]
     values["vh"], values["vl"] = taps[temp]["vh"], taps[temp]["vl"]
     for code, level in taps[temp]["vlb"].items():
         values[f"vlb_{code}"] = level
@@ -170,84 +170,109 @@ def code_error_lsb(model_codes, transistor_codes):
     return max(abs(model_codes[temp] - transistor_codes[temp]) for temp in model_codes)
 
 
-def block_benches(workdir, header, netlist, netlist_text, pdk_root):
-    """Front end, ladder and oscillator values at the bench temperatures, and their CPU."""
+def block_decks(header, netlist, netlist_text, pdk_root):
+    """The front-end, ladder and oscillator decks on signoff's header and netlist."""
     capacitors = frontend.ramp_capacitors(netlist_text)
-    frontend_deck = frontend.with_csparams(
-        frontend.with_capacitors(
+    return {
+        "frontend": frontend.with_csparams(frontend.with_capacitors(
             frontend.deck_text(frontend.DECK, "nictherm model: front end", header, netlist, pdk_root), capacitors),
-        SWEEP)
-    ladder = frontend.deck_text(LADDER_DECK, "nictherm model: ladder", header, netlist, pdk_root, levels=False)
-    osc = frontend.deck_text(OSC_DECK, "nictherm model: oscillator", header, netlist, pdk_root, levels=False)
-    jobs = {"frontend": frontend_deck, "ladder": ladder, "osc": osc}
-    with ThreadPoolExecutor(max(1, int(os.environ.get("OMP_NUM_THREADS", "1")))) as pool:
-        done = dict(zip(jobs, pool.map(lambda item: frontend.simulate(item[0], workdir, item[1], pdk_root),
-                                       jobs.items())))
+            SWEEP),
+        "ladder": frontend.deck_text(LADDER_DECK, "nictherm model: ladder", header, netlist, pdk_root, levels=False),
+        "osc": frontend.deck_text(OSC_DECK, "nictherm model: oscillator", header, netlist, pdk_root, levels=False),
+    }
+
+
+def block_values(done):
+    """Front end, ladder and oscillator values at the check temperatures, the ramp equation's
+    free-ramp check, and the benches' CPU, from each deck's run folder and CPU seconds."""
     folder = done["frontend"][0]
     run = frontend.bench_values(folder)
     integrals = frontend.whole_ramps(frontend.joined_sweeps(folder, frontend.SWEEP_STEM), run)
-    free = frontend.free_ramps((folder / "run.log").read_text())
-    values = frontend.frontend_values(run, integrals, free)
-    taps = ladder_taps((done["ladder"][0] / "run.log").read_text())
-    osc_values = oscillator((done["osc"][0] / "run.log").read_text())
-    cpu_s = sum(seconds for _, seconds in done.values())
-    return values, taps, osc_values, cpu_s
+    equations, _, checks = frontend.free_ramps(folder, run)
+    return {
+        "front_end": frontend.frontend_values(run, integrals, equations),
+        "taps": ladder_taps((done["ladder"][0] / "run.log").read_text()),
+        "osc": oscillator((done["osc"][0] / "run.log").read_text()),
+        "ramp_checks": checks,
+        "cpu_s": sum(seconds for _, seconds in done.values()),
+    }
+
+
+def block_benches(workdir, header, netlist, netlist_text, pdk_root, pool):
+    decks = block_decks(header, netlist, netlist_text, pdk_root)
+    done = dict(zip(decks, pool.map(lambda item: frontend.simulate(item[0], workdir, item[1], pdk_root),
+                                    decks.items())))
+    return block_values(done)
+
+
+def parameter_files(folder, blocks, calibration_temp=CALIBRATION_TEMP_C):
+    """One parameter file a check temperature, written into folder."""
+    files = {}
+    for temp in TEMPS_C:
+        files[temp] = folder / f"params_{measure.label(temp)}.txt"
+        write_parameters(files[temp], parameters(blocks["front_end"], blocks["taps"], blocks["osc"], temp,
+                                                 calibration_temp))
+    return files
+
+
+def block_figures(blocks):
+    """What the block benches give beside the codes: the ramp equation of each channel, the
+    oscillator's half period, and the free ramps at each check temperature against the
+    equation's prediction, a diagnostic that nothing is fitted to."""
+    out = {}
+    equation = blocks["front_end"][CALIBRATION_TEMP_C]
+    for channel in CHANNELS:
+        out[f"ramp_cap_{channel}_pf"] = 1e12 * equation[f"cap_{channel}"]
+        out[f"ramp_couple_{channel}_ff"] = 1e15 * equation[f"couple_{channel}"]
+        out[f"ramp_delay_{channel}_ns"] = 1e9 * equation[f"delay_{channel}"]
+        out[f"ramp_delay_slope_{channel}_ns_ua"] = 1e15 * equation[f"delay_slope_{channel}"]
+    for temp in TEMPS_C:
+        tag = measure.label(temp)
+        out[f"half_period_{tag}_ns"] = 1e9 * blocks["osc"][temp]["half_period"]
+        free, predicted = {}, {}
+        for channel in CHANNELS:
+            free[channel], predicted[channel] = blocks["ramp_checks"][(channel, temp)]
+            out[f"free_ramp_{channel}_{tag}_ns"] = 1e9 * free[channel]
+            out[f"ramp_error_{channel}_{tag}_ns"] = 1e9 * (predicted[channel] - free[channel])
+        out[f"pulse_error_{tag}_ns"] = 1e9 * ((predicted["a"] - predicted["b"]) - (free["a"] - free["b"]))
+    out["cpu_blocks_s"] = blocks["cpu_s"]
+    return out
+
+
+def print_figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def main():
+    """The block benches and the model alone, for records and crossings: the model calibrates and
+    converts every check temperature from its own trim. The accuracy bench judges the model
+    against the transistors."""
     try:
         workdir = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
         netlist_text = Path(netlist).read_text()
-        corner_vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, OSError, ValueError) as error:
+    except (KeyError, OSError) as error:
         sys.exit(f"model: signoff's environment is incomplete: {error}")
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     if not BINARY.is_file():
         sys.exit(f"model: {BINARY} is missing; make model builds it")
 
     try:
-        front_end, taps, osc, cpu_blocks = block_benches(workdir, header, netlist, netlist_text, pdk_root)
-        files = {}
-        for temp in TEMPS_C:
-            files[temp] = workdir / f"params_{accuracy.label(temp)}.txt"
-            write_parameters(files[temp], parameters(front_end, taps, osc, temp))
-        calibration, converted = calibrate_then_convert(
-            BINARY, files[CALIBRATION_TEMP_C], {temp: files[temp] for temp in CONVERSION_TEMPS_C})
-        trim = int(calibration["trim"])
-        model_codes = {temp: int(found["code"]) for temp, found in converted.items()}
-        if "--model-only" in sys.argv[1:]:
-            for temp in CONVERSION_TEMPS_C:
-                print(f"model_code_{accuracy.label(temp)} = {model_codes[temp]}")
-            print(f"model_trim = {trim}")
-            print(f"cpu_blocks_s = {cpu_blocks:.6g}")
-            return
-
-        runs = [accuracy.Run(f"t{temp:g}", temp, corner_vdd, 1, trim, "120u") for temp in CONVERSION_TEMPS_C]
         with ThreadPoolExecutor(max(1, int(os.environ.get("OMP_NUM_THREADS", "1")))) as pool:
-            list(pool.map(lambda run: accuracy.simulate(run, workdir, header, netlist, pdk_root), runs))
-        transistor_codes = {run.temp: int(run.figures["code"]) for run in runs}
-        error = code_error_lsb({temp: model_codes[temp] for temp in AGREEMENT_TEMPS_C},
-                               {temp: transistor_codes[temp] for temp in AGREEMENT_TEMPS_C})
-        error_bow = code_error_lsb({BOW_TEMP_C: model_codes[BOW_TEMP_C]}, {BOW_TEMP_C: transistor_codes[BOW_TEMP_C]})
+            blocks = block_benches(workdir, header, netlist, netlist_text, pdk_root, pool)
+        files = parameter_files(workdir, blocks)
+        calibration, converted = calibrate_then_convert(BINARY, files[CALIBRATION_TEMP_C], files)
     except measure.MeasurementError as failure:
         sys.exit(f"model: {failure}")
-
-    print(f"code_error_lsb = {error}")
-    print(f"code_error_{BOW_TEMP_C}_lsb = {error_bow}")
-    print(f"model_trim = {trim}")
-    print(f"model_offset_before_lsb = {int(calibration['offset_before'])}")
-    print(f"model_offset_after_lsb = {int(calibration['offset_after'])}")
-    for temp in CONVERSION_TEMPS_C:
-        print(f"model_code_{accuracy.label(temp)} = {model_codes[temp]}")
-        print(f"transistor_code_{accuracy.label(temp)} = {transistor_codes[temp]}")
+    values = {"model_trim": int(calibration["trim"]),
+              "model_offset_before_lsb": int(calibration["offset_before"]),
+              "model_offset_after_lsb": int(calibration["offset_after"])}
     for temp in TEMPS_C:
-        print(f"half_period_{accuracy.label(temp)}_ns = {1e9 * osc[temp]['half_period']:.6g}")
-    for channel in CHANNELS:
-        print(f"ramp_cap_{channel}_pf = {1e12 * front_end[CALIBRATION_TEMP_C][f'cap_{channel}']:.6g}")
-    print(f"cpu_blocks_s = {cpu_blocks:.6g}")
-    print(f"cpu_conversions_s = {sum(run.cpu_s for run in runs):.6g}")
+        values[f"model_code_{measure.label(temp)}"] = int(converted[temp]["code"])
+    values.update(block_figures(blocks))
+    print_figures(values)
 
 
 if __name__ == "__main__":

@@ -25,7 +25,9 @@ import tempfile
 from pathlib import Path
 
 from . import measure
-from .accuracy import ROOT, label, spiceinit, without_corner
+from .accuracy import without_corner
+from .decks import ROOT, spiceinit
+from .measure import label
 
 CODES = range(16)
 CORNERS = ("tt", "slow", "fast")

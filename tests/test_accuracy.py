@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from nictherm import accuracy
+from nictherm import accuracy, model
 from nictherm.measure import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -97,11 +97,6 @@ def test_extracted_core_needs_a_core():
         accuracy.extracted_core(".subckt osc vdd vss\nCw0 a b 1f\n.ends osc\n")
 
 
-def test_plan_without_supplies_converts_the_check_temperatures_only():
-    names = [run.name for run in accuracy.plan(1.2, 31, supplies=False)]
-    assert names == ["t-40", "t0", "t70", "t105"]
-
-
 def test_every_run_takes_the_loose_tolerance_unless_run_again():
     conversion = accuracy.Run("t105", 105, 1.2, 1, 31, "120u")
     calibration = accuracy.Run("cal27", 27, 1.2, 0, 32, "320u")
@@ -171,3 +166,39 @@ def test_a_loose_run_that_succeeds_is_kept_and_a_broken_one_fails(tmp_path, fake
     with pytest.raises(MeasurementError):
         accuracy.simulate(accuracy.Run("t-40", -40, 1.2, 1, 32, "120u"), tmp_path / "work", HEADER,
                           "/tmp/cells.spice", str(tmp_path / "kit"))
+
+
+def built_blocks():
+    """Blocks whose fake model gives codes round(0.6 (T - 27)) from trim 32, and calibrates to 33."""
+    front_end = {}
+    for temp in model.TEMPS_C:
+        front_end[temp] = {"cap_a": 6.4e-12 * (1 + 0.003 * (temp - 27)), "cap_b": 6.4e-12, "couple_a": 0.0,
+                           "couple_b": 0.0, "delay_a": 15e-9, "delay_b": 16e-9, "delay_slope_a": 0.0,
+                           "delay_slope_b": 0.0}
+        if temp in (-40, 27, 105):
+            front_end[temp].update({"gain_cal_a": 1.0, "r_pair_a": 60e3, "gain_cal_b": 1.0, "r_pair_b": 60e3})
+    return {
+        "front_end": front_end,
+        "taps": {temp: {"vh": 0.9, "vl": 0.3, "vlb": {32: 0.3}} for temp in model.TEMPS_C},
+        "osc": {temp: {"half_period": 16e-9} for temp in model.TEMPS_C},
+        "ramp_checks": {(channel, temp): (8e-6, 8.002e-6 if channel == "a" else 8e-6)
+                        for channel in "ab" for temp in model.TEMPS_C},
+        "cpu_s": 12.5,
+    }
+
+
+def test_model_figures_judge_the_model_on_the_transistors_trim(tmp_path, monkeypatch, fake_model):
+    monkeypatch.setattr(model, "BINARY", fake_model)
+    codes = {-40.0: -41, 0.0: -17, 27.0: 0, 70.0: 26, 105.0: 49}
+    values = accuracy.model_figures(built_blocks(), tmp_path, 32, codes)
+    assert [values[f"model_code_{label}"] for label in ("m40", "0", "27", "70", "105")] == [-40, -16, 0, 26, 47]
+    assert values["model_code_error_lsb"] == 2
+    assert values["model_code_error_mid_lsb"] == 1
+    assert values["model_trim"] == 33 and values["model_trim_error_codes"] == 1
+    assert values["pulse_error_105_ns"] == pytest.approx(2.0)
+    assert values["ramp_error_a_m40_ns"] == pytest.approx(2.0) and values["ramp_error_b_m40_ns"] == 0
+    assert values["cpu_blocks_s"] == 12.5
+    colder = accuracy.model_figures(built_blocks(), tmp_path, 32, {**codes, -40.0: -43, 105.0: 47})
+    assert colder["model_code_error_lsb"] == 3
+    with pytest.raises(MeasurementError):
+        accuracy.model_figures(built_blocks(), tmp_path, 32, {-40.0: -41, 105.0: 49})

@@ -96,21 +96,112 @@ def test_nominal_netlist_holds_every_kit_resistor_at_its_mean():
 
 def test_every_front_end_deck_loops_over_the_bench_temperatures():
     assert frontend.deck_temps(frontend.DECK.read_text()) == frontend.TEMPS_C
+    loop = "foreach temp_now -40 0 27 70 105\n"
+    pair = "foreach pair_temp -40 27 105\n"
+    assert frontend.deck_temps(loop + pair) == frontend.TEMPS_C
     with pytest.raises(MeasurementError):
-        frontend.deck_temps("foreach temp_now -40 27 105\n")
+        frontend.deck_temps("foreach temp_now -40 27 105\n" + pair)
+    with pytest.raises(MeasurementError):
+        frontend.deck_temps(loop + "foreach pair_temp -40 105\n")
+    with pytest.raises(MeasurementError):
+        frontend.deck_temps(loop)
     with pytest.raises(MeasurementError):
         frontend.deck_temps("echo no loop\n")
 
 
-def test_free_ramps_need_both_channels_at_27():
-    lines = ["ramp a 27 = 7.9e-06", "ramp b 27 = 8.1e-06"]
-    assert frontend.free_ramps("\n".join(lines)) == {"a": pytest.approx(7.9e-6), "b": pytest.approx(8.1e-6)}
+def pair_lines(temps=frontend.PAIR_TEMPS_C):
+    return "\n".join(f"cal {temp} {kind}_{channel} = {value}" for temp in temps for channel in "ab"
+                     for kind, value in (("i", 1.0e-05 + 1e-8 * temp), ("v", 0.6))) + "\n"
+
+
+def test_pair_values_at_every_pair_temperature():
+    values = frontend.pair_values("note\n" + pair_lines())
+    assert values["i_b_cal_t-40"] == pytest.approx(1.0e-05 - 4e-7)
+    assert values["i_a_cal_t105"] == pytest.approx(1.0e-05 + 1.05e-6)
+    assert values["v_b_cal_t27"] == 0.6 and len(values) == 12
+
+
+def test_pair_values_refuse_a_missing_garbled_or_negative_value():
     with pytest.raises(MeasurementError):
-        frontend.free_ramps(lines[0])
+        frontend.pair_values(pair_lines((-40, 27)))
     with pytest.raises(MeasurementError):
-        frontend.free_ramps("\n".join([lines[0], "ramp b 27 = "]))
+        frontend.pair_values(pair_lines().replace("= 0.6", "= 0.6O", 1))
     with pytest.raises(MeasurementError):
-        frontend.free_ramps("\n".join(lines + ["ramp a 105 = 8e-06"]))
+        frontend.pair_values(pair_lines().replace("= 0.6", "= -0.6", 1))
+    with pytest.raises(MeasurementError):
+        frontend.pair_values(pair_lines().replace("= 0.6", "= ", 1))
+
+
+# a free ramp: run rises at 0.5 us, A's node rises at 80 mV/us from 0.6 us and B's at 60 mV/us
+# from 0.62 us, each inverter falls 20 ns after its node passes 0.55 V
+def free_wave(slopes=(0.08e6, 0.06e6), starts=(0.6e-6, 0.62e-6), delay=20e-9, vdd=1.2):
+    rows = []
+    for step in range(1501):
+        time = 10e-9 * step
+        row = [time, vdd if time >= 0.5e-6 else 0.0]
+        nodes = [max(0.0, slope * (time - start)) for slope, start in zip(slopes, starts)]
+        crossed = [start + 0.55 / slope + delay for slope, start in zip(slopes, starts)]
+        outputs = [0.0 if time >= cross + 20e-9 else vdd if time <= cross - 20e-9 else vdd * (cross + 20e-9 - time) / 40e-9
+                   for cross in crossed]
+        rows.append(row + nodes + outputs)
+    return "\n".join([" ".join(frontend.FREE_COLUMNS)] + [" ".join(f"{value:.12e}" for value in row) for row in rows])
+
+
+def test_free_ramp_times_each_edge():
+    times = frontend.free_ramp(free_wave(), 1.2, {"a": 0.55, "b": 0.55}, 27)
+    # run steps between the samples at 0.49 and 0.5 us, so its edge reads half way
+    assert times["a"]["start"] == pytest.approx(0.495e-6)
+    assert times["a"]["low"] == pytest.approx(0.6e-6 + 0.055 / 0.08e6)
+    assert times["a"]["threshold"] == pytest.approx(0.6e-6 + 0.55 / 0.08e6)
+    assert times["b"]["threshold"] == pytest.approx(0.62e-6 + 0.55 / 0.06e6)
+    assert times["a"]["out"] == pytest.approx(0.6e-6 + 0.55 / 0.08e6 + 20e-9)
+    assert times["b"]["out"] == pytest.approx(0.62e-6 + 0.55 / 0.06e6 + 20e-9)
+
+
+def test_free_ramp_refuses_a_ramp_that_never_crosses_or_a_garbled_wave():
+    with pytest.raises(MeasurementError):
+        frontend.free_ramp(free_wave(slopes=(0.08e6, 0.03e6)), 1.2, {"a": 0.55, "b": 0.55}, 27)
+    with pytest.raises(MeasurementError):
+        frontend.free_ramp(free_wave().replace("e-", "x-", 1), 1.2, {"a": 0.55, "b": 0.55}, 27)
+    with pytest.raises(MeasurementError):
+        frontend.free_ramp(free_wave().replace("xcore.cross_b", "xcore.cross_c"), 1.2, {"a": 0.55, "b": 0.55}, 27)
+
+
+def test_ramp_point_parts_capacitance_from_delay():
+    # 0.5 uA into 6.6 pF from 0.6 us, with 0.1 us from run's edge to the ramp's start and 20 ns
+    # of inverter delay
+    voltages = [0.01 * index for index in range(61)]
+    slope = 0.5e-6 / 6.6e-12
+    times = {"start": 0.5e-6, "low": 0.6e-6 + 0.055 / slope, "threshold": 0.6e-6 + 0.55 / slope,
+             "out": 0.6e-6 + 0.55 / slope + 20e-9}
+    point = frontend.ramp_point(times, voltages, [0.5e-6] * 61, 0.55)
+    assert point["cap"] == pytest.approx(6.6e-12)
+    assert point["current"] == pytest.approx(0.5e-6)
+    assert point["delay"] == pytest.approx(120e-9)
+    # the same edges read against twice the current give twice the capacitance and the same delay
+    doubled = frontend.ramp_point(times, voltages, [1e-6] * 61, 0.55)
+    assert doubled["cap"] == pytest.approx(13.2e-12) and doubled["delay"] == pytest.approx(120e-9)
+
+
+def test_ramp_equation_fits_coupling_and_delay():
+    # 24 fF between the ramps: a node rising 1.25 times faster than the other sees 0.2 of it
+    points = [{"current": current, "other": other, "cap": 6.59e-12 + 24e-15 * (1 - other / current),
+               "delay": 15e-9 + 2.5e-15 / current}
+              for current, other in ((0.5e-6, 0.5e-6), (0.625e-6, 0.4e-6), (0.4e-6, 0.625e-6))]
+    equation = frontend.ramp_equation(points)
+    assert equation["cap"] == pytest.approx(6.59e-12)
+    assert equation["couple"] == pytest.approx(24e-15)
+    assert equation["delay"] == pytest.approx(15e-9)
+    assert equation["delay_slope"] == pytest.approx(2.5e-15)
+    assert frontend.ramp_time(equation, 0.5e-6, 0.4e-6, 1.1e6) == pytest.approx(
+        (6.59e-12 + 24e-15 * 0.2) * 1.1e6 + 20e-9)
+    # the slower channel loses capacitance, so swapping the currents turns the term's sign
+    assert frontend.ramp_time(equation, 0.4e-6, 0.5e-6, 1.1e6) == pytest.approx(
+        (6.59e-12 - 24e-15 * 0.25) * 1.1e6 + 15e-9 + 2.5e-15 / 0.4e-6)
+    with pytest.raises(MeasurementError):
+        frontend.ramp_equation(points[:1])
+    with pytest.raises(MeasurementError):
+        frontend.ramp_equation([points[0], dict(points[0])])
 
 
 def test_deck_puts_the_netlist_before_the_generator():
@@ -189,8 +280,10 @@ def mirror_current(channel, voltage, temp):
 
 
 def built_run(probe_sign=-1):
-    run = {"cap_a": 6.4e-12, "cap_b": 6.5e-12, "i_a_cal": 10e-6, "i_b_cal": 10.1e-6, "v_a_cal": 0.6,
-           "v_b_cal": 0.603}
+    run = {"cap_a": 6.4e-12, "cap_b": 6.5e-12}
+    for temp in frontend.PAIR_TEMPS_C:
+        run.update({f"i_a_cal_t{temp}": 10e-6, f"i_b_cal_t{temp}": 10.1e-6, f"v_a_cal_t{temp}": 0.6,
+                    f"v_b_cal_t{temp}": 0.603 + 1e-5 * (temp - 27)})
     rows = []
     for temp in frontend.TEMPS_C:
         for channel in frontend.CHANNELS:
@@ -229,16 +322,28 @@ def test_whole_ramps_integrate_the_charging_current_with_its_sign():
         frontend.whole_ramps("\n".join(sweep.splitlines()[:-3]), run)
 
 
+EQUATIONS = {"a": {"cap": 6.55e-12, "couple": 24e-15, "delay": 15e-9, "delay_slope": 2e-15},
+             "b": {"cap": 6.6e-12, "couple": 20e-15, "delay": 17e-9, "delay_slope": 1e-15}}
+
+
+def model_ramp(out, channel):
+    def charging(name):
+        return out[f"mirror_{name}"] * CURRENTS[name] - out[f"leak_{name}"]
+    own, other = charging(channel), charging("b" if channel == "a" else "a")
+    capacitance = out[f"cap_{channel}"] + out[f"couple_{channel}"] * (1 - other / own)
+    return (capacitance * out[f"vth_{channel}"] / own + out[f"delay_{channel}"]
+            + out[f"delay_slope_{channel}"] / own)
+
+
 def test_front_end_values_from_a_known_run():
     run, sweep = built_run()
     integrals = frontend.whole_ramps(sweep, run)
-    free = {"a": 7.2e-6, "b": 8.4e-6}
-    values = frontend.frontend_values(run, integrals, free)
+    values = frontend.frontend_values(run, integrals, EQUATIONS)
     for channel in frontend.CHANNELS:
-        capacitance = free[channel] / integrals[(channel, 27)]
         for temp in frontend.TEMPS_C:
             out = values[temp]
-            assert out[f"cap_{channel}"] == pytest.approx(capacitance)
+            for name, value in EQUATIONS[channel].items():
+                assert out[f"{name}_{channel}"] == value
             assert out[f"gain_{channel}"] == pytest.approx(GAINS[channel])
             assert out[f"r_{channel}"] == pytest.approx({"a": 60e3, "b": 75e3}[channel] * GAINS[channel])
             assert out[f"vth_{channel}"] == THRESHOLD
@@ -248,20 +353,23 @@ def test_front_end_values_from_a_known_run():
             assert out[f"mirror_{channel}"] == pytest.approx(averaged)
             at_zero = RATIOS[channel] * (1 + 1e-4 * (temp - 27))
             assert 0.985 * at_zero < out[f"mirror_{channel}"] < at_zero
-    # the model's ramp at 27 C replays the free ramp, and elsewhere it follows the integral
-    out = values[27]
-    model_ramp = out["cap_b"] * out["vth_b"] / (out["mirror_b"] * CURRENTS["b"] - out["leak_b"])
-    assert model_ramp == pytest.approx(free["b"], rel=1e-9)
-    out = values[105]
-    model_ramp = out["cap_a"] * out["vth_a"] / (out["mirror_a"] * CURRENTS["a"] - out["leak_a"])
-    assert model_ramp == pytest.approx(free["a"] / (1 + 78e-4), rel=2e-4)
+    # the model's ramp at each temperature is the ramp equation on that temperature's integral
+    for temp in (27, 105):
+        for channel, other in (("a", "b"), ("b", "a")):
+            integral = integrals[(channel, temp)]
+            expected = frontend.ramp_time(EQUATIONS[channel], THRESHOLD / integral,
+                                          THRESHOLD / integrals[(other, temp)], integral)
+            assert model_ramp(values[temp], channel) == pytest.approx(expected, rel=1e-9)
     assert values[27]["gain_cal_b"] == pytest.approx(0.603 / 0.6)
     assert values[27]["r_pair_b"] == pytest.approx(0.603 / 10.1e-6)
-    assert "gain_cal_a" not in values[105]
+    assert values[105]["gain_cal_b"] == pytest.approx(0.60378 / 0.6)
+    assert values[-40]["r_pair_b"] == pytest.approx(0.60233 / 10.1e-6)
+    assert "gain_cal_a" not in values[70]
 
 
 def test_front_end_values_without_the_whole_ramp_take_the_drawn_capacitance():
     run, _ = built_run()
     values = frontend.frontend_values(run)
-    assert values[60]["cap_b"] == 6.5e-12
-    assert values[60]["mirror_a"] == pytest.approx(mirror_current("a", THRESHOLD, 60) / CURRENTS["a"])
+    assert values[70]["cap_b"] == 6.5e-12
+    assert values[70]["couple_b"] == 0 and values[70]["delay_a"] == 0 and values[70]["delay_slope_a"] == 0
+    assert values[70]["mirror_a"] == pytest.approx(mirror_current("a", THRESHOLD, 70) / CURRENTS["a"])

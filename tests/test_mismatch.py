@@ -14,8 +14,8 @@ def nominal_run():
     run = {"vdd": 1.2, "cap_a": 6.4e-12, "cap_b": 6.4e-12,
            "ladder_ref_a": 0.6, "ladder_ref_b": 0.6, "ladder_code0": 0.28}
     for channel, coefficient in (("a", 0.0031), ("b", -0.0023)):
-        run[f"i_{channel}_cal"] = 10e-6
-        run[f"v_{channel}_cal"] = 0.6
+        run[f"i_{channel}_cal_t27"] = 10e-6
+        run[f"v_{channel}_cal_t27"] = 0.6
         for temp in mismatch.TEMPS_C:
             ramp_s = 8e-6 * (1 + coefficient * (temp - 27))
             tag = f"{channel}_t{temp}"
@@ -70,7 +70,7 @@ def test_terms_add_up_to_the_residual():
     sample = amplifier_offset_sample(nominal, {-40: 1.001, 105: 0.999})
     sample["cap_b"] *= 1.0007
     sample["mirror_a_t105"] *= 0.998
-    sample["v_a_cal"] *= 0.9995  # pair half a reads 0.05% low
+    sample["v_a_cal_t27"] *= 0.9995  # pair half a reads 0.05% low
     values = mismatch.evaluate(sample, nominal)
     for tag in ("m40", "27", "105"):
         parts = [values[f"{name}_drift_{tag}_c"] for name in mismatch.TERMS]

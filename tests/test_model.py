@@ -1,5 +1,4 @@
 import math
-import stat
 from pathlib import Path
 
 import pytest
@@ -122,35 +121,18 @@ def test_parameters_take_calibration_values_from_27_and_taps_by_code():
         model.parameters(frontend, taps, osc, 60)
 
 
-FAKE_MODEL = """#!/usr/bin/env python3
-import math, sys
-arguments = dict(argument.lstrip("+").split("=", 1) if "=" in argument else (argument.lstrip("+"), "1")
-                 for argument in sys.argv[1:])
-values = dict((line.split()[0], float(line.split()[1])) for line in open(arguments["params"]))
-trim = int(arguments.get("trim", 31 if values["cap_a"] > values["cap_b"] else 33))
-ramp_a = 1e9 * values["cap_a"] * 0.5 / 1e-6
-ramp_b = 1e9 * values["cap_b"] * 0.5 / 1e-6 * (1 + 0.001 * (trim - 32))
-if "cal_skip" not in arguments:
-    for step in range(9):
-        # the eighth conversion is the offset after the search, on the pair
-        print(f"conversion fine = {trim} cal = {int(step < 8)} sign = 0 pulse_ns = {3.2 * (step == 7):.3f}")
-print(f"trim = {trim}")
-for name in ("offset_before", "offset_after"):
-    print(f"{name} = 0")
-print(f"code = {round((ramp_a - ramp_b) / 16)}")
-print(f"pulse_ns = {ramp_a - ramp_b}")
-print(f"ramp_a_ns = {ramp_a}")
-print(f"ramp_b_ns = {ramp_b}")
-print("half_period_ns = 16")
-"""
-
-
-@pytest.fixture
-def fake_model(tmp_path):
-    path = tmp_path / "fake_model"
-    path.write_text(FAKE_MODEL)
-    path.chmod(path.stat().st_mode | stat.S_IXUSR)
-    return path
+def test_parameters_take_the_pair_of_the_calibration_temperature():
+    frontend = {temp: {"cap_a": 6.4e-12, "gain_cal_a": 1.0 + temp * 1e-5, "r_pair_a": 60e3 + temp,
+                       "gain_cal_b": 1.0 - temp * 1e-5, "r_pair_b": 60e3 - temp} for temp in (-40, 27, 105)}
+    frontend[70] = {"cap_a": 6.4e-12}
+    taps = {temp: {"vh": 0.9, "vl": 0.3, "vlb": {0: 0.28}} for temp in frontend}
+    osc = {temp: {"half_period": 16e-9} for temp in frontend}
+    cold = model.parameters(frontend, taps, osc, 70, calibration_temp=-40)
+    assert cold["gain_cal_a"] == pytest.approx(0.9996) and cold["r_pair_b"] == 60040
+    hot = model.parameters(frontend, taps, osc, 27, calibration_temp=105)
+    assert hot["gain_cal_b"] == pytest.approx(0.99895) and hot["r_pair_a"] == 60105
+    with pytest.raises(KeyError):
+        model.parameters(frontend, taps, osc, 27, calibration_temp=70)
 
 
 def test_calibrate_then_convert_uses_the_found_trim(tmp_path, fake_model):
@@ -181,6 +163,21 @@ def test_model_ramps_feed_each_temperature_from_one_trim(tmp_path, fake_model):
     assert set(ramps) == set(mismatch.TEMPS_C)
     assert ramps[105][0] == pytest.approx(3200 * (1 + 0.003 * 78))
     assert ramps[-40][1] == pytest.approx(3205 * 1.001)
+
+
+def test_model_ramps_calibrate_on_the_pair_of_their_own_temperature(tmp_path, fake_model):
+    values = {temp: {"cap_a": 6.4e-12, "cap_b": 6.41e-12} for temp in mismatch.TEMPS_C}
+    for temp in (-40, 27, 105):
+        values[temp].update({"gain_cal_a": 1.0, "r_pair_a": 60e3, "gain_cal_b": 1.0, "r_pair_b": 60e3})
+    values[-40]["r_pair_b"] = 60e3 * (1 - 0.001)
+    taps = {temp: {"vh": 0.9, "vl": 0.3, "vlb": {32: 0.3}} for temp in mismatch.TEMPS_C}
+    osc = {temp: {"half_period": 16e-9} for temp in mismatch.TEMPS_C}
+    _, ramps, remainder = mismatch.model_ramps(fake_model, tmp_path / "cold", values, taps, osc, -40)
+    # the fake model's last pair conversion is 3.2 ns, taken on B's ramp at -40 C, less the
+    # pair's 0.1% skew there
+    assert remainder == pytest.approx(3.2 / ramps[-40][1] - math.log(1 / 0.999), rel=1e-6)
+    _, _, plain = mismatch.model_ramps(fake_model, tmp_path / "plain", values, taps, osc)
+    assert plain == pytest.approx(3.2 / ramps[27][1], rel=1e-6)
 
 
 def test_ladder_table_is_linear_between_its_anchors():
