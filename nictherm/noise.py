@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import accuracy, frontend, measure
+from . import decks, frontend, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "noise.sp"
@@ -197,7 +197,7 @@ def resistor_ratios(values, checks):
 def mirror_devices(netlist_text):
     """The core's ramp mirror of each channel, by its nodes, in the schematic or the extraction."""
     found = {channel: [] for channel in CHANNELS}
-    for line in accuracy.core_subckt(netlist_text).splitlines():
+    for line in decks.core_subckt(netlist_text).splitlines():
         fields = line.split()
         if len(fields) >= 6 and fields[0][0] in "xX" and fields[5].lower() == "sg13_lv_pmos":
             for channel in CHANNELS:
@@ -311,7 +311,7 @@ def worst(values):
 def evaluate(core_folder, core, osc_folder, osc, checks):
     out, noise = {}, {}
     for temp in TEMPS_C:
-        tag = accuracy.label(temp)
+        tag = measure.label(temp)
         channels, ramps = {}, {}
         for channel in CHANNELS:
             channels[channel], ramps[channel] = channel_terms(core_folder, core[temp], temp, channel)
@@ -344,7 +344,7 @@ def evaluate(core_folder, core, osc_folder, osc, checks):
     for kind in RESISTORS:
         out[f"resistor_noise_r{kind}"] = max((ratios[(kind, temp)] for temp in TEMPS_C), key=lambda r: abs(r - 1))
     for channel in CHANNELS:
-        if min(out[f"noise_resistor_{channel}_{accuracy.label(temp)}_ns"] for temp in TEMPS_C) <= 0:
+        if min(out[f"noise_resistor_{channel}_{measure.label(temp)}_ns"] for temp in TEMPS_C) <= 0:
             raise measure.MeasurementError(f"res_{channel} puts no noise on its ramp")
     out["flicker_low_hz"] = FLICKER_LOW_HZ
     return out
