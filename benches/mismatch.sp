@@ -9,6 +9,7 @@ vsup vdd 0 {vdd}
 .csparam sweep_step=0.002
 .csparam leak_steps=1
 .csparam ramp_stop=0
+.csparam settle=0
 
 * control drivers
 vcal cal_s 0 0
@@ -69,6 +70,16 @@ save run vh vl vlb res_a_hi res_a_lo res_b_hi res_b_lo vmeter_a#branch vmeter_b#
 + xcore.pair_a_hi xcore.pair_a_lo xcore.pair_b_hi xcore.pair_b_lo
 let supply = @vsup[dc]
 echo "raw_vdd = $&supply"
+
+* settling run: an operating point at 27 C whose node voltages the main run takes as nodesets,
+* since every sweep, temperature and set-up below starts an operating point of its own, which
+* from nothing took gmin stepping and most of the run's time
+if settle > 0
+  option temp=27
+  op
+  wrnodev nodes.ic
+  quit
+end
 
 * every vector that a later analysis reads is made here, in the constant plot, since a let after
 * an analysis lands in that analysis's plot and is gone from the next one

@@ -800,6 +800,19 @@ Calibration pair at both ends of the range
    rshunt = 1e12 (1 pA at 1 V, under 0.5% of the ramp leakage) the three operating points
    converge at once, and the run takes 25 CPU s.
 
+Cost of the front-end deck at five temperatures
+   With the five check temperatures, true leakage sweeps and the pair at three temperatures, a
+   mismatch sample took 43 CPU s (two samples of ``signoff sim`` at tt), against about 16 s
+   before, when three of the four leakage sweeps stopped at once. Timed part by part on one sample
+   deck, every sweep, leakage sweep and pair operating point started from nothing and needed
+   about 800 Newton iterations of gmin stepping, about 1.1 CPU s each, against about 12 for a
+   point of a sweep. The deck now first runs a settling operating point at 27 °C and writes its
+   node voltages, which the main run takes as nodesets, as the noise bench does. A sample then
+   took 18 CPU s, with every residual the same to four digits, and the leakage sweep steps once
+   over the mismatch sweep's span (four times over the model's whole ramp). The model's sweep over
+   the whole ramp takes 4 mV steps, which move the threshold by 0.02 mV against 2 mV steps, the
+   same in both channels.
+
 Layout
 ------
 

@@ -10,7 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import frontend, measure, model, system
+from . import measure, model, system
 from .decks import STDCELLS, extracted_core, inline, spiceinit
 from .measure import label
 
@@ -194,7 +194,7 @@ def main():
             calibrating = pool.submit(simulate, Run("cal27", CALIBRATION_TEMP_C, corner_vdd, 0, 32, "320u"),
                                       workdir, header, netlist, pdk_root)
             decks = model.block_decks(header, netlist, netlist_text, pdk_root)
-            blocks = {name: pool.submit(frontend.simulate, name, workdir, text, pdk_root)
+            blocks = {name: pool.submit(model.block_run, name, workdir, text, pdk_root)
                       for name, text in decks.items()}
             calibration = calibrating.result()
             runs = plan(corner_vdd, calibration.figures["trim"])

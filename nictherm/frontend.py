@@ -276,6 +276,33 @@ def simulate(name, workdir, text, pdk_root):
     return folder, usage.ru_utime + usage.ru_stime
 
 
+def with_nodesets(text, nodes_text):
+    """The deck with the settling run's node voltages as nodesets ahead of its control section."""
+    nodesets = []
+    for line in nodes_text.splitlines():
+        match = re.match(r"^\.ic\s+(v\(\S+\))\s*=\s*(\S+)\s*$", line.strip())
+        if match:
+            nodesets.append(f".nodeset {match.group(1)}={measure.number(match.group(2), line):.6g}")
+    if len(nodesets) < 10:
+        raise measure.MeasurementError("the settling run wrote no operating point")
+    if "\n.control\n" not in text:
+        raise measure.MeasurementError("the deck has no control section")
+    return text.replace("\n.control\n", "\n" + "\n".join(nodesets) + "\n.control\n", 1)
+
+
+def settle_then_run(name, workdir, text, pdk_root):
+    """A settling run of a deck with a settle switch, then the main run from its operating
+    point as nodesets; the main run's folder and the CPU of both."""
+    (workdir / f"{name}_settle" / "nodes.ic").unlink(missing_ok=True)
+    folder, settle_s = simulate(f"{name}_settle", workdir, with_csparams(text, {"settle": 1}), pdk_root)
+    try:
+        nodes = (folder / "nodes.ic").read_text()
+    except OSError as error:
+        raise measure.MeasurementError(f"the settling run of {name} wrote no nodes: {error}") from error
+    folder, run_s = simulate(name, workdir, with_nodesets(text, nodes), pdk_root)
+    return folder, settle_s + run_s
+
+
 def pair_values(text):
     """Current and forced voltage of each channel on its calibration pair half, at each of
     PAIR_TEMPS_C, from the deck's `cal TEMP i_a = number` lines."""

@@ -271,7 +271,7 @@ def main():
             title = f"nictherm mismatch {kind}, seed {seed}"
             text = frontend.with_capacitors(
                 frontend.deck_text(frontend.DECK, title, kind_header, kind_netlist, pdk_root), capacitors)
-            folder, seconds = frontend.simulate(kind, workdir, text, pdk_root)
+            folder, seconds = frontend.settle_then_run(kind, workdir, text, pdk_root)
             runs[kind] = frontend.bench_values(folder)
             cpu_s += seconds
             folder, seconds = frontend.simulate(

@@ -182,6 +182,14 @@ def block_decks(header, netlist, netlist_text, pdk_root):
     }
 
 
+def block_run(name, workdir, text, pdk_root):
+    """One block deck's run; the front end settles first, since its many analyses each start an
+    operating point of their own."""
+    if name == "frontend":
+        return frontend.settle_then_run(name, workdir, text, pdk_root)
+    return frontend.simulate(name, workdir, text, pdk_root)
+
+
 def block_values(done):
     """Front end, ladder and oscillator values at the check temperatures, the ramp equation's
     free-ramp check, and the benches' CPU, from each deck's run folder and CPU seconds."""
@@ -200,8 +208,7 @@ def block_values(done):
 
 def block_benches(workdir, header, netlist, netlist_text, pdk_root, pool):
     decks = block_decks(header, netlist, netlist_text, pdk_root)
-    done = dict(zip(decks, pool.map(lambda item: frontend.simulate(item[0], workdir, item[1], pdk_root),
-                                    decks.items())))
+    done = dict(zip(decks, pool.map(lambda item: block_run(item[0], workdir, item[1], pdk_root), decks.items())))
     return block_values(done)
 
 

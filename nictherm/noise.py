@@ -218,36 +218,14 @@ def with_mirrors(text, mirrors):
     return text
 
 
-def with_nodesets(text, nodes_text):
-    """The deck with the settling run's node voltages as nodesets ahead of its control section."""
-    nodesets = []
-    for line in nodes_text.splitlines():
-        match = re.match(r"^\.ic\s+(v\(\S+\))\s*=\s*(\S+)\s*$", line.strip())
-        if match:
-            nodesets.append(f".nodeset {match.group(1)}={measure.number(match.group(2), line):.6g}")
-    if len(nodesets) < 10:
-        raise measure.MeasurementError("the settling run wrote no operating point")
-    if "\n.control\n" not in text:
-        raise measure.MeasurementError("the deck has no control section")
-    return text.replace("\n.control\n", "\n" + "\n".join(nodesets) + "\n.control\n", 1)
-
-
 def settle_then_run(name, workdir, text, pdk_root):
-    """A settling run, then the main run from its operating point; folder and CPU of both."""
-    (workdir / f"{name}_settle" / "nodes.ic").unlink(missing_ok=True)
-    folder, settle_s = frontend.simulate(f"{name}_settle", workdir,
-                                         frontend.with_csparams(text, {"settle": 1}), pdk_root)
-    try:
-        nodes = (folder / "nodes.ic").read_text()
-    except OSError as error:
-        raise measure.MeasurementError(f"the settling run of {name} wrote no nodes: {error}") from error
+    """frontend.settle_then_run, with the noise tables of an earlier run cleared first."""
     main = workdir / name
     if main.is_dir():
         for old in main.iterdir():
             if old.is_file() and old.name.startswith(("current_", "inverter_", "check_")):
                 old.unlink()
-    folder, run_s = frontend.simulate(name, workdir, with_nodesets(text, nodes), pdk_root)
-    return folder, settle_s + run_s
+    return frontend.settle_then_run(name, workdir, text, pdk_root)
 
 
 # time noise

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from nictherm import noise
+from nictherm import frontend, noise
 from nictherm.measure import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -238,8 +238,8 @@ def test_mirrors_of_the_schematic_and_the_extraction():
 
 def test_nodesets_from_the_settling_run():
     deck = "title\nvsup vdd 0 1.2\n.control\nop\n.endc\n.end\n"
-    text = noise.with_nodesets(deck, (CASES / "noise_nodes.ic").read_text())
+    text = frontend.with_nodesets(deck, (CASES / "noise_nodes.ic").read_text())
     assert ".nodeset v(vdd)=1.2\n" in text
     assert text.index(".nodeset") < text.index(".control")
     with pytest.raises(MeasurementError):
-        noise.with_nodesets(deck, "* no operating point\n")
+        frontend.with_nodesets(deck, "* no operating point\n")
