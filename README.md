@@ -158,37 +158,58 @@ the generator's amplifiers inside it). The core is also drawn: 357.8 µm by 195.
 
 The system bench (benches/system.sp) runs the whole circuit from a cold supply ramp: power-up,
 calibration at the corner's own supply and temperature, and one conversion. The accuracy bench
-(nictherm/accuracy.py) runs the same deck at 27 °C and the corner's supply to calibrate, then
-converts -40, 0, 70 and 105 °C, and -40 and 105 °C at 1.08 and 1.32 V, each in a cal_skip run from
-the code found at 27 °C, with as many ngspice processes at once as signoff gives it cores. It
-fits a line through -40 and 105 °C and prints the worst error, the worst step per LSB between
-adjacent check temperatures, the code shift over the supply range and the CPU time of its runs.
-Conversions run at reltol 1e-3 with rshunt = 1e12, and one that stops on a timestep too small is
-run again at the configuration's 1e-4 (conversions_retried). The extracted bench is the same
-program at tt without the supply runs. The mismatch bench (nictherm/mismatch.py) takes each of
-20 fixed seeds through DC block benches of the generators, sensing resistors, ramps and inverters
-at -40, 27, 60 and 105 °C, beside a nominal run at the mean of the kit's draws, and prints each
-term's offset before trim and drift after it. The search48 bench
-calibrates once on a bench-only copy of the top level whose channel offset balances just below
-fine code 48, the hardest case for the search's wait after each change. The osc bench times the
-oscillator alone at three supplies and counts osc_clk edges in enables of 0.4 and 0.6 T_osc.
+(nictherm/accuracy.py) is the corner's one set of whole-circuit conversions. It refuses a netlist
+whose core is not the extracted one, runs the system deck at 27 °C and the corner's supply to
+calibrate, then converts -40, 0, 70 and 105 °C, and -40 and 105 °C at 1.08 and 1.32 V, each in a
+cal_skip run from the code found at 27 °C. It fits a line through -40 and 105 °C and prints the
+worst error, the worst step per LSB between adjacent check temperatures, the code shift over the
+supply range and the CPU time of its runs. Conversions run at reltol 1e-3 with rshunt = 1e12, and
+one that stops on a timestep too small is run again at the configuration's 1e-4
+(conversions_retried). Signoff gives a command bench one core, so its runs follow one another.
 
-The model bench (nictherm/model.py) runs three block benches at the corner through signoff's
-header and netlist: the front end in DC at -40, 27, 60 and 105 °C (generator currents and forced
-voltages, the mirror current over the whole ramp, thresholds, leakage, the calibration pair) with
-one free ramp at 27 °C, the ladder's taps, and the oscillator's half period and first flip. The
-free ramp sets each channel's ramp capacitance once, and the same capacitance serves every
-temperature. These values feed the real-number model (model/), which calibrates at 27 °C with the
-controller RTL under Verilator. The model and the transistors then convert -40, 60 and 105 °C from
-the model's code through cal_skip, and the bench prints the worse code difference at -40 and
-105 °C and the difference at 60 °C, where the count's bow is largest. The mismatch bench feeds the
-same model with each sample's DC benches and the nominal circuit's, each with its own sensing
-resistors. Its residual is the sample's log ramp ratio A over B against the nominal's after each
-one's own trim, less the rounding of the nominal's trim, weighed at each temperature by channel
-B's nominal ramp time over the pulse's slope, as the term figures are. The logic bench runs
-the controller's self-checking bench (benches/logic_tb.sv) on the model under Verilator and the
-Icarus reset test, and the flow bench (nictherm/flow.py) takes the controller through the stock
-OpenROAD flow and times the routed design at the slow and fast library corners with a 5% derate.
+Beside the calibration, the accuracy bench runs the model's block benches at the corner: the
+front end (benches/mismatch.sp with the whole ramp swept) in DC at the five check temperatures,
+the ladder's taps and the oscillator's half period and first flip. The front end's free ramps at
+27 °C give each channel's ramp equation, t = C V_th / i + t_d with C = C_0 + C_c (1 - i_o / i)
+and t_d = d_0 + d_1 / i, where i is the channel's charging current and i_o the other channel's.
+C_0 comes from the ramp node's own crossings at a tenth of the threshold and at the threshold,
+C_c is the coupling between the two ramp nodes and t_d the time from run's edge to the
+inverter's output that the charge does not hold, both from free ramps with the channel currents
+scaled on the bench (A up and B down, then the reverse). The equation serves every temperature,
+and the deck's free ramps at the other check temperatures are printed beside its prediction as
+a diagnostic (free_ramp, ramp_error and pulse_error figures). The real-number model (model/)
+then calibrates at 27 °C with the controller RTL under Verilator (model_trim against the
+transistors' trim) and converts every check temperature from the transistors' trim, and the
+bench prints the model's codes beside the transistors' and the worst difference at -40 and
+105 °C (model_code_error_lsb) and at 0 and 70 °C (model_code_error_mid_lsb).
+
+The mismatch bench (nictherm/mismatch.py) takes each of 20 fixed seeds through DC block benches
+of the generators, sensing resistors, ramps and inverters at the five check temperatures, beside
+a nominal run at the mean of the kit's draws, and prints each term's offset before trim and drift
+after it. It feeds the same model with each sample's values and the nominal circuit's, each with
+its own sensing resistors. Its residual is the sample's log ramp ratio A over B against the
+nominal's after each one's own trim, less the rounding of the nominal's trim, weighed at each
+temperature by channel B's nominal ramp time over the pulse's slope, as the term figures are.
+The residual row takes the 27 °C calibration that every figure assumes, and the bench also
+prints the residual for a power-up calibration at -40 °C and at 105 °C (residual_cal_m40_c,
+residual_cal_105_c), from the calibration pair's operating points there.
+
+The noise bench (nictherm/noise.py) estimates the code's noise from .noise, since ngspice has no
+periodic noise analysis. Each ramp node is held at half its threshold and its current noise
+(mirror, pass device, amplifiers, ladder, switches and sensing resistor) is integrated over the
+ramp as a charge, each threshold inverter's input noise at its switching point is turned into
+time by the ramp's slope, the reset switch adds kT/C, and the oscillator's jitter is taken over
+the count's flips. It prints the code noise in LSB rms at -40, 27 and 105 °C and checks that the
+kit's poly resistors make their thermal noise.
+
+The search48 bench calibrates once on a bench-only copy of the top level whose channel offset
+balances just below fine code 48, the hardest case for the search's wait after each change. The
+osc bench times the oscillator alone at three supplies and counts osc_clk edges in enables of
+0.4 and 0.6 T_osc. The logic bench runs the controller's self-checking bench
+(benches/logic_tb.sv) on the model under Verilator and the Icarus reset test, and the flow bench
+(nictherm/flow.py) takes the controller through the stock OpenROAD flow and times the routed
+design at the slow and fast library corners with a 5% derate. The model alone, without
+transistor conversions, runs from benches/crossings.toml for `make records`.
 
 The oscillator runs while pulse is high. Its latch flips at every ramp crossing and osc_clk
 follows the latch, so the controller counts both edges, each in its own Gray counter gated by
@@ -198,10 +219,10 @@ runs in ngspice's d_cosim. Its bench clock (10 MHz) is an XSPICE digital source,
 reaches only the controller. Every control edge into the analog blocks leaves the co-simulation
 through a bridge and passes a kit buffer inside nictherm. The power figure is the analog supply
 current over the whole run and holds no power of the controller's logic. The oscillator's
-resistor trim is at code 8 in every bench. A conversion whose done does not come within 400
-bench-clock cycles ends at that time-out and raises the controller's fault output, and its count
-is discarded. The logic bench makes a ramp that never crosses in every phase of the sequence, and
-the system bench prints the fault bit, which the conversion_fault row holds at 0.
+resistor trim is at code 8 in every bench. A conversion whose done does not come within the
+controller's time-out ends there and raises the fault output, and its count is discarded. The
+logic bench makes a ramp that never crosses in every phase of the sequence, and the system bench
+prints the fault bit, which the conversion_fault row holds at 0.
 
 ## Running it
 
