@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIG := signoff/nictherm.toml
 
-.PHONY: all rtl model logic-build logic-bench tables check-tables test unit logic demo signoff layout clean crossings area otrim flow records
+.PHONY: all rtl model logic-build logic-bench tables check-tables test unit logic demo signoff layout clean crossings area otrim flow records timeout-case
 
 all: rtl model logic-build
 
@@ -81,6 +81,12 @@ demo: rtl layout
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# the tests' time-out case, outside CI: a cal_skip conversion at tt on a bench-only copy of the
+# system deck whose ramp A never crosses, a few CPU minutes
+timeout-case: rtl layout
+	signoff sim -j 1 benches/timeout.toml timeout --corner tt --out build/timeout_case
+	cp build/timeout_case/spec/timeout/tt/system_timeout_tt.log tests/cases/system_timeout_tt.log
 
 # crossing corners, outside CI
 # the results replace everything after the results marker in doc/crossings.rst

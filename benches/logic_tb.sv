@@ -132,6 +132,15 @@ class model_equations;
             model_params::set("r_pair_b", value("gain_cal_b") * (value("vh") - tap(position)) / current_b);
     endfunction
 
+    // a channel's capacitor that makes its ramp take ramp in conversion
+    static function void ramp_in(input string channel, input real ramp, input int fine_code);
+        real ramp_current;
+        ramp_current = value({"mirror_", channel})
+                     * channel_current(channel, 1'b0, (channel == "a") ? value("vl") : tap(fine_code))
+                     - value({"leak_", channel});
+        model_params::set({"cap_", channel}, 1.0e-9 * ramp * ramp_current / value({"vth_", channel}));
+    endfunction
+
     // ramp B's capacitor that makes B lead A by lead in conversion
     static function void lead_by(input real lead, input int fine_code);
         real ramp_current;
@@ -151,6 +160,11 @@ module logic_tb;
     localparam int  HoldCycles    = 2;
     localparam int  SequenceLimit = 8000;
     localparam int  BenchLimit    = 400000;
+
+    // run to done of the slowest conversion on transistors (slow corner at 1.32 V and -40 C, cal_skip
+    // from trim 32), and how long channel A crosses before B in it, its code of -204 flips
+    localparam real SlowestConversion = 11740.0;
+    localparam real SlowestLag        = 3350.0;
 
     // done reaches the sequencer through two flops, one more cycle leaves convert, then the hold
     localparam int  DoneToLatch   = 2 + 1 + HoldCycles;
@@ -181,11 +195,13 @@ module logic_tb;
     logic [7:0]  offset_before, offset_after;
     real         pulse_ns;
 
-    ctrl controller (.*);
+    ctrl #(.TimeoutCycles(TimeoutCycles)) controller (.*);
 
     nictherm_model front_end (.*);
 
-    always #(ClockPeriod / 2) clk = !clk;
+    real clock_period = ClockPeriod;
+
+    always #(clock_period / 2) clk = !clk;
 
     check_tally tally = new;
 
@@ -501,6 +517,50 @@ module logic_tb;
         wait_state(state, phase, converted, what);
         model_params::set("leak_b", 1.0e-6);
         apply_values();
+    endtask
+
+    // the slowest conversion from a stored trim at a clock at the edge of its range. done reaches
+    // the sequencer in time when it comes before clock edge TimeoutCycles - 2 of the conversion, so
+    // the range ends at (TimeoutCycles - 2) / SlowestConversion, and the clock is set half a cycle
+    // inside or outside it.
+    task automatic slowest_conversion(input bit outside);
+        real         edges;
+        string       where;
+        logic [11:0] held_code;
+        edges = TimeoutCycles - 2 + (outside ? 0.5 : -0.5);
+        where = outside ? "just outside" : "at the top of";
+        base_values();
+        model_equations::ramp_in("a", SlowestConversion - SlowestLag, 32);
+        model_equations::ramp_in("b", SlowestConversion, 32);
+        apply_values();
+        @(negedge clk);
+        clock_period = SlowestConversion / edges;
+        tally.case_name = $sformatf("slowest conversion, clock %.3f MHz %s the range", 1.0e3 / clock_period, where);
+        held_code = code;
+        clear_records();
+        pulse_start(1'b1, 6'd32);
+        wait_ready();
+        if (!outside)
+            check_stored(32);
+        else if (conversions.size() == 1 && ready_rises.size() == 1) begin
+            tally.check(conversions[0].done_seen, "done while run is high");
+            tally.check_count(conversions[0].fall - conversions[0].rise, TimeoutCycles + HoldCycles,
+                              "run cycles of the conversion");
+            tally.check(fault_rises.size() == 1 && fault_rises[0] == conversions[0].fall - HoldCycles,
+                        "fault rises once, as the timeout ends the conversion");
+            tally.check($signed(held_code) != model_equations::expected_count(32, 1'b0, 2047),
+                        "code held from before differs from the conversion's count");
+            tally.check_count($signed(code), $signed(held_code), "code held");
+            tally.check(!run && !en_gen && ready && fault, "idle outputs and fault after ready");
+        end else
+            tally.check(1'b0, $sformatf("%0d conversions and %0d ready rises, not one each", conversions.size(),
+                                        ready_rises.size()));
+        if (conversions.size() == 1)
+            tally.check_count(conversions[0].done_at - conversions[0].rise, TimeoutCycles - (outside ? 2 : 3),
+                              "clock edges from run to done");
+        summary();
+        @(negedge clk);
+        clock_period = ClockPeriod;
     endtask
 
     task automatic convert_stored(input int trim);
@@ -837,6 +897,13 @@ module logic_tb;
         tally.check(fault_falls.size() == 1 && fault_falls[0] == start_cycle, "fault falls at the start");
         check_calibration(20.3);
         summary();
+
+        // edge of the clock range
+        base_values();
+        tally.case_name = "conversion before the clock range";
+        convert_stored(44);
+        slowest_conversion(1'b1);
+        slowest_conversion(1'b0);
 
         // reset clears the fault
         tally.case_name = "reset after a timeout";

@@ -67,22 +67,31 @@ echo "raw_vdd = $&supply"
 echo "raw_t_end_us = $&t_end"
 meas tran t_ready when v(ready)=$&half rise=1
 meas tran t_run when v(run)=$&half rise=last
-meas tran t_done when v(xh.done)=$&half rise=last
 meas tran i_avg avg vdd#branch from=0 to=t_ready
 let va = v(xh.xdut.res_a_hi) - v(xh.xdut.res_a_lo)
 let vb = v(xh.xdut.res_b_hi) - v(xh.xdut.res_b_lo)
 meas tran va_start find va at=t_run
-meas tran va_end find va at=t_done
 meas tran vb_start find vb at=t_run
-meas tran vb_end find vb at=t_done
 echo "raw_t_ready = $&t_ready"
 echo "raw_t_run = $&t_run"
-echo "raw_t_done = $&t_done"
 echo "raw_i_avg = $&i_avg"
 echo "raw_va_start = $&va_start"
-echo "raw_va_end = $&va_end"
 echo "raw_vb_start = $&vb_start"
-echo "raw_vb_end = $&vb_end"
+
+* done of the converting run
+* a conversion that timed out has no done after its run rose, and a failed measure would void
+* the run, so the done figures are measured only when done rose
+meas tran done_peak max v(xh.done) from=$&t_run to=$&t_end
+if done_peak gt half
+  meas tran t_done when v(xh.done)=$&half rise=1 td=$&t_run
+  meas tran va_end find va at=t_done
+  meas tran vb_end find vb at=t_done
+  echo "raw_t_done = $&t_done"
+  echo "raw_va_end = $&va_end"
+  echo "raw_vb_end = $&vb_end"
+end
+
+* result buses and fault
 foreach node code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 oa0 oa1 oa2 oa3 oa4 oa5 oa6 oa7 fine0 fine1 fine2 fine3 fine4 fine5
   let level = v($node)[last]
   echo "raw_$node = $&level"

@@ -52,16 +52,17 @@ def summary(folder):
     vdd = read_figures(text, ["raw_vdd"])["raw_vdd"]
     netlist = core_netlist(run)
     lines = [f"System bench at the typical corner ({CORNER}, {vdd:g} V, {bench_temperature_c(run):g} C), whole "
-             f"circuit on transistors with the {netlist} core:",
-             f"  The trim search found fine code {values['trim']}.",
-             f"  The channel offset was {values['offset_before_lsb']} LSB before the search and "
-             f"{values['offset_after_signed_lsb']} LSB after it."]
+             f"circuit on transistors with the {netlist} core:"]
     if values["fault"]:
-        lines.append(f"  A conversion timed out, so the output code {values['code']} is not a reading.")
-    else:
-        lines.append(f"  The output code is {values['code']}, which is {temperature_c(values['code']):.2f} C by "
-                     "the typical corner's two-point fit.")
-        lines.append("  No conversion timed out, so the fault flag stayed low.")
+        lines.append("  A conversion timed out and raised the fault flag, so the run gives no trim, offset or "
+                     "code.")
+        return lines, values["fault"]
+    lines += [f"  The trim search found fine code {values['trim']}.",
+              f"  The channel offset was {values['offset_before_lsb']} LSB before the search and "
+              f"{values['offset_after_signed_lsb']} LSB after it.",
+              f"  The output code is {values['code']}, which is {temperature_c(values['code']):.2f} C by "
+              "the typical corner's two-point fit.",
+              "  No conversion timed out, so the fault flag stayed low."]
     return lines, values["fault"]
 
 

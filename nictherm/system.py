@@ -7,8 +7,8 @@ from pathlib import Path
 from .measure import MeasurementError, decode_bits, read_figures
 
 BUSES = {"code": 12, "ob": 8, "oa": 8, "fine": 6}
-TIMES = ["raw_vdd", "raw_t_ready", "raw_t_run", "raw_t_done", "raw_i_avg",
-         "raw_va_start", "raw_va_end", "raw_vb_start", "raw_vb_end"]
+SEQUENCE = ["raw_vdd", "raw_t_ready", "raw_t_run", "raw_i_avg", "raw_fault"]
+CONVERSION = ["raw_t_done", "raw_va_start", "raw_va_end", "raw_vb_start", "raw_vb_end"]
 
 
 def bus_names():
@@ -16,10 +16,24 @@ def bus_names():
 
 
 def figures(text):
-    raw = read_figures(text, TIMES + bus_names() + ["raw_fault"])
+    """Figures of the run. A run whose conversion ended at the time-out gives fault = 1 and only
+    the figures of the whole sequence, so that a row on the trim, the offsets, the code or the
+    conversion finds its figure missing."""
+    raw = read_figures(text, SEQUENCE)
     vdd = raw["raw_vdd"]
     if not 0.9 < vdd < 1.5:
         raise MeasurementError(f"supply of {vdd} V is outside the sensor's range")
+    if not raw["raw_t_run"] < raw["raw_t_ready"]:
+        raise MeasurementError("run and ready are out of order")
+    sequence = {
+        "power_uw": -raw["raw_i_avg"] * vdd * 1e6,
+        "ready_us": raw["raw_t_ready"] * 1e6,
+        "fault": decode_bits([raw["raw_fault"]], vdd, signed=False),
+    }
+    if sequence["fault"]:
+        return sequence
+
+    raw.update(read_figures(text, CONVERSION + bus_names()))
 
     def bus(name, signed=True):
         return decode_bits([raw[f"raw_{name}{index}"] for index in range(BUSES[name])], vdd, signed)
@@ -34,11 +48,9 @@ def figures(text):
         "offset_before_lsb": bus("ob"),
         "offset_after_signed_lsb": offset_after,
         "offset_after_lsb": abs(offset_after),
-        "power_uw": -raw["raw_i_avg"] * vdd * 1e6,
         "conversion_us": (raw["raw_t_ready"] - raw["raw_t_run"]) * 1e6,
-        "ready_us": raw["raw_t_ready"] * 1e6,
         "gen_error_pct": 100 * max(errors),
-        "fault": decode_bits([raw["raw_fault"]], vdd, signed=False),
+        **sequence,
     }
 
 

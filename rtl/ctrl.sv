@@ -1,6 +1,10 @@
 `timescale 1ns / 1ps
 
-module ctrl (
+// TimeoutCycles must cover the slowest conversion from run to done at the clock in use, plus the
+// two cycles of the done synchroniser. The default of 400 suits the 10 MHz bench clock.
+module ctrl #(
+    parameter int TimeoutCycles = 400
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
@@ -26,7 +30,10 @@ module ctrl (
     localparam int FineCycles    = 100;
     localparam int HoldCycles    = 2;
     localparam int RestCycles    = 10;
-    localparam int TimeoutCycles = 400;
+
+    // the timer holds the longest wait, the time-out or the power-up
+    localparam int LongestWait = (TimeoutCycles > PowerCycles) ? TimeoutCycles : PowerCycles;
+    localparam int TimerWidth  = $clog2(LongestWait);
 
     localparam logic [5:0] FineMid = 6'd32;
 
@@ -120,7 +127,7 @@ module ctrl (
     // sequencer
     state_t      state;
     phase_t      phase;
-    logic [8:0]  timer;
+    logic [TimerWidth-1:0] timer;
     logic [5:0]  trial;
     logic        early;
 
@@ -150,7 +157,7 @@ module ctrl (
                         ready  <= 1'b0;
                         fault  <= 1'b0;
                         en_gen <= 1'b1;
-                        timer  <= 9'(PowerCycles - 1);
+                        timer  <= TimerWidth'(PowerCycles - 1);
                         state  <= Power;
                         if (cal_skip) begin
                             phase <= Final;
@@ -164,14 +171,14 @@ module ctrl (
                 Power:
                     if (timer == 0) begin
                         cal   <= (phase == OffsetBefore);
-                        timer <= 9'(SettleCycles - 1);
+                        timer <= TimerWidth'(SettleCycles - 1);
                         state <= Settle;
                     end
 
                 Settle:
                     if (timer == 0) begin
                         run   <= 1'b1;
-                        timer <= 9'(TimeoutCycles - 1);
+                        timer <= TimerWidth'(TimeoutCycles - 1);
                         state <= Convert;
                     end
 
@@ -179,7 +186,7 @@ module ctrl (
                 Convert:
                     if (done_sync || timer == 0) begin
                         fault <= !done_sync;
-                        timer <= 9'(HoldCycles - 1);
+                        timer <= TimerWidth'(HoldCycles - 1);
                         state <= Hold;
                     end
 
@@ -196,7 +203,7 @@ module ctrl (
                                 default:      ;
                             endcase
                         run   <= 1'b0;
-                        timer <= 9'(RestCycles - 1);
+                        timer <= TimerWidth'(RestCycles - 1);
                         state <= Rest;
                     end
 
@@ -212,7 +219,7 @@ module ctrl (
                         if (phase != Final)
                             fine <= FineMid;
                     end else if (timer == 0) begin
-                        timer <= 9'(FineCycles - 1);
+                        timer <= TimerWidth'(FineCycles - 1);
                         state <= Settle;
                         case (phase)
                             OffsetBefore: begin
@@ -231,7 +238,7 @@ module ctrl (
 
                             OffsetAfter: begin
                                 cal   <= 1'b0;
-                                timer <= 9'(SettleCycles - 1);
+                                timer <= TimerWidth'(SettleCycles - 1);
                                 phase <= Final;
                             end
 

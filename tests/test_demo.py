@@ -10,6 +10,7 @@ from nictherm.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = Path(__file__).parent / "cases" / "system_fault_tt.log"
+TIMEOUT = Path(__file__).parent / "cases" / "system_timeout_tt.log"
 
 
 def with_code(text, value):
@@ -64,17 +65,28 @@ def test_schematic_core_is_named(tmp_path):
     assert "schematic core" in lines[0]
 
 
-def test_fault_gives_no_temperature(tmp_path):
-    lines, fault = demo.summary(run_folder(tmp_path, replace(CASE.read_text(), "raw_fault", "1.2")))
-    assert fault
-    assert not any(" C by " in line for line in lines)
-    assert "timed out" in lines[-1]
+def test_timed_out_run_gives_no_trim_offset_code_or_temperature(tmp_path):
+    lines, fault = demo.summary(run_folder(tmp_path, TIMEOUT.read_text()))
+    assert fault == 1
+    assert len(lines) == 2
+    assert "tt, 1.2 V, 27 C" in lines[0]
+    assert "timed out and raised the fault flag" in lines[1]
+    assert not any(" C by " in line or "fine code" in line or "LSB" in line for line in lines)
+
+
+def test_timed_out_run_stops_the_demo_after_its_summary(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["demo", str(run_folder(tmp_path, TIMEOUT.read_text()))])
+    with pytest.raises(SystemExit) as stop:
+        demo.main()
+    assert stop.value.code == 1
+    assert "timed out" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("log, deck", [
     ("\n".join(line for line in CASE.read_text().splitlines() if "raw_code3" not in line), ".temp 27\n"),
     (replace(CASE.read_text(), "raw_fault", "high"), ".temp 27\n"),
     (replace(CASE.read_text(), "raw_code5", "0.6"), ".temp 27\n"),
+    ("\n".join(line for line in TIMEOUT.read_text().splitlines() if "raw_fault" not in line), ".temp 27\n"),
     (CASE.read_text(), "* no temperature\n"),
     (CASE.read_text(), ".temp warm\n"),
 ])

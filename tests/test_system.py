@@ -1,3 +1,4 @@
+import sys
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,7 @@ from nictherm.measure import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
 CASE = CASES / "system_fault_tt.log"
+TIMEOUT = CASES / "system_timeout_tt.log"
 
 
 def levels(text, bus, value, width):
@@ -30,9 +32,28 @@ def test_recorded_run_gives_its_figures():
     assert values["power_uw"] == pytest.approx(112.0, abs=0.1)
 
 
-def test_fault_bit_reads_high_and_low():
-    assert system.figures(replace(CASE.read_text(), "raw_fault", "1.2"))["fault"] == 1
-    assert system.figures(replace(CASE.read_text(), "raw_fault", "0.001"))["fault"] == 0
+def test_timed_out_run_gives_the_fault_and_no_figure_that_needs_done():
+    values = system.figures(TIMEOUT.read_text())
+    assert values["fault"] == 1
+    assert set(values) == {"fault", "power_uw", "ready_us"}
+    assert values["ready_us"] == pytest.approx(READY_US, rel=1e-3)
+    assert values["power_uw"] == pytest.approx(POWER_UW, abs=0.1)
+
+
+def test_command_line_prints_the_fault(monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", ["system", str(TIMEOUT)])
+    system.main()
+    out = capsys.readouterr().out
+    assert "fault = 1" in out.splitlines()
+    assert "code =" not in out and "conversion_us =" not in out
+    monkeypatch.setattr(sys, "argv", ["system", str(CASE)])
+    system.main()
+    assert "fault = 0" in capsys.readouterr().out.splitlines()
+
+
+def test_fault_low_without_done_figures_fails():
+    with pytest.raises(MeasurementError, match="raw_t_done"):
+        system.figures(replace(TIMEOUT.read_text(), "raw_fault", "0"))
 
 
 def test_codes_and_offsets_keep_their_sign():
@@ -76,10 +97,31 @@ def test_out_of_order_or_missing_or_garbled_runs_fail():
         system.figures("")
 
 
-def test_missing_or_floating_fault_fails():
+@pytest.mark.parametrize("case", [CASE, TIMEOUT])
+def test_missing_or_floating_fault_fails(case):
+    with pytest.raises(MeasurementError, match="raw_fault"):
+        system.figures("\n".join(line for line in case.read_text().splitlines() if "raw_fault" not in line))
+    with pytest.raises(MeasurementError):
+        system.figures(replace(case.read_text(), "raw_fault", "0.6"))
+
+
+def test_a_log_without_the_fault_line_fails():
     with pytest.raises(MeasurementError, match="raw_fault"):
         system.figures((CASES / "system_tt.log").read_text())
-    with pytest.raises(MeasurementError):
-        system.figures("\n".join(line for line in CASE.read_text().splitlines() if "raw_fault" not in line))
-    with pytest.raises(MeasurementError):
-        system.figures(replace(CASE.read_text(), "raw_fault", "0.6"))
+
+
+def test_timed_out_run_without_its_sequence_figures_fails():
+    text = TIMEOUT.read_text()
+    for name in ("raw_t_run", "raw_t_ready", "raw_i_avg", "raw_vdd"):
+        with pytest.raises(MeasurementError, match=name):
+            system.figures("\n".join(line for line in text.splitlines() if not line.startswith(name + " ")))
+    with pytest.raises(MeasurementError, match="out of order"):
+        system.figures(replace(text, "raw_t_run", "0.0002"))
+
+
+def test_deck_takes_done_after_the_converting_run():
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "system.sp").read_text()
+    run = "meas tran t_run when v(run)=$&half rise=last"
+    assert run in deck
+    assert "meas tran t_done when v(xh.done)=$&half rise=1 td=$&t_run" in deck
+    assert "rise=last" not in deck.split(run, 1)[1]
