@@ -83,7 +83,7 @@ signoff: rtl
 	signoff run $(CONFIG)
 
 # the tests' time-out case, outside CI: a cal_skip conversion at tt on a bench-only copy of the
-# system deck whose ramp A never crosses, a few CPU minutes
+# system deck whose ramp A never crosses, about 40 CPU minutes as the oscillator runs through the time-out
 timeout-case: rtl layout
 	signoff sim -j 1 benches/timeout.toml timeout --corner tt --out build/timeout_case
 	cp build/timeout_case/spec/timeout/tt/system_timeout_tt.log tests/cases/system_timeout_tt.log

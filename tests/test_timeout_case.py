@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from nictherm import accuracy, system, timeout_case
-from nictherm.measure import MeasurementError
+from nictherm.measure import MeasurementError, read_figures
 
 CASE = Path(__file__).parent / "cases" / "system_timeout_tt.log"
 
@@ -73,3 +73,6 @@ def test_committed_case_says_how_it_was_made_and_timed_out():
     assert head[1].startswith("* run: cal_skip conversion from trim 32 at tt (1.2 V, 27 C), extracted core")
     assert "make timeout-case" in head[2]
     assert system.figures(text)["fault"] == 1
+    raw = read_figures(text, ["raw_t_run", "raw_t_ready"])
+    # 400 cycles of time-out, the hold and the rest at 10 MHz
+    assert raw["raw_t_ready"] - raw["raw_t_run"] == pytest.approx(41.2e-6, abs=0.1e-6)
