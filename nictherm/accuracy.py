@@ -104,6 +104,13 @@ def simulate(run, workdir, header, netlist, pdk_root, edit=None):
         run.retried = True
 
 
+def refuse_faults(runs):
+    """A run that ended at the controller's time-out gives no code, so the bench stops on it."""
+    for run in runs:
+        if run.figures.get("fault"):
+            raise measure.MeasurementError(f"run {run.name} ended at the controller's time-out")
+
+
 def plan(corner_vdd, trim):
     runs = [Run(f"t{temp:g}", temp, corner_vdd, 1, trim, "120u")
             for temp in measure.CHECK_TEMPS_C if temp != CALIBRATION_TEMP_C]
@@ -197,8 +204,10 @@ def main():
             blocks = {name: pool.submit(model.block_run, name, workdir, text, pdk_root)
                       for name, text in decks.items()}
             calibration = calibrating.result()
+            refuse_faults([calibration])
             runs = plan(corner_vdd, calibration.figures["trim"])
             list(pool.map(lambda run: simulate(run, workdir, header, netlist, pdk_root), runs))
+            refuse_faults(runs)
             blocks = model.block_values({name: job.result() for name, job in blocks.items()})
         values = evaluate(calibration, runs, corner_vdd)
         codes = {temp: values[f"code_{label(temp)}"] for temp in measure.CHECK_TEMPS_C}

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import accuracy, system
+from . import decks, system
 from .measure import FIT_TEMPS_C, MeasurementError, read_figures, two_point_fit
 
 # codes at -40 and 105 C from the accuracy bench at tt in the last clean-clone CI run
@@ -25,7 +25,7 @@ def core_netlist(run):
     cells = run / "cells.spice"
     if not cells.is_file():
         raise MeasurementError(f"no cells file in {run}")
-    return "extracted" if accuracy.extracted_core(cells.read_text(errors="replace")) else "schematic"
+    return "extracted" if decks.extracted_core(cells.read_text(errors="replace")) else "schematic"
 
 
 def bench_temperature_c(run):

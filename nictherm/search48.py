@@ -40,6 +40,7 @@ def main():
     run = accuracy.Run("search48", temp, corner_vdd, 0, 32, "320u")
     try:
         figures = accuracy.simulate(run, workdir, header, netlist, pdk_root, edit=with_offset).figures
+        accuracy.refuse_faults([run])
     except measure.MeasurementError as error:
         sys.exit(f"search48: {error}")
     print(f"trim = {figures['trim']}")

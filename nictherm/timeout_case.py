@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import accuracy, measure
+from . import accuracy, decks, measure
 
 LEAK_OHM = 100e3
 TRIM = 32
@@ -32,7 +32,7 @@ def with_leak(deck, netlist_text, leak_ohm=LEAK_OHM):
         raise measure.MeasurementError(f"the core instance ends on {words[-1]}, not core")
     lines[end] = " ".join(words[:-1] + ["core_leak"])
 
-    core = accuracy.core_subckt(netlist_text)
+    core = decks.core_subckt(netlist_text)
     if not re.search(r"\sramp_a\s", core):
         raise measure.MeasurementError("the netlist's core has no ramp_a node")
     copy = re.sub(r"^\.subckt\s+core\s", ".subckt core_leak ", core, count=1, flags=re.IGNORECASE)
@@ -69,7 +69,7 @@ def main():
         if not run.figures["fault"]:
             raise measure.MeasurementError("the conversion ended on done, not at the time-out")
         log = (workdir / run.name / "run.log").read_text()
-        lines = header(run, temp, vdd, accuracy.extracted_core(netlist_text))
+        lines = header(run, temp, vdd, decks.extracted_core(netlist_text))
     except (OSError, measure.MeasurementError) as error:
         sys.exit(f"timeout_case: {error}")
     (workdir / CASE).write_text("\n".join(lines) + "\n" + log)

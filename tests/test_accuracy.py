@@ -202,3 +202,14 @@ def test_model_figures_judge_the_model_on_the_transistors_trim(tmp_path, monkeyp
     assert colder["model_code_error_lsb"] == 3
     with pytest.raises(MeasurementError):
         accuracy.model_figures(built_blocks(), tmp_path, 32, {-40.0: -41, 105.0: 49})
+
+
+def test_a_timed_out_run_is_refused_in_either_place():
+    good = finished(accuracy.Run("t0", 0, 1.2, 1, 32, "120u"), 10)
+    timed_out = accuracy.Run("t105", 105, 1.2, 1, 32, "120u")
+    timed_out.figures = {"power_uw": 120.0, "ready_us": 80.0, "fault": 1}
+    accuracy.refuse_faults([good])
+    with pytest.raises(MeasurementError, match="t105"):
+        accuracy.refuse_faults([good, timed_out])
+    with pytest.raises(MeasurementError, match="t105"):
+        accuracy.refuse_faults([timed_out, good])
