@@ -49,7 +49,8 @@ Pins
      - 1.08 to 1.32 V analog supply; the controller's logic runs on the core supply
    * - clk
      - in
-     - controller clock, 10 MHz in every bench; every timing below is in its cycles
+     - controller clock, 10 MHz in every bench and at most 13.5 MHz (see Integration); every
+       timing below is in its cycles
    * - rst_n
      - in
      - asynchronous reset, active low; aborts any step with run, cal and en_gen low
@@ -82,8 +83,9 @@ Pins
      - high at the end of a sequence; low from start to the end of the sequence
    * - fault
      - out
-     - asserted when a conversion ended at the 400-cycle time-out instead of on done, so that its
-       result is invalid; cleared by rst_n and by the next start
+     - asserted when a conversion ended at the controller's time-out (TimeoutCycles, 400 by
+       default) instead of on done, so that its result is invalid; cleared by rst_n and by the
+       next start
 
 Sequence
 --------
@@ -119,7 +121,8 @@ cycles.
 
 A conversion raises run, waits for both ramps to pass threshold, waits two cycles, latches the
 count and sign, and drops run for ten cycles to discharge the ramps. A conversion that sees no
-done within 400 cycles ends there and asserts fault. Its count is discarded, so code and the
+done within TimeoutCycles cycles (a parameter of the controller, 400 by default) ends there and
+asserts fault. Its count is discarded, so code and the
 offsets keep their earlier values, and the sequence ends with ready high and en_gen, cal and run
 low. A calibration that times out stops its search and leaves fine at 32. With cal_skip high, fine is loaded from trim_in and the
 sequence goes from power-up straight to convert (350 cycles and one conversion). A calibrated
@@ -132,21 +135,31 @@ read only after done has passed the two-stage synchroniser.
 Integration
 -----------
 
-- Calibrate once after power-up at any temperature, store fine, and restart later conversions
-  with cal_skip and trim_in set to the stored code. Each conversion restarts the generators, and
-  en_gen is low between conversions. The ladder string (about 1.2 MΩ of rppd) and the
-  oscillator's cascode divider (about 1.0 MΩ of rhigh) have no enable, so with en_gen low the
-  analog supply still carries about 2.2 µA at 1.2 V by their resistances, beside leakage. No
-  bench measures the idle current yet.
+- Calibrate once after power-up at 27 °C, store fine, and restart later conversions with
+  cal_skip and trim_in set to the stored code. Every figure below takes the trim found at 27 °C.
+  A power-up calibration at another temperature leaves the channels' drift with the other sign
+  on that side of the range: over the mismatch bench's 20 samples (model fed by transistor
+  benches, CI run) the residual reaches 0.519 °C for a calibration at -40 °C and
+  0.481 °C for one at 105 °C, against 0.363 °C for the 27 °C calibration and the
+  0.5 °C that the specification allows. Each conversion restarts the generators, and en_gen is
+  low between conversions. The ladder string (about 1.2 MΩ of rppd) and the oscillator's cascode
+  divider (about 1.0 MΩ of rhigh) have no enable, so with en_gen low the analog supply still
+  carries about 2.2 µA at 1.2 V by their resistances, beside leakage. No bench measures the idle
+  current yet.
 - Convert the code to temperature with a two-point fit made at test, at two temperatures (for
   example -40 and 105 °C or any two that the test floor offers). A single 27 °C point with the
   typical slope (145 °C over 340 LSB, 0.4265 °C/LSB) is not enough for the specification's
   accuracy: from the accuracy bench's codes it leaves at most 0.50 °C at tt, but +3.46 °C at
   105 °C at the slow corner and -4.65 °C at 105 °C at the fast corner.
 - Hold otrim at code 8.
-- The settling steps are counted for a 10 MHz clock, the one every bench uses. A slower clock
-  lengthens every step in proportion; a faster one shortens the settling below what the benches
-  cover.
+- Every wait of the sequence is counted in clock cycles and sized for the 10 MHz clock that
+  every bench uses. A slower clock lengthens every step in proportion. The clock's upper limit is
+  the tighter of two. The time-out needs f_clk ≤ (TimeoutCycles - 2) / t_done, where t_done is
+  the longest time from run to done, 11.74 µs at the slow corner, 1.32 V and -40 °C, and the two
+  cycles are done's synchroniser: 398 / 11.74 µs = 33.9 MHz with the default of 400, and the
+  logic bench checks half a cycle either side of it. The 200-cycle power-up must cover the
+  generators' start-up, 14.8 µs to 0.02% at the slow corner, which gives 13.5 MHz. No
+  transistor bench has run faster than 10 MHz.
 - The analog blocks take their supply from vdd; keep switching logic off that net, because the
   supply sensitivity below is for a static supply.
 
@@ -155,8 +168,8 @@ Results
 
 Every figure names where it comes from: the whole circuit on transistors with the core as drawn
 and extracted and every other block on its schematic with estimated wire loads (transistors),
-the core's own extracted bench (extracted), or the real-number model fed by block benches at the
-same corner (model). Corners: tt (1.2 V, 27 °C), slow (ss, wcs, 1.08 V, -40 °C), fast (ff, bcs,
+the real-number model fed by block benches at the same corner (model), or an estimate from
+.noise of the transistor circuit (noise estimate). Corners: tt (1.2 V, 27 °C), slow (ss, wcs, 1.08 V, -40 °C), fast (ff, bcs,
 1.32 V, 105 °C). The figures are those of the clean-clone CI run recorded in README.md.
 
 .. list-table::
@@ -174,13 +187,19 @@ same corner (model). Corners: tt (1.2 V, 27 °C), slow (ss, wcs, 1.08 V, -40 °C
      - 0.46 °C
      - 1.17 °C
      - 1.64 °C
-     - transistors; extracted bench 0.46 °C
+     - transistors, extracted core
    * - Resolution, worst step between check temperatures
      - 0.5 °C/LSB
      - 0.432
      - 0.426
      - 0.467
      - transistors
+   * - Code noise, worst of -40, 27 and 105 °C
+     - 0.3 LSB rms
+     - 0.219
+     - 0.237
+     - 0.207
+     - noise estimate
    * - Code shift from 1.08 to 1.32 V at -40 and 105 °C
      - 2.0 °C
      - 0.43 °C
@@ -207,21 +226,28 @@ same corner (model). Corners: tt (1.2 V, 27 °C), slow (ss, wcs, 1.08 V, -40 °C
      - transistors
    * - Residual channel mismatch after trim, worst of 20 samples, sensing resistors in
      - 0.5 °C
-     - 0.364 °C
+     - 0.363 °C
      -
      -
      - model fed by transistor benches
-   * - Model against transistors at -40 and 105 °C, predicted from one 27 °C capacitance
+   * - Model against transistors at -40 and 105 °C, from the transistors' trim, ramp equation
+       fitted at 27 °C
      - 2 LSB
-     - 2
+     - 0
      - 1
-     - 1
+     - 0
      - model and transistors
-   * - Model against transistors at 60 °C
+   * - Model against transistors at 0 and 70 °C
      - 2 LSB
-     - 1
-     - 1
-     - 1
+     - 0
+     - 0
+     - 0
+     - model and transistors
+   * - Model's own trim against the transistors'
+     - 1 code
+     - 0
+     - 0
+     - 0
      - model and transistors
    * - Worst phase margin of the generators' loops
      - 45°
@@ -251,9 +277,11 @@ same corner (model). Corners: tt (1.2 V, 27 °C), slow (ss, wcs, 1.08 V, -40 °C
 The accuracy stretch of 1.5 °C is missed at the fast corner (1.64 °C at 70 °C). The 1 °C-step
 row is the model's curve between its bench temperatures, from the records made with the earlier
 model in doc/model_records.rst, and it reads below the transistors' 1.64 °C at 70 °C at the fast
-corner, so the transistor figure is the one to use. The model's codes at -40, 60 and 105 °C are
-1 or 2 LSB larger in magnitude than the transistors' at every corner. Over 200 mismatch samples
-the earlier residual, without the sensing resistors' spread, was at most 0.515 °C (model).
+corner, so the transistor figure is the one to use. The model's codes equal the transistors' at
+every check temperature and corner but 105 °C at slow (148 against 149). The code noise is at
+most 0.24 LSB rms, so two conversions in a row differ by at most one code in nearly every case.
+Over 200 mismatch samples the earlier residual, without the sensing resistors' spread, was at
+most 0.515 °C (model).
 
 The residual's terms, from the mismatch bench's DC runs of the same 20 samples, as 1σ and the
 largest magnitude in °C after the trim:
@@ -281,7 +309,7 @@ largest magnitude in °C after the trim:
      - 0.081
      - -0.215
      - 0.056
-     - +0.134
+     - +0.135
    * - Inverter thresholds
      - 0.068
      - +0.172
@@ -296,9 +324,9 @@ largest magnitude in °C after the trim:
      - 0.048
      - -0.092
      - 0.036
-     - -0.069
+     - -0.068
 
-Ramp leakage adds under 0.001 °C, and the ladder's and capacitors' errors are ratios that the
+Ramp leakage adds at most 0.002 °C, and the ladder's and capacitors' errors are ratios that the
 trim removes.
 The core's device area is 69 885 µm² drawn (357.8 µm by 195.3 µm).
 

@@ -533,6 +533,31 @@ Demo on a fresh clone
    temperature by the typical fit. In a copy of the tracked files with no build folder it took
    105.6 CPU s.
 
+Fault that the system bench could not report
+   The system deck measured done at its last rise, and the script required run, done and ready in
+   order before it read the fault flag. In a conversion ended by the time-out, done's last rise
+   belongs to the calibration, or done never rises, so the bench stopped on the order check and
+   conversion_fault could never read 1. The deck now measures done at its first rise after the
+   converting run's rise, and only when done rose, because a failed measure would void the run.
+   The script reads the fault flag first and, when it is set, gives only fault, power and the time
+   of ready, so every row on the trim, the offsets, the code or the conversion finds its figure
+   missing, and the accuracy and search48 benches stop on such a run. The tests read a real
+   timed-out run, a cal_skip conversion at tt on a bench-only copy of the core whose ramp A leaks
+   to ground through 100 kΩ (``make timeout-case``, 37 CPU minutes, as the oscillator runs through
+   the whole time-out). Its configuration, benches/timeout.toml, stays outside signoff/ and gives
+   that run 90 minutes, since a first try stopped at the default 30.
+
+Time-out against the clock
+   The 400-cycle time-out was a fixed constant, sized for the 10 MHz bench clock. Done must reach
+   the sequencer within TimeoutCycles - 2 cycles of run, and the slowest conversion takes
+   11.74 µs from run to done (slow corner, 1.32 V, -40 °C, two cal_skip runs of the extracted
+   core outside the benches), so 400 cycles hold only up to 33.9 MHz. The time-out is now a
+   parameter of the controller with a default of 400. The logic bench sets the model to that
+   conversion and runs it half a cycle inside the limit, where it ends on done, and half a cycle
+   outside, where the time-out ends it and raises fault. The 200-cycle power-up is the tighter
+   limit: it must cover 14.8 µs of start-up to 0.02% at the slow corner, which holds up to
+   13.5 MHz. No transistor bench has run above 10 MHz.
+
 Benches
 -------
 
@@ -573,6 +598,50 @@ Search with an offset just below code 48
    balance on the pair just below 48, where the trial at 48 is the closest call, so the offset is
    now 9.2 mV (15.4 units from the balance near 32.4 on the pair), and the search finds 47 with 0
    LSB after.
+
+Noise
+-----
+
+Figures in this section come from the noise bench on the extracted core, with every other block
+on its schematic, at each corner.
+
+Code noise estimate
+   ngspice has no periodic noise analysis, so the noise bench estimates the code's noise from
+   .noise at -40, 27 and 105 °C at fine code 32 and oscillator trim code 8. Each core ramp is held
+   by a probe at half its threshold. The probe's current, read through a 1 Ω transresistance,
+   carries the noise of the mirror, the pass device, the amplifiers, the ladder, the switches and
+   the sensing resistor. Its density is integrated as a charge over the channel's ramp time T with
+   the weight T² sinc²(fT) and divided by the ramp current. Each threshold inverter is held at its
+   switching point, where its output noise over its own bandwidth, referred to the input by its
+   low-frequency gain, is turned into time by the ramp's slope. The reset switch leaves kT/C on
+   each ramp, which is added by hand because it does not come from .noise. The oscillator's ramp A
+   is held in the same way on generator O. Each flip integrates its ramp current over a half
+   period and adds its comparator and kT/C. The flips of a count are taken as independent, since
+   every ramp starts from its reset, so they add as √N, and noise below 1/(N T_flip), which every
+   flip sees alike, adds as N. The two channels are taken as independent, which overstates the
+   ladder's common noise on vh. Flicker noise is integrated from 1 Hz, because slower noise
+   wanders like the die temperature over a second of readings. The worst code noise is 0.219,
+   0.237 and 0.207 LSB rms at tt, slow and fast, every one at 105 °C. The mirror and the generator
+   lead the channel terms, and the inverters' share is mostly flicker. Kit resistors on the bench
+   read 1.000 of 4kT/R, and a resistor without noise fails the bench.
+
+Operating point of every noise analysis
+   Every .noise analysis works out its own operating point, and from zero the generators needed
+   gmin stepping each time, about 3 s an analysis and 360 CPU s for a first version of the bench.
+   A settling run at 27 °C now writes its node voltages, which the main run takes as nodesets,
+   and each analysis then converges in 5 to 20 iterations. Nodesets from the corner's own
+   temperature failed at the far end of the range (80 CPU s at fast), and a settling run with
+   source stepping alone failed at the slow corner.
+
+Oscillator latch in the noise bench
+   With both oscillator ramps held below the threshold the latch can settle either way, and at
+   -40 and 27 °C it held ramp A in reset, with 0.6 mA through the probe. A nodeset on the two latch
+   nodes was lost in gmin stepping. The settling run now sweeps ramp B down from above the
+   threshold, which sets the latch, and the bench fails when ramp A's reset is not released.
+
+Save list and .noise
+   With a save list in force, .noise ran nothing ("no data saved for Noise analysis"). The deck
+   sets its save list just before its transient and deletes it after.
 
 Mismatch
 --------

@@ -34,78 +34,90 @@ VDD ─── ladder (rppd) ── vh = 3VDD/4, vl = VDD/4, vlb = vl + trim(fine
 The figures come from the `signoff run` of the clean-clone CI run of the committed sources
 (`bash .ci/run` with an empty HOME on 8 cores), each from the bench named in the last column. The
 corners are tt (1.2 V, 27 °C), slow (ss, wcs resistors and capacitors, 1.08 V, -40 °C) and fast
-(ff, bcs, 1.32 V, 105 °C). The whole-circuit benches (accuracy, extracted, system, model, search48)
-simulate the core as drawn and extracted with capacitance, and every other block on its
-schematic with its estimated wire loads. The extracted column is the extracted bench, which runs
-the accuracy conversions at tt and refuses a core that is not the extracted one, and the core's
-own bench in signoff/core.toml. Figures marked (model) come from the real-number model, fed by
-block benches at the same corner. Rows marked pending stand in signoff/pending. The datasheet,
-doc/datasheet.rst, holds the same table with the plots.
+(ff, bcs, 1.32 V, 105 °C). The whole-circuit benches (accuracy, system, search48) simulate the
+core as drawn and extracted with capacitance, and every other block on its schematic with its
+estimated wire loads; the accuracy bench refuses a netlist whose core is not the extracted one,
+so every accuracy figure is one of the extracted core. The core's own bench in signoff/core.toml
+runs the extracted core alone. Figures marked (model) come from the real-number model, fed by
+block benches at the same corner inside the accuracy bench. Rows marked pending stand in
+signoff/pending. The datasheet, doc/datasheet.rst, holds the same table with the plots.
 
-| Row | Limit | tt | slow | fast | extracted | Bench |
-|---|---|---|---|---|---|---|
-| function_typical, accuracy_extracted: error after the 27 °C calibration and the two-point fit | ≤ 2.0 °C, tt | 0.46 °C | | | 0.46 °C | accuracy, extracted |
-| accuracy: the same, each corner with its own fit | ≤ 2.5 °C | 0.46 °C | 1.17 °C | 1.64 °C | | accuracy |
-| accuracy_stretch | ≤ 1.5 °C (stretch) | met | met | 1.64 °C, missed | | accuracy |
-| resolution | ≤ 0.5 °C/LSB | 0.432 | 0.426 | 0.467 | | accuracy |
-| supply: code shift from 1.08 to 1.32 V at -40 and 105 °C | ≤ 2.0 °C | 0.43 °C | 0.83 °C | 1.33 °C | | accuracy |
-| conversion time | ≤ 15 µs (stretch) | 10.8 µs | 13.1 µs | 8.9 µs | | accuracy |
-| calibration (offset after trim) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | | system |
-| power | ≤ 160 µW, tt | 112.0 µW | | | | system |
-| model against transistors at -40 and 105 °C, predicted from one 27 °C capacitance a channel | ≤ 2 LSB | 2 LSB | 1 LSB | 1 LSB | | model |
-| model against transistors at 60 °C (project row) | ≤ 2 LSB | 1 LSB | 1 LSB | 1 LSB | | model |
-| residual channel mismatch after trim, worst of 20 samples, sensing resistors in (model fed by transistor benches) | ≤ 0.5 °C | 0.364 °C | | | | mismatch |
-| controller bench on the model, failed checks of 3297 | 0 | 0 | | | | logic |
-| controller outputs unknown after reset (Icarus) | 0 | 0 | | | | logic |
-| routed controller: setup slack, hold slack, route violations (slow and fast libraries, 5% derate) | ≥ 0, ≥ 0, 0 | 20.49 ns, 0.120 ns, 0 | | | | flow |
-| search with an offset that balances just below code 48 on the pair (project rows) | code 47 or 48, ≤ 1 LSB after | 47, 0 LSB | | | | search48 |
-| ramp current change over the converting ramp | ≤ 0.02% | 0.0005% | 0.0002% | 0.009% | | system |
-| conversions ended at the time-out, fault flag (project row) | 0 | 0 | 0 | 0 | | system |
-| phase margin, worst of three generators, two modes, -40 and 105 °C | ≥ 45° | 56.4° | 62.0° | 49.4° | | loop_a, loop_b, loop_o |
-| start-up to 1% | ≤ 20 µs | 8.7 µs | 12.2 µs | 7.4 µs | | startup at -40 and 105 °C |
-| start-up to 0.02% (project row) | ≤ 15 µs | 11.9 µs | 14.8 µs | 10.8 µs | | startup at -40 and 105 °C |
-| ladder largest and smallest step | 1.1 and 0.9 units | 1.003, 0.997 | 1.006, 0.992 | 1.024, 0.996 | | ladder, all 64 codes |
-| core pulse share, A on the larger current and B (project rows) | 7 to 11% | | | | 9.02, 9.11% tt; 9.20, 9.27% slow; 8.73, 8.82% fast | core (signoff/core.toml) |
-| core offset between the two orders (project row) | ±0.3% | | | | 0.039% tt, 0.035% slow, 0.046% fast | core |
-| oscillator delay share of a half period | ≤ 3% | 3.72% (pending) | 5.47% (pending) | 3.32% (pending) | | osc |
-| T_osc change from 1.08 to 1.32 V | ≤ 1% | 1.74% (pending) | 0.31% | 2.05% (pending) | | osc |
-| first osc_clk edge after enable | 0.4 to 0.6 flip | 0.531 | 0.522 | 0.567 | | osc |
-| latch reset edge after en falls | ≥ 1 ns | 3.13 ns | 2.89 ns | 3.51 ns | | osc |
-| counts for enables of 0.4 and 0.6 of a flip | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | | osc |
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| function_typical, accuracy_extracted: error after the 27 °C calibration and the two-point fit, extracted core | ≤ 2.0 °C, tt | 0.46 °C | | | accuracy |
+| accuracy: the same, each corner with its own fit | ≤ 2.5 °C | 0.46 °C | 1.17 °C | 1.64 °C | accuracy |
+| accuracy_stretch | ≤ 1.5 °C (stretch) | met | met | 1.64 °C, missed | accuracy |
+| resolution | ≤ 0.5 °C/LSB | 0.432 | 0.426 | 0.467 | accuracy |
+| code noise, worst of -40, 27 and 105 °C, estimate from .noise (project row) | ≤ 0.3 LSB rms | 0.219 | 0.237 | 0.207 | noise |
+| supply: code shift from 1.08 to 1.32 V at -40 and 105 °C | ≤ 2.0 °C | 0.43 °C | 0.83 °C | 1.33 °C | accuracy |
+| conversion time | ≤ 15 µs (stretch) | 10.8 µs | 13.1 µs | 8.9 µs | accuracy |
+| calibration (offset after trim) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | system |
+| power | ≤ 160 µW, tt | 112.0 µW | | | system |
+| model_agreement: model against transistors at -40 and 105 °C, from the transistors' trim | ≤ 2 LSB | 0 LSB | 1 LSB | 0 LSB | accuracy (model) |
+| model_agreement_mid: the same at 0 and 70 °C (project row) | ≤ 2 LSB | 0 LSB | 0 LSB | 0 LSB | accuracy (model) |
+| model_trim: the model's own calibration against the transistors' trim (project row) | ≤ 1 code | 0 | 0 | 0 | accuracy (model) |
+| residual channel mismatch after trim, worst of 20 samples, sensing resistors in (model fed by transistor benches) | ≤ 0.5 °C | 0.363 °C | | | mismatch |
+| controller bench on the model, failed checks of 3334 | 0 | 0 | | | logic |
+| controller outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
+| routed controller: setup slack, hold slack, route violations (slow and fast libraries, 5% derate) | ≥ 0, ≥ 0, 0 | 20.49 ns, 0.120 ns, 0 | | | flow |
+| search with an offset that balances just below code 48 on the pair (project rows) | code 47 or 48, ≤ 1 LSB after | 47, 0 LSB | | | search48 |
+| ramp current change over the converting ramp | ≤ 0.02% | 0.0005% | 0.0002% | 0.009% | system |
+| conversions ended at the time-out, fault flag (project row) | 0 | 0 | 0 | 0 | system |
+| phase margin, worst of three generators, two modes, -40 and 105 °C | ≥ 45° | 56.4° | 62.0° | 49.4° | loop_a, loop_b, loop_o |
+| start-up to 1% | ≤ 20 µs | 8.7 µs | 12.2 µs | 7.4 µs | startup at -40 and 105 °C |
+| start-up to 0.02% (project row) | ≤ 15 µs | 11.9 µs | 14.8 µs | 10.8 µs | startup at -40 and 105 °C |
+| ladder largest and smallest step | 1.1 and 0.9 units | 1.003, 0.997 | 1.006, 0.992 | 1.024, 0.996 | ladder, all 64 codes |
+| core pulse share, A on the larger current and B (project rows, extracted core) | 7 to 11% | 9.02, 9.11% | 9.20, 9.27% | 8.73, 8.82% | core (signoff/core.toml) |
+| core offset between the two orders (project row, extracted core) | ±0.3% | 0.039% | 0.035% | 0.046% | core |
+| oscillator delay share of a half period | ≤ 3% | 3.72% (pending) | 5.47% (pending) | 3.32% (pending) | osc |
+| T_osc change from 1.08 to 1.32 V | ≤ 1% | 1.74% (pending) | 0.31% | 2.05% (pending) | osc |
+| first osc_clk edge after enable | 0.4 to 0.6 flip | 0.531 | 0.522 | 0.567 | osc |
+| latch reset edge after en falls | ≥ 1 ns | 3.13 ns | 2.89 ns | 3.51 ns | osc |
+| counts for enables of 0.4 and 0.6 of a flip | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | osc |
 
 The output codes at -40, 0, 27, 70 and 105 °C are -157, -64, 0, 102 and 183 at tt, -202,
 -108, -42, 63 and 149 at slow, and -97, -5, 57, 154 and 229 at fast, each from a cal_skip
 conversion with the trim code found at 27 °C (32 at every corner) and the oscillator's resistor
-trim at code 8. The model bench calibrated the model to codes 32, 33 and 31. Each channel's ramp
-capacitance comes from one free ramp at 27 °C, so its codes elsewhere are predictions: -159, 79
-and 185 at -40, 60 and 105 °C at tt against the transistors' -157, 78 and 183 from the same trim,
--203, 39 and 149 against -202, 38 and 148 at slow, and -97, 133 and 231 against -96, 132 and 230
-at fast. The model's codes are 1 or 2 LSB larger in magnitude at every corner, which the design
-notes (Model) trace to a part of each ramp that does not grow with the charge integral. The
-accuracy stretch of 1.5 °C is missed at the fast corner (1.64 °C at 70 °C), after the thick-oxide
-ramp resets removed a leakage that had flattened the fast corner's bow; design review M6 and the
-oscillator trim in doc/design_notes.rst give the history.
+trim at code 8. The model, calibrated on its own, found code 32 at every corner, and converting
+from the transistors' trim it gave the same codes at every check temperature and corner but
+148 against 149 at 105 °C at slow. Its ramp equation is fitted at 27 °C alone, so the other
+temperatures are predictions. At every corner and check temperature it predicts the front-end
+deck's free ramps within 1.1 ns on the pulse (pulse_error figures), against +16 to -23 ns of the
+earlier equation that folded the comparator's delay and the ramps' coupling into one capacitance
+(design notes, Model). The fit gives 24.0 to 24.2 fF between the two ramp nodes at every corner,
+the 24.4 fF that the extracted core holds. The accuracy stretch of 1.5 °C is missed at the fast
+corner (1.64 °C at 70 °C), after the thick-oxide ramp resets removed a leakage that had flattened
+the fast corner's bow; design review M6 and the oscillator trim in doc/design_notes.rst give the
+history.
 
-In the mismatch bench (20 samples on the extracted core) the model's residual is at most
-0.364 °C (seed 2, at 105 °C), with every sample's own sensing resistors and judged against a
-nominal run at the mean of the kit's draws. The terms below come from the same bench's DC runs,
-as 1σ over the 20 samples and the largest magnitude, in °C after the trim, at -40 and 105 °C.
-Their sum per sample is at most 0.354 °C. The 200-sample record in doc/model_records.rst was made
-before the sensing resistors entered the residual and has not been made again.
+In the mismatch bench (20 samples on the extracted core, at the five check temperatures) the
+model's residual is at most 0.363 °C (seed 2, at 105 °C) for the 27 °C calibration that every
+figure takes, with every sample's own sensing resistors and judged against a nominal run at the
+mean of the kit's draws. A power-up calibration at -40 °C would leave at most 0.519 °C (seed 2)
+and one at 105 °C at most 0.481 °C (seed 15), over the 0.5 °C limit; the datasheet says to
+calibrate at 27 °C. The terms below come from the same bench's DC runs, as 1σ over the 20 samples
+and the largest magnitude, in °C after the 27 °C trim, at -40 and 105 °C. Their sum per sample is
+at most 0.353 °C. The 200-sample record in doc/model_records.rst was made with the earlier model
+and leakage sweep and has not been made again.
 
 | Term | 1σ at -40 °C | worst at -40 °C | 1σ at 105 °C | worst at 105 °C |
 |---|---|---|---|---|
 | amplifier offset drift | 0.060 | -0.146 | 0.105 | -0.281 |
 | sensing resistors (res_a, res_b) | 0.073 | +0.157 | 0.054 | +0.117 |
-| ramp mirrors | 0.081 | -0.215 | 0.056 | +0.134 |
+| ramp mirrors | 0.081 | -0.215 | 0.056 | +0.135 |
 | inverter thresholds | 0.068 | +0.172 | 0.074 | -0.186 |
 | calibration pair | 0.078 | +0.168 | 0.058 | +0.125 |
-| trim rounding | 0.048 | -0.092 | 0.036 | -0.069 |
-| ramp leakage | under 0.001 | under 0.001 | under 0.001 | under 0.001 |
+| trim rounding | 0.048 | -0.092 | 0.036 | -0.068 |
+| ramp leakage | under 0.001 | under 0.001 | 0.001 | +0.002 |
 
 The ladder's and the ramp capacitors' errors are pure ratios, which the trim removes at every
 temperature. Over the 20 samples res_b sits -0.073 to +0.038% off the nominal (σ 0.030%) and
 res_a -0.031 to +0.032%.
+
+The noise bench's estimate of the code noise is 0.163, 0.171 and 0.219 LSB rms at -40, 27 and
+105 °C at tt, 0.183, 0.192 and 0.237 at slow, and 0.143, 0.160 and 0.207 at fast, from .noise
+of the held ramp nodes, the threshold inverters and the oscillator's flips, flicker noise from
+1 Hz. The mirror and the generator lead it.
 
 ### Simulation cost
 
@@ -244,11 +256,12 @@ The tests (unit tests of the measurement code and the controller's own testbench
 | `make layout` | draws the core (build/layout/core.gds) with scripts/core_layout.py |
 | `make flow` | the controller through the stock OpenROAD flow on sg13g2_stdcell, with its slacks |
 | `make logic-bench` | the controller's self-checking bench on the model and the reset test |
-| `make records` | the model's transfer curve at each corner and at the resistor crossings, the search, and 200 mismatch samples, into doc/model_records.rst and its plots |
+| `make records` | the model's transfer curve at each corner and at the resistor crossings (the model's block benches from benches/crossings.toml), the search, and 200 mismatch samples, into doc/model_records.rst and its plots |
 | `make signoff` | `signoff run` on signoff/nictherm.toml |
 | `make crossings` | each block's shortest bench at the crossing corners, into doc/crossings.rst |
 | `make otrim` | the accuracy and osc benches at three corners and the trim sweep, into doc/oscillator_trim.rst |
 | `make area` | device area of each block |
+| `make timeout-case` | the system deck on a bench-only copy of the core whose ramp A never crosses, a cal_skip conversion at tt that ends at the time-out, into tests/cases/system_timeout_tt.log (about 37 CPU minutes) |
 
 CI runs `.ci/run`, which installs what it needs, builds everything from source, runs `make test`
 and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
