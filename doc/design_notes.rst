@@ -464,6 +464,22 @@ Cost of the whole CI run
    took 124.7, 134.5 and 140.7 CPU s over one hour, so the machine's drift is larger than the cuts
    below, and the budget is not met.
 
+One set of whole-circuit conversions a corner
+   The extracted bench (a calibration and four conversions at tt) and the model bench's nine
+   transistor conversions repeated the accuracy bench's and took 2730 CPU s of the clean-clone run
+   of 7ef67df. They are gone: the accuracy bench refuses a core that is not the extracted one, and
+   runs the model's block benches beside its calibration. Both clean-clone runs were made one
+   after the other on one machine with nothing else running: 213.4 CPU minutes (38.6 min wall)
+   before and 202.4 (48.5 min wall) after. The accuracy bench's own runs took 860 s more than the
+   run before for the same decks, the block benches at five temperatures 190 s more than at four,
+   and the noise bench adds 230 s, so the cut came out at 5%. Profiled alone with ``rusage all``,
+   the tt 105 °C conversion deck took 248 CPU s for 11 108 accepted and 6 029 rejected timepoints,
+   the timepoints of the profile above at 2.3 times its CPU, so the machine's speed, not the deck,
+   moved. The front-end deck of the accuracy bench (the model's) took 167 CPU s at tt before it
+   settled from a 27 °C operating point, 143 s of it in device loads, 134 s in its DC sweeps and
+   33 s in its seven free ramps. The wall time grew by ten minutes, because signoff gives a
+   command bench one core and the block benches now run in the accuracy bench's line.
+
 Every whole-circuit run at the loose tolerance first
    The accuracy, extracted, model and search48 benches now run every deck first at reltol 1e-3
    with rshunt and bypass, calibrations included, and run it again at the configuration's 1e-4

@@ -121,31 +121,33 @@ of the held ramp nodes, the threshold inverters and the oscillator's flips, flic
 
 ### Simulation cost
 
-One ngspice thread a run. The side-by-side figure was run at once on this machine: the tt 105 °C
-conversion run of the accuracy bench before the whole-circuit rework (commit 315431f, schematic
-core, code 241) and now (extracted core, thick-oxide ramp resets, code 181).
+One ngspice thread a run. Both clean-clone runs below were made one after the other on this
+machine, with nothing else running: the present sources (e1b34aa) and the sources before the
+accuracy bench took the model's conversions (7ef67df), each `bash .ci/run` with an empty HOME on
+8 cores under /usr/bin/time. This machine ran the same tt 105 °C conversion deck alone in 248 CPU
+s (11 108 accepted timepoints), where an earlier session's machine took 124.7 to 140.7 CPU s for
+it, so its CPU seconds count about twice those of the figures that earlier sessions recorded.
 
-| Run | Before | Now |
+| Run | 7ef67df | e1b34aa |
 |---|---|---|
-| tt 105 °C conversion run | 744 CPU s | 144 CPU s (5.2 times less) |
-| whole CI run on a clean clone (`bash .ci/run`, empty HOME, 8 cores) | | 24.3 min wall, 129.2 CPU min (pending, ci_cpu) |
-| accuracy bench in that run, CPU of all its runs: tt, slow, fast | | 1128 s, 1173 s, 843 s |
-| model bench in that run: block benches and three conversions, tt, slow, fast | | 79 + 407 s, 79 + 368 s, 76 + 388 s |
-| extracted bench, mismatch bench (20 samples) | | 526 s, 317 s |
+| whole CI run | 38.6 min wall, 213.4 CPU min | 48.5 min wall, 202.4 CPU min (pending, ci_cpu) |
+| accuracy bench, CPU of all its runs: tt, slow, fast | 1884 s, 1911 s, 1433 s | 2350 s, 2414 s, 1870 s, with the model's block benches (168, 170, 211 s) |
+| model bench: block benches and three conversions, tt, slow, fast | 106 + 608 s, 95 + 555 s, 160 + 590 s | gone |
+| extracted bench | 973 s | gone |
+| mismatch bench, 20 samples | 637 s, three leakage sweeps of four failing at once | 626 s, five temperatures, from a settled operating point |
+| noise bench, tt, slow, fast | | 79 s, 65 s, 90 s |
 
-A conversion spends about 55 accepted timepoints a latch flip, and every flip is counted; the
-design notes (Simulation cost) hold the profile and the attempts. The whole CI run is over the 100
-CPU minutes aimed at and stands in signoff/pending as ci_cpu. Four clean-clone runs were made
-with the model bench's third conversion a corner (60 °C) in them: 108.1 CPU minutes before the
-calibrations took the loose tolerance, 110.9 with that and a 2 µs supply ramp, 117.3 with the
-ramp back at 1 µs, and 129.2 on the present sources, which differ from the third in code
-structure only. The last two printed the same figures as the first but for the residual's fourth
-digit. Between them the calibrations got 40% cheaper at tt and fast and the mismatch
-bench 20%, while the same conversion decks cost 8 to 20% more from run to run. The same conversion deck run alone took
-124.7, 134.5 and 140.7 CPU s over one hour, so this machine's own drift is larger than the cuts.
-At 129.2 CPU minutes, a machine half as fast with 2 cores would need about 129 of CI's 120
-minutes. At the slow corner the -40 °C conversion at 1.32 V stops on a timestep too small at reltol
-1e-3 and is run again at 1e-4. The design notes (Simulation cost) hold the attempts.
+The conversions that went (the extracted bench and the model bench's nine) took 2730 CPU s. The
+accuracy bench's own runs took 860 s more than in the run before them, about 16% more for the same
+decks, the block benches at five temperatures 190 s more than the model bench's at four, and the
+noise bench 230 s, so the whole run came out 5% lighter where a fifth was expected. The accuracy bench's runs follow one another, since signoff gives a command one core,
+and with the block benches inside it the slowest corner sets a wall time of 48.5 minutes. A
+conversion spends about 55 accepted timepoints a latch flip, and every flip is counted; the
+design notes (Simulation cost) hold the profile and the attempts. At 202.4 CPU minutes the run
+is twice the 100 aimed at, and a machine half as fast with 2 cores would not finish it in CI's
+120 minutes; it stands in signoff/pending as ci_cpu. At the slow corner the 27 °C calibration and
+the -40 °C conversion at 1.32 V stop on a timestep too small at reltol 1e-3 and are run again at
+1e-4.
 
 ### Block areas
 
