@@ -851,8 +851,10 @@ Coupling between the ramps
    ramp_b, where B's top-metal bus runs into A's gaps in the ramp array (Unequal ramp wiring,
    under Layout). The model now carries C = C_0 + C_c (1 - i_o / i), with i_o the other
    channel's current, and the front-end deck's scaled ramps at 27 °C run A high with B low and
-   then the reverse. The fit gave C_c = 24.2 fF for A and 24.4 fF for B, the extracted
-   figure. The mirror's gate-drain capacitance, the first suspect, does not enter: the scaled
+   then the reverse. The fit gave C_c = 24.2 and 24.0 fF at tt (24.0 to 24.2 fF at every
+   corner in the CI run), the extracted
+   figure, and the same bench on the schematic core, which has no wiring between the ramps, gave
+   0.03 fF. The mirror's gate-drain capacitance, the first suspect, does not enter: the scaled
    runs move each mirror's own current and leave C unchanged. The coupling is a deterministic
    part of the transfer curve, which the two-point fit and the bow see as they see the rest. A
    redrawn ramp array can shield the two buses from each other.

@@ -223,7 +223,7 @@ osc bench times the oscillator alone at three supplies and counts osc_clk edges 
 (benches/logic_tb.sv) on the model under Verilator and the Icarus reset test, and the flow bench
 (nictherm/flow.py) takes the controller through the stock OpenROAD flow and times the routed
 design at the slow and fast library corners with a 5% derate. The model alone, without
-transistor conversions, runs from benches/crossings.toml for `make records`.
+transistor conversions, runs from benches/crossings.toml on the extracted core for `make records`.
 
 The oscillator runs while pulse is high. Its latch flips at every ramp crossing and osc_clk
 follows the latch, so the controller counts both edges, each in its own Gray counter gated by
