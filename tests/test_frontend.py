@@ -373,3 +373,71 @@ def test_front_end_values_without_the_whole_ramp_take_the_drawn_capacitance():
     assert values[70]["cap_b"] == 6.5e-12
     assert values[70]["couple_b"] == 0 and values[70]["delay_a"] == 0 and values[70]["delay_slope_a"] == 0
     assert values[70]["mirror_a"] == pytest.approx(mirror_current("a", THRESHOLD, 70) / CURRENTS["a"])
+
+
+def write_folder(folder, currents, cap=6.6e-12, couple=24e-15, delay=(15e-9, 2e-15), threshold=0.55, vdd=1.2):
+    """A front-end run's files with constant charging currents: currents[key] is (i_a, i_b) at
+    every check temperature and in the scaled sweeps "high" and "low", whose free ramp runs A on
+    its own scale beside B on the other. Each node rises from 0.6 us
+    with the coupled capacitance and its inverter falls the delay after the node's threshold."""
+    def sweep_rows(pair):
+        rows = []
+        for step in range(67):
+            voltage = 0.01 * step
+            rows.append([voltage] + [0] * 9 + [voltage, voltage, 0, 0, -pair[0], -pair[1]])
+        return rows
+
+    def text(columns, rows):
+        return "\n".join([" ".join(columns)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]) + "\n"
+
+    for temp in frontend.TEMPS_C:
+        (folder / f"sweep_{temp}").write_text(text(frontend.SWEEP_COLUMNS, sweep_rows(currents[temp])))
+    # each scaled sweep scales both channels alike, as the deck's does
+    for scale in frontend.SCALES:
+        (folder / f"scaled_{scale}").write_text(text(frontend.SWEEP_COLUMNS, sweep_rows(currents[scale])))
+    for key, pair in {**{temp: currents[temp] for temp in frontend.TEMPS_C}, **currents}.items():
+        if key in ("high", "low"):
+            pair = (currents[key][0], currents[frontend.OTHER_SCALE[key]][1])
+        slopes = [own / (cap + couple * (1 - other / own)) for own, other in (pair, pair[::-1])]
+        outs = [0.6e-6 + threshold / slope + delay[0] + delay[1] / own for slope, own in zip(slopes, pair)]
+        rows = []
+        for step in range(1501):
+            time = 10e-9 * step
+            run = vdd * min(1.0, max(0.0, (time - 0.49e-6) / 20e-9))
+            nodes = [max(0.0, slope * (time - 0.6e-6)) for slope in slopes]
+            falls = [vdd * min(1.0, max(0.0, (out + 20e-9 - time) / 40e-9)) for out in outs]
+            rows.append([time, run] + nodes + falls)
+        (folder / f"free_{key:g}" if not isinstance(key, str) else folder / f"free_{key}").write_text(
+            text(frontend.FREE_COLUMNS, rows))
+    run = {"vdd": vdd}
+    for temp in frontend.TEMPS_C:
+        for channel in frontend.CHANNELS:
+            run[f"vth_{channel}_t{temp}"] = threshold
+    return run
+
+
+def test_free_ramps_recover_the_coupling_and_the_delay_and_predict_the_other_temperatures(tmp_path):
+    currents = {-40: (0.63e-6, 0.43e-6), 0: (0.55e-6, 0.47e-6), 27: (0.5e-6, 0.5e-6), 70: (0.44e-6, 0.55e-6),
+                105: (0.4e-6, 0.6e-6), "high": (0.625e-6, 0.625e-6), "low": (0.4e-6, 0.4e-6)}
+    run = write_folder(tmp_path, currents)
+    equations, points, checks = frontend.free_ramps(tmp_path, run)
+    for channel in frontend.CHANNELS:
+        assert equations[channel]["cap"] == pytest.approx(6.6e-12, rel=1e-4)
+        assert equations[channel]["couple"] == pytest.approx(24e-15, rel=2e-2)
+        # run's edge is 0.1 us before the ramps start
+        assert equations[channel]["delay"] == pytest.approx(0.1e-6 + 15e-9, rel=1e-3)
+        assert equations[channel]["delay_slope"] == pytest.approx(2e-15, rel=2e-2)
+        assert len(points[channel]) == 3
+    # in "high" A runs on the higher current beside B on the lower, so A reads the larger capacitance
+    assert points["a"][1]["cap"] > points["b"][1]["cap"]
+    for (channel, temp), (free, predicted) in checks.items():
+        assert predicted == pytest.approx(free, abs=0.1e-9), (channel, temp)
+
+
+def test_free_ramps_refuse_a_missing_scaled_run(tmp_path):
+    currents = {temp: (0.5e-6, 0.5e-6) for temp in frontend.TEMPS_C}
+    currents.update({"high": (0.625e-6, 0.625e-6), "low": (0.4e-6, 0.4e-6)})
+    run = write_folder(tmp_path, currents)
+    (tmp_path / "free_low").unlink()
+    with pytest.raises(MeasurementError):
+        frontend.free_ramps(tmp_path, run)
