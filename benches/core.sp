@@ -24,10 +24,10 @@ xres_a2 res_a_hi2 res_a_lo2 0 rhigh w=0.5u l=22u
 xres_b2 res_b_hi2 res_b_lo2 0 rhigh w=0.5u l=22u
 
 * channel a early, then channel b early
-xfirst vdd 0 cal cal_n run gate_high gate_low vdd vdd 0 0 vdd vdd 0 0
-+ res_a_hi1 res_a_lo1 res_b_hi1 res_b_lo1 pulse_ab sign_ab done_ab core
-xsecond vdd 0 cal cal_n run gate_low gate_high vdd vdd 0 0 vdd vdd 0 0
-+ res_a_hi2 res_a_lo2 res_b_hi2 res_b_lo2 pulse_ba sign_ba done_ba core
+xfirst vdd 0 cal cal_n run gate_high gate_low vdd 0 0 vdd 0 0
++ res_a_hi1 res_a_hi1 res_a_lo1 res_a_lo1 res_b_hi1 res_b_hi1 res_b_lo1 res_b_lo1 pulse_ab sign_ab done_ab core
+xsecond vdd 0 cal cal_n run gate_low gate_high vdd 0 0 vdd 0 0
++ res_a_hi2 res_a_hi2 res_a_lo2 res_a_lo2 res_b_hi2 res_b_hi2 res_b_lo2 res_b_lo2 pulse_ba sign_ba done_ba core
 
 .control
 save vdd run pulse_ab pulse_ba sign_ab sign_ba done_ab done_ba

@@ -20,18 +20,27 @@ ven enr 0 {vdd}
 ren enr end 1k
 xen en end vdd 0 sg13g2_buf_1
 
-* generator on its resistor, with one ramp mirror unit on gate_p
-xgen vdd 0 en vh vlb top sense_hi bottom sense_lo gate_p gen
-xres top bottom 0 res_b
-xramp ramp gate_p vdd vdd sg13_lv_pmos w=8u l=20u
-vramp ramp 0 0
+* both generators on the core's pass arrays and their sensing resistors, cal and run low,
+* with the loop of B broken at its amplifiers' sense inputs
+vcal cal_s 0 0
+rcal cal_s cal_d 1k
+xbuf_cal cal cal_d vdd 0 sg13g2_buf_1
+xinv_cal cal_n cal vdd 0 sg13g2_inv_1
+xbuf_run run cal_d vdd 0 sg13g2_buf_1
+xgen_a vdd 0 en vh vl a_sense_hi a_force_lo a_sense_lo gate_a gen
+xgen_b vdd 0 en vh vlb gen_sense_hi b_force_lo gen_sense_lo gate_b gen
+xres_a res_a_force_hi res_a_sense_hi res_a_force_lo res_a_sense_lo 0 res_a
+xres_b res_b_force_hi res_b_sense_hi res_b_force_lo res_b_sense_lo 0 res_b
+xcore vdd 0 cal cal_n run gate_a gate_b a_sense_hi a_force_lo a_sense_lo b_sense_hi b_force_lo b_sense_lo
++ res_a_force_hi res_a_sense_hi res_a_force_lo res_a_sense_lo res_b_force_hi res_b_sense_hi res_b_force_lo res_b_sense_lo
++ pulse sign done core
 
 * probes: closed at dc, driven at ac
-lhi top sense_hi 1g
-chi sense_hi probe_hi 1
+lhi b_sense_hi gen_sense_hi 1g
+chi gen_sense_hi probe_hi 1
 vhi probe_hi 0 dc 0 ac 1
-llo bottom sense_lo 1g
-clo sense_lo probe_lo 1
+llo b_sense_lo gen_sense_lo 1g
+clo gen_sense_lo probe_lo 1
 vlo probe_lo 0 dc 0 ac 1
 
 .control
@@ -43,10 +52,10 @@ ac dec 40 10 100meg
 set antiphase = $curplot
 
 * return matrix from the two drives, then its characteristic loci
-let r_in_hi = -{$inphase}.v(top)
-let r_in_lo = -{$inphase}.v(bottom)
-let r_an_hi = -v(top)
-let r_an_lo = -v(bottom)
+let r_in_hi = -{$inphase}.v(b_sense_hi)
+let r_in_lo = -{$inphase}.v(b_sense_lo)
+let r_an_hi = -v(b_sense_hi)
+let r_an_lo = -v(b_sense_lo)
 let a = (r_in_hi + r_an_hi) / 2
 let b = (r_in_hi - r_an_hi) / 2
 let c = (r_in_lo + r_an_lo) / 2

@@ -20,8 +20,8 @@ ven enr 0 {vdd}
 ren enr end 1k
 xen en end vdd 0 sg13g2_buf_1
 
-* generator on its resistor at trim code 8, with the oscillator on gate_p
-xgen vdd 0 en vh vl top sense_hi bottom sense_lo gate_p gen
+* generator on its resistor at trim code 8, through the oscillator's pass units
+xgen vdd 0 en vh vl sense_hi bottom sense_lo gate_p gen
 xres top bottom 0 trim0 trim1 trim2 trim3 res_o
 xtrim0 trim0 coded vdd 0 sg13g2_buf_1
 xtrim1 trim1 coded vdd 0 sg13g2_buf_1
@@ -32,7 +32,7 @@ xtrim3 trim3 highd vdd 0 sg13g2_buf_1
 vrun run 0 0
 rrun run rund 1k
 xrun osc_en rund vdd 0 sg13g2_buf_1
-xosc vdd 0 gate_p osc_en osc_clk osc
+xosc vdd 0 gate_p top osc_en osc_clk osc
 
 * probes: closed at dc, driven at ac
 lhi top sense_hi 1g

@@ -32,25 +32,27 @@ rtap_h tap_h vh 1k
 rtap_l tap_l vl 1k
 rtap_lb tap_l vlb 1k
 
-* generators, with a probe in each force line and in each mirror gate line
-xgen_a vdd 0 en vh vl a_pass a_sense_hi a_force_lo a_sense_lo a_gate gen
-xgen_b vdd 0 en vh vlb b_pass b_sense_hi b_force_lo b_sense_lo b_gate gen
-vmeter_a a_pass a_force_hi 0
-vmeter_b b_pass b_force_hi 0
+* generators, with a meter in each low force line and a probe in each pass gate line
+xgen_a vdd 0 en vh vl a_sense_hi a_meter a_sense_lo a_gate gen
+xgen_b vdd 0 en vh vlb b_sense_hi b_meter b_sense_lo b_gate gen
+vmeter_a a_force_lo a_meter 0
+vmeter_b b_force_lo b_meter 0
 vgate_a a_gate gate_a 0
 vgate_b b_gate gate_b 0
-xres_a res_a_hi res_a_end 0 res_a
-xres_b res_b_hi res_b_end 0 res_b
 
 * bench-only scaling of the channel currents for the model's free ramps: a series and a parallel
 * resistor on each sensing resistor, idle at 1 mohm and 1 Tohm
+* the series resistor must sit inside the sense loop, so the bench joins force and sense at the
+* low end of each sensing resistor; the two joined leads put 5 ohm, under 0.01%, into each loop
+xres_a res_a_force_hi res_a_hi res_a_end res_a_end 0 res_a
+xres_b res_b_force_hi res_b_hi res_b_end res_b_end 0 res_b
 rseries_a res_a_end res_a_lo 1m
 rseries_b res_b_end res_b_lo 1m
-rparallel_a res_a_hi res_a_lo 1T
-rparallel_b res_b_hi res_b_lo 1T
+rparallel_a res_a_force_hi res_a_lo 1T
+rparallel_b res_b_force_hi res_b_lo 1T
 
-xcore vdd 0 cal cal_n run gate_a gate_b a_force_hi a_sense_hi a_force_lo a_sense_lo
-+ b_force_hi b_sense_hi b_force_lo b_sense_lo res_a_hi res_a_lo res_b_hi res_b_lo pulse sign done core
+xcore vdd 0 cal cal_n run gate_a gate_b a_sense_hi a_force_lo a_sense_lo b_sense_hi b_force_lo b_sense_lo
++ res_a_force_hi res_a_hi res_a_lo res_a_lo res_b_force_hi res_b_hi res_b_lo res_b_lo pulse sign done core
 
 * ramps held by a probe, which takes the mirror currents while the sweep crosses the thresholds
 * the ties open for the free ramp transients

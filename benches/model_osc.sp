@@ -26,7 +26,7 @@ xtrim3 trim3 vdd vdd 0 sg13g2_buf_1
 vgen gen_src 0 {vdd}
 rgen gen_src gen_in 1k
 xgen_en en_gen gen_in vdd 0 sg13g2_buf_1
-xgen vdd 0 en_gen vh vl o_top o_top o_bottom o_bottom gate_o gen
+xgen vdd 0 en_gen vh vl o_top o_bottom o_bottom gate_o gen
 xres o_top o_bottom 0 trim0 trim1 trim2 trim3 res_o
 
 * enable: a window for the period, then a short one that ends inside the first flip
@@ -36,7 +36,7 @@ ven en_src 0 pwl(0 0 {tstart} 0 {tstart+0.2n} {vdd} {tstart+tlong} {vdd} {tstart
 ren en_src en_in 1k
 xen en en_in vdd 0 sg13g2_buf_1
 
-xosc vdd 0 gate_o en osc_clk osc
+xosc vdd 0 gate_o o_top en osc_clk osc
 xload count count_n osc_clk count_n vdd vdd 0 sg13g2_dfrbp_1
 
 .control

@@ -19,31 +19,34 @@ xfine5 fine5 vdd vdd 0 sg13g2_buf_1
 
 * references and channels, as the top level wires them
 xladder vdd 0 vh vl vlb fine0 fine1 fine2 fine3 fine4 fine5 ladder
-xgen_a vdd 0 en vh vl a_force_hi a_sense_hi a_force_lo a_sense_lo gate_a gen
-xgen_b vdd 0 en vh vlb b_force_hi b_sense_hi b_force_lo b_sense_lo gate_b gen
-xres_a res_a_hi res_a_lo 0 res_a
-xres_b res_b_hi res_b_lo 0 res_b
-xcore vdd 0 cal cal_n run gate_a gate_b a_force_hi a_sense_hi a_force_lo a_sense_lo
-+ b_force_hi b_sense_hi b_force_lo b_sense_lo res_a_hi res_a_lo res_b_hi res_b_lo pulse sign done core
+xgen_a vdd 0 en vh vl a_sense_hi a_force_lo a_sense_lo gate_a gen
+xgen_b vdd 0 en vh vlb b_sense_hi b_force_lo b_sense_lo gate_b gen
+xres_a res_a_force_hi res_a_sense_hi res_a_force_lo res_a_sense_lo 0 res_a
+xres_b res_b_force_hi res_b_sense_hi res_b_force_lo res_b_sense_lo 0 res_b
+xcore vdd 0 cal cal_n run gate_a gate_b a_sense_hi a_force_lo a_sense_lo b_sense_hi b_force_lo b_sense_lo
++ res_a_force_hi res_a_sense_hi res_a_force_lo res_a_sense_lo res_b_force_hi res_b_sense_hi res_b_force_lo res_b_sense_lo
++ pulse sign done core
 
 * top-level wire loads
-cw_vh vh 0 52.5f
-cw_vl vl 0 45.5f
-cw_vlb vlb 0 37.1f
-cw_a_force_hi a_force_hi 0 37.1f
-cw_a_sense_hi a_sense_hi 0 37.1f
-cw_a_force_lo a_force_lo 0 37.1f
-cw_a_sense_lo a_sense_lo 0 37.1f
-cw_gate_a gate_a 0 37.1f
-cw_b_force_hi b_force_hi 0 37.1f
-cw_b_sense_hi b_sense_hi 0 37.1f
-cw_b_force_lo b_force_lo 0 37.1f
-cw_b_sense_lo b_sense_lo 0 37.1f
-cw_gate_b gate_b 0 37.1f
-cw_res_a_hi res_a_hi 0 37.1f
-cw_res_a_lo res_a_lo 0 37.1f
-cw_res_b_hi res_b_hi 0 40.8f
-cw_res_b_lo res_b_lo 0 40.8f
+cw_vh vh 0 57.7f
+cw_vl vl 0 49.9f
+cw_vlb vlb 0 40.8f
+cw_a_sense_hi a_sense_hi 0 40.8f
+cw_a_force_lo a_force_lo 0 40.8f
+cw_a_sense_lo a_sense_lo 0 40.8f
+cw_gate_a gate_a 0 40.8f
+cw_b_sense_hi b_sense_hi 0 40.8f
+cw_b_force_lo b_force_lo 0 40.8f
+cw_b_sense_lo b_sense_lo 0 40.8f
+cw_gate_b gate_b 0 40.8f
+cw_res_a_force_hi res_a_force_hi 0 40.8f
+cw_res_a_sense_hi res_a_sense_hi 0 40.8f
+cw_res_a_force_lo res_a_force_lo 0 40.8f
+cw_res_a_sense_lo res_a_sense_lo 0 40.8f
+cw_res_b_force_hi res_b_force_hi 0 40.8f
+cw_res_b_sense_hi res_b_sense_hi 0 40.8f
+cw_res_b_force_lo res_b_force_lo 0 40.8f
+cw_res_b_sense_lo res_b_sense_lo 0 40.8f
 
 * ramps held by one probe through a meter each; each meter's current is the voltage of a
 * 1 ohm transresistance, the noise output

@@ -28,17 +28,17 @@ xbuf_osc_en osc_en osc_en_d vdd 0 sg13g2_buf_1
 
 * generator o on res_o, and the oscillator
 xladder vdd 0 vh vl vlb fine0 fine1 fine2 fine3 fine4 fine5 ladder
-xgen_o vdd 0 en vh vl o_hi o_hi o_lo o_lo gate_o gen
+xgen_o vdd 0 en vh vl o_hi o_lo o_lo gate_o gen
 xres_o o_hi o_lo 0 trim0 trim1 trim2 trim3 res_o
-xosc vdd 0 gate_o osc_en osc_clk osc
+xosc vdd 0 gate_o o_hi osc_en osc_clk osc
 xload count count_n osc_clk count_n vdd vdd 0 sg13g2_dfrbp_1
 
 * top-level wire loads
-cw_vh vh 0 52.5f
-cw_vl vl 0 45.5f
-cw_o_hi o_hi 0 45.5f
-cw_o_lo o_lo 0 45.5f
-cw_gate_o gate_o 0 37.1f
+cw_vh vh 0 57.7f
+cw_vl vl 0 49.9f
+cw_o_hi o_hi 0 49.9f
+cw_o_lo o_lo 0 49.9f
+cw_gate_o gate_o 0 40.8f
 
 * ramp a held by a probe through a meter, whose current is the voltage of a 1 ohm
 * transresistance, and ramp b at vss; the ties are noiseless and open for the transients

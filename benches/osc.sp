@@ -21,7 +21,7 @@ xtrim3 trim3 vdd vdd 0 sg13g2_buf_1
 vgen gen_src 0 {vdd}
 rgen gen_src gen_in 1k
 xgen_en en_gen gen_in vdd 0 sg13g2_buf_1
-xgen vdd 0 en_gen vh vl o_top o_top o_bottom o_bottom gate_o gen
+xgen vdd 0 en_gen vh vl o_top o_bottom o_bottom gate_o gen
 xres o_top o_bottom 0 trim0 trim1 trim2 trim3 res_o
 
 * enable, one long window for the period and two short ones for the count
@@ -34,7 +34,7 @@ xen en en_in vdd 0 sg13g2_buf_1
 
 * own supply for the oscillator, so its current is measured without the generator
 vosc vdd_osc 0 {vdd}
-xosc vdd_osc 0 gate_o en osc_clk osc
+xosc vdd_osc 0 gate_o o_top en osc_clk osc
 xload count count_n osc_clk count_n vdd vdd 0 sg13g2_dfrbp_1
 
 * replica of the oscillator threshold inverter, at the same sizes, on a slow input

@@ -24,29 +24,34 @@ ven enr 0 pwl(0 0 0.5u 0 1.5u {vdd} {tdown} {vdd} {tdown+10n} 0 {tup} 0 {tup+10n
 ren enr end 1k
 xen en end vdd 0 sg13g2_buf_1
 
-* three generators on their resistors, one mirror unit each, and the idle oscillator on gate_o
-xgena vdd 0 en vh vl a_top a_top a_bottom a_bottom gate_a gen
-xresa a_top a_bottom 0 res_a
-xmira mira gate_a vdd vdd sg13_lv_pmos w=8u l=20u
-vmira mira 0 0
+* three generators on their pass units and resistors, a and b through the core with cal and run
+* low, o through the idle oscillator, each with a meter in its force line
+vcal cal_s 0 0
+rcal cal_s cal_d 1k
+xbuf_cal cal cal_d vdd 0 sg13g2_buf_1
+xinv_cal cal_n cal vdd 0 sg13g2_inv_1
+xbuf_run run cal_d vdd 0 sg13g2_buf_1
+xgena vdd 0 en vh vl a_sense_hi a_meter a_sense_lo gate_a gen
+xgenb vdd 0 en vh vlb b_sense_hi b_meter b_sense_lo gate_b gen
+vmira a_force_lo a_meter 0
+vmirb b_force_lo b_meter 0
+xresa res_a_force_hi res_a_sense_hi res_a_force_lo res_a_sense_lo 0 res_a
+xresb res_b_force_hi res_b_sense_hi res_b_force_lo res_b_sense_lo 0 res_b
+xcore vdd 0 cal cal_n run gate_a gate_b a_sense_hi a_force_lo a_sense_lo b_sense_hi b_force_lo b_sense_lo
++ res_a_force_hi res_a_sense_hi res_a_force_lo res_a_sense_lo res_b_force_hi res_b_sense_hi res_b_force_lo res_b_sense_lo
++ pulse sign done core
 
-xgenb vdd 0 en vh vlb b_top b_top b_bottom b_bottom gate_b gen
-xresb b_top b_bottom 0 res_b
-xmirb mirb gate_b vdd vdd sg13_lv_pmos w=8u l=20u
-vmirb mirb 0 0
-
-xgeno vdd 0 en vh vl o_top o_top o_bottom o_bottom gate_o gen
+xgeno vdd 0 en vh vl o_top o_bottom o_bottom gate_o gen
 xreso o_top o_bottom 0 trim0 trim1 trim2 trim3 res_o
 xtrim0 trim0 coded vdd 0 sg13g2_buf_1
 xtrim1 trim1 coded vdd 0 sg13g2_buf_1
 xtrim2 trim2 coded vdd 0 sg13g2_buf_1
 xtrim3 trim3 highd vdd 0 sg13g2_buf_1
-xmiro miro gate_o vdd vdd sg13_lv_pmos w=8u l=20u
-vmiro miro 0 0
+vmiro o_force o_top 0
 vpulse pulse 0 0
 rpulse pulse pulsed 1k
 xpulse osc_en pulsed vdd 0 sg13g2_buf_1
-xosc vdd 0 gate_o osc_en osc_clk osc
+xosc vdd 0 gate_o o_force osc_en osc_clk osc
 
 .control
 save i(vmira) i(vmirb) i(vmiro)

@@ -53,7 +53,7 @@ xh vdd 0 rst_n start cal_skip trim0 trim1 trim2 trim3 trim4 trim5
 + fine0 fine1 fine2 fine3 fine4 fine5 run harness
 
 .control
-save vdd#branch ready run xh.done xh.xctrl.fault xh.xdut.res_a_hi xh.xdut.res_a_lo xh.xdut.res_b_hi xh.xdut.res_b_lo
+save vdd#branch ready run xh.done xh.xctrl.fault xh.xdut.res_a_sense_hi xh.xdut.res_a_sense_lo xh.xdut.res_b_sense_hi xh.xdut.res_b_sense_lo
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
 + ob0 ob1 ob2 ob3 ob4 ob5 ob6 ob7 oa0 oa1 oa2 oa3 oa4 oa5 oa6 oa7 fine0 fine1 fine2 fine3 fine4 fine5
 let half = supply / 2
@@ -68,8 +68,8 @@ echo "raw_t_end_us = $&t_end"
 meas tran t_ready when v(ready)=$&half rise=1
 meas tran t_run when v(run)=$&half rise=last
 meas tran i_avg avg vdd#branch from=0 to=t_ready
-let va = v(xh.xdut.res_a_hi) - v(xh.xdut.res_a_lo)
-let vb = v(xh.xdut.res_b_hi) - v(xh.xdut.res_b_lo)
+let va = v(xh.xdut.res_a_sense_hi) - v(xh.xdut.res_a_sense_lo)
+let vb = v(xh.xdut.res_b_sense_hi) - v(xh.xdut.res_b_sense_lo)
 meas tran va_start find va at=t_run
 meas tran vb_start find vb at=t_run
 echo "raw_t_ready = $&t_ready"

@@ -1,11 +1,18 @@
-.subckt core vdd vss cal cal_n run gate_a gate_b a_force_hi a_sense_hi a_force_lo a_sense_lo
-+ b_force_hi b_sense_hi b_force_lo b_sense_lo res_a_hi res_a_lo res_b_hi res_b_lo pulse sign done
+.subckt core vdd vss cal cal_n run gate_a gate_b a_sense_hi a_force_lo a_sense_lo b_sense_hi b_force_lo b_sense_lo
++ res_a_force_hi res_a_sense_hi res_a_force_lo res_a_sense_lo res_b_force_hi res_b_sense_hi res_b_force_lo res_b_sense_lo
++ pulse sign done
+
+* pass arrays, twenty 8u units of each channel around its ramp mirror unit
+* one device with ng=20 keeps the unit's model bin, and the kit scales its mismatch by the
+* whole gate area, which is the spread of twenty units averaged
+xpass_a a_force_hi gate_a vdd vdd sg13_lv_pmos w=160u l=20u ng=20
+xpass_b b_force_hi gate_b vdd vdd sg13_lv_pmos w=160u l=20u ng=20
 
 * channel a onto res_a (cal low)
-xa_force_hi a_force_hi cal res_a_hi vdd sg13_lv_pmos w=10u l=0.25u
-xa_sense_hi a_sense_hi cal res_a_hi vdd sg13_lv_pmos w=2u l=0.25u
-xa_force_lo a_force_lo cal_n res_a_lo vss sg13_lv_nmos w=5u l=0.25u
-xa_sense_lo a_sense_lo cal_n res_a_lo vss sg13_lv_nmos w=1u l=0.25u
+xa_force_hi a_force_hi cal res_a_force_hi vdd sg13_lv_pmos w=10u l=0.25u
+xa_sense_hi a_sense_hi cal res_a_sense_hi vdd sg13_lv_pmos w=2u l=0.25u
+xa_force_lo a_force_lo cal_n res_a_force_lo vss sg13_lv_nmos w=5u l=0.25u
+xa_sense_lo a_sense_lo cal_n res_a_sense_lo vss sg13_lv_nmos w=1u l=0.25u
 
 * channel a onto pair half a (cal high)
 xa_cal_force_hi a_force_hi cal_n pair_a_hi vdd sg13_lv_pmos w=10u l=0.25u
@@ -14,10 +21,10 @@ xa_cal_force_lo a_force_lo cal pair_a_lo vss sg13_lv_nmos w=5u l=0.25u
 xa_cal_sense_lo a_sense_lo cal pair_a_lo vss sg13_lv_nmos w=1u l=0.25u
 
 * channel b onto res_b (cal low)
-xb_force_hi b_force_hi cal res_b_hi vdd sg13_lv_pmos w=10u l=0.25u
-xb_sense_hi b_sense_hi cal res_b_hi vdd sg13_lv_pmos w=2u l=0.25u
-xb_force_lo b_force_lo cal_n res_b_lo vss sg13_lv_nmos w=5u l=0.25u
-xb_sense_lo b_sense_lo cal_n res_b_lo vss sg13_lv_nmos w=1u l=0.25u
+xb_force_hi b_force_hi cal res_b_force_hi vdd sg13_lv_pmos w=10u l=0.25u
+xb_sense_hi b_sense_hi cal res_b_sense_hi vdd sg13_lv_pmos w=2u l=0.25u
+xb_force_lo b_force_lo cal_n res_b_force_lo vss sg13_lv_nmos w=5u l=0.25u
+xb_sense_lo b_sense_lo cal_n res_b_sense_lo vss sg13_lv_nmos w=1u l=0.25u
 
 * channel b onto pair half b (cal high)
 xb_cal_force_hi b_force_hi cal_n pair_b_hi vdd sg13_lv_pmos w=10u l=0.25u
@@ -45,7 +52,7 @@ xpair_b7 pair_b6 pair_b7 vss rppd w=5.2u l=150u
 * while b is early, ends on the code nearest balance once the channels leave the pair
 xpair_b8 pair_b7 pair_b_lo vss rppd w=5.2u l=149.4u
 
-* ramp mirrors, the pass unit of each generator
+* ramp mirrors, one pass unit each
 xmirror_a ramp_a gate_a vdd vdd sg13_lv_pmos w=8u l=20u
 xmirror_b ramp_b gate_b vdd vdd sg13_lv_pmos w=8u l=20u
 

@@ -1,15 +1,13 @@
-.subckt gen vdd vss en vh vl force_hi sense_hi force_lo sense_lo gate_p
+.subckt gen vdd vss en vh vl sense_hi force_lo sense_lo gate_p
 xinv en_n en vdd vss sg13g2_inv_1
 
 * amplifiers
 xotan vdd vss sense_hi vh gate_p bias_n en ota_n
 xotap vdd vss sense_lo vl gate_n bias_p en ota_p
 
-* pass devices, twenty 8u fingers matched to the ramp mirror unit
-* one device with ng=20 keeps the unit's model bin, and the kit scales its mismatch by the
-* whole gate area, which is the spread of twenty units averaged, at a twentieth of the
-* device evaluations of twenty instances
-xpass force_hi gate_p vdd vdd sg13_lv_pmos w=160u l=20u ng=20
+* nmos pass
+* the pmos pass units sit with the mirrors that copy them, in the core for a and b and in
+* the oscillator for o, so gate_p leaves this block as the pass gate
 xpassn force_lo gate_n vss vss sg13_lv_nmos w=8u l=2u
 
 * 5 pF on force_lo makes the low loop integrate on this node, so ota_p crosses over in the
@@ -39,22 +37,21 @@ xoffp bias_p en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xoffg gate_p en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire loads
-cw_vdd vdd vss 36.2f
-cw_en en vss 36.2f
-cw_vh vh vss 16.2f
-cw_vl vl vss 16.2f
-cw_force_hi force_hi vss 16.2f
-cw_sense_hi sense_hi vss 16.2f
-cw_force_lo force_lo vss 19.8f
-cw_sense_lo sense_lo vss 16.2f
-cw_gate_p gate_p vss 28.0f
-cw_en_n en_n vss 19.8f
-cw_bias_n bias_n vss 30.3f
-cw_gate_n gate_n vss 16.2f
-cw_bias_p bias_p vss 25.6f
-cw_sensed sensed vss 19.8f
-cw_s1 s1 vss 16.2f
-cw_s2 s2 vss 16.2f
-cw_s3 s3 vss 16.2f
-cw_inject inject vss 16.2f
+cw_vdd vdd vss 34.6f
+cw_en en vss 36.5f
+cw_vh vh vss 16.3f
+cw_vl vl vss 16.3f
+cw_sense_hi sense_hi vss 16.3f
+cw_force_lo force_lo vss 20.0f
+cw_sense_lo sense_lo vss 16.3f
+cw_gate_p gate_p vss 25.8f
+cw_en_n en_n vss 20.0f
+cw_bias_n bias_n vss 30.5f
+cw_gate_n gate_n vss 16.3f
+cw_bias_p bias_p vss 25.8f
+cw_sensed sensed vss 20.0f
+cw_s1 s1 vss 16.3f
+cw_s2 s2 vss 16.3f
+cw_s3 s3 vss 16.3f
+cw_inject inject vss 16.3f
 .ends

@@ -1,4 +1,7 @@
-.subckt osc vdd vss gate_o en osc_clk
+.subckt osc vdd vss gate_o force_hi en osc_clk
+
+* generator o's pass, twenty 8u units beside the mirrors that copy them
+xpass force_hi gate_o vdd vdd sg13_lv_pmos w=160u l=20u ng=20
 
 * enable
 xen_n en_n en vdd vss sg13g2_inv_1
@@ -80,6 +83,7 @@ xout osc_clk hold_a vdd vss sg13g2_buf_1
 * wire loads
 cw_vdd vdd vss 15.6f
 cw_gate_o gate_o vss 7.8f
+cw_force_hi force_hi vss 7.8f
 cw_en en vss 6.4f
 cw_osc_clk osc_clk vss 6.4f
 cw_en_n en_n vss 12.7f
