@@ -102,6 +102,9 @@ end
 
 * leakage of the ramp nodes with the mirror gates lifted above vdd, in a few steps over the sweep,
 * since it is smooth in the ramp voltage and the lifted gates make each point slow to converge
+* the generators are disabled first, because each pass array shares its gate with the mirror and
+* an enabled loop would pull the gate back down
+alter ven dc=0
 alter vgate_a dc=-0.6
 alter vgate_b dc=-0.6
 foreach temp_now -40 0 27 70 105
@@ -111,6 +114,7 @@ foreach temp_now -40 0 27 70 105
 end
 alter vgate_a dc=0
 alter vgate_b dc=0
+alter ven dc=$&supply
 
 * channels on the calibration pair at 27 C, where the sequence calibrates, and at both ends of
 * the range
