@@ -13,6 +13,14 @@ ain [%vd(rst_n vss) %vd(start vss) %vd(cal_skip vss)
 + d_pulse d_sign d_done d_osc_clk] ctrl_in
 .model ctrl_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
+* input loads of the routed controller, pin and wire capacitance from report_net on the flow's
+* final database and parasitics, typical library; osc_clk reaches only the clock tree's root
+* buffer (sg13g2_buf_8, 8.6 fF) over 14.5 fF of route
+cin_osc_clk osc_clk vss 23.2f
+cin_pulse pulse vss 5.2f
+cin_sign sign vss 4.4f
+cin_done done vss 4.3f
+
 * bench clock, 10 MHz
 * it reaches only the controller, so it stays digital and costs the transient
 * no analog edges

@@ -24,7 +24,12 @@ set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
 # drivers and loads
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+# the analog side's own output cells drive pulse, sign, done and osc_clk; the other inputs come
+# from outside the sensor, where a buf_4 is assumed
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n start cal_skip trim_in[*]}]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports osc_clk]
+set_driving_cell -lib_cell sg13g2_and2_1 -pin X [get_ports {pulse done}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports sign]
 set_load 0.01 [all_outputs]
 
 # port budgets

@@ -78,7 +78,9 @@ xlate_4 late_n late_p vdd vdd sg13_lv_pmos w=0.6u l=2u
 xlatch_a hold_a sense_b hold_b late_n vdd vss sg13g2_nor3_1
 xlatch_b hold_b sense_a hold_a vdd vss sg13g2_nor2_1
 
-xout osc_clk hold_a vdd vss sg13g2_buf_1
+* about 64 fF of top-level route and the controller's clock root: 0.2 ns edges at tt, where a
+* buf_1 gave 0.39 ns
+xout osc_clk hold_a vdd vss sg13g2_buf_2
 
 * wire loads
 cw_vdd vdd vss 15.6f
