@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 import argparse
+import itertools
+import re
 from pathlib import Path
 
 import gdstk
 
-from drawing import LABEL, METAL, TRACK, VIA, Block, STDCELLS, kit_devices, picture, snap
+from drawing import CONT, METAL, NWELL, POLY, TRACK, VIA, Block, STDCELLS, kit_devices, picture, snap
 
 # kit pcells, one at a time
 PCELLS = {
@@ -12,7 +14,7 @@ PCELLS = {
     "pmos_w2": ("pmos", {"w": "2u", "l": "0.25u"}),
     "nmos_w5": ("nmos", {"w": "5u", "l": "0.25u"}),
     "nmos_w1": ("nmos", {"w": "1u", "l": "0.25u"}),
-    "pmos_mirror": ("pmos", {"w": "8u", "l": "20u"}),
+    "pmos_unit": ("pmos", {"w": "8u", "l": "20u"}),
     "nmos_reset": ("nmosHV", {"w": "4u", "l": "0.45u"}),
     "nmos_threshold": ("nmos", {"w": "0.75u", "l": "1u"}),
     "pmos_threshold": ("pmos", {"w": "3u", "l": "1u"}),
@@ -75,62 +77,206 @@ class Core(Block):
         self.drop("vss", middle, y0 - 3)
         return x0 + width + 4
 
-    # calibration pair, strips 2 to 17 interleaved ABBA, two grounded dummies at each end
+    # pass array of one channel: twenty pass units around the mirror unit, a dummy at each end
+
+    def pass_array(self, x0, y0, channel):
+        unit = self.devices["pmos_unit"]
+        strips = sorted((p.bounding_box() for p in unit.polygons if (p.layer, p.datatype) == METAL[1]), key=lambda b: b[0][0])
+        left, right = strips[0], strips[-1]
+        poly = [p.bounding_box() for p in unit.polygons if (p.layer, p.datatype) == POLY][0]
+        top = y0 + left[1][1] - left[0][1]
+        length = poly[1][0] - poly[0][0]
+        rail = y0 - 1.95
+        gates, drains = [], []
+        for i, kind in enumerate(UNITS):
+            ux = x0 + i * UNIT_PITCH
+            gate_x = ux + (poly[0][0] + poly[1][0]) / 2
+            drain_x = ux + (right[0][0] + right[1][0]) / 2
+            self.place(unit, ux, y0)
+            self.place(self.devices["ntap"], gate_x - 0.5, rail - 0.5)
+            self.rect(METAL[1], ux + left[0][0], rail, ux + left[1][0], y0 + 0.1)
+
+            # gate contact above the channel end
+            self.rect(POLY, gate_x - length / 2, top + 0.1, gate_x + length / 2, top + 0.3)
+            self.rect(POLY, gate_x - 0.15, top + 0.3, gate_x + 0.15, top + 0.63)
+            self.rect(CONT, gate_x - 0.08, top + 0.4, gate_x + 0.08, top + 0.56)
+            self.rect(METAL[1], gate_x - 0.18, top + 0.3, gate_x + 0.18, top + 0.66)
+            if kind == "D":
+                # gate and drain onto the source strip
+                self.rect(METAL[1], ux + left[0][0], top - 0.1, ux + left[1][0], top + 0.66)
+                self.rect(METAL[1], ux + right[0][0], top - 0.1, ux + right[1][0], top + 0.66)
+                self.rect(METAL[1], ux + left[0][0], top + 0.3, ux + right[1][0], top + 0.66)
+                continue
+            self.via(gate_x, top + 0.48, 1, 2)
+            self.rect(METAL[1], ux + right[0][0], top - 0.1, ux + right[1][0], top + 1.6)
+            gates.append(gate_x)
+            drains.append(drain_x)
+
+        # gate rail, and drain rails on each side of the mirror
+        middle = UNITS.index("M") - 1
+        self.rect(METAL[2], gates[0] - 0.2, top + 0.28, gates[-1] + 0.2, top + 0.68)
+        for side in (drains[:middle], drains[middle + 1:]):
+            for x in side:
+                self.via(x, top + 1.6, 1, 2)
+            self.rect(METAL[2], side[0] - 0.2, top + 1.4, side[-1] + 0.2, top + 1.8)
+        self.via(drains[middle - 1], top + 1.6, 2, 4)
+        self.drop(f"{channel}_force_hi", drains[middle - 1], top + 1.6)
+        self.via(drains[middle + 1], top + 1.6, 2, 4)
+        self.drop(f"{channel}_force_hi", drains[middle + 1], top + 1.6)
+        self.via(drains[middle], top + 1.6, 1, 4)
+        self.drop("ramp_" + channel, drains[middle], top + 1.6)
+        self.via(gates[middle] - 5, top + 0.48, 2, 4)
+        self.drop("gate_" + channel, gates[middle] - 5, top + 0.48)
+
+        # source rail, fed from vdd at the mirror only
+        end = x0 + len(UNITS) * UNIT_PITCH
+        self.rect(METAL[1], x0 - 0.3, rail - 1.05, end, rail + 1.05)
+        self.rect(METAL[2], x0 - 0.3, rail - 1.05, end, rail + 1.05)
+        for k in range(int((end - x0) / 0.8)):
+            for dy in (-0.5, 0.5):
+                x = x0 + 0.2 + k * 0.8
+                self.rect(VIA[1], x - 0.095, rail + dy - 0.095, x + 0.095, rail + dy + 0.095)
+        self.via(gates[middle], rail, 2, 4)
+        self.drop("vdd", gates[middle], rail)
+        self.rect(NWELL, x0 - 0.6, rail - 1.6, end + 0.3, top + 0.31)
+
+    # calibration pair: force and sense leave each terminal head on their own risers, and the
+    # series links of both halves come from pair_wires, so their metal in the sense loop is equal
 
     def pair(self, x0, y0):
-        segment, short, pitch = self.devices["rppd_segment"], self.devices["rppd_short"], 6.2
-        kinds = "DD" + "ABBA" * 4 + "DD"
-        near, far = y0 + 0.33, y0 + 150.94
-        centre = [x0 + i * pitch + 2.6 for i in range(len(kinds))]
-        chains = {kind: [i for i, k in enumerate(kinds) if k == kind] for kind in "AB"}
-        last = chains["B"][-1]
-        for i in range(len(kinds)):
-            self.place(short if i == last else segment, x0 + i * pitch, y0 + 0.61)
-
-        # the short segment's far head metal runs up to the other heads' links
+        segment, short, pitch = self.devices["rppd_segment"], self.devices["rppd_short"], PAIR_PITCH
         lift = length("rppd_segment") - length("rppd_short")
-        self.rect(METAL[1], centre[last] - 2.58, far - lift - 0.15, centre[last] + 2.58, far + 0.15)
+        near, far = y0 + 0.33, y0 + 150.89
+        centre = [x0 + i * pitch + 2.6 for i in range(len(PAIR))]
+        chains = {kind: [i for i, k in enumerate(PAIR) if k == kind] for kind in "AB"}
+        last = chains["B"][-1]
 
-        # series links alternate ends: metal1 between neighbours, metal2 over the other half
-        for kind, chain in chains.items():
-            for n, (i, j) in enumerate(zip(chain, chain[1:])):
-                y = far if n % 2 == 0 else near
-                if j == i + 1:
-                    self.rect(METAL[1], centre[i], y - 0.15, centre[j], y + 0.15)
+        # the short segment sits higher, so that its far head lines up with the others' and its
+        # extra track lies on the terminal riser, outside the sense loop
+        for i in range(len(PAIR)):
+            self.place(short if i == last else segment, x0 + i * pitch, y0 + 0.61 + lift * (i == last))
+
+        for wires in pair_wires(PAIR, x0, near, far).values():
+            for layer, xa, ya, xb, yb in wires:
+                if layer == "via1":
+                    self.via(xa, ya, 1, 2)
                 else:
-                    self.via(centre[i], y, 1, 2)
-                    self.via(centre[j], y, 1, 2)
-                    self.rect(METAL[2], centre[i], y - 0.145, centre[j], y + 0.145)
-            for net, i in ((f"pair_{kind.lower()}_hi", chain[0]), (f"pair_{kind.lower()}_lo", chain[-1])):
-                self.riser(net, centre[i], near, y0 - 2)
+                    self.rect(METAL[layer], xa, ya, xb, yb)
 
-        for i, j in ((0, 1), (len(kinds) - 2, len(kinds) - 1)):
+        riser_y = near - 1.0 - 3 * TRACK - 1.2
+        for kind, chain in chains.items():
+            for end, i in (("hi", chain[0]), ("lo", chain[-1])):
+                head = near + lift * (i == last)
+                net = f"pair_{kind.lower()}_{end}"
+                self.riser(f"{net} force", centre[i] - 1.5, head, riser_y)
+                self.riser(f"{net} sense", centre[i] + 1.5, head, riser_y)
+
+        # grounded dummies
+        for i, j in ((0, 1), (len(PAIR) - 2, len(PAIR) - 1)):
             for k in (i, j):
                 self.via(centre[k], near, 1, 2)
                 self.via(centre[k], far, 1, 2)
                 self.rect(METAL[2], centre[k] - 0.3, near, centre[k] + 0.3, far)
             for y in (near, far):
                 self.rect(METAL[1], centre[i], y - 0.15, centre[j], y + 0.15)
-            self.riser("vss", centre[i], near, y0 - 2)
+            self.riser("vss", centre[i], near, riser_y)
         return centre[-1] + 2.6
+
+
+UNIT_PITCH = 21.0
+UNITS = "D" + "P" * 10 + "M" + "P" * 10 + "D"
+
+# interdigitated halves, two grounded dummies at each end
+PAIR = "DD" + "ABBABAABABBABAAB" + "DD"
+PAIR_PITCH = 6.2
+
 
 def length(name):
     return float(PCELLS[name][1]["l"].rstrip("u"))
 
 
-PORTS = ("vdd vss cal cal_n run gate_a gate_b a_force_hi a_sense_hi a_force_lo a_sense_lo b_force_hi b_sense_hi "
-         "b_force_lo b_sense_lo res_a_hi res_a_lo res_b_hi res_b_lo pulse sign done").split()
+# series links of each half, alternately at the far and the near heads, with a track for each
+def pair_links(kinds):
+    chains = {kind: [i for i, k in enumerate(kinds) if k == kind] for kind in "AB"}
+    if set(kinds) - set("ABD") or len(chains["A"]) != len(chains["B"]) or len(chains["A"]) < 2:
+        raise ValueError(f"not a pair of equal halves: {kinds!r}")
+    links = [(kind, ("far", "near")[n % 2], min(i, j), max(i, j))
+             for kind, chain in chains.items() for n, (i, j) in enumerate(zip(chain, chain[1:]))]
+    tracks = {}
+    for end in ("far", "near"):
+        spans = [link for link in links if link[1] == end]
+        tracks.update(zip(spans, assign_tracks(spans)))
+    return {kind: [link[1:] + (tracks[link],) for link in links if link[0] == kind] for kind in "AB"}
+
+
+# the first track choice that gives both halves the same spans on the same tracks, else the
+# first that separates every overlap
+def assign_tracks(spans):
+    fallback = None
+    for choice in itertools.product(range(3), repeat=len(spans)):
+        clash = any(a == b and not (p[3] < q[2] or q[3] < p[2])
+                    for (p, a), (q, b) in itertools.combinations(zip(spans, choice), 2))
+        if clash:
+            continue
+        halves = [sorted((s[3] - s[2], t) for s, t in zip(spans, choice) if s[0] == kind) for kind in "AB"]
+        if halves[0] == halves[1]:
+            return choice
+        fallback = fallback or choice
+    if fallback is None:
+        raise SystemExit("no track choice separates the pair's links")
+    return fallback
+
+
+# each link: metal1 from both heads out to its track, two via1 and a metal2 crossover on the
+# track; rectangles as (layer, x0, y0, x1, y1) and vias as ("via1", x, y, x, y)
+def pair_wires(kinds, x0, near, far):
+    centre = [x0 + i * PAIR_PITCH + 2.6 for i in range(len(kinds))]
+    wires = {}
+    for kind, links in pair_links(kinds).items():
+        wires[kind] = []
+        for end, i, j, track in links:
+            head, y = (far, far + 1.0 + track * TRACK) if end == "far" else (near, near - 1.0 - track * TRACK)
+            for k in (i, j):
+                wires[kind].append((1, centre[k] - 0.15, min(head, y), centre[k] + 0.15, max(head, y)))
+                wires[kind].append(("via1", centre[k], y, centre[k], y))
+            wires[kind].append((2, centre[i], y - 0.15, centre[j], y + 0.15))
+    return wires
+
+
+# metal in a half's sense loop: length of each layer's wires and the via count
+def loop_metal(wires):
+    totals = {}
+    for layer, xa, ya, xb, yb in wires:
+        if layer == "via1":
+            totals["via1"] = totals.get("via1", 0) + 1
+        else:
+            key = f"metal{layer}"
+            totals[key] = round(totals.get(key, 0) + max(abs(xb - xa), abs(yb - ya)), 3)
+    return totals
+
+
+# what one half's loop metal holds more than the other's, layer by layer
+def loop_mismatch(first, second):
+    keys = sorted(set(first) | set(second))
+    return {key: round(first.get(key, 0) - second.get(key, 0), 3) for key in keys
+            if abs(first.get(key, 0) - second.get(key, 0)) > 1e-6}
+
+
+def ports(schematic):
+    text = Path(schematic).read_text().replace("\n+", " ")
+    return re.search(r"^\.subckt\s+core\s+(.*)$", text, re.M | re.I).group(1).split()
+
 
 SWITCHES = [
     # kind, drain, gate, source
-    ("pmos_w10", "force_hi", "cal", "res_hi"),
-    ("pmos_w2", "sense_hi", "cal", "res_hi"),
-    ("pmos_w10", "force_hi", "cal_n", "pair_hi"),
-    ("pmos_w2", "sense_hi", "cal_n", "pair_hi"),
-    ("nmos_w5", "force_lo", "cal_n", "res_lo"),
-    ("nmos_w1", "sense_lo", "cal_n", "res_lo"),
-    ("nmos_w5", "force_lo", "cal", "pair_lo"),
-    ("nmos_w1", "sense_lo", "cal", "pair_lo"),
+    ("pmos_w10", "force_hi", "cal", "res_force_hi"),
+    ("pmos_w2", "sense_hi", "cal", "res_sense_hi"),
+    ("pmos_w10", "force_hi", "cal_n", "pair_hi force"),
+    ("pmos_w2", "sense_hi", "cal_n", "pair_hi sense"),
+    ("nmos_w5", "force_lo", "cal_n", "res_force_lo"),
+    ("nmos_w1", "sense_lo", "cal_n", "res_sense_lo"),
+    ("nmos_w5", "force_lo", "cal", "pair_lo force"),
+    ("nmos_w1", "sense_lo", "cal", "pair_lo sense"),
 ]
 
 LOGIC = [
@@ -149,21 +295,16 @@ LOGIC = [
 ]
 
 
-def draw(build):
-    devices = kit_devices(build / "devices.gds", PCELLS)
-    stdcells = {cell.name: cell for cell in gdstk.read_gds(str(STDCELLS)).cells if cell.name in {name for name, _ in LOGIC}}
+def place(devices, stdcells, shift):
     core = Core(devices, stdcells)
 
     # device row
     x = 3.5
     for channel in "ab":
-        res = "res_" + channel
         for kind, drain, gate, source in SWITCHES:
-            source = source.replace("res", res).replace("pair", "pair_" + channel)
+            source = source.replace("res", "res_" + channel).replace("pair", "pair_" + channel)
             body = "vdd" if kind.startswith("pmos") else "vss"
             x = core.mos(kind, x, f"{channel}_{drain}", gate, source, body)
-    for channel in "ab":
-        x = core.mos("pmos_mirror", x, "ramp_" + channel, "gate_" + channel, "vdd", "vdd")
     for channel in "ab":
         x = core.mos("nmos_reset", x, "ramp_" + channel, "run_n", "vss", "vss")
     for channel in "ab":
@@ -171,13 +312,33 @@ def draw(build):
         x = core.mos("pmos_threshold", x, "cross_" + channel, "ramp_" + channel, "vdd", "vdd")
     core.std_row(x, LOGIC)
 
+    # pass arrays below the device row, alike but for a small shift that keeps their risers apart
+    core.pass_array(shift, -13, "a")
+    core.pass_array(shift + 2.5, -29, "b")
+
     # upper blocks over the channel
-    nets = list(dict.fromkeys(["ramp_a", "vss", "ramp_b"] + [net for net, _, _ in core.below]))
-    nets += [net for net in ("pair_a_hi", "pair_a_lo", "pair_b_hi", "pair_b_lo") if net not in nets]
+    nets = ["ramp_a", "vss", "ramp_b"] + [net for net, _, _ in core.below + core.above]
+    nets += [f"pair_{half}_{end} {tap}" for half in "ab" for end in ("hi", "lo") for tap in ("force", "sense")]
+    nets = list(dict.fromkeys(nets))
     top = 12 + len(nets) * TRACK
     x = core.ramps(0, top + 10)
-    core.pair(x + 6, top + 4)
-    core.channel(12, nets, PORTS, matched=("ramp_a", "ramp_b"))
+    core.pair(x + 6, top + 6)
+    return core, nets
+
+
+def draw(build, schematic="spice/core.spice"):
+    devices = kit_devices(build / "devices.gds", PCELLS)
+    stdcells = {cell.name: cell for cell in gdstk.read_gds(str(STDCELLS)).cells if cell.name in {name for name, _ in LOGIC}}
+
+    # the arrays move right until none of their risers meets another block's
+    for step in range(40):
+        core, nets = place(devices, stdcells, 0.5 * step)
+        clashes = core.drop_clashes(12, nets)
+        if not clashes:
+            break
+    else:
+        raise SystemExit(f"risers clash: {clashes}")
+    core.channel(12, nets, ports(schematic), matched=("ramp_a", "ramp_b"))
 
     library = gdstk.Library("nictherm_core")
     library.add(core.cell, *core.used.values())

@@ -1,3 +1,4 @@
+import itertools
 import os
 import subprocess
 import tempfile
@@ -174,6 +175,15 @@ class Block:
                 self.via(x, y, 3, 4)
             if net in ports:
                 self.cell.add(gdstk.Label(net, (snap(min(xs) - 0.3), snap(y)), layer=METAL[3][0], texttype=LABEL))
+
+    # metal4 drops of different nets that the channel would draw touching, as (net, x, net, x)
+    def drop_clashes(self, y0, nets):
+        spans = []
+        for net, x, ya in self.above:
+            y = y0 + nets.index(net) * TRACK
+            spans.append((net, x, min(y, ya) - 0.25, max(y, ya) + 0.25))
+        return [(a[0], a[1], b[0], b[1]) for a, b in itertools.combinations(spans, 2)
+                if a[0] != b[0] and abs(a[1] - b[1]) < 0.75 and a[2] < b[3] and b[2] < a[3]]
 
 
 
