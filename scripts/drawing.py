@@ -186,7 +186,6 @@ class Block:
                 if a[0] != b[0] and abs(a[1] - b[1]) < 0.75 and a[2] < b[3] and b[2] < a[3]]
 
 
-
 def cell_width(cell):
     boundary = [p for p in cell.polygons if (p.layer, p.datatype) == (189, 4)][0].bounding_box()
     return boundary[1][0] - boundary[0][0]
