@@ -264,7 +264,10 @@ def loop_mismatch(first, second):
 
 def ports(schematic):
     text = Path(schematic).read_text().replace("\n+", " ")
-    return re.search(r"^\.subckt\s+core\s+(.*)$", text, re.M | re.I).group(1).split()
+    found = re.search(r"^\.subckt\s+core\s+(.*)$", text, re.M | re.I)
+    if not found:
+        raise SystemExit(f"no core subcircuit in {schematic}")
+    return found.group(1).split()
 
 
 SWITCHES = [

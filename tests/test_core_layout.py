@@ -59,3 +59,12 @@ def test_pass_array_puts_the_mirror_in_the_middle():
     assert units.count("P") == 20 and units.count("M") == 1
     assert units == units[::-1]
     assert units[0] == units[-1] == "D" and "D" not in units[1:-1]
+
+
+def test_ports_come_from_the_schematic(tmp_path):
+    schematic = tmp_path / "core.spice"
+    schematic.write_text(".subckt core vdd vss\n+ pulse sign done\nm1 a b c d x\n.ends core\n")
+    assert core_layout.ports(schematic) == ["vdd", "vss", "pulse", "sign", "done"]
+    schematic.write_text(".subckt other vdd vss\n.ends other\n")
+    with pytest.raises(SystemExit):
+        core_layout.ports(schematic)
