@@ -36,7 +36,9 @@ def test_core_instance_moves_to_a_copy_whose_ramp_a_leaks():
     assert not any("ramp_b vss" in line and line.startswith("r") for line in lines)
     instance = [index for index, line in enumerate(lines) if line.startswith("xcore ")]
     assert len(instance) == 1
-    assert lines[instance[0] + 1].endswith(" pulse sign done core_leak")
+    last = next(line for line in lines[instance[0] + 1:] if not line.startswith("+"))
+    tail = lines[lines.index(last) - 1]
+    assert tail.endswith(" pulse sign done core_leak")
     assert lines[0].startswith("nictherm accuracy run timeout")
     assert text.count(".subckt core ") == 0
 
