@@ -158,8 +158,13 @@ records:
 area:
 	$(PYTHON) scripts/area.py
 # the drawing script is quick and reads the kit, so it always runs
+# the whole-circuit benches simulate the extraction with each array's parallel units merged into
+# one device, since Magic's flat netlist gives every unit and dummy its own model evaluation
 layout:
 	$(PYTHON) scripts/core_layout.py --out build/layout/core.gds
+	signoff extract signoff/core.toml core
+	@mkdir -p build/units
+	$(PYTHON) -m nictherm.units build/extracted/core.spice build/units/core.spice
 
 doc/core_layout.png: scripts/core_layout.py
 	$(PYTHON) scripts/core_layout.py --out build/layout/core.gds --png $@
