@@ -374,6 +374,20 @@ Where the conversion's time goes on the whole circuit
    kit cells, so loosening its floor (chgtol) steps over flips. The extracted core costs no more
    than the schematic one, since its wiring capacitors are linear.
 
+Pass arrays in the extracted core
+   Magic's flat netlist of the redrawn core holds 142 MOS against 98 before, since every pass
+   unit and dummy is its own device. The system deck at tt (one calibration and one conversion,
+   reltol 1e-4) was run with ``rusage all``, each pair of runs side by side on this machine.
+   With the old drawing it took 16 199 timepoints and 255.3 CPU s, 222.6 s of them loading the
+   devices (13.7 ms a point); on the flat netlist of the new one 16 586 points and 292.6 s, 254.5
+   s loading (15.3 ms a point, 12% more). The whole-circuit benches therefore take the extraction
+   with each array's parallel units merged into one device of the same total width and junction
+   areas, and the dummies (drain, gate and source on vdd) left out, written by
+   ``nictherm/units.py`` in ``make layout`` and named by the ``extracted`` key. That netlist held
+   100 MOS, and beside a second run of the old drawing (16 199 points, 245.9 s, 13.4 ms a point)
+   it took 16 620 points and 264.3 s (13.8 ms a point, 3% more). The kit scales a device's
+   mismatch by its whole gate area, so a merged array draws the spread of its units' sum.
+
 Timestep too small in conversions at reltol 1e-3
    In the accuracy bench at the slow corner, the 105 °C conversion stopped at 45.8 µs, inside
    the pulse, and the -40 °C conversion at 1.32 V stopped at 0.30 µs, while the supply ramped
@@ -887,6 +901,15 @@ Calibration pair at both ends of the range
    rshunt = 1e12 (1 pA at 1 V, under 0.5% of the ramp leakage) the three operating points
    converge at once, and the run takes 25 CPU s.
 
+Ramp leakage with the pass arrays in the core
+   The front-end deck measures each ramp node's leakage with the mirror gate lifted 0.6 V above
+   vdd by a bench source in the gate line. Once the pass units moved into the core, pass and
+   mirror shared that gate, so the enabled loop pulled it straight back down: the "leakage"
+   came out as the whole mirror current (-0.50 µA against -8 pA), the model's mirror ratio as
+   0.00036, and its calibration found code 8 where the transistors find 31 or 32 (model bench at
+   tt on the schematic). The deck now disables the generators for the leakage sweeps, and the
+   model's leakage (-15 pA), mirror ratio (0.0504) and calibration (code 32) are back.
+
 Cost of the front-end deck at five temperatures
    With the five check temperatures, true leakage sweeps and the pair at three temperatures, a
    mismatch sample took 43 CPU s (two samples of ``signoff sim`` at tt), against about 16 s
@@ -903,10 +926,35 @@ Cost of the front-end deck at five temperatures
 Layout
 ------
 
-The core is drawn by ``scripts/core_layout.py`` (``make layout``) and measures 357.8 µm by
-195.3 µm (69 885 µm²). The ramp array and the calibration pair sit above a channel of metal3
-tracks, one a net, and the transistors and kit cells sit in one row below it. Figures below come
-from ``signoff run signoff/core.toml`` on the extracted netlist.
+The core is drawn by ``scripts/core_layout.py`` (``make layout``) and measures 490.8 µm by
+232.1 µm (113 914 µm²). The ramp array and the calibration pair sit above a channel of metal3
+tracks, one a net, the switches, inverters and kit cells sit in one row below it, and the two
+pass arrays in two rows under that. Figures below come from ``signoff run signoff/core.toml`` on
+the extracted netlist.
+
+Track of the calibration pair inside the sense loop
+   In the first drawing force and sense of each pair half met at the switches, so each half's
+   track to its strips sat inside the generator's sense loop: about 509 µm for half A against
+   394 µm for half B, with four metal2 crossovers against three, about 40 to 80 Ω, more than the
+   30 Ω half-unit skew designed into b8. Extraction with capacitance only cannot show it. Force
+   and sense now leave each strip head on their own risers and tracks, the pair is interleaved
+   ABBA BAAB ABBA BAAB so that both halves' series links have one shape, and one routine draws
+   both. Each half's links carry 20.0 µm of metal1, 86.8 µm of metal2 and 14 vias, where ABBA
+   four times would give 93.0 against 80.6 µm of metal2; tests/test_core_layout.py holds the
+   two halves equal. The 0.6 µm shorter b8 strip is raised, so its extra length sits on a riser
+   outside the loop. The sensing resistors' force and sense reach the core on separate ports too.
+
+Mirror units apart from their pass devices
+   The ramp mirror units were drawn alone in the device row, with no dummies, hundreds of µm
+   from the generators' pass devices that they copy. Each channel's twenty pass units and its
+   mirror unit now form one row with the mirror in the middle and a dummy at each end, so every
+   active unit has the same neighbours on both sides, and vdd enters the source rail (metal1 and
+   metal2, 2.1 µm wide) at the mirror unit only. By hand the rail drop averages 9 to 17 µV over
+   the pass units, 0.01 to 0.017% of mirror error; extraction with capacitance only does not
+   show it. LVS merges the twenty drawn units into the schematic's one ng=20 device (nineteen
+   drawn units failed with W = 152 against 160 µm). Each pass gate now carries about 426 fF of
+   wiring, and at tt on the extracted core the loops keep 56.6° and 65.7° at worst and the
+   current settles to 0.02% in 12.2 µs (loop and start-up benches, ``signoff sim`` at tt).
 
 Buried layer of the well ties
    KLayout's deck reported NBL.a at the ntap1 ties of the mirror and threshold PMOS, where the
