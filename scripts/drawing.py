@@ -205,3 +205,66 @@ def pin_via(cell, label, offset):
 def picture(gds, png):
     layers = PDK / "libs.tech/klayout/tech/sg13g2.lyp"
     klayout(PICTURE_SCRIPT.format(gds=str(Path(gds).resolve()), layers=str(layers), png=str(Path(png).resolve())))
+
+
+# via1 spot and metal1 pad on a pin, the pad kept inside the pin where it is narrower than a square pad
+def pin_pad(cell, label, offset):
+    shapes = [p for p in cell.polygons if (p.layer, p.datatype) == METAL[1] and p.contain(label.origin)]
+    lx, ly = label.origin
+    for hx, hy in ((0.145, 0.145), (0.145, 0.105), (0.105, 0.145)):
+        best = None
+        for i in range(-40, 41):
+            for j in range(-40, 41):
+                px, py = snap(lx + i * 0.02), snap(ly + j * 0.02)
+                box = gdstk.rectangle((px - hx, py - hy), (px + hx, py + hy))
+                if any(not gdstk.boolean(box, shape, "not") for shape in shapes):
+                    distance = (px - lx) ** 2 + (py - ly) ** 2
+                    if best is None or distance < best[0]:
+                        best = (distance, px, py)
+        if best is not None:
+            return best[1] + offset, best[2], hx, hy
+    raise SystemExit(f"no via spot on pin {label.text} of {cell.name}")
+
+
+# standard-cell row like std_row, for cells whose pins are narrower than a square via pad or share a
+# column (sg13g2_nor3_1); a pin whose column is taken by a pin above it jogs sideways on metal2
+def fitted_row(block, x, instances):
+    shapes = []
+    for name, pins in instances:
+        cell = block.stdcells[name]
+        block.place(cell, x, 0)
+        pads = [(pin_pad(cell, label, x), pins[label.text]) for label in cell.labels if label.text in pins]
+        pads.sort(key=lambda pad: -pad[0][1])
+        waiting = [(px - 0.145, px + 0.145, py - 0.145, py + 0.145) for (px, py, _, _), _ in pads]
+        for k, ((px, py, hx, hy), net) in enumerate(pads):
+            lane, drawn = free_lane(px, py, shapes + waiting[k + 1:])
+            block.rect(VIA[1], px - 0.095, py - 0.095, px + 0.095, py + 0.095)
+            block.rect(METAL[1], px - hx, py - hy, px + hx, py + hy)
+            for x0, x1, y0, y1 in drawn[:2]:
+                block.rect(METAL[2], x0, y0, x1, y1)
+            shapes += drawn
+            block.below.append((net, snap(lane), snap(py)))
+        x += cell_width(cell)
+
+    # rails run on past the row to their own stubs
+    for y in (0.0, 3.78):
+        block.rect(METAL[1], x - 0.5, y - 0.22, x + 2.5, y + 0.22)
+    block.stub("vss", x + 2.1, 0.0)
+    block.stub("vdd", x + 1.2, 3.78)
+    return x + 3
+
+
+# nearest column to a pad whose metal2 (pad, jog and the riser upwards) keeps 0.21 um from every shape
+def free_lane(x, y, shapes):
+    for step in range(200):
+        for lane in (snap(x - step * 0.02), snap(x + step * 0.02)):
+            drawn = [(x - 0.145, x + 0.145, y - 0.145, y + 0.145),
+                     (min(x, lane) - 0.1, max(x, lane) + 0.1, y - 0.145, y + 0.145),
+                     (lane - 0.1, lane + 0.1, y, 1e6)]
+            if not any(near(a, b) for a in drawn for b in shapes):
+                return lane, drawn
+    raise SystemExit(f"no free column near x = {x:.2f}")
+
+
+def near(a, b):
+    return max(a[0] - b[1], b[0] - a[1]) < 0.2099 and max(a[2] - b[3], b[2] - a[3]) < 0.2099

@@ -80,29 +80,4 @@ xlatch_b hold_b sense_a hold_a vdd vss sg13g2_nor2_1
 
 xout osc_clk hold_a vdd vss sg13g2_buf_1
 
-* wire loads
-cw_vdd vdd vss 15.6f
-cw_gate_o gate_o vss 7.8f
-cw_force_hi force_hi vss 7.8f
-cw_en en vss 6.4f
-cw_osc_clk osc_clk vss 6.4f
-cw_en_n en_n vss 12.7f
-cw_en_p en_p vss 7.8f
-cw_source_a source_a vss 6.4f
-cw_source_b source_b vss 6.4f
-cw_ramp_a ramp_a vss 11.0f
-cw_cascode cascode vss 10.1f
-cw_ramp_b ramp_b vss 11.0f
-cw_hold_a hold_a vss 9.0f
-cw_hold_b hold_b vss 7.8f
-cw_preset preset vss 6.4f
-cw_preset_mid preset_mid vss 6.4f
-cw_cross_a cross_a vss 10.1f
-cw_cross_b cross_b vss 10.1f
-cw_sense_a sense_a vss 10.1f
-cw_loop_a loop_a vss 7.8f
-cw_sense_b sense_b vss 10.1f
-cw_loop_b loop_b vss 7.8f
-cw_late_p late_p vss 9.0f
-cw_late_n late_n vss 7.8f
 .ends
