@@ -157,12 +157,16 @@ records:
 # active area of every block
 area:
 	$(PYTHON) scripts/area.py
-# the drawing script is quick and reads the kit, so it always runs
+# the drawing scripts are quick and read the kit, so they always run
 layout:
 	$(PYTHON) scripts/core_layout.py --out build/layout/core.gds
+	$(PYTHON) scripts/osc_layout.py --out build/layout/osc.gds
 
 doc/core_layout.png: scripts/core_layout.py
 	$(PYTHON) scripts/core_layout.py --out build/layout/core.gds --png $@
+
+doc/osc_layout.png: scripts/osc_layout.py spice/osc.spice
+	$(PYTHON) scripts/osc_layout.py --out build/layout/osc.gds --png $@
 
 clean:
 	rm -rf build

@@ -10,14 +10,15 @@ from drawing import CONT, METAL, NWELL, POLY, TRACK, Block, STDCELLS, fitted_row
 SCHEMATIC = Path(__file__).resolve().parent.parent / "spice/osc.spice"
 PORTS = "vdd vss gate_o force_hi en osc_clk".split()
 
-# device row order, each ramp beside its own switches
-ROW = ["xcascode_a", "xreset_a", "xidle_a", "xcascode_b", "xreset_b", "xidle_b", "xbias_cap",
-       "xthreshold_an", "xthreshold_ap", "xthreshold_bn", "xthreshold_bp",
-       "xsense_an", "xsense_ap", "xpass_an", "xpass_ap", "xsense_bn", "xsense_bp", "xpass_bn", "xpass_bp",
+# device row order, each ramp's cascode, switches and threshold inverter in one group, the two
+# groups alike and side by side
+GROUPS = [["xcascode_" + ramp, "xreset_" + ramp, "xidle_" + ramp, f"xthreshold_{ramp}n", f"xthreshold_{ramp}p"] for ramp in "ab"]
+ROW = GROUPS[0] + GROUPS[1] + ["xbias_cap", "xsense_an", "xsense_ap", "xpass_an", "xpass_ap", "xsense_bn", "xsense_bp", "xpass_bn", "xpass_bp",
        "xlate_1", "xlate_2", "xlate_3", "xlate_4"]
 ARRAY = ["xpass", "xmirror_a", "xmirror_b"]
 RAMPS = ["xramp_a", "xramp_b"]
-RESISTORS = ["xbias_top", "xbias_bottom", "xpreset_high", "xpreset_sil", "xfeedback_a", "xfeedback_b"]
+FEEDBACK = ["xfeedback_a", "xfeedback_b"]
+RESISTORS = ["xbias_top", "xbias_bottom", "xpreset_high", "xpreset_sil"]
 PINS = {
     "sg13g2_inv_1": ["Y", "A"],
     "sg13g2_buf_1": ["X", "A"],
@@ -51,7 +52,7 @@ def read_schematic(path):
         nodes = [word for word in words[1:] if "=" not in word]
         sizes = {key: number(value) for key, value in (word.split("=") for word in words[1:] if "=" in word)}
         instances[words[0]] = {"kind": nodes[-1], "nodes": nodes[:-1], **sizes}
-    wanted = ROW + ARRAY + RAMPS + RESISTORS
+    wanted = ROW + ARRAY + RAMPS + FEEDBACK + RESISTORS
     missing = [name for name in wanted if name not in instances]
     if missing:
         raise SystemExit(f"{path}: no instance {' '.join(missing)}")
@@ -177,25 +178,21 @@ class Osc(Block):
             self.drop(net, x, base)
         return x0 + width + 1.0
 
-    # two ramp capacitors side by side, each strapped down on its own top metal
+    # one ramp capacitor over each device group, at the same place in both, strapped down on top metal
 
-    def ramps(self, x0, y0, side):
-        unit, gap = self.devices["ramp"], 5.0
+    def ramps(self, centres, y0, side):
+        unit = self.devices["ramp"]
         bottom = y0 - 6.5
-        centres = []
-        for k, net in enumerate(("ramp_a", "ramp_b")):
-            ux = x0 + k * (side + gap)
-            cx, cy = ux + side / 2, y0 + side / 2
-            self.place(unit, ux, y0)
-            self.rect(METAL[6], cx - 1, bottom - 1, cx + 1, cy + 1)
+        for net, cx in zip(("ramp_a", "ramp_b"), centres):
+            self.place(unit, cx - side / 2, y0)
+            self.rect(METAL[6], cx - 1, bottom - 1, cx + 1, y0 + side / 2 + 1)
             self.via(cx, bottom, 4, 6)
             self.drop(net, cx, bottom)
-            centres.append(cx)
-        self.rect(METAL[5], x0 - 4, y0 - 4, x0 + 2 * side + gap + 4, y0 + side + 4)
-        middle = sum(centres) / 2
-        self.via(middle, y0 - 3, 4, 5)
-        self.drop("vss", middle, y0 - 3)
-        return x0 + 2 * side + gap + 4
+
+            # grounded bottom plate, tapped beside the strap
+            self.rect(METAL[5], cx - side / 2 - 4, y0 - 4, cx + side / 2 + 4, y0 + side + 4)
+            self.via(cx + side / 2 + 2, y0 - 3, 4, 5)
+            self.drop("vss", cx + side / 2 + 2, y0 - 3)
 
     # straight kit segments, linked at alternate ends on metal1
 
@@ -240,7 +237,7 @@ def draw(build, schematic):
     if (ramp_a["w"], ramp_a["l"]) != (ramp_b["w"], ramp_b["l"]):
         raise SystemExit("the two ramps differ")
     pcells["ramp"] = ("cmim", {"w": f"{ramp_a['w']:g}u", "l": f"{ramp_a['l']:g}u"})
-    for name in RESISTORS:
+    for name in FEEDBACK + RESISTORS:
         item = instances[name]
         count, length = segments(item)
         pcells[resistor_name(item)] = (item["kind"], {"w": f"{item['w']:g}u", "l": f"{length:g}u", "b": "0"})
@@ -261,10 +258,13 @@ def draw(build, schematic):
 
     # device row and standard cells
     x = 3.5
+    starts = {}
     for name in ROW:
         item = instances[name]
         drain, gate, source, body = item["nodes"]
+        starts[name] = x
         x = osc.mos(mos_name(item), x, drain, gate, source, body)
+    feedback_x = starts["xsense_an"]
     logic = []
     for name, item in instances.items():
         if item["kind"] in PINS:
@@ -273,14 +273,19 @@ def draw(build, schematic):
     fitted_row(osc, x, logic)
 
     # upper blocks over the channel
-    nets = list(dict.fromkeys(["ramp_a", "vss", "ramp_b"] + [net for net, _, _ in osc.below]))
+    nets = list(dict.fromkeys(["vss", "ramp_a", "ramp_b", "vdd"] + [net for net, _, _ in osc.below]))
     extra = ["gate_o", "force_hi", "source_a", "source_b", "preset_mid"]
     nets += [net for net in extra if net not in nets]
     tallest = max(instances[name]["w"] for name in ROW)
     channel = snap(max(12.0, tallest + 4.0))
     top = channel + len(nets) * TRACK
-    x = osc.array(0, top + 4, instances, devices["tap_strip"], unit_pitch, width)
-    x = osc.ramps(x + 8, top + 10, ramp_a["w"])
+    group = starts[GROUPS[1][0]] - starts[GROUPS[0][0]]
+    centre = starts[GROUPS[0][0]] + group / 2
+    osc.ramps([centre, centre + group], top + 10, ramp_a["w"])
+    x = feedback_x
+    for name in FEEDBACK:
+        x = osc.resistor(x, top + 4, instances[name], top + 1)
+    x = osc.array(x + 6, top + 4, instances, devices["tap_strip"], unit_pitch, width)
     x += 6
     for name in RESISTORS:
         x = osc.resistor(x, top + 4, instances[name], top + 1)
