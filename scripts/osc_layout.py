@@ -13,8 +13,9 @@ PORTS = "vdd vss gate_o force_hi en osc_clk".split()
 # device row order, each ramp's cascode, switches and threshold inverter in one group, the two
 # groups alike and side by side
 GROUPS = [["xcascode_" + ramp, "xreset_" + ramp, "xidle_" + ramp, f"xthreshold_{ramp}n", f"xthreshold_{ramp}p"] for ramp in "ab"]
-ROW = GROUPS[0] + GROUPS[1] + ["xbias_cap", "xsense_an", "xsense_ap", "xpass_an", "xpass_ap", "xsense_bn", "xsense_bp", "xpass_bn", "xpass_bp",
-       "xlate_1", "xlate_2", "xlate_3", "xlate_4"]
+SENSE = ["xsense_an", "xsense_ap", "xpass_an", "xpass_ap", "xsense_bn", "xsense_bp", "xpass_bn", "xpass_bp"]
+TAIL = ["xlate_1", "xlate_2", "xlate_3", "xlate_4", "xbias_cap"]
+ROW = GROUPS[0] + GROUPS[1] + SENSE + TAIL
 ARRAY = ["xpass", "xmirror_a", "xmirror_b"]
 RAMPS = ["xramp_a", "xramp_b"]
 FEEDBACK = ["xfeedback_a", "xfeedback_b"]
@@ -256,21 +257,22 @@ def draw(build, schematic):
     stdcells = {cell.name: cell for cell in gdstk.read_gds(str(STDCELLS)).cells if cell.name in kinds}
     osc = Osc(devices, stdcells)
 
-    # device row and standard cells
+    # device row, the latch's cells right after the sense stages to keep hold_a and hold_b short
     x = 3.5
     starts = {}
-    for name in ROW:
-        item = instances[name]
-        drain, gate, source, body = item["nodes"]
-        starts[name] = x
-        x = osc.mos(mos_name(item), x, drain, gate, source, body)
-    feedback_x = starts["xsense_an"]
     logic = []
     for name, item in instances.items():
         if item["kind"] in PINS:
             pins = PINS[item["kind"]]
             logic.append((item["kind"], dict(zip(pins, item["nodes"][:len(pins)]))))
-    fitted_row(osc, x, logic)
+    for name in ROW:
+        if name == TAIL[0]:
+            x = fitted_row(osc, x - 2.5, logic) + 3.0
+        item = instances[name]
+        drain, gate, source, body = item["nodes"]
+        starts[name] = x
+        x = osc.mos(mos_name(item), x, drain, gate, source, body)
+    feedback_x = starts["xsense_an"]
 
     # upper blocks over the channel
     nets = list(dict.fromkeys(["vss", "ramp_a", "ramp_b", "vdd"] + [net for net, _, _ in osc.below]))
