@@ -13,7 +13,7 @@ xen en en_in vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save en osc_clk gate_o
-tran 0.2n 600n
+tran 0.2n 1.2u
 rusage all
 let half = 0.5 * v(en)[length(v(en)) - 1]
 
