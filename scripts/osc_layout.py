@@ -93,7 +93,7 @@ def strip_height(device):
 
 
 def pass_columns(count, row_width, unit_pitch):
-    choices = [c for c in range(1, count + 1) if count % c == 0 and (count // c) % 2 == 0]
+    choices = [c for c in range(2, count + 1) if count % c == 0 and (count // c) % 2 == 0] or [1] * (count % 2 == 0)
     if not choices:
         raise SystemExit(f"no even split of {count} pass units into rows")
     return min(choices, key=lambda c: abs((c + 2) * unit_pitch - row_width))
@@ -161,7 +161,8 @@ class Osc(Block):
                 if kind:
                     gates.append(gate_x)
             end = start + (len(row) + 2) * pitch[name] - UNIT_GAP
-            self.rect(METAL[1], gates[0] - 0.18, y + height + 0.3, gates[-1] + 0.18, y + height + 0.66)
+            left, right = min(gates[0], spine["gate_o"]), max(gates[-1], spine["gate_o"])
+            self.rect(METAL[1], left - 0.18, y + height + 0.3, right + 0.18, y + height + 0.66)
             for net, track in tracks.items():
                 self.rect(METAL[2], start - 0.1, track - 0.15, end + 0.1, track + 0.15)
                 self.via(spine[net], track, 2, 3)
