@@ -10,12 +10,13 @@ from drawing import CONT, METAL, NWELL, POLY, TRACK, Block, STDCELLS, fitted_row
 SCHEMATIC = Path(__file__).resolve().parent.parent / "spice/osc.spice"
 PORTS = "vdd vss gate_o force_hi en osc_clk".split()
 
-# device row order, each ramp's cascode, switches and threshold inverter in one group, the two
-# groups alike and side by side
-GROUPS = [["xcascode_" + ramp, "xreset_" + ramp, "xidle_" + ramp, f"xthreshold_{ramp}n", f"xthreshold_{ramp}p"] for ramp in "ab"]
-SENSE = ["xsense_an", "xsense_ap", "xpass_an", "xpass_ap", "xsense_bn", "xsense_bp", "xpass_bn", "xpass_bp"]
-TAIL = ["xlate_1", "xlate_2", "xlate_3", "xlate_4", "xbias_cap"]
-ROW = GROUPS[0] + GROUPS[1] + SENSE + TAIL
+# device row: the latch's cells in the middle, each ramp's sense stage and then its group of cascode,
+# switches and threshold inverter on either side, every device in one orientation
+TAIL = ["xbias_cap", "xlate_1", "xlate_2", "xlate_3", "xlate_4"]
+GROUPS = [["xcascode_a", "xreset_a", "xidle_a", "xthreshold_an", "xthreshold_ap"],
+          ["xthreshold_bn", "xthreshold_bp", "xidle_b", "xreset_b", "xcascode_b"]]
+SENSE = [[f"xsense_{ramp}n", f"xsense_{ramp}p", f"xpass_{ramp}n", f"xpass_{ramp}p"] for ramp in "ab"]
+ROW = TAIL + GROUPS[0] + SENSE[0] + SENSE[1] + GROUPS[1]
 ARRAY = ["xpass", "xmirror_a", "xmirror_b"]
 RAMPS = ["xramp_a", "xramp_b"]
 FEEDBACK = ["xfeedback_a", "xfeedback_b"]
@@ -76,6 +77,10 @@ def mos_name(item):
 def segments(item):
     count = max(1, math.ceil(item["l"] / SEGMENT - 1e-9))
     return count, round(item["l"] / count, 2)
+
+
+def resistor_width(item):
+    return segments(item)[0] * (item["w"] + 1.4) + 1.6
 
 
 def resistor_name(item):
@@ -220,7 +225,7 @@ class Osc(Block):
             self.riser(second, side, far, base)
         else:
             self.riser(second, centres[-1], near, base)
-        return x0 + count * pitch + 1.6
+        return x0 + resistor_width(item)
 
 
 def draw(build, schematic):
@@ -258,7 +263,7 @@ def draw(build, schematic):
     stdcells = {cell.name: cell for cell in gdstk.read_gds(str(STDCELLS)).cells if cell.name in kinds}
     osc = Osc(devices, stdcells)
 
-    # device row, the latch's cells right after the sense stages to keep hold_a and hold_b short
+    # device row
     x = 3.5
     starts = {}
     logic = []
@@ -267,29 +272,27 @@ def draw(build, schematic):
             pins = PINS[item["kind"]]
             logic.append((item["kind"], dict(zip(pins, item["nodes"][:len(pins)]))))
     for name in ROW:
-        if name == TAIL[0]:
+        if name == SENSE[1][0]:
             x = fitted_row(osc, x - 2.5, logic) + 3.0
         item = instances[name]
         drain, gate, source, body = item["nodes"]
         starts[name] = x
         x = osc.mos(mos_name(item), x, drain, gate, source, body)
-    feedback_x = starts["xsense_an"]
+    row_end = x
 
-    # upper blocks over the channel
+    # upper blocks over the channel, each ramp over its own group and the array past the row's end
     nets = list(dict.fromkeys(["vss", "ramp_a", "ramp_b", "vdd"] + [net for net, _, _ in osc.below]))
     extra = ["gate_o", "force_hi", "source_a", "source_b", "preset_mid"]
     nets += [net for net in extra if net not in nets]
     tallest = max(instances[name]["w"] for name in ROW)
     channel = snap(max(12.0, tallest + 4.0))
     top = channel + len(nets) * TRACK
-    group = starts[GROUPS[1][0]] - starts[GROUPS[0][0]]
-    centre = starts[GROUPS[0][0]] + group / 2
-    osc.ramps([centre, centre + group], top + 10, ramp_a["w"])
-    x = feedback_x
-    for name in FEEDBACK:
-        x = osc.resistor(x, top + 4, instances[name], top + 1)
-    x = osc.array(x + 6, top + 4, instances, devices["tap_strip"], unit_pitch, width)
-    x += 6
+    centres = [sum(xs) / len(xs) for xs in ([x for net, x, _ in osc.below if net == ramp] for ramp in ("ramp_a", "ramp_b"))]
+    osc.ramps(centres, top + 10, ramp_a["w"])
+    for name, sense in zip(FEEDBACK, SENSE):
+        osc.resistor(starts[sense[0]], top + 4, instances[name], top + 1)
+    osc.array(max(row_end, centres[1] + ramp_a["w"] / 2 + 4) + 6, top + 4, instances, devices["tap_strip"], unit_pitch, width)
+    x = starts[GROUPS[0][0]] - 6 - sum(resistor_width(instances[name]) for name in RESISTORS)
     for name in RESISTORS:
         x = osc.resistor(x, top + 4, instances[name], top + 1)
     osc.channel(channel, nets, PORTS, matched=("ramp_a", "ramp_b"))
