@@ -83,6 +83,20 @@ def resistor_width(item):
     return segments(item)[0] * (item["w"] + 1.4) + 1.6
 
 
+def resistor_drops(x0, item):
+    count = segments(item)[0]
+    last = x0 + (count - 1) * (item["w"] + 1.4) + item["w"] / 2
+    return x0 + item["w"] / 2, last + item["w"] / 2 + 0.7 if count % 2 else last
+
+
+# every drop to the channel is a metal4 line of its own
+def check_drops(drops):
+    ordered = sorted(drops, key=lambda drop: drop[1])
+    for (net, x, _), (other, x_other, _) in zip(ordered, ordered[1:]):
+        if net != other and x_other - x < 0.6:
+            raise SystemExit(f"drops of {net} and {other} meet at x = {x:.2f}")
+
+
 def resistor_name(item):
     count, length = segments(item)
     return f"{item['kind']}_{tag(item['w'])}_{tag(length)}"
@@ -183,7 +197,7 @@ class Osc(Block):
             self.rect(METAL[3], x - 0.15, base, x + 0.15, y - TAP_GAP - 0.5)
             self.via(x, base, 3, 4)
             self.drop(net, x, base)
-        return x0 + width + 1.0
+        return y - TAP_GAP + 1.0
 
     # one ramp capacitor over each device group, at the same place in both, strapped down on top metal
 
@@ -217,14 +231,14 @@ class Osc(Block):
             y = far if k % 2 == 0 else near
             self.rect(METAL[1], centres[k], y - half, centres[k + 1], y + half)
         first, second = item["nodes"][:2]
-        self.riser(first, centres[0], near, base)
+        first_x, second_x = resistor_drops(x0, item)
+        self.riser(first, first_x, near, base)
         if count % 2:
             # the far head's riser runs down beside the segment, clear of the near head's via
-            side = centres[-1] + item["w"] / 2 + 0.7
-            self.rect(METAL[1], centres[-1], far - half, side + 0.15, far + half)
-            self.riser(second, side, far, base)
+            self.rect(METAL[1], centres[-1], far - half, second_x + 0.15, far + half)
+            self.riser(second, second_x, far, base)
         else:
-            self.riser(second, centres[-1], near, base)
+            self.riser(second, second_x, near, base)
         return x0 + resistor_width(item)
 
 
@@ -280,7 +294,8 @@ def draw(build, schematic):
         x = osc.mos(mos_name(item), x, drain, gate, source, body)
     row_end = x
 
-    # upper blocks over the channel, each ramp over its own group and the array past the row's end
+    # upper blocks over the channel: each ramp over its own group and the feedback resistors over
+    # the sense stages, then the array, then the other resistors, each level centred on the row
     nets = list(dict.fromkeys(["vss", "ramp_a", "ramp_b", "vdd"] + [net for net, _, _ in osc.below]))
     extra = ["gate_o", "force_hi", "source_a", "source_b", "preset_mid"]
     nets += [net for net in extra if net not in nets]
@@ -291,10 +306,24 @@ def draw(build, schematic):
     osc.ramps(centres, top + 10, ramp_a["w"])
     for name, sense in zip(FEEDBACK, SENSE):
         osc.resistor(starts[sense[0]], top + 4, instances[name], top + 1)
-    osc.array(max(row_end, centres[1] + ramp_a["w"] / 2 + 4) + 6, top + 4, instances, devices["tap_strip"], unit_pitch, width)
-    x = starts[GROUPS[0][0]] - 6 - sum(resistor_width(instances[name]) for name in RESISTORS)
+    middle = (3.5 + row_end) / 2
+    level = max(top + 10 + ramp_a["w"] + 8, top + 8 + max(instances[name]["l"] for name in FEEDBACK))
+    level = osc.array(middle - width / 2, level + 3, instances, devices["tap_strip"], unit_pitch, width) + 6
+
+    # the resistors' drops pass the array and the ramps, so they keep clear of every drop below
+    span = sum(resistor_width(instances[name]) for name in RESISTORS)
+    for shift in range(200):
+        x = middle - span / 2 + shift * 0.5
+        drops = []
+        for name in RESISTORS:
+            drops += [(name, spot, 0) for spot in resistor_drops(x, instances[name])]
+            x += resistor_width(instances[name])
+        if all(abs(spot - other) >= 0.8 for _, spot, _ in drops for _, other, _ in osc.above):
+            break
+    x = middle - span / 2 + shift * 0.5
     for name in RESISTORS:
-        x = osc.resistor(x, top + 4, instances[name], top + 1)
+        x = osc.resistor(x, level + 3, instances[name], level)
+    check_drops(osc.above)
     osc.channel(channel, nets, PORTS, matched=("ramp_a", "ramp_b"))
 
     library = gdstk.Library("nictherm_osc")

@@ -87,3 +87,16 @@ def test_a_pin_below_another_jogs_clear_of_its_riser():
     assert drawing.near((0, 1, 0, 1), (1.2, 2, 0, 1))
     assert drawing.near((1.2, 2, 0, 1), (0, 1, 0, 1))
     assert not drawing.near((0, 1, 0, 1), (1.22, 2, 0, 1))
+
+
+def test_drops_of_two_nets_never_share_a_column():
+    osc_layout.check_drops([("vdd", 10.0, 50.0), ("vdd", 10.2, 60.0), ("ramp_a", 11.0, 40.0)])
+    for drops in ([("vdd", 10.0, 50.0), ("ramp_a", 10.5, 40.0)], [("ramp_a", 10.5, 40.0), ("vdd", 10.0, 50.0)]):
+        with pytest.raises(SystemExit, match="ramp_a"):
+            osc_layout.check_drops(drops)
+
+
+def test_far_end_of_an_odd_resistor_drops_beside_its_last_segment():
+    assert osc_layout.resistor_drops(0.0, {"w": 0.5, "l": 18.0}) == pytest.approx((0.25, 1.2))
+    # two segments end on the near side, at the second segment's centre
+    assert osc_layout.resistor_drops(0.0, {"w": 0.5, "l": 88.0}) == pytest.approx((0.25, 2.15))
