@@ -98,11 +98,12 @@ def check_drops(drops):
 
 
 def resistor_name(item):
-    count, length = segments(item)
+    length = segments(item)[1]
     return f"{item['kind']}_{tag(item['w'])}_{tag(length)}"
 
 
-# checkerboard of the two mirror sets over two rows, 180-degree symmetric about the middle
+# checkerboard of the two mirror sets over two rows; with an odd count a half turn about the middle
+# swaps the sets, and the rows' centroids then differ by a row pitch over the count
 def checkerboard(units):
     return ["ab"[column % 2] for column in range(units)], ["ba"[column % 2] for column in range(units)]
 
@@ -112,7 +113,9 @@ def strip_height(device):
 
 
 def pass_columns(count, row_width, unit_pitch):
-    choices = [c for c in range(2, count + 1) if count % c == 0 and (count // c) % 2 == 0] or [1] * (count % 2 == 0)
+    choices = [c for c in range(2, count + 1) if count % c == 0 and (count // c) % 2 == 0]
+    if not choices and count % 2 == 0:
+        choices = [1]
     if not choices:
         raise SystemExit(f"no even split of {count} pass units into rows")
     return min(choices, key=lambda c: abs((c + 2) * unit_pitch - row_width))
@@ -218,7 +221,7 @@ class Osc(Block):
     # straight kit segments, linked at alternate ends on metal1
 
     def resistor(self, x0, y0, item, base):
-        count, length = segments(item)
+        count = segments(item)[0]
         cell = self.devices[resistor_name(item)]
         heads = sorted((p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == METAL[1]), key=lambda b: b[0][1])
         near, far = y0 + (heads[0][0][1] + heads[0][1][1]) / 2, y0 + (heads[-1][0][1] + heads[-1][1][1]) / 2
@@ -260,7 +263,7 @@ def draw(build, schematic):
     pcells["ramp"] = ("cmim", {"w": f"{ramp_a['w']:g}u", "l": f"{ramp_a['l']:g}u"})
     for name in FEEDBACK + RESISTORS:
         item = instances[name]
-        count, length = segments(item)
+        length = segments(item)[1]
         pcells[resistor_name(item)] = (item["kind"], {"w": f"{item['w']:g}u", "l": f"{length:g}u", "b": "0"})
 
     # tap strip as wide as the widest array row
