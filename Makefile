@@ -157,17 +157,23 @@ records:
 # active area of every block
 area:
 	$(PYTHON) scripts/area.py
-# the drawing script is quick and reads the kit, so it always runs
-# the whole-circuit benches simulate the extraction with each array's parallel units merged into
+# the drawing scripts are quick and read the kit, so they always run
+# the whole-circuit benches simulate each extraction with an array's parallel units merged into
 # one device, since Magic's flat netlist gives every unit and dummy its own model evaluation
 layout:
 	$(PYTHON) scripts/core_layout.py --out build/layout/core.gds
+	$(PYTHON) scripts/osc_layout.py --out build/layout/osc.gds
 	signoff extract signoff/core.toml core
+	signoff extract signoff/osc.toml osc
 	@mkdir -p build/units
 	$(PYTHON) -m nictherm.units build/extracted/core.spice build/units/core.spice
+	$(PYTHON) -m nictherm.units build/extracted/osc.spice build/units/osc.spice
 
 doc/core_layout.png: scripts/core_layout.py
 	$(PYTHON) scripts/core_layout.py --out build/layout/core.gds --png $@
+
+doc/osc_layout.png: scripts/osc_layout.py spice/osc.spice
+	$(PYTHON) scripts/osc_layout.py --out build/layout/osc.gds --png $@
 
 clean:
 	rm -rf build
