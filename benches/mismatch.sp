@@ -32,13 +32,11 @@ rtap_h tap_h vh 1k
 rtap_l tap_l vl 1k
 rtap_lb tap_l vlb 1k
 
-* generators, with a meter in each low force line and a probe in each pass gate line
-xgen_a vdd 0 en vh vl a_sense_hi a_meter a_sense_lo a_gate gen
-xgen_b vdd 0 en vh vlb b_sense_hi b_meter b_sense_lo b_gate gen
+* generators, with a meter in each low force line
+xgen_a vdd 0 en vh vl a_sense_hi a_meter a_sense_lo gate_a gen
+xgen_b vdd 0 en vh vlb b_sense_hi b_meter b_sense_lo gate_b gen
 vmeter_a a_force_lo a_meter 0
 vmeter_b b_force_lo b_meter 0
-vgate_a a_gate gate_a 0
-vgate_b b_gate gate_b 0
 
 * bench-only scaling of the channel currents for the model's free ramps: a series and a parallel
 * resistor on each sensing resistor, idle at 1 mohm and 1 Tohm
@@ -51,8 +49,13 @@ rseries_b res_b_end res_b_lo 1m
 rparallel_a res_a_force_hi res_a_lo 1T
 rparallel_b res_b_force_hi res_b_lo 1T
 
+* the core's ramp mirrors on gate lines of their own, probed, so that the leakage sweeps lift
+* the mirror gates alone (the script puts the core_probe copy of the core in)
 xcore vdd 0 cal cal_n run gate_a gate_b a_sense_hi a_force_lo a_sense_lo b_sense_hi b_force_lo b_sense_lo
-+ res_a_force_hi res_a_hi res_a_lo res_a_lo res_b_force_hi res_b_hi res_b_lo res_b_lo pulse sign done core
++ res_a_force_hi res_a_hi res_a_lo res_a_lo res_b_force_hi res_b_hi res_b_lo res_b_lo pulse sign done
++ mirror_gate_a mirror_gate_b core_probe
+vgate_a gate_a mirror_gate_a 0
+vgate_b gate_b mirror_gate_b 0
 
 * ramps held by a probe, which takes the mirror currents while the sweep crosses the thresholds
 * the ties open for the free ramp transients
@@ -102,9 +105,6 @@ end
 
 * leakage of the ramp nodes with the mirror gates lifted above vdd, in a few steps over the sweep,
 * since it is smooth in the ramp voltage and the lifted gates make each point slow to converge
-* the generators are disabled first, because each pass array shares its gate with the mirror and
-* an enabled loop would pull the gate back down
-alter ven dc=0
 alter vgate_a dc=-0.6
 alter vgate_b dc=-0.6
 foreach temp_now -40 0 27 70 105
@@ -114,18 +114,29 @@ foreach temp_now -40 0 27 70 105
 end
 alter vgate_a dc=0
 alter vgate_b dc=0
-alter ven dc=$&supply
 
 * channels on the calibration pair at 27 C, where the sequence calibrates, and at both ends of
 * the range
+* an operating point on the pair at -40 C found no solution from the nodesets on the redrawn
+* core, so -40 C is reached by a temperature sweep from 27 C, each point starting from the last
 alter vcal dc=$&supply
 foreach pair_temp -40 27 105
-  option temp=$pair_temp
-  op
-  let i_a = vmeter_a#branch
-  let i_b = vmeter_b#branch
-  let v_a = v(xcore.pair_a_hi) - v(xcore.pair_a_lo)
-  let v_b = v(xcore.pair_b_hi) - v(xcore.pair_b_lo)
+  if $pair_temp = -40
+    option temp=27
+    dc temp 27 -40 -16.75
+    let at = length(vmeter_a#branch) - 1
+    let i_a = vmeter_a#branch[at]
+    let i_b = vmeter_b#branch[at]
+    let v_a = v(xcore.pair_a_hi)[at] - v(xcore.pair_a_lo)[at]
+    let v_b = v(xcore.pair_b_hi)[at] - v(xcore.pair_b_lo)[at]
+  else
+    option temp=$pair_temp
+    op
+    let i_a = vmeter_a#branch
+    let i_b = vmeter_b#branch
+    let v_a = v(xcore.pair_a_hi) - v(xcore.pair_a_lo)
+    let v_b = v(xcore.pair_b_hi) - v(xcore.pair_b_lo)
+  end
   echo "cal $pair_temp i_a = $&i_a"
   echo "cal $pair_temp i_b = $&i_b"
   echo "cal $pair_temp v_a = $&v_a"

@@ -907,8 +907,19 @@ Ramp leakage with the pass arrays in the core
    mirror shared that gate, so the enabled loop pulled it straight back down: the "leakage"
    came out as the whole mirror current (-0.50 µA against -8 pA), the model's mirror ratio as
    0.00036, and its calibration found code 8 where the transistors find 31 or 32 (model bench at
-   tt on the schematic). The deck now disables the generators for the leakage sweeps, and the
-   model's leakage (-15 pA), mirror ratio (0.0504) and calibration (code 32) are back.
+   tt on the schematic). Disabling the generators for the leakage sweeps gave the model its
+   leakage (-15 pA), mirror ratio (0.0504) and code 32 back, but every sweep point then started
+   far from the nodesets, needed gmin and source stepping, and a mismatch sample took 84 CPU s
+   against about 45. The deck now puts its core instance on a copy of the netlist's core whose two
+   ramp mirrors take their gates from ports of their own (``with_mirror_gates`` in
+   nictherm/frontend.py), and lifts those alone, with the generators running.
+
+Calibration pair at -40 °C on the redrawn core
+   On the redrawn core with the pass arrays, the operating point with the channels on the pair
+   at -40 °C found no solution from the 27 °C nodesets in any mismatch sample (gmin and source
+   stepping failed), where the same operating points at 27 and 105 °C converged. The deck now
+   reaches -40 °C by a temperature sweep from 27 °C in four steps on the pair, each point starting
+   from the last.
 
 Cost of the front-end deck at five temperatures
    With the five check temperatures, true leakage sweeps and the pair at three temperatures, a

@@ -7,8 +7,8 @@ of the plan added R1 to R3. F1 to F8 are repairs made while closing the corners 
 O1 to O11 come from two readings of the changed oscillator, res_o and amplifiers by reviewers who
 had no part in them. M1 to M6 were found by the model, its benches and the controller's bench.
 G1 to G11 come from a review of the built circuit, its drawing script, the model and the bench
-code, and H1 from a reading of the changed plan by a reviewer who had no part in it. G4, G5, G6,
-G9 (its osc_clk part) and G11 are not built yet and stand in signoff/pending. J1 to J7 come from
+code, and H1 to H3 from a reading of the changed plan by a reviewer who had no part in it. G11
+is not built yet and stands in signoff/pending. J1 to J7 come from
 a review of the residual and the model, and K1 and K2 were found while fixing J1 and J3.
 The last column names the test or run that covers the fix, or says that it is still to come.
 
@@ -307,6 +307,28 @@ The last column names the test or run that covers the fix, or says that it is st
      - Each temperature weighs B's nominal ramp time over the pulse's slope, in the terms and the
        model residual alike. The worst-of pick is one function, tested in both orders.
      - ``mismatch`` bench; tests of pulse_weights_c, model_residuals_c and worst_c.
+   * - G4
+     - The calibration pair was not Kelvin-connected: force and sense met at the switches, so
+       each half's track (about 509 µm for A against 394 µm for B, four metal2 crossovers against
+       three) sat inside the sense loop, about 40 to 80 Ω, more than b8's 30 Ω half-unit skew. The
+       sensing resistors' force and sense merged inside the core.
+     - high
+     - Force and sense leave each strip head on their own tracks, both halves' links are drawn by
+       one routine in an ABBA BAAB pattern (20.0 µm of metal1, 86.8 µm of metal2 and 14 vias
+       each), and res_a and res_b have force and sense ports of their own on the core and on
+       the resistors, which meet only at the resistors' heads.
+     - tests/test_core_layout.py (equal loop metal, unequal cases told apart in both orders); LVS
+       of the new ports (``signoff/core.toml``); the search48 and system rows.
+   * - G5
+     - The ramp mirror units were drawn alone in the core's device row, without dummies and far
+       from the generators' pass devices that they copy, while the datasheet said they sat
+       inside them.
+     - high
+     - The PMOS pass units of A and B moved into the core: each channel's twenty units and its
+       mirror unit form one row with the mirror in the middle and a dummy at each end, fed from
+       vdd at the mirror. Generator O's pass units moved into the oscillator.
+     - LVS of the drawn arrays; the loop, start-up, mismatch and accuracy rows on the extracted
+       core.
    * - G7
      - ``make demo`` failed on a fresh clone, because the system bench needs the drawn core, and
        printed raw values only.
@@ -329,9 +351,14 @@ The last column names the test or run that covers the fix, or says that it is st
        benches load it with one flip-flop.
      - low
      - The controller raises fault when the time-out ends a conversion, latches nothing from it
-       and ends the sequence with ready high. The osc_clk load is not built yet.
+       and ends the sequence with ready high. The routed controller's clock tree puts a buf_8 root
+       on osc_clk, which sees 8.6 fF of pin and 14.5 fF of route (report_net on the flow's final
+       design), and the top-level route adds about 41 fF. The controller's stand-in in every
+       whole-circuit bench carries its routed input loads, the oscillator drives osc_clk with a
+       buf_2 (0.2 ns edges at tt, 0.39 ns from a buf_1), and the flow's constraints name the
+       analog side's output cells as the drivers of pulse, sign, done and osc_clk.
      - ``logic`` bench (time-outs in every phase), Icarus reset test, ``system`` bench
-       (conversion_fault); osc_clk_load in signoff/pending.
+       (conversion_fault); the osc bench with the same load; the flow's slack.
    * - G10
      - nictherm/mismatch.py and nictherm/model.py imported each other.
      - low
@@ -352,6 +379,15 @@ The last column names the test or run that covers the fix, or says that it is st
      - The nominal runs on the resistor mismatch section with every kit resistor at mm_ok=0, at
        the draws' mean. res_b's mean offset over 20 seeds is -0.006%.
      - ``mismatch`` bench; test of nominal_netlist and nominal_header.
+   * - H3
+     - The drawn pass arrays and oscillator give Magic's flat netlist 85 to 120 more MOS on 373,
+       about 20 to 30% more a timepoint in every whole-circuit run.
+     - high
+     - Measured on the system deck at tt: the redrawn core's flat netlist (142 MOS against 98)
+       cost 12% more a timepoint. The whole-circuit benches take the extraction with each array's
+       parallel units merged and the dummies left out (``extracted`` key), 3% more a timepoint
+       than the old drawing.
+     - Design notes, Simulation cost; the CPU of the clean-clone CI run.
    * - J1
      - The model's codes leaned outward at every corner (-159 and 185 against the transistors'
        -157 and 183 at tt), so model_agreement sat at its 2 LSB limit at tt. The 27 °C fit folded

@@ -225,6 +225,45 @@ def deck_text(deck, title, header, netlist, pdk_root, levels=True):
                       f".include {pdk_root}/{decks.STDCELLS}", body, ""])
 
 
+def with_mirror_gates(text, netlist_text):
+    """The deck with its core instance on a copy of the netlist's core whose ramp mirrors take
+    their gates from two extra ports, mirror_gate_a and mirror_gate_b, which the deck lifts above
+    vdd for the leakage sweeps. Each pass array shares its gate with the mirror inside the core,
+    so the deck cannot lift the mirror's gate alone from outside."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(r"xcore\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise measure.MeasurementError(f"the deck holds {len(starts)} core instances, not one")
+    end = starts[0]
+    while end + 1 < len(lines) and lines[end + 1].startswith("+"):
+        end += 1
+    words = lines[end].split()
+    if words[-1].lower() != "core_probe":
+        raise measure.MeasurementError(f"the core instance ends on {words[-1]}, not core_probe")
+
+    core = []
+    for line in decks.core_subckt(netlist_text).splitlines():
+        if line.startswith("+") and core:
+            core[-1] += " " + line[1:].strip()
+        else:
+            core.append(line)
+    moved = {channel: 0 for channel in CHANNELS}
+    for index, line in enumerate(core):
+        fields = line.split()
+        if index == 0:
+            core[0] = " ".join([".subckt", "core_probe", *fields[2:], "mirror_gate_a", "mirror_gate_b"])
+        elif len(fields) >= 6 and fields[0][0] in "xX" and fields[5].lower() == "sg13_lv_pmos":
+            for channel in CHANNELS:
+                if fields[1:3] == [f"ramp_{channel}", f"gate_{channel}"]:
+                    fields[2] = f"mirror_gate_{channel}"
+                    core[index] = " ".join(fields)
+                    moved[channel] += 1
+    if any(count != 1 for count in moved.values()):
+        raise measure.MeasurementError(f"the core's ramp mirrors are not one device a channel: {moved}")
+    core[-1] = ".ends core_probe"
+    return "\n".join(lines[:1] + core + lines[1:]) + "\n"
+
+
 def ramp_capacitors(netlist_text):
     """Names of the core's cap_cmim instances on each ramp, from the schematic or the extraction."""
     found = {channel: [] for channel in CHANNELS}

@@ -265,12 +265,15 @@ def main():
         # the nominal sits at the mean of the kit's draws: plain MOS and capacitor sections, and
         # the resistor mismatch section with every resistor held at mm_ok=0
         nominal_netlist = workdir / "nominal_cells.spice"
-        nominal_netlist.write_text(frontend.nominal_netlist(netlist_text))
-        kinds = {"sample": (header, netlist), "nominal": (frontend.nominal_header(header), str(nominal_netlist))}
-        for kind, (kind_header, kind_netlist) in kinds.items():
+        nominal_text = frontend.nominal_netlist(netlist_text)
+        nominal_netlist.write_text(nominal_text)
+        kinds = {"sample": (header, netlist, netlist_text),
+                 "nominal": (frontend.nominal_header(header), str(nominal_netlist), nominal_text)}
+        for kind, (kind_header, kind_netlist, kind_text) in kinds.items():
             title = f"nictherm mismatch {kind}, seed {seed}"
-            text = frontend.with_capacitors(
-                frontend.deck_text(frontend.DECK, title, kind_header, kind_netlist, pdk_root), capacitors)
+            text = frontend.with_mirror_gates(frontend.with_capacitors(
+                frontend.deck_text(frontend.DECK, title, kind_header, kind_netlist, pdk_root), capacitors),
+                kind_text)
             folder, seconds = frontend.settle_then_run(kind, workdir, text, pdk_root)
             runs[kind] = frontend.bench_values(folder)
             cpu_s += seconds

@@ -174,9 +174,9 @@ def block_decks(header, netlist, netlist_text, pdk_root):
     """The front-end, ladder and oscillator decks on signoff's header and netlist."""
     capacitors = frontend.ramp_capacitors(netlist_text)
     return {
-        "frontend": frontend.with_csparams(frontend.with_capacitors(
+        "frontend": frontend.with_csparams(frontend.with_mirror_gates(frontend.with_capacitors(
             frontend.deck_text(frontend.DECK, "nictherm model: front end", header, netlist, pdk_root), capacitors),
-            SWEEP),
+            netlist_text), SWEEP),
         "ladder": frontend.deck_text(LADDER_DECK, "nictherm model: ladder", header, netlist, pdk_root, levels=False),
         "osc": frontend.deck_text(OSC_DECK, "nictherm model: oscillator", header, netlist, pdk_root, levels=False),
     }

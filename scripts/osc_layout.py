@@ -24,6 +24,7 @@ RESISTORS = ["xbias_top", "xbias_bottom", "xpreset_high", "xpreset_sil"]
 PINS = {
     "sg13g2_inv_1": ["Y", "A"],
     "sg13g2_buf_1": ["X", "A"],
+    "sg13g2_buf_2": ["X", "A"],
     "sg13g2_nor2_1": ["Y", "A", "B"],
     "sg13g2_nor3_1": ["Y", "A", "B", "C"],
 }

@@ -441,3 +441,43 @@ def test_free_ramps_refuse_a_missing_scaled_run(tmp_path):
     (tmp_path / "free_low").unlink()
     with pytest.raises(MeasurementError):
         frontend.free_ramps(tmp_path, run)
+
+
+PROBE_DECK = """title
+vsup vdd 0 1
+xcore vdd 0 gate_a gate_b
++ mirror_gate_a mirror_gate_b core_probe
+.end
+"""
+
+PROBE_CORE = """* core, extracted by Magic
+.subckt core vdd vss gate_a gate_b
++ ramp_a ramp_b
+X3 a_force_hi gate_a vdd vdd sg13_lv_pmos w=160u l=20u ng=20
+X48 ramp_a gate_a vdd vdd sg13_lv_pmos w=8u l=20u
+X49 ramp_b gate_b vdd vdd sg13_lv_pmos w=8u l=20u
+.ends
+"""
+
+
+def test_mirror_gates_move_to_ports_of_a_core_copy_and_the_pass_stays():
+    lines = frontend.with_mirror_gates(PROBE_DECK, PROBE_CORE).splitlines()
+    start = lines.index(".subckt core_probe vdd vss gate_a gate_b ramp_a ramp_b mirror_gate_a mirror_gate_b")
+    end = lines.index(".ends core_probe")
+    inside = lines[start:end]
+    assert "X48 ramp_a mirror_gate_a vdd vdd sg13_lv_pmos w=8u l=20u" in inside
+    assert "X49 ramp_b mirror_gate_b vdd vdd sg13_lv_pmos w=8u l=20u" in inside
+    assert "X3 a_force_hi gate_a vdd vdd sg13_lv_pmos w=160u l=20u ng=20" in inside
+    assert lines.index("xcore vdd 0 gate_a gate_b") > end
+
+
+def test_mirror_gates_refuse_a_missing_or_doubled_mirror_or_instance():
+    with pytest.raises(MeasurementError):
+        frontend.with_mirror_gates(PROBE_DECK, PROBE_CORE.replace("X49 ramp_b gate_b", "X49 ramp_b gate_a"))
+    doubled = PROBE_CORE.replace(".ends", "X50 ramp_a gate_a vdd vdd sg13_lv_pmos w=8u l=20u\n.ends")
+    with pytest.raises(MeasurementError):
+        frontend.with_mirror_gates(PROBE_DECK, doubled)
+    with pytest.raises(MeasurementError):
+        frontend.with_mirror_gates(PROBE_DECK.replace("core_probe", "core"), PROBE_CORE)
+    with pytest.raises(MeasurementError):
+        frontend.with_mirror_gates(PROBE_DECK + PROBE_DECK, PROBE_CORE)
