@@ -45,7 +45,6 @@ xprobe_n probe_out probe 0 0 sg13_lv_nmos w=1u l=1u
 xprobe_p probe_out probe vdd vdd sg13_lv_pmos w=4u l=1u
 
 .control
-save vdd en osc_clk probe probe_out gate_o xosc.ramp_a xosc.ramp_b i(vosc)
 let deck_vdd = @vsup[dc]
 let supplies = vector(4)
 let supplies[0] = 1.08
@@ -61,6 +60,9 @@ let idles = vector(4)
 let runs = vector(4)
 let steps = vector(4)
 let resets = vector(4)
+let shares_a = vector(4)
+let shares_b = vector(4)
+let ramp_currents = vector(4)
 let nearest = 1
 let complete = 0
 let run = 0
@@ -79,7 +81,10 @@ repeat 4
     let width = 0.3*periods[nearest]
     alterparam wover = $&width
   end
+  * reset forgets the save list, so it is given again after every reset
   reset
+  save vdd en osc_clk probe probe_out gate_o xosc.ramp_a xosc.ramp_b i(vosc)
+  save @n.xosc.xcascode_a.nsg13_lv_pmos[ids] @n.xosc.xcascode_b.nsg13_lv_pmos[ids]
   tran 2n 2u
 
   * an aborted transient leaves every meas at its old value, so count the runs that end
@@ -110,6 +115,20 @@ repeat 4
   let scale = threshold/(threshold - 0.1)
   let ramps = (a_cross - a_start + b_cross - b_start)*scale
   let shares[run] = 100*(period - ramps)/period
+
+  * mim share of each ramp node, the mim's own capacitance over the charge that the
+  * cascode delivers between the same two crossings, divided by their voltage step;
+  * zeros first, so that a failed meas leaves a share that fails its row
+  let a_charge = 0
+  let b_charge = 0
+  meas tran a_charge integ @n.xosc.xcascode_a.nsg13_lv_pmos[ids] from=$&a_start to=$&a_cross
+  meas tran b_charge integ @n.xosc.xcascode_b.nsg13_lv_pmos[ids] from=$&b_start to=$&b_cross
+  let step = threshold - 0.1
+  let node_a = abs(a_charge)/step
+  let node_b = abs(b_charge)/step
+  let shares_a[run] = 100*@c.xosc.xramp_a.c1[capacitance]/node_a
+  let shares_b[run] = 100*@c.xosc.xramp_b.c1[capacitance]/node_b
+  let ramp_currents[run] = 1e6*(abs(a_charge) + abs(b_charge))/(a_cross - a_start + b_cross - b_start)
 
   * edges of osc_clk while en is high in each short window, as the controller
   * counts them
@@ -166,6 +185,13 @@ let idle_current_ua = idles[3]
 let run_current_ua = runs[3]
 let gate_step_mv = steps[3]
 let over_width_share = over_width
+let mim_share_a_pct = shares_a[3]
+let mim_share_b_pct = shares_b[3]
+let mim_share_pct = mim_share_a_pct
+if mim_share_b_pct lt mim_share_a_pct
+  let mim_share_pct = mim_share_b_pct
+end
+let ramp_current_ua = ramp_currents[3]
 let reset_delay_ns = resets[1]
 if resets[2] lt resets[1]
   let reset_delay_ns = resets[2]
@@ -186,8 +212,13 @@ if complete = 4
   echo "gate_step_mv = $&gate_step_mv"
   echo "over_width_share = $&over_width_share"
   echo "reset_delay_ns = $&reset_delay_ns"
+  echo "mim_share_a_pct = $&mim_share_a_pct"
+  echo "mim_share_b_pct = $&mim_share_b_pct"
+  echo "mim_share_pct = $&mim_share_pct"
+  echo "ramp_current_ua = $&ramp_current_ua"
 else
   echo "osc: only $&complete of 4 transients reached the end"
 end
+rusage all
 .endc
 .end

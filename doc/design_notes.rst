@@ -317,6 +317,117 @@ Oscillator trim and the rsil share of res_o
    at 8, in the middle of the trim. At the ss_bcs and ff_wcs crossings the model gives +1.93
    and +1.06 °C on the 41% share and +0.99 and +0.44 °C on the 38% share (doc/model_records.rst).
 
+Oscillator MIM share
+--------------------
+
+The oscillator's ramps were about half parasitic. With the 7.2 µm MIM (78.9 fF) and eleven 4 µm
+by 10 µm mirror units, the osc bench gave the MIM 49.0% of each ramp node at 5.57 µA a ramp. Most
+of the rest is the threshold inverter's PMOS gate, about 45 fF at mid-ramp by the operating point,
+then 13 fF of estimated wiring and a few femtofarads of junctions. None of it scales with the
+core's 6.4 pF ramps, and the inverter's share moves with supply and temperature. Figures in this
+section are from the osc bench on the schematic with the oscillator's wire loads from
+``scripts/area.py``, one ngspice thread each, with the CPU time from ``rusage all``. The bench
+runs took 140 to 225 CPU s each, the three-temperature period runs 42 to 72 CPU s each.
+
+MIM share and mirror length
+   Each ramp now has a 16 µm square MIM (386.6 fF). The osc bench prints the share per ramp as the
+   MIM's capacitance over the node's, the charge that the ramp's cascode delivers from 0.1 V to the
+   threshold divided by that step, and the row osc_mim_share takes the smaller ramp at the
+   typical corner. The share is 81.7% at tt, 83.8% at slow and 79.6% at fast, where the kit's bcs
+   capacitor corner takes 10% off the MIM alone. Meeting four fifths at fast as well would need
+   about a 16.5 µm MIM and 0.8 µA more a ramp, about 2 µW, which would leave 1.4 µW of the 140 µW
+   budget (see below).
+
+   T_osc is kept by the mirror current. Each ramp keeps eleven units of 40 µm² of gate, now 6.86 µm
+   by 5.83 µm instead of 4 µm by 10 µm, which gives 16.0 µA a ramp. More units would have loaded
+   gate_o. gate_o's load is unchanged, and the loop_o margins and start-up times at tt are the same
+   to within 0.1° and 0.01 µs (58.8° in phase and 70.8° antiphase, settle_fine 12.27 µs at 105 °C,
+   against 12.26 µs before). The cascodes went from 8 to 12 µm wide to keep their gate-source
+   voltage at three times the current. The preset resistors were scaled down with the current,
+   rhigh from 46.6 to 15.6 µm and rsil from 2750 to 920 µm. The idle switches were widened from 0.5
+   to 1 µm, because their own drop at 16 µA had moved the first flip to 0.46 of a flip.
+
+Reset floor and the supply rows
+   The rework alone left the delay share at 2.54%, 4.42% and 2.07% (tt, slow, fast) and the
+   period's supply shift at +0.68%, -1.02% and +1.06%. The threshold inverter's trip point as a
+   share of the supply rises by +1.40%, +0.97% and +1.71% from 1.08 to 1.32 V in the bench's
+   replica. The core's inverters carry the same share, so it cancels in the count, and the rest of
+   the shift is what the count sees. Three attempts were made on the rework, each at slow and fast
+   first. The reset switches turned out to set the balance: each leaves its ramp a floor of I·Ron,
+   10 mV at slow and 16 mV at fast at 1.08 V with 1 µm switches, which the ramp does not have to
+   climb, and Ron falls with supply.
+
+   =====================================  ===============  ===============  ===============
+   Oscillator                             tt               slow             fast
+   =====================================  ===============  ===============  ===============
+   before the rework                      3.72, +1.74      5.47, +0.31      3.32, +2.05
+   rework, 2 µm resets, 1 µm sense stage  2.54, +0.68      4.42, -1.02      2.07, +1.06
+   1, sense stage doubled                                  4.17, -0.32      2.48, +1.18
+   2, sense stage 1.5 µm, 1 µm resets     0.75, +1.43      2.64, -0.09      -0.20, +1.69
+   3, sense stage doubled, 4 µm resets    4.43, +0.50      5.33, -0.67      4.31, +0.75
+   =====================================  ===============  ===============  ===============
+
+   Each cell gives the delay share in % at 1.08 V and the period's change from 1.08 to 1.32 V
+   in %. The first row is the earlier pending figures (slow and fast not run again), the rest are
+   osc bench runs with res_o after its first step below (rsil 3164 µm, rhigh 52.6 µm). Less the
+   threshold
+   share, the shifts that the count sees are +0.33%, -0.66% and +0.34% before the rework,
+   -0.73%, -1.99% and -0.65% after it, and +0.02%, -1.06% and -0.02% with attempt 2. Attempt 3
+   meets osc_supply_shift at every corner but leaves -0.90%, -1.64% and -0.95% to the count and a
+   delay share over 4%. Attempt 2 is kept. It meets the delay row at every corner and leaves the
+   least shift in the count at tt and fast, though 0.4% more than before at slow, and
+   osc_supply_shift stays pending at tt and fast. While the oscillator runs, its 1.5 µm sense
+   stage draws 2.2 µA more at tt and 9.8 µA more at fast, against 4.2 and 17.4 µA for the
+   doubled one.
+
+   On the final res_o the osc bench (``signoff sim``, 141, 141 and 177 CPU s) gives a delay share
+   of 0.75%, 2.59% and -0.19% and a supply shift of +1.40%, -0.07% and +1.70% at tt, slow and
+   fast, with T_osc at 32.89, 44.93 and 25.40 ns and the first flip at 0.532, 0.523 and 0.569 of
+   a flip.
+
+   Note that the delay share is now an effective delay. The path from a ramp's crossing to the
+   other ramp's reset gate falling through VDD/2 still takes 0.57 ns at fast and 1.28 ns at slow
+   (1.08 V), and the other ramp starts rising before that gate has fallen. The floor's head start
+   of about 0.4 ns makes up most of it, and at fast more than all, so the row reads -0.19% there.
+
+rsil share of res_o after the rework
+   The shorter mirrors and the MIM moved T_osc's coefficient by about -30 ppm/K, and attempt 2's
+   comparator by about -25 ppm/K more. res_o's rsil share was moved after each, by the kit's
+   coefficients (rsil +3100 and rhigh -2300 ppm/K) at the same total, to restore the period's
+   curve over temperature that the trim code and the model records were made on. It now
+   has rsil 3206 µm and rhigh 52.2 µm (3115 and 53.1 µm before), so R_O at code 8 is 60.12 kΩ
+   at 27 °C with 38.4% rsil and -212 ppm/K from -40 to 105 °C (60.14 kΩ, 37.3% and -270 ppm/K
+   before). The half period at tt, from benches/model_osc.sp at -40, 27 and 105 °C only:
+
+   ==========  ===============================  ===============================
+   Trim code   before (ns)                      after (ns)
+   ==========  ===============================  ===============================
+   0           17.156, 16.761, 17.059           17.160, 16.762, 17.068
+   8           16.912, 16.449, 16.659           16.912, 16.445, 16.660
+   15          16.707, 16.184, 16.317           16.701, 16.175, 16.309
+   ==========  ===============================  ===============================
+
+   The trim spans -38 to -167 ppm/K of the half period from -40 to 105 °C, -40 to -166 ppm/K
+   before. doc/oscillator_trim.rst was not made again.
+
+Oscillator supply current
+   The oscillator's supply current in the osc deck includes generator O's pass device, which now
+   sits in the oscillator. At tt, 1.2 V and 27 °C, from one 1.45 µs transient with generator O on
+   its own supply (31 and 40 CPU s):
+
+   ==========================  ===========  ==========  ==========  =========
+   Block                       idle before  idle after  run before  run after
+   ==========================  ===========  ==========  ==========  =========
+   oscillator with O's pass    23.9 µA      44.8 µA     66.8 µA     90.1 µA
+   generator O without pass    15.6 µA      15.6 µA     15.6 µA     15.6 µA
+   ==========================  ===========  ==========  ==========  =========
+
+   The mirrors run while the oscillator is idle, so the 20.9 µA more flows through the whole
+   calibration and conversion. The system bench at tt with the core on its schematic gives
+   136.6 µW, against 112.1 µW for the same deck with the earlier oscillator and res_o (155 and
+   151 CPU s). The drawn core could not be extracted for these runs, because its layout has no
+   labels for the Kelvin ports that the core's schematic now has.
+
 Simulation cost
 ---------------
 

@@ -7,17 +7,18 @@ xpass force_hi gate_o vdd vdd sg13_lv_pmos w=160u l=20u ng=20
 xen_n en_n en vdd vss sg13g2_inv_1
 xen_p en_p en_n vdd vss sg13g2_inv_1
 
-* ramp currents, 5.5 uA each, so a flip takes about 16 ns
-* quarter-area units at the pass unit's w/l, since their mismatch only scales T_osc,
-* which the per-die fit removes, and they are most of gate_o's load
-xmirror_a source_a gate_o vdd vdd sg13_lv_pmos w=4u l=10u m=11
-xmirror_b source_b gate_o vdd vdd sg13_lv_pmos w=4u l=10u m=11
+* ramp currents, 16 uA each, so a flip takes about 16 ns
+* each unit has a quarter of the pass unit's gate area at about three times its w/l, because
+* more units would load gate_o and slow generator o's start-up; their mismatch only scales
+* T_osc, which the per-die fit removes
+xmirror_a source_a gate_o vdd vdd sg13_lv_pmos w=6.86u l=5.83u m=11
+xmirror_b source_b gate_o vdd vdd sg13_lv_pmos w=6.86u l=5.83u m=11
 
 * cascodes keep the mirror drain capacitance off the ramps
 * the mirrors keep running while en is low, because a mirror that stops moves its
 * channel charge onto gate_o (7 mV, 30 ns after en) and its drain charge onto the ramp
-xcascode_a ramp_a cascode source_a vdd sg13_lv_pmos w=8u l=0.13u
-xcascode_b ramp_b cascode source_b vdd sg13_lv_pmos w=8u l=0.13u
+xcascode_a ramp_a cascode source_a vdd sg13_lv_pmos w=12u l=0.13u
+xcascode_b ramp_b cascode source_b vdd sg13_lv_pmos w=12u l=0.13u
 
 * cascode gate at vdd/4
 * with the gate at vss the cascodes leave saturation once a ramp passes their
@@ -27,21 +28,26 @@ xbias_bottom cascode vss vss rhigh w=0.5u l=88u
 xbias_cap vdd cascode vdd vdd sg13_lv_pmos w=4u l=4u
 
 * ramps
-xramp_a ramp_a vss cap_cmim w=7.2u l=7.2u
-xramp_b ramp_b vss cap_cmim w=7.2u l=7.2u
+* the mim is about 82% of each node, so that the threshold inverter's gate and the wiring,
+* which scale neither with the core's ramps nor with supply, set little of a flip
+xramp_a ramp_a vss cap_cmim w=16u l=16u
+xramp_b ramp_b vss cap_cmim w=16u l=16u
 
 * reset and idle switches
-xreset_a ramp_a hold_a vss vss sg13_lv_nmos w=2u l=0.13u
-xreset_b ramp_b hold_b vss vss sg13_lv_nmos w=2u l=0.13u
-xidle_a ramp_a en_n preset vss sg13_lv_nmos w=0.5u l=0.13u
-xidle_b ramp_b en_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+* the 1 um reset switches leave each ramp a floor of 10 to 16 mV at 1.08 V that falls with supply,
+* which offsets most of the comparator delay's own fall with supply; the idle switches are 1 um so
+* that their drop at the mirror current leaves ramp a's preset near half the threshold
+xreset_a ramp_a hold_a vss vss sg13_lv_nmos w=1u l=0.13u
+xreset_b ramp_b hold_b vss vss sg13_lv_nmos w=1u l=0.13u
+xidle_a ramp_a en_n preset vss sg13_lv_nmos w=1u l=0.13u
+xidle_b ramp_b en_n vss vss sg13_lv_nmos w=1u l=0.13u
 
 * preset of ramp a
 * while idle, ramp a's own mirror current holds it at about half the threshold in a
 * resistor of rhigh and rsil, so the first flip comes half a flip after enable and the
 * count of flips rounds to nearest
-xpreset_high preset preset_mid vss rhigh w=2u l=46.6u
-xpreset_sil preset_mid vss vss rsil w=1u l=2750u
+xpreset_high preset preset_mid vss rhigh w=2u l=15.6u
+xpreset_sil preset_mid vss vss rsil w=1u l=920u
 
 * threshold inverters, the core's l and n:p ratio
 xthreshold_an cross_a ramp_a vss vss sg13_lv_nmos w=1u l=1u
@@ -54,13 +60,13 @@ xthreshold_bp cross_b ramp_b vdd vdd sg13_lv_pmos w=4u l=1u
 * switching point and the slow threshold inverter never has to slew its output,
 * and the feedback opens while en is low, so only threshold inverter a, at the preset,
 * then carries a few microamps
-xsense_an sense_a cross_a vss vss sg13_lv_nmos w=1u l=0.13u
-xsense_ap sense_a cross_a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xsense_an sense_a cross_a vss vss sg13_lv_nmos w=1.5u l=0.13u
+xsense_ap sense_a cross_a vdd vdd sg13_lv_pmos w=3u l=0.13u
 xfeedback_a loop_a cross_a vss rhigh w=0.5u l=18u
 xpass_an loop_a en_p sense_a vss sg13_lv_nmos w=1u l=0.13u
 xpass_ap loop_a en_n sense_a vdd sg13_lv_pmos w=1u l=0.13u
-xsense_bn sense_b cross_b vss vss sg13_lv_nmos w=1u l=0.13u
-xsense_bp sense_b cross_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xsense_bn sense_b cross_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+xsense_bp sense_b cross_b vdd vdd sg13_lv_pmos w=3u l=0.13u
 xfeedback_b loop_b cross_b vss rhigh w=0.5u l=18u
 xpass_bn loop_b en_p sense_b vss sg13_lv_nmos w=1u l=0.13u
 xpass_bp loop_b en_n sense_b vdd sg13_lv_pmos w=1u l=0.13u
@@ -81,28 +87,28 @@ xlatch_b hold_b sense_a hold_a vdd vss sg13g2_nor2_1
 xout osc_clk hold_a vdd vss sg13g2_buf_1
 
 * wire loads
-cw_vdd vdd vss 15.6f
-cw_gate_o gate_o vss 7.8f
-cw_force_hi force_hi vss 7.8f
-cw_en en vss 6.4f
-cw_osc_clk osc_clk vss 6.4f
-cw_en_n en_n vss 12.7f
-cw_en_p en_p vss 7.8f
-cw_source_a source_a vss 6.4f
-cw_source_b source_b vss 6.4f
-cw_ramp_a ramp_a vss 11.0f
-cw_cascode cascode vss 10.1f
-cw_ramp_b ramp_b vss 11.0f
-cw_hold_a hold_a vss 9.0f
-cw_hold_b hold_b vss 7.8f
-cw_preset preset vss 6.4f
-cw_preset_mid preset_mid vss 6.4f
-cw_cross_a cross_a vss 10.1f
-cw_cross_b cross_b vss 10.1f
-cw_sense_a sense_a vss 10.1f
-cw_loop_a loop_a vss 7.8f
-cw_sense_b sense_b vss 10.1f
-cw_loop_b loop_b vss 7.8f
-cw_late_p late_p vss 9.0f
-cw_late_n late_n vss 7.8f
+cw_vdd vdd vss 19.4f
+cw_gate_o gate_o vss 10.7f
+cw_force_hi force_hi vss 7.6f
+cw_en en vss 7.6f
+cw_osc_clk osc_clk vss 7.6f
+cw_en_n en_n vss 15.2f
+cw_en_p en_p vss 9.3f
+cw_source_a source_a vss 7.6f
+cw_source_b source_b vss 7.6f
+cw_ramp_a ramp_a vss 13.2f
+cw_cascode cascode vss 12.0f
+cw_ramp_b ramp_b vss 13.2f
+cw_hold_a hold_a vss 10.7f
+cw_hold_b hold_b vss 9.3f
+cw_preset preset vss 7.6f
+cw_preset_mid preset_mid vss 7.6f
+cw_cross_a cross_a vss 12.0f
+cw_cross_b cross_b vss 12.0f
+cw_sense_a sense_a vss 12.0f
+cw_loop_a loop_a vss 9.3f
+cw_sense_b sense_b vss 12.0f
+cw_loop_b loop_b vss 9.3f
+cw_late_p late_p vss 10.7f
+cw_late_n late_n vss 9.3f
 .ends

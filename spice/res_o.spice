@@ -1,10 +1,10 @@
 .subckt res_o hi lo vss trim0 trim1 trim2 trim3
 * about 60 kohm, so generator O gives the oscillator's ramps their current at vh - vl
-* rsil is 38% of it at code 8 (typical corner, about -270 ppm/K) against 36% in the first plan;
-* the share comes from the model's transfer curves at three corners, see oscillator trim in
-* doc/design_notes.rst
-xhigh hi m vss rhigh w=2u l=53.1u
-xsil m t3 vss rsil w=1u l=3115u
+* rsil is 38.4% of it at code 8 (typical corner, about -210 ppm/K) against 36% in the first plan;
+* the share first came from the model's transfer curves at three corners, and was moved with the
+* oscillator's mim so that T_osc keeps its curve over temperature, see doc/design_notes.rst
+xhigh hi m vss rhigh w=2u l=52.2u
+xsil m t3 vss rsil w=1u l=3206u
 
 * coefficient trim, a high bit bypasses its rsil segment
 * codes 0 to 15 move the coefficient by about +60 to -56 ppm/K around code 8
