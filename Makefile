@@ -166,8 +166,8 @@ layout:
 	signoff extract signoff/core.toml core
 	signoff extract signoff/osc.toml osc
 	@mkdir -p build/units
-	$(PYTHON) -m nictherm.units build/extracted/core.spice build/units/core.spice
-	$(PYTHON) -m nictherm.units build/extracted/osc.spice build/units/osc.spice
+	$(PYTHON) -m nictherm.units build/extracted/core.spice build/units/core.spice --schematic spice/core.spice
+	$(PYTHON) -m nictherm.units build/extracted/osc.spice build/units/osc.spice --schematic spice/osc.spice
 
 doc/core_layout.png: scripts/core_layout.py
 	$(PYTHON) scripts/core_layout.py --out build/layout/core.gds --png $@

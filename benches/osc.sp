@@ -36,6 +36,10 @@ xen en en_in vdd 0 sg13g2_buf_1
 vosc vdd_osc 0 {vdd}
 xosc vdd_osc 0 gate_o o_top en osc_clk osc
 xload count count_n osc_clk count_n vdd vdd 0 sg13g2_dfrbp_1
+* osc_clk's route to the controller (the top level's wire estimate) and the routed controller's
+* clock root with its own route, from report_net on the flow's final design
+cload_route osc_clk 0 40.8f
+cload_controller osc_clk 0 23.2f
 
 * replica of the oscillator threshold inverter, at the same sizes, on a slow input
 * ramp for its dc threshold

@@ -61,3 +61,32 @@ def test_garbled_field_copy_count_or_no_devices_fail():
         units.merged(".subckt core a b\nCw0 a b 1f\n.ends\n")
     with pytest.raises(MeasurementError):
         units.merged(NETLIST.replace(" w=4u l=10u", " l=10u"))
+
+
+SCHEMATIC = """.subckt core vdd vss gate_a ramp_a a_force_hi
+xpass_a a_force_hi gate_a vdd vdd sg13_lv_pmos w=160u l=20u ng=20
+xmirror_a ramp_a gate_a vdd vdd sg13_lv_pmos w=8u l=20u
+xshort a_force_hi gate_a vdd vdd sg13_lv_pmos w=4u l=10u
+xramp_a1 ramp_a vss cap_cmim w=32.6u l=32.6u
+xramp_a2 ramp_a vss cap_cmim w=32.6u l=32.6u
+.ends
+"""
+
+
+def test_devices_alone_in_their_terminals_take_the_schematic_name():
+    text, _ = units.merged(NETLIST)
+    text, renamed = units.named(text, SCHEMATIC)
+    assert "xmirror_a ramp_a gate_a vdd vdd sg13_lv_pmos" in text
+    # the merged pass and X6 share their terminals, and so do two schematic units of ramp_a, so
+    # those keep the extraction's names
+    assert text.count(" a_force_hi gate_a vdd vdd sg13_lv_pmos") == 2 and "xpass_a" not in text
+    assert "X1 ramp_a vss cap_cmim" in text
+    assert renamed == 1
+
+
+def test_naming_refuses_an_empty_schematic_or_a_name_clash():
+    merged_text, _ = units.merged(NETLIST)
+    with pytest.raises(MeasurementError):
+        units.named(merged_text, ".subckt core a b\n.ends\n")
+    with pytest.raises(MeasurementError):
+        units.named(merged_text.replace("X6 ", "xmirror_a "), SCHEMATIC)
