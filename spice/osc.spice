@@ -7,12 +7,12 @@ xpass force_hi gate_o vdd vdd sg13_lv_pmos w=160u l=20u ng=20
 xen_n en_n en vdd vss sg13g2_inv_1
 xen_p en_p en_n vdd vss sg13g2_inv_1
 
-* ramp currents, 16 uA each, so a flip takes about 16 ns
+* ramp currents, 16.8 uA each, so a flip takes about 16.4 ns with the drawn block's wiring
 * each unit has a quarter of the pass unit's gate area at about three times its w/l, because
 * more units would load gate_o and slow generator o's start-up; their mismatch only scales
 * T_osc, which the per-die fit removes
-xmirror_a source_a gate_o vdd vdd sg13_lv_pmos w=6.86u l=5.83u m=11
-xmirror_b source_b gate_o vdd vdd sg13_lv_pmos w=6.86u l=5.83u m=11
+xmirror_a source_a gate_o vdd vdd sg13_lv_pmos w=7.03u l=5.69u m=11
+xmirror_b source_b gate_o vdd vdd sg13_lv_pmos w=7.03u l=5.69u m=11
 
 * cascodes keep the mirror drain capacitance off the ramps
 * the mirrors keep running while en is low, because a mirror that stops moves its
@@ -46,8 +46,8 @@ xidle_b ramp_b en_n vss vss sg13_lv_nmos w=1u l=0.13u
 * while idle, ramp a's own mirror current holds it at about half the threshold in a
 * resistor of rhigh and rsil, so the first flip comes half a flip after enable and the
 * count of flips rounds to nearest
-xpreset_high preset preset_mid vss rhigh w=2u l=15.6u
-xpreset_sil preset_mid vss vss rsil w=1u l=920u
+xpreset_high preset preset_mid vss rhigh w=2u l=14.9u
+xpreset_sil preset_mid vss vss rsil w=1u l=876u
 
 * threshold inverters, the core's l and n:p ratio
 xthreshold_an cross_a ramp_a vss vss sg13_lv_nmos w=1u l=1u
