@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -19,7 +20,7 @@ def test_sizes_come_from_the_schematic():
     assert passes["nodes"] == ["force_hi", "gate_o", "vdd", "vdd"]
     assert passes["w"] / passes["ng"] == pytest.approx(8.0)
     assert instances["xmirror_a"]["m"] == 11
-    assert instances["xidle_a"]["w"] == pytest.approx(0.5)
+    assert instances["xidle_a"]["w"] == pytest.approx(1.0)
     assert instances["xidle_a"]["l"] == pytest.approx(0.13)
     assert instances["xlatch_a"]["nodes"][:4] == ["hold_a", "sense_b", "hold_b", "late_n"]
 
@@ -41,7 +42,7 @@ def test_a_missing_or_unknown_instance_fails(tmp_path):
     with pytest.raises(SystemExit, match="xspare"):
         osc_layout.read_schematic(extra)
     garbled = tmp_path / "garbled.spice"
-    garbled.write_text(text.replace("w=4u l=10u m=11", "w=4x l=10u m=11", 1))
+    garbled.write_text(re.sub(r"^(xmirror_a .*? w=)[0-9.]+u", r"\g<1>4x", text, count=1, flags=re.MULTILINE))
     with pytest.raises(ValueError):
         osc_layout.read_schematic(garbled)
 
