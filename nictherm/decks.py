@@ -46,3 +46,17 @@ def extracted_core(netlist_text):
     wiring = re.search(r"^Cw\d+\s", body, re.MULTILINE)
     drawn_names = re.search(r"^xramp_a1\s", body, re.IGNORECASE | re.MULTILINE)
     return bool(wiring) and not drawn_names
+
+
+def core_instance_end(lines, subckt):
+    """Index of the last line of the deck's one core instance, which must end on subckt."""
+    starts = [index for index, line in enumerate(lines) if re.match(r"xcore\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise measure.MeasurementError(f"the deck holds {len(starts)} core instances, not one")
+    end = starts[0]
+    while end + 1 < len(lines) and lines[end + 1].startswith("+"):
+        end += 1
+    last = lines[end].split()[-1]
+    if last.lower() != subckt:
+        raise measure.MeasurementError(f"the core instance ends on {last}, not {subckt}")
+    return end

@@ -231,15 +231,7 @@ def with_mirror_gates(text, netlist_text):
     vdd for the leakage sweeps. Each pass array shares its gate with the mirror inside the core,
     so the deck cannot lift the mirror's gate alone from outside."""
     lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if re.match(r"xcore\s", line, re.IGNORECASE)]
-    if len(starts) != 1:
-        raise measure.MeasurementError(f"the deck holds {len(starts)} core instances, not one")
-    end = starts[0]
-    while end + 1 < len(lines) and lines[end + 1].startswith("+"):
-        end += 1
-    words = lines[end].split()
-    if words[-1].lower() != "core_probe":
-        raise measure.MeasurementError(f"the core instance ends on {words[-1]}, not core_probe")
+    decks.core_instance_end(lines, "core_probe")
 
     core = []
     for line in decks.core_subckt(netlist_text).splitlines():

@@ -21,16 +21,8 @@ CASE = "system_timeout_tt.log"
 def with_leak(deck, netlist_text, leak_ohm=LEAK_OHM):
     """The deck with the core instance on a copy of the netlist's core whose ramp A leaks to vss."""
     lines = deck.splitlines()
-    starts = [index for index, line in enumerate(lines) if re.match(r"xcore\s", line, re.IGNORECASE)]
-    if len(starts) != 1:
-        raise measure.MeasurementError(f"the deck holds {len(starts)} core instances, not one")
-    end = starts[0]
-    while end + 1 < len(lines) and lines[end + 1].startswith("+"):
-        end += 1
-    words = lines[end].split()
-    if words[-1].lower() != "core":
-        raise measure.MeasurementError(f"the core instance ends on {words[-1]}, not core")
-    lines[end] = " ".join(words[:-1] + ["core_leak"])
+    end = decks.core_instance_end(lines, "core")
+    lines[end] = " ".join(lines[end].split()[:-1] + ["core_leak"])
 
     core = decks.core_subckt(netlist_text)
     if not re.search(r"\sramp_a\s", core):
