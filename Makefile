@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIG := signoff/nictherm.toml
 
-.PHONY: all rtl model logic-build logic-bench tables check-tables test unit logic demo signoff layout clean crossings area otrim flow records timeout-case
+.PHONY: all rtl model logic-build logic-bench tables check-tables test unit logic demo signoff draw layout clean crossings area otrim flow records timeout-case
 
 all: rtl model logic-build
 
@@ -158,11 +158,13 @@ records:
 area:
 	$(PYTHON) scripts/area.py
 # the drawing scripts are quick and read the kit, so they always run
-# the whole-circuit benches simulate each extraction with an array's parallel units merged into
-# one device, since Magic's flat netlist gives every unit and dummy its own model evaluation
-layout:
+draw:
 	$(PYTHON) scripts/core_layout.py --out build/layout/core.gds
 	$(PYTHON) scripts/osc_layout.py --out build/layout/osc.gds
+
+# the whole-circuit benches simulate each extraction with an array's parallel units merged into
+# one device, since Magic's flat netlist gives every unit and dummy its own model evaluation
+layout: draw
 	signoff extract signoff/core.toml core
 	signoff extract signoff/osc.toml osc
 	@mkdir -p build/units

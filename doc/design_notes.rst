@@ -251,14 +251,14 @@ Threshold share of the oscillator inverter
    1.32 V, and the accuracy bench's code shift (extracted core, res_o at 43.5% rsil).
 
    ==========================================  ======  ======  ======  ===============
-   Threshold inverter and mirrors               slow    tt      fast    delay share, tt
+   Threshold inverter and mirrors              slow    tt      fast    delay share, tt
    ==========================================  ======  ======  ======  ===============
-   PMOS 4 µm, eleven mirror units               +0.35%  +1.84%  +2.52%  3.80%
-   PMOS 2 µm, eight units                       -2.46%  -0.41%  +1.26%  5.03%
-   the same, cascode gate at 0.42 VDD           -11.7%  -1.55%  +0.95%  4.70%
-   PMOS 3 µm, nine units                        -0.67%  +0.86%  +2.06%  4.19%
-   PMOS 2.5 µm, nine units                      -1.52%  +0.21%  +1.67%  4.72%
-   PMOS 3.5 µm, eleven units                    -0.25%  +1.30%  +1.78%  4.11%
+   PMOS 4 µm, eleven mirror units              +0.35%  +1.84%  +2.52%  3.80%
+   PMOS 2 µm, eight units                      -2.46%  -0.41%  +1.26%  5.03%
+   the same, cascode gate at 0.42 VDD          -11.7%  -1.55%  +0.95%  4.70%
+   PMOS 3 µm, nine units                       -0.67%  +0.86%  +2.06%  4.19%
+   PMOS 2.5 µm, nine units                     -1.52%  +0.21%  +1.67%  4.72%
+   PMOS 3.5 µm, eleven units                   -0.25%  +1.30%  +1.78%  4.11%
    ==========================================  ======  ======  ======  ===============
 
    The flatter period did not give a smaller code shift. With the 2.5 µm PMOS the accuracy bench
@@ -332,8 +332,8 @@ runs took 140 to 225 CPU s each, the three-temperature period runs 42 to 72 CPU 
 MIM share and mirror length
    Each ramp now has a 16 µm square MIM (386.6 fF). The osc bench prints the share per ramp as the
    MIM's capacitance over the node's, the charge that the ramp's cascode delivers from 0.1 V to the
-   threshold divided by that step, and the row osc_mim_share takes the smaller ramp at the
-   typical corner. The share is 81.7% at tt, 83.8% at slow and 79.6% at fast, where the kit's bcs
+   threshold divided by that step, and the row osc_mim_share takes the smaller ramp. On the
+   schematic the share is 81.7% at tt, 83.8% at slow and 79.6% at fast, where the kit's bcs
    capacitor corner takes 10% off the MIM alone. Meeting four fifths at fast as well would need
    about a 16.5 µm MIM and 0.8 µA more a ramp, about 2 µW, which would leave 1.4 µW of the 140 µW
    budget (see below).
@@ -425,8 +425,57 @@ Oscillator supply current
    The mirrors run while the oscillator is idle, so the 20.9 µA more flows through the whole
    calibration and conversion. The system bench at tt with the core on its schematic gives
    136.6 µW, against 112.1 µW for the same deck with the earlier oscillator and res_o (155 and
-   151 CPU s). The drawn core could not be extracted for these runs, because its layout has no
-   labels for the Kelvin ports that the core's schematic now has.
+   151 CPU s). Those two runs had the core on its schematic, because the redrawn core was not yet
+   merged.
+
+The drawn oscillator
+   Drawn by ``scripts/osc_layout.py``, which takes every size from the schematic, and extracted,
+   the oscillator of the rework ran slower: T_osc 34.54 ns against 32.89 ns at tt, a delay share
+   of 4.66% against 0.75%, a supply shift of 0.99% against 1.40%, and a MIM share of 80.8% (osc
+   bench at tt on the merged extraction, 339 CPU s with loop_o and startup). Most of the longer
+   period is the comparator path, whose sense, cross and latch nets carry the drawn wiring; the
+   ramps themselves carry 18.6 and 18.2 fF of extracted wiring against 13.2 fF estimated. A
+   longer period is a coarser LSB, so the mirrors were made 5% stronger at the same gate area
+   (7.03 µm by 5.69 µm, 16.8 µA a ramp) and the preset 5% lower (rhigh 14.9 µm, rsil 876 µm), which
+   keeps ramp A's preset at the same share of the threshold. The osc bench on the extraction then
+   gives, at tt, slow and fast (546 CPU s for the three):
+
+   ============================  ======  ======  ======
+   Figure                        tt      slow    fast
+   ============================  ======  ======  ======
+   T_osc, ns                     33.00   45.14   25.36
+   delay share at 1.08 V, %      4.82    6.51    3.40
+   T_osc change 1.08 to 1.32 V   0.94    0.81    1.56
+   MIM share, %                  80.9    82.9    78.7
+   first flip, share of a flip   0.557   0.557   0.590
+   idle current, µA              46.5    32.4    66.3
+   running current, µA           96.9    60.9    166.5
+   ============================  ======  ======  ======
+
+   osc_delay_share stays pending at every corner, osc_supply_shift at fast, and osc_mim_share at
+   fast. The system bench at tt with both blocks drawn and extracted gives an average supply
+   current of 115.4 µA, 138.5 µW, against the 140 µW budget.
+
+Latch cells between the sense stages
+   The first drawings of the oscillator put the kit cells at one end of the device row, and the
+   hold, sense and cross nets ran across the block: T_osc came out 40.2 ns and the delay share
+   18.8% on the extraction (earlier sizes). With the latch cells between the two ramps' sense
+   stages and the array centred over the row, the same circuit gave 35.8 ns and 9.1%.
+
+Pin spacing of the kit's nor3
+   sg13g2_nor3_1's B pin is narrower than the square via pad, which gave a Metal1 spacing error,
+   and its Y and B pins share one metal2 column, which shorted hold_a to hold_b in the first
+   drawing. The row placer now steps a blocked pin sideways on metal2.
+
+osc_clk's load
+   The routed controller's clock tree puts a sg13g2_buf_8 root on osc_clk, which sees 8.6 fF of
+   pin and 14.5 fF of route (report_net on the flow's final database and parasitics, typical
+   library), and the top level's estimated route adds 40.8 fF. The whole-circuit benches carry the
+   controller's input loads in its co-simulated stand-in, and the osc bench carries both. Into
+   64 fF a buf_1 gave 0.39 ns rising edges and a buf_2 0.20 ns at tt (kit cells alone, one
+   ngspice run), so osc_clk is driven by a buf_2, and the flow's constraints name it, the core's
+   and2_1 on pulse and done and its buf_1 on sign as the drivers of those ports (setup 20.49 ns
+   and hold 0.120 ns at the flow's slow and fast libraries with them).
 
 Simulation cost
 ---------------
@@ -446,8 +495,8 @@ Where a conversion's time goes
    twelve units, every flip counted          1e-4     14.03     134        0.87
    the same                                  1e-3     14.00     59         0.63
    the same, xtrtol 7                        1e-4     14.01     70         0.65
-   the same, xtrtol 2 or 3                   1e-3     9.6, 10.3 (wrong)    --
-   the same, method trap                     1e-3     12.7 (wrong)         --
+   the same, xtrtol 2 or 3                   1e-3     9.6/10.3  --         flip wrong
+   the same, method trap                     1e-3     12.7      --         flip wrong
    ten mirror units a ramp                   1e-3     16.7      60         0.57
    ten units, larger reset switches          1e-3     17.2      66         0.68
    ten units, no gain and set inverters      1e-3     16.4      44         0.42
