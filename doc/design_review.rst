@@ -329,6 +329,18 @@ The last column names the test or run that covers the fix, or says that it is st
        vdd at the mirror. Generator O's pass units moved into the oscillator.
      - LVS of the drawn arrays; the loop, start-up, mismatch and accuracy rows on the extracted
        core.
+   * - G6
+     - Each oscillator ramp node was about half parasitic: a 7.2 µm MIM (78.9 fF) beside the
+       threshold inverter's gate, junctions and wiring, none of which scales like the core's
+       ramps; the oscillator was not drawn.
+     - medium
+     - 16 µm MIM ramps (386.6 fF), the mirror current tripled at the same gate area, the preset
+       scaled with it and res_o's share chosen again; the oscillator drawn by its own script,
+       DRC and LVS clean in signoff/osc.toml, and simulated extracted in every whole-circuit
+       bench. On the extraction the MIM holds 80.9% of the node at tt, 82.9% at slow and 78.7%
+       at fast.
+     - osc bench rows osc_mim_share (pending at fast), osc_delay_share and osc_supply_shift
+       (pending); ``osc_alone`` in signoff/osc.toml; the supply row on the accuracy bench.
    * - G7
      - ``make demo`` failed on a fresh clone, because the system bench needs the drawn core, and
        printed raw values only.
@@ -379,14 +391,25 @@ The last column names the test or run that covers the fix, or says that it is st
      - The nominal runs on the resistor mismatch section with every kit resistor at mm_ok=0, at
        the draws' mean. res_b's mean offset over 20 seeds is -0.006%.
      - ``mismatch`` bench; test of nominal_netlist and nominal_header.
+   * - H2
+     - A four-fifths MIM share needs about 310 fF a ramp and 14 µA a mirror: power near 132 to
+       137 µW, more mirror units would load gate_o, and unchanged preset resistors would idle
+       ramp A above the threshold.
+     - medium
+     - Eleven units a ramp of the same gate area at a shorter length (7.03 µm by 5.69 µm,
+       16.8 µA), the preset scaled down by the same factor, res_o at 38.4% rsil; gate_o's load
+       and generator O's start-up are unchanged. The system bench gives 138.5 µW at tt with
+       both blocks extracted, under the 140 µW budget.
+     - ``loop_o``, ``startup`` and ``system`` (power) rows; osc bench first-flip row.
    * - H3
      - The drawn pass arrays and oscillator give Magic's flat netlist 85 to 120 more MOS on 373,
        about 20 to 30% more a timepoint in every whole-circuit run.
      - high
      - Measured on the system deck at tt: the redrawn core's flat netlist (142 MOS against 98)
-       cost 12% more a timepoint. The whole-circuit benches take the extraction with each array's
-       parallel units merged and the dummies left out (``extracted`` key), 3% more a timepoint
-       than the old drawing.
+       cost 12% more a timepoint. The whole-circuit benches take each drawn block's extraction
+       with its arrays' parallel units merged and the dummies left out (``extracted`` key): 100
+       MOS for the core, 3% more a timepoint than the old drawing, and 44 for the oscillator
+       against 109 units and dummies in Magic's netlist.
      - Design notes, Simulation cost; the CPU of the clean-clone CI run.
    * - J1
      - The model's codes leaned outward at every corner (-159 and 185 against the transistors'
