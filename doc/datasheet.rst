@@ -328,7 +328,8 @@ largest magnitude in °C after the trim:
 
 Ramp leakage adds at most 0.002 °C, and the ladder's and capacitors' errors are ratios that the
 trim removes.
-The core's device area is 69 885 µm² drawn (357.8 µm by 195.3 µm).
+The core takes 113 914 µm² drawn (490.8 µm by 232.1 µm) and the oscillator 46 490 µm² (179.3 µm by
+259.3 µm).
 
 Transfer curve and error after the fit
 --------------------------------------
@@ -355,13 +356,27 @@ doc/model_records.rst and in the results above.
 Layout
 ------
 
-The core is drawn (357.8 µm by 195.3 µm) with the two ramps in one common-centroid array inside
-a ring of dummy units and an interdigitated calibration pair with two dummy strips at each end.
-The two ramp mirror units are drawn alone in the core's device row, without dummies and apart
-from the generators' pass devices that they copy, and the calibration pair's force and sense
-meet at its switches, so each half's track lies inside its sense loop. The other blocks are
-schematics with estimated wire loads. Device area of the whole IP is about
-0.17 mm². The controller, placed and routed on sg13g2_stdcell by the stock flow, takes about
-0.04 mm² of die.
+The core is drawn (490.8 µm by 232.1 µm) with the two ramps in one common-centroid array of four
+units each (ABBA over BAAB) inside a ring of dummy units, and the calibration pair interleaved
+ABBA BAAB ABBA BAAB with two dummy strips at each end. One routine draws both halves' series
+links, so each half holds the same metal in its sense loop (20.0 µm of metal1, 86.8 µm of metal2
+and 14 vias), and force and sense leave each strip head on their own tracks. The sensing
+resistors have force and sense ports of their own on the core, and force meets sense only at each
+resistor's heads. Each channel's twenty pass units form one row with the ramp mirror unit in the
+middle and a dummy at each end, and vdd enters the row's source rail at the mirror unit. The two
+threshold inverters are a matched pair in one orientation.
+
+The oscillator is drawn (179.3 µm by 259.3 µm) with generator O's twenty pass units and the two
+ramps' eleven mirror units each in one array: the mirror units in the two middle rows, A and B
+alternating and swapped between the rows, the pass units in rows above and below them, a dummy at
+every row end, and the gate, source and vdd spines down the middle. Its two 16 µm MIM ramps sit
+side by side, each over its own switches and threshold inverter, and the kit cells of the latch
+sit between the two sense stages. Both blocks are clean in KLayout DRC and LVS and are simulated
+extracted, with capacitance, in every whole-circuit bench, each array's parallel units merged into
+one device. The other blocks are schematics with estimated wire loads. Device area of the whole IP
+is about 0.17 mm². The controller, placed and routed on sg13g2_stdcell by the stock flow, takes
+about 0.04 mm² of die.
 
 .. image:: core_layout.png
+
+.. image:: osc_layout.png

@@ -152,21 +152,23 @@ the -40 °C conversion at 1.32 V stop on a timestep too small at reltol 1e-3 and
 ### Block areas
 
 Device area of each block from `make area` (the sum of MOS gate, resistor and MIM areas, with
-the generator's amplifiers inside it). The core is also drawn: 357.8 µm by 195.3 µm
-(69 885 µm²), with the picture in doc/core_layout.png.
+the generator's amplifiers inside it). The pass units of generators A and B are counted in the
+core and those of generator O in the oscillator. Two blocks are drawn: the core measures 490.8 µm
+by 232.1 µm (CORE_AREA µm²) and the oscillator 179.3 µm by 259.3 µm (OSC_AREA µm²), by signoff's
+area figures, with the pictures in doc/core_layout.png and doc/osc_layout.png.
 
 | Block | MOS µm² | Resistor µm² | MIM µm² | Total µm² |
 |---|---|---|---|---|
 | ota_n | 559 | 1 700 | 10 000 | 12 259 |
 | ota_p | 325 | 260 | 10 000 | 10 585 |
-| gen (one of three) | 4 466 | 1 960 | 23 364 | 29 790 |
+| gen (one of three) | 1 266 | 1 960 | 23 364 | 26 590 |
 | ladder | 28 | 21 499 | 0 | 21 527 |
 | res_a | 0 | 8 741 | 0 | 8 741 |
 | res_b | 0 | 17 576 | 0 | 17 576 |
-| res_o | 31 | 3 544 | 0 | 3 575 |
-| core | 356 | 12 477 | 8 502 | 21 335 |
-| osc | 916 | 3 037 | 104 | 4 057 |
-| nictherm | 14 732 | 72 754 | 78 698 | 166 184 |
+| res_o | 31 | 3 633 | 0 | 3 664 |
+| core | 6 756 | 12 477 | 8 502 | 27 735 |
+| osc | 4 117 | 1 100 | 512 | 5 729 |
+| nictherm | 14 734 | 70 905 | 79 106 | 164 745 |
 
 ## Benches
 
@@ -218,12 +220,14 @@ kit's poly resistors make their thermal noise.
 
 The search48 bench calibrates once on a bench-only copy of the top level whose channel offset
 balances just below fine code 48, the hardest case for the search's wait after each change. The
-osc bench times the oscillator alone at three supplies and counts osc_clk edges in enables of
-0.4 and 0.6 T_osc. The logic bench runs the controller's self-checking bench
+osc bench times the oscillator alone at three supplies, with osc_clk loaded by its top-level
+route and the routed controller's clock root, counts osc_clk edges in enables of 0.4 and 0.6
+T_osc, and prints each ramp's MIM share (the MIM's capacitance over the charge that the ramp's
+cascode delivers from 0.1 V to the threshold, over that step). The logic bench runs the controller's self-checking bench
 (benches/logic_tb.sv) on the model under Verilator and the Icarus reset test, and the flow bench
 (nictherm/flow.py) takes the controller through the stock OpenROAD flow and times the routed
 design at the slow and fast library corners with a 5% derate. The model alone, without
-transistor conversions, runs from benches/crossings.toml on the extracted core for `make records`.
+transistor conversions, runs from benches/crossings.toml on the extracted blocks for `make records`.
 
 The oscillator runs while pulse is high. Its latch flips at every ramp crossing and osc_clk
 follows the latch, so the controller counts both edges, each in its own Gray counter gated by
@@ -240,8 +244,9 @@ prints the fault bit, which the conversion_fault row holds at 0.
 
 ## Running it
 
-The main job draws the core, builds the controller's model for ngspice, runs one whole-circuit
-calibration and conversion at the typical corner with the extracted core, and ends with a summary
+The main job draws the core and the oscillator, builds the controller's model for ngspice, runs
+one whole-circuit calibration and conversion at the typical corner with both blocks extracted, and
+ends with a summary
 in words: the trim code found, the channel offset before and after the search, the output code and
 the temperature that code means by the typical corner's two-point fit. It takes about two CPU
 minutes and leaves its runs in build/demo.
@@ -255,7 +260,8 @@ The tests (unit tests of the measurement code and the controller's own testbench
 | Target | What it does |
 |---|---|
 | `make all` | the controller's co-simulation model, the real-number model and the logic benches |
-| `make layout` | draws the core (build/layout/core.gds) with scripts/core_layout.py |
+| `make draw` | draws the core and the oscillator (build/layout/core.gds and osc.gds) with scripts/core_layout.py and scripts/osc_layout.py |
+| `make layout` | draws both blocks, extracts them with `signoff extract` and writes the netlists that the whole-circuit benches simulate, each array's parallel units merged into one device (nictherm/units.py, build/units/) |
 | `make flow` | the controller through the stock OpenROAD flow on sg13g2_stdcell, with its slacks |
 | `make logic-bench` | the controller's self-checking bench on the model and the reset test |
 | `make records` | the model's transfer curve at each corner and at the resistor crossings (the model's block benches from benches/crossings.toml), the search, and 200 mismatch samples, into doc/model_records.rst and its plots |
@@ -274,14 +280,15 @@ every corner and the plots.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, and its own
-configurations signoff/nictherm.toml and signoff/core.toml. Only a run whose last line is SIGNOFF
+configurations signoff/nictherm.toml, signoff/core.toml and signoff/osc.toml. Only a run whose last line is SIGNOFF
 PASS is signed off. Rows that are not met yet, and parts not built yet, stand in signoff/pending
 with their figure and reason. The circuits are simulated in ngspice 45 with the IHP SG13G2 models
 under $PDK_ROOT. The controller runs inside ngspice through d_cosim as a Verilator model built by
 ngspice's vlnggen, and its testbench runs in Icarus Verilog. The real-number model of the front end
 and the controller's self-checking bench are built by Verilator, the reset test runs in Icarus, and
-the controller is placed and routed by OpenROAD-flow-scripts ($FLOW_HOME) with Yosys. The core is drawn with gdstk, and
-signoff checks it with KLayout (DRC), Netgen (LVS) and Magic (extraction). Python 3 with pytest,
+the controller is placed and routed by OpenROAD-flow-scripts ($FLOW_HOME) with Yosys. The core and
+the oscillator are drawn with gdstk, and signoff checks them with KLayout (DRC), Netgen (LVS) and
+Magic (extraction). Python 3 with pytest,
 numpy and gdstk runs the scripts and tests, and matplotlib draws the plots of `make records`.
 
 ## Layout of the repository
@@ -294,8 +301,8 @@ numpy and gdstk runs the scripts and tests, and matplotlib draws the plots of `m
 | flow/ | the controller's OpenROAD configuration, constraints and hooks |
 | benches/ | ngspice benches, the controller's co-simulation wrapper, the bench harness and the crossing configuration |
 | nictherm/ | bench scripts, the measurements they make, the oscillator trim sweep and the model records |
-| scripts/ | the core's drawing script, the block-area and wire-load estimate, the gm/ID table generator |
+| scripts/ | the drawing scripts of the core and the oscillator and their common helpers, the block-area and wire-load estimate, the gm/ID table generator |
 | tables/ | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, generated by scripts/gmid.py |
 | tests/ | unit tests, the controller testbench, deck cases in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | the design review table, the design notes, the crossing results, the trim sweep and the layout picture |
+| doc/ | the design review table, the design notes, the crossing results, the trim sweep and the layout pictures |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
