@@ -46,6 +46,9 @@ xres_a res_a_force_hi res_a_hi res_a_end res_a_end 0 res_a
 xres_b res_b_force_hi res_b_hi res_b_end res_b_end 0 res_b
 rseries_a res_a_end res_a_lo 1m
 rseries_b res_b_end res_b_lo 1m
+* bench ties of the sensing resistors, idle at 1e15 ohm, for the pair's operating points below
+rfloat_a res_a_lo 0 1e15
+rfloat_b res_b_lo 0 1e15
 rparallel_a res_a_force_hi res_a_lo 1T
 rparallel_b res_b_force_hi res_b_lo 1T
 
@@ -117,31 +120,26 @@ alter vgate_b dc=0
 
 * channels on the calibration pair at 27 C, where the sequence calibrates, and at both ends of
 * the range
-* an operating point on the pair at -40 C found no solution from the nodesets on the redrawn
-* core, so -40 C is reached by a temperature sweep from 27 C, each point starting from the last
+* the sensing resistors float while the channels are on the pair, and on the redrawn core the
+* operating points there found no solution from the nodesets (-40 C) or a wrong one (slow
+* corner, the pair halves 0.26 mV apart), so a bench tie holds them to ground meanwhile
 alter vcal dc=$&supply
+alter rfloat_a = 1e6
+alter rfloat_b = 1e6
 foreach pair_temp -40 27 105
-  if $pair_temp = -40
-    option temp=27
-    dc temp 27 -40 -16.75
-    let at = length(vmeter_a#branch) - 1
-    let i_a = vmeter_a#branch[at]
-    let i_b = vmeter_b#branch[at]
-    let v_a = v(xcore.pair_a_hi)[at] - v(xcore.pair_a_lo)[at]
-    let v_b = v(xcore.pair_b_hi)[at] - v(xcore.pair_b_lo)[at]
-  else
-    option temp=$pair_temp
-    op
-    let i_a = vmeter_a#branch
-    let i_b = vmeter_b#branch
-    let v_a = v(xcore.pair_a_hi) - v(xcore.pair_a_lo)
-    let v_b = v(xcore.pair_b_hi) - v(xcore.pair_b_lo)
-  end
+  option temp=$pair_temp
+  op
+  let i_a = vmeter_a#branch
+  let i_b = vmeter_b#branch
+  let v_a = v(xcore.pair_a_hi) - v(xcore.pair_a_lo)
+  let v_b = v(xcore.pair_b_hi) - v(xcore.pair_b_lo)
   echo "cal $pair_temp i_a = $&i_a"
   echo "cal $pair_temp i_b = $&i_b"
   echo "cal $pair_temp v_a = $&v_a"
   echo "cal $pair_temp v_b = $&v_b"
 end
+alter rfloat_a = 1e15
+alter rfloat_b = 1e15
 alter vcal dc=0
 
 * capacitance of each ramp, as drawn in this sample

@@ -25,16 +25,14 @@ ren enr end 1k
 xen en end vdd 0 sg13g2_buf_1
 
 * three generators on their pass units and resistors, a and b through the core with cal and run
-* low, o through the idle oscillator, each with a meter in its force line
+* low, o through the idle oscillator; the ramp mirrors' own currents are measured
 vcal cal_s 0 0
 rcal cal_s cal_d 1k
 xbuf_cal cal cal_d vdd 0 sg13g2_buf_1
 xinv_cal cal_n cal vdd 0 sg13g2_inv_1
 xbuf_run run cal_d vdd 0 sg13g2_buf_1
-xgena vdd 0 en vh vl a_sense_hi a_meter a_sense_lo gate_a gen
-xgenb vdd 0 en vh vlb b_sense_hi b_meter b_sense_lo gate_b gen
-vmira a_force_lo a_meter 0
-vmirb b_force_lo b_meter 0
+xgena vdd 0 en vh vl a_sense_hi a_force_lo a_sense_lo gate_a gen
+xgenb vdd 0 en vh vlb b_sense_hi b_force_lo b_sense_lo gate_b gen
 xresa res_a_force_hi res_a_sense_hi res_a_force_lo res_a_sense_lo 0 res_a
 xresb res_b_force_hi res_b_sense_hi res_b_force_lo res_b_sense_lo 0 res_b
 xcore vdd 0 cal cal_n run gate_a gate_b a_sense_hi a_force_lo a_sense_lo b_sense_hi b_force_lo b_sense_lo
@@ -47,21 +45,24 @@ xtrim0 trim0 coded vdd 0 sg13g2_buf_1
 xtrim1 trim1 coded vdd 0 sg13g2_buf_1
 xtrim2 trim2 coded vdd 0 sg13g2_buf_1
 xtrim3 trim3 highd vdd 0 sg13g2_buf_1
-vmiro o_force o_top 0
 vpulse pulse 0 0
 rpulse pulse pulsed 1k
 xpulse osc_en pulsed vdd 0 sg13g2_buf_1
-xosc vdd 0 gate_o o_force osc_en osc_clk osc
+xosc vdd 0 gate_o o_top osc_en osc_clk osc
 
 .control
-save i(vmira) i(vmirb) i(vmiro)
+save @n.xcore.xmirror_a.nsg13_lv_pmos[ids] @n.xcore.xmirror_b.nsg13_lv_pmos[ids]
++ @n.xosc.xmirror_a.nsg13_lv_pmos[ids]
 tran 20n 85u
+let mirror_a = abs(@n.xcore.xmirror_a.nsg13_lv_pmos[ids])
+let mirror_b = abs(@n.xcore.xmirror_b.nsg13_lv_pmos[ids])
+let mirror_o = abs(@n.xosc.xmirror_a.nsg13_lv_pmos[ids])
 let t_power = 1.5u
 let t_enable = 45u
 let settle_max = 0
 let fine_max = 0
-foreach unit vmira vmirb vmiro
-  let current = i($unit)
+foreach unit mirror_a mirror_b mirror_o
+  let current = $unit
   meas tran final_on find current at=39.9u
   meas tran final_re find current at=84.9u
   let error_on = abs(current / final_on - 1)

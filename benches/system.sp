@@ -84,8 +84,12 @@ echo "raw_vb_start = $&vb_start"
 meas tran done_peak max v(xh.done) from=$&t_run to=$&t_end
 if done_peak gt half
   meas tran t_done when v(xh.done)=$&half rise=1 td=$&t_run
-  meas tran va_end find va at=t_done
-  meas tran vb_end find vb at=t_done
+  * the ramps' end is taken 100 ns before done, because the crossings' own edges couple about
+  * 0.2 mV into the drawn core's sense lines from about 25 ns before done, once the ramp nodes
+  * have reached the threshold, for about 0.1 us
+  let t_ramp_end = t_done - 100e-9
+  meas tran va_end find va at=$&t_ramp_end
+  meas tran vb_end find vb at=$&t_ramp_end
   echo "raw_t_done = $&t_done"
   echo "raw_va_end = $&va_end"
   echo "raw_vb_end = $&vb_end"

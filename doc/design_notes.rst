@@ -1074,12 +1074,17 @@ Ramp leakage with the pass arrays in the core
    ramp mirrors take their gates from ports of their own (``with_mirror_gates`` in
    nictherm/frontend.py), and lifts those alone, with the generators running.
 
-Calibration pair at -40 °C on the redrawn core
-   On the redrawn core with the pass arrays, the operating point with the channels on the pair
-   at -40 °C found no solution from the 27 °C nodesets in any mismatch sample (gmin and source
-   stepping failed), where the same operating points at 27 and 105 °C converged. The deck now
-   reaches -40 °C by a temperature sweep from 27 °C in four steps on the pair, each point starting
-   from the last.
+Calibration pair on the redrawn core
+   With the channels on the pair, the sensing resistors' nodes float (rshunt = 1e12 holds them).
+   On the redrawn core with the pass arrays, the operating point on the pair at -40 °C found no
+   solution from the nodesets in any mismatch sample at tt (gmin and source stepping failed),
+   and at the slow corner every pair operating point of the accuracy bench's front end either
+   failed or converged to a wrong point: the halves 0.26 mV apart and 8.04 µA, where the pair's
+   0.05% short b8 allows 0.3 µV and the right point is 8.13 µA. A temperature sweep from 27 °C
+   reached -40 °C at tt but not at slow, and more gmin and source steps did not help. The deck
+   now ties each sensing resistor's low end to ground through 1 MΩ while the channels are on the
+   pair (1e15 Ω otherwise), and the three operating points converge at once at slow (14 CPU s
+   for the whole deck up to the pair, against 87 s).
 
 Cost of the front-end deck at five temperatures
    With the five check temperatures, true leakage sweeps and the pair at three temperatures, a
@@ -1151,6 +1156,24 @@ Unequal ramp wiring
    time, which the trim would have to absorb. B's top-metal bus now runs on to the far corners of
    the array and into the free ends of A's gaps, and the two ramp tracks have one length. The
    ramps now carry 163 fF and 160 fF, and the offset is 0.035 to 0.046% at the three corners.
+
+Start-up read on the force line
+   With the pass units in the core, the start-up bench first read each generator's current in
+   its low force line, and the slow corner at 105 °C took 15.04 µs to settle to 0.02% after
+   power-up (clean-clone run), over the 15 µs row. The ramp's current is the mirror's, whose
+   drain the reset holds at 0 V, and the bench now reads the mirrors' own drain currents
+   (xmirror_a and xmirror_b in the core, xmirror_a in the oscillator, under their schematic names
+   in the merged extraction): 14.80 µs there, as before the move (``signoff sim`` at slow).
+
+Crossing kick on the sense lines
+   In the clean-clone run the system bench at tt read a ramp current change of 0.031% over the
+   converting ramp, against 0.0005% before the redrawing, over the 0.02% row. The same deck with
+   the sensing resistors' voltages written out showed them flat within 0.002% from run's edge
+   until about 25 ns before done, when both ramp nodes reach the threshold at 27 °C and the
+   inverters, sharpening chains and done switch: the sense lines of both channels then step by
+   about 0.18 mV for about 0.1 µs. The bench sampled the end of the ramp at done itself, inside
+   that step. It now samples 100 ns before done, where the ramp is still charging; the step
+   comes after the ramp nodes have crossed and moves no ramp time.
 
 Edge-order flip-flop jumped state
    With ngspice's own truncation tolerance of 7, the extracted core's flip-flop jumped to the
