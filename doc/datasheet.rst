@@ -139,8 +139,8 @@ Integration
   cal_skip and trim_in set to the stored code. Every figure below takes the trim found at 27 °C.
   A power-up calibration at another temperature leaves the channels' drift with the other sign
   on that side of the range: over the mismatch bench's 20 samples (model fed by transistor
-  benches, CI run) the residual reaches 0.519 °C for a calibration at -40 °C and
-  0.481 °C for one at 105 °C, against 0.363 °C for the 27 °C calibration and the
+  benches, CI run) the residual reaches 0.422 °C for a calibration at -40 °C and
+  0.609 °C for one at 105 °C, against 0.422 °C for the 27 °C calibration and the
   0.5 °C that the specification allows. Each conversion restarts the generators, and en_gen is
   low between conversions. The ladder string (about 1.2 MΩ of rppd) and the oscillator's cascode
   divider (about 1.0 MΩ of rhigh) have no enable, so with en_gen low the analog supply still
@@ -166,11 +166,12 @@ Integration
 Results
 -------
 
-Every figure names where it comes from: the whole circuit on transistors with the core as drawn
-and extracted and every other block on its schematic with estimated wire loads (transistors),
-the real-number model fed by block benches at the same corner (model), or an estimate from
-.noise of the transistor circuit (noise estimate). Corners: tt (1.2 V, 27 °C), slow (ss, wcs, 1.08 V, -40 °C), fast (ff, bcs,
-1.32 V, 105 °C). The figures are those of the clean-clone CI run recorded in README.md.
+Every figure names where it comes from: the whole circuit on transistors with the core and the
+oscillator as drawn and extracted and every other block on its schematic with estimated wire
+loads (extracted), the real-number model fed by block benches at the same corner (model), or an
+estimate from .noise of the transistor circuit (noise estimate). Corners: tt (1.2 V, 27 °C), slow
+(ss, wcs, 1.08 V, -40 °C), fast (ff, bcs, 1.32 V, 105 °C). The figures are those of the
+clean-clone CI run recorded in README.md.
 
 .. list-table::
    :header-rows: 1
@@ -184,150 +185,101 @@ the real-number model fed by block benches at the same corner (model), or an est
      - From
    * - Error after the 27 °C calibration and the two-point fit, worst of -40, 0, 27, 70, 105 °C
      - ±2.0 °C typical, ±2.5 °C a corner
-     - 0.46 °C
-     - 1.17 °C
-     - 1.64 °C
-     - transistors, extracted core
+     - 0.67 °C
+     - not measured °C
+     - 1.08 °C
+     - extracted
    * - Resolution, worst step between check temperatures
      - 0.5 °C/LSB
-     - 0.432
-     - 0.426
-     - 0.467
-     - transistors
+     - 0.430
+     - not measured
+     - 0.438
+     - extracted
    * - Code noise, worst of -40, 27 and 105 °C
      - 0.3 LSB rms
-     - 0.219
-     - 0.237
-     - 0.207
+     - 0.217
+     - 0.226
+     - 0.214
      - noise estimate
    * - Code shift from 1.08 to 1.32 V at -40 and 105 °C
      - 2.0 °C
-     - 0.43 °C
-     - 0.83 °C
-     - 1.33 °C
-     - transistors
+     - 0.85 °C
+     - not measured °C
+     - 0.42 °C
+     - extracted
    * - Conversion, start of run to result
      - 15 µs (stretch)
      - 10.8 µs
-     - 13.1 µs
+     - not measured µs
      - 8.9 µs
-     - transistors
+     - extracted
    * - Channel offset after the search
      - 1 LSB
      - 0
      - 0
      - 0
-     - transistors
+     - extracted
    * - Average power over calibration and one conversion
      - 160 µW
-     - 112.0 µW
+     - 138.5 µW
      -
      -
-     - transistors
+     - extracted
    * - Residual channel mismatch after trim, worst of 20 samples, sensing resistors in
      - 0.5 °C
-     - 0.363 °C
+     - 0.422 °C
      -
      -
-     - model fed by transistor benches
+     - model fed by extracted benches
    * - Model against transistors at -40 and 105 °C, from the transistors' trim, ramp equation
        fitted at 27 °C
      - 2 LSB
      - 0
-     - 1
+     - not measured
      - 0
-     - model and transistors
+     - model and extracted
    * - Model against transistors at 0 and 70 °C
      - 2 LSB
      - 0
+     - not measured
      - 0
-     - 0
-     - model and transistors
+     - model and extracted
    * - Model's own trim against the transistors'
      - 1 code
      - 0
+     - not measured
      - 0
-     - 0
-     - model and transistors
+     - model and extracted
    * - Worst phase margin of the generators' loops
      - 45°
-     - 56.4°
-     - 62.0°
+     - 56.6°
+     - 62.4°
      - 49.4°
-     - transistors
+     - extracted blocks
    * - Start-up to 1%
      - 20 µs
      - 8.7 µs
-     - 12.2 µs
-     - 7.4 µs
-     - transistors
-   * - Error after the fit over -40 to 105 °C in 1 °C steps
-     -
-     - 0.57 °C
-     - 1.29 °C
-     - 1.41 °C
-     - model, interpolated between its bench temperatures, earlier model (see below)
+     - 12.3 µs
+     - 7.3 µs
+     - extracted blocks
+   * - Oscillator period T_osc, and its MIM share of each ramp node
+     - 80% share
+     - 33.00 ns, 80.7%
+     - 45.14 ns, 82.9%
+     - 25.36 ns, 78.7%
+     - extracted oscillator
    * - Controller: setup and hold slack, route violations
-     - ≥ 0, 0
+     - ≥ 0, ≥ 0, 0
      - 20.49 ns, 0.120 ns, 0
      -
      -
-     - routed netlist, slow and fast libraries, 5% derate
+     - routed controller
 
-The accuracy stretch of 1.5 °C is missed at the fast corner (1.64 °C at 70 °C). The 1 °C-step
-row is the model's curve between its bench temperatures, from the records made with the earlier
-model in doc/model_records.rst, and it reads below the transistors' 1.64 °C at 70 °C at the fast
-corner, so the transistor figure is the one to use. The model's codes equal the transistors' at
-every check temperature and corner but 105 °C at slow (148 against 149). The code noise is at
-most 0.24 LSB rms, so two conversions in a row differ by at most one code in nearly every case.
-Over 200 mismatch samples the earlier residual, without the sensing resistors' spread, was at
-most 0.515 °C (model).
+The accuracy stretch of 1.5 °C is met at tt and fast; at slow the accuracy bench stopped (below). The oscillator's MIM share misses four fifths at the fast corner, where the
+kit's bcs capacitor corner takes 10% off the MIM alone, and its comparator delay and supply
+shift stay over their design budgets (README.md, signoff/pending). The per-term breakdown of the
+residual and the 1 °C-step records were not made again on the redrawn blocks.
 
-The residual's terms, from the mismatch bench's DC runs of the same 20 samples, as 1σ and the
-largest magnitude in °C after the trim:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 16 16 16 16
-
-   * - Term
-     - 1σ, -40 °C
-     - worst, -40 °C
-     - 1σ, 105 °C
-     - worst, 105 °C
-   * - Amplifier offset drift
-     - 0.060
-     - -0.146
-     - 0.105
-     - -0.281
-   * - Sensing resistors (res_a, res_b)
-     - 0.073
-     - +0.157
-     - 0.054
-     - +0.117
-   * - Ramp mirrors
-     - 0.081
-     - -0.215
-     - 0.056
-     - +0.135
-   * - Inverter thresholds
-     - 0.068
-     - +0.172
-     - 0.074
-     - -0.186
-   * - Calibration pair
-     - 0.078
-     - +0.168
-     - 0.058
-     - +0.125
-   * - Trim rounding
-     - 0.048
-     - -0.092
-     - 0.036
-     - -0.068
-
-Ramp leakage adds at most 0.002 °C, and the ladder's and capacitors' errors are ratios that the
-trim removes.
 The core takes 113 914 µm² drawn (490.8 µm by 232.1 µm) and the oscillator 46 490 µm² (179.3 µm by
 259.3 µm).
 

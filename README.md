@@ -34,120 +34,93 @@ VDD ─── ladder (rppd) ── vh = 3VDD/4, vl = VDD/4, vlb = vl + trim(fine
 The figures come from the `signoff run` of the clean-clone CI run of the committed sources
 (`bash .ci/run` with an empty HOME on 8 cores), each from the bench named in the last column. The
 corners are tt (1.2 V, 27 °C), slow (ss, wcs resistors and capacitors, 1.08 V, -40 °C) and fast
-(ff, bcs, 1.32 V, 105 °C). The whole-circuit benches (accuracy, system, search48) simulate the
-core as drawn and extracted with capacitance, and every other block on its schematic with its
-estimated wire loads; the accuracy bench refuses a netlist whose core is not the extracted one,
-so every accuracy figure is one of the extracted core. The core's own bench in signoff/core.toml
-runs the extracted core alone. Figures marked (model) come from the real-number model, fed by
-block benches at the same corner inside the accuracy bench. Rows marked pending stand in
-signoff/pending. The datasheet, doc/datasheet.rst, holds the same table with the plots.
+(ff, bcs, 1.32 V, 105 °C). The Netlist column says what was simulated: "extracted" is the whole
+circuit with the core and the oscillator as drawn and extracted with capacitance (each array's
+parallel units merged into one device) and every other block on its schematic with its estimated
+wire loads; the accuracy bench refuses a netlist whose core is not the extracted one. Figures
+marked model come from the real-number model, fed by block benches at the same corner inside the
+accuracy bench. Rows marked pending stand in signoff/pending. The datasheet, doc/datasheet.rst,
+holds the same table with the plots.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| function_typical, accuracy_extracted: error after the 27 °C calibration and the two-point fit, extracted core | ≤ 2.0 °C, tt | 0.46 °C | | | accuracy |
-| accuracy: the same, each corner with its own fit | ≤ 2.5 °C | 0.46 °C | 1.17 °C | 1.64 °C | accuracy |
-| accuracy_stretch | ≤ 1.5 °C (stretch) | met | met | 1.64 °C, missed | accuracy |
-| resolution | ≤ 0.5 °C/LSB | 0.432 | 0.426 | 0.467 | accuracy |
-| code noise, worst of -40, 27 and 105 °C, estimate from .noise (project row) | ≤ 0.3 LSB rms | 0.219 | 0.237 | 0.207 | noise |
-| supply: code shift from 1.08 to 1.32 V at -40 and 105 °C | ≤ 2.0 °C | 0.43 °C | 0.83 °C | 1.33 °C | accuracy |
-| conversion time | ≤ 15 µs (stretch) | 10.8 µs | 13.1 µs | 8.9 µs | accuracy |
-| calibration (offset after trim) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | system |
-| power | ≤ 160 µW, tt | 112.0 µW | | | system |
-| model_agreement: model against transistors at -40 and 105 °C, from the transistors' trim | ≤ 2 LSB | 0 LSB | 1 LSB | 0 LSB | accuracy (model) |
-| model_agreement_mid: the same at 0 and 70 °C (project row) | ≤ 2 LSB | 0 LSB | 0 LSB | 0 LSB | accuracy (model) |
-| model_trim: the model's own calibration against the transistors' trim (project row) | ≤ 1 code | 0 | 0 | 0 | accuracy (model) |
-| residual channel mismatch after trim, worst of 20 samples, sensing resistors in (model fed by transistor benches) | ≤ 0.5 °C | 0.363 °C | | | mismatch |
-| controller bench on the model, failed checks of 3334 | 0 | 0 | | | logic |
-| controller outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
-| routed controller: setup slack, hold slack, route violations (slow and fast libraries, 5% derate) | ≥ 0, ≥ 0, 0 | 20.49 ns, 0.120 ns, 0 | | | flow |
-| search with an offset that balances just below code 48 on the pair (project rows) | code 47 or 48, ≤ 1 LSB after | 47, 0 LSB | | | search48 |
-| ramp current change over the converting ramp | ≤ 0.02% | 0.0005% | 0.0002% | 0.009% | system |
-| conversions ended at the time-out, fault flag (project row) | 0 | 0 | 0 | 0 | system |
-| phase margin, worst of three generators, two modes, -40 and 105 °C | ≥ 45° | 56.4° | 62.0° | 49.4° | loop_a, loop_b, loop_o |
-| start-up to 1% | ≤ 20 µs | 8.7 µs | 12.2 µs | 7.4 µs | startup at -40 and 105 °C |
-| start-up to 0.02% (project row) | ≤ 15 µs | 11.9 µs | 14.8 µs | 10.8 µs | startup at -40 and 105 °C |
-| ladder largest and smallest step | 1.1 and 0.9 units | 1.003, 0.997 | 1.006, 0.992 | 1.024, 0.996 | ladder, all 64 codes |
-| core pulse share, A on the larger current and B (project rows, extracted core) | 7 to 11% | 9.02, 9.11% | 9.20, 9.27% | 8.73, 8.82% | core (signoff/core.toml) |
-| core offset between the two orders (project row, extracted core) | ±0.3% | 0.039% | 0.035% | 0.046% | core |
-| oscillator delay share of a half period | ≤ 3% | 3.72% (pending) | 5.47% (pending) | 3.32% (pending) | osc |
-| T_osc change from 1.08 to 1.32 V | ≤ 1% | 1.74% (pending) | 0.31% | 2.05% (pending) | osc |
-| first osc_clk edge after enable | 0.4 to 0.6 flip | 0.531 | 0.522 | 0.567 | osc |
-| latch reset edge after en falls | ≥ 1 ns | 3.13 ns | 2.89 ns | 3.51 ns | osc |
-| counts for enables of 0.4 and 0.6 of a flip | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | osc |
+| Row | Limit | tt | slow | fast | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| function_typical, accuracy_extracted: error after the 27 °C calibration and the two-point fit | ≤ 2.0 °C, tt | 0.67 °C | | | extracted | accuracy |
+| accuracy: the same, each corner with its own fit | ≤ 2.5 °C | 0.67 °C | not measured °C | 1.08 °C | extracted | accuracy |
+| accuracy_stretch | ≤ 1.5 °C (stretch) | met | not measured | met | extracted | accuracy |
+| resolution | ≤ 0.5 °C/LSB | 0.430 | not measured | 0.438 | extracted | accuracy |
+| code noise, worst of -40, 27 and 105 °C, estimate from .noise (project row) | ≤ 0.3 LSB rms | 0.217 | 0.226 | 0.214 | extracted | noise |
+| supply: code shift from 1.08 to 1.32 V at -40 and 105 °C | ≤ 2.0 °C | 0.85 °C | not measured °C | 0.42 °C | extracted | accuracy |
+| conversion time | ≤ 15 µs (stretch) | 10.8 µs | not measured µs | 8.9 µs | extracted | accuracy |
+| calibration (offset after trim) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted | system |
+| power | ≤ 160 µW, tt | 138.5 µW | | | extracted | system |
+| model_agreement: model against transistors at -40 and 105 °C, from the transistors' trim | ≤ 2 LSB | 0 LSB | not measured LSB | 0 LSB | model and extracted | accuracy |
+| model_agreement_mid: the same at 0 and 70 °C (project row) | ≤ 2 LSB | 0 LSB | not measured LSB | 0 LSB | model and extracted | accuracy |
+| model_trim: the model's own calibration against the transistors' trim (project row) | ≤ 1 code | 0 | not measured | 0 | model and extracted | accuracy |
+| residual channel mismatch after trim, worst of 20 samples, sensing resistors in | ≤ 0.5 °C | 0.422 °C | | | model fed by extracted | mismatch |
+| controller bench on the model, failed checks of 3334 | 0 | 0 | | | model | logic |
+| controller outputs unknown after reset (Icarus) | 0 | 0 | | | RTL | logic |
+| routed controller: setup slack, hold slack, route violations (slow and fast libraries, 5% derate) | ≥ 0, ≥ 0, 0 | 20.49 ns, 0.120 ns, 0 | | | routed | flow |
+| search with an offset that balances just below code 48 on the pair (project rows) | code 47 or 48, ≤ 1 LSB after | 47, 0 LSB | | | extracted | search48 |
+| ramp current change over the converting ramp, to 100 ns before done | ≤ 0.02% | 0.0022% | 0.0022% | 0.0066% | extracted | system |
+| conversions ended at the time-out, fault flag (project row) | 0 | 0 | 0 | 0 | extracted | system |
+| phase margin, worst of three generators, two modes, -40 and 105 °C | ≥ 45° | 56.6° | 62.4° | 49.4° | extracted blocks | loop_a, loop_b, loop_o |
+| start-up to 1% | ≤ 20 µs | 8.7 µs | 12.3 µs | 7.3 µs | extracted blocks | startup at -40 and 105 °C |
+| start-up to 0.02%, ramp mirrors' currents (project row) | ≤ 15 µs | 11.82 µs | 14.80 µs | 10.72 µs | extracted blocks | startup at -40 and 105 °C |
+| ladder largest and smallest step | 1.1 and 0.9 units | 1.003, 0.997 | 1.006, 0.992 | 1.024, 0.996 | schematic | ladder, all 64 codes |
+| core pulse share, A on the larger current and B (project rows) | 7 to 11% | 9.06, 9.09% | 9.24, 9.27% | 8.72, 8.77% | extracted core | core (signoff/core.toml) |
+| core offset between the two orders (project row) | ±0.3% | 0.017% | 0.016% | 0.022% | extracted core | core |
+| oscillator half period on a kit-resistor bias (project row) | 7 to 60 ns | 15.65 ns | 27.83 ns | 8.69 ns | extracted oscillator | osc_alone (signoff/osc.toml) |
+| oscillator MIM share of each ramp node, smaller ramp (project row) | ≥ 80% | 80.7% | 82.9% | 78.7% (pending) | extracted oscillator | osc |
+| oscillator delay share of a half period at 1.08 V | ≤ 3% | 4.82% (pending) | 6.51% (pending) | 3.40% (pending) | extracted oscillator | osc |
+| T_osc change from 1.08 to 1.32 V | ≤ 1% | 0.94% | 0.81% | 1.56% (pending) | extracted oscillator | osc |
+| first osc_clk edge after enable | 0.4 to 0.6 flip | 0.557 | 0.557 | 0.590 | extracted oscillator | osc |
+| latch reset edge after en falls | ≥ 1 ns | 5.00 ns | 4.75 ns | 5.40 ns | extracted oscillator | osc |
+| counts for enables of 0.4 and 0.6 of a flip | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | extracted oscillator | osc |
 
-The output codes at -40, 0, 27, 70 and 105 °C are -157, -64, 0, 102 and 183 at tt, -202,
--108, -42, 63 and 149 at slow, and -97, -5, 57, 154 and 229 at fast, each from a cal_skip
-conversion with the trim code found at 27 °C (32 at every corner) and the oscillator's resistor
-trim at code 8. The model, calibrated on its own, found code 32 at every corner, and converting
-from the transistors' trim it gave the same codes at every check temperature and corner but
-148 against 149 at 105 °C at slow. Its ramp equation is fitted at 27 °C alone, so the other
-temperatures are predictions. At every corner and check temperature it predicts the front-end
-deck's free ramps within 1.1 ns on the pulse (pulse_error figures), against +16 to -23 ns of the
-earlier equation that folded the comparator's delay and the ramps' coupling into one capacitance
-(design notes, Model). The fit gives 24.0 to 24.2 fF between the two ramp nodes at every corner,
-the 24.4 fF that the extracted core holds. The accuracy stretch of 1.5 °C is missed at the fast
-corner (1.64 °C at 70 °C), after the thick-oxide ramp resets removed a leakage that had flattened
-the fast corner's bow; design review M6 and the oscillator trim in doc/design_notes.rst give the
-history.
+T_osc is 33.00, 45.14 and 25.36 ns at tt, slow and fast on the extracted oscillator (osc
+bench), whose 16 µm MIM ramps hold 80.7, 82.9 and 78.7% of each ramp node. The output
+codes at -40, 0, 27, 70 and 105 °C are -157, -64, -1, 102, 184 at tt, not measured at slow, and -101, -5, 59, 161, 241 at
+fast, each from a cal_skip conversion with the trim code found at 27 °C (32 at tt and fast) and the
+oscillator's resistor trim at code 8. The model, calibrated on its own, found codes 32 at tt and fast, and
+converting from the transistors' trim it gave -157, -64, 0, 102, 184 at tt; not measured at slow; -101, -5, 59, 161, 241 at fast. Its ramp equation is fitted at 27 °C
+alone, so the other temperatures are predictions; the fit gives 24.4 to 25.2 fF between the two ramp
+nodes, which the redrawn core's extraction holds as wiring between ramp_a and ramp_b.
 
-In the mismatch bench (20 samples on the extracted core, at the five check temperatures) the
-model's residual is at most 0.363 °C (seed 2, at 105 °C) for the 27 °C calibration that every
-figure takes, with every sample's own sensing resistors and judged against a nominal run at the
-mean of the kit's draws. A power-up calibration at -40 °C would leave at most 0.519 °C (seed 2)
-and one at 105 °C at most 0.481 °C (seed 15), over the 0.5 °C limit; the datasheet says to
-calibrate at 27 °C. The terms below come from the same bench's DC runs, as 1σ over the 20 samples
-and the largest magnitude, in °C after the 27 °C trim, at -40 and 105 °C. Their sum per sample is
-at most 0.353 °C. The 200-sample record in doc/model_records.rst was made with the earlier model
-and leakage sweep and has not been made again.
+In the mismatch bench (20 samples on the extracted blocks, at the five check temperatures) the
+model's residual is at most 0.422 °C for the 27 °C calibration that every figure takes, with
+every sample's own sensing resistors and judged against a nominal run at the mean of the kit's
+draws. A power-up calibration at -40 °C would leave at most 0.422 °C and one at 105 °C at most
+0.609 °C; the datasheet says to calibrate at 27 °C. The per-term table of the earlier run and
+the 200-sample record in doc/model_records.rst were not made again on the redrawn blocks.
 
-| Term | 1σ at -40 °C | worst at -40 °C | 1σ at 105 °C | worst at 105 °C |
-|---|---|---|---|---|
-| amplifier offset drift | 0.060 | -0.146 | 0.105 | -0.281 |
-| sensing resistors (res_a, res_b) | 0.073 | +0.157 | 0.054 | +0.117 |
-| ramp mirrors | 0.081 | -0.215 | 0.056 | +0.135 |
-| inverter thresholds | 0.068 | +0.172 | 0.074 | -0.186 |
-| calibration pair | 0.078 | +0.168 | 0.058 | +0.125 |
-| trim rounding | 0.048 | -0.092 | 0.036 | -0.068 |
-| ramp leakage | under 0.001 | under 0.001 | 0.001 | +0.002 |
-
-The ladder's and the ramp capacitors' errors are pure ratios, which the trim removes at every
-temperature. Over the 20 samples res_b sits -0.073 to +0.038% off the nominal (σ 0.030%) and
-res_a -0.031 to +0.032%.
-
-The noise bench's estimate of the code noise is 0.163, 0.171 and 0.219 LSB rms at -40, 27 and
-105 °C at tt, 0.183, 0.192 and 0.237 at slow, and 0.143, 0.160 and 0.207 at fast, from .noise
-of the held ramp nodes, the threshold inverters and the oscillator's flips, flicker noise from
-1 Hz. The mirror and the generator lead it.
+The noise bench's estimate of the code noise, worst of -40, 27 and 105 °C, is 0.217, 0.226
+and 0.214 LSB rms at tt, slow and fast, from .noise of the held ramp nodes, the threshold
+inverters and the oscillator's flips, flicker noise from 1 Hz. The mirror and the generator lead
+it.
 
 ### Simulation cost
 
-One ngspice thread a run. Both clean-clone runs below were made one after the other on this
-machine, with nothing else running: the present sources (e1b34aa) and the sources before the
-accuracy bench took the model's conversions (7ef67df), each `bash .ci/run` with an empty HOME on
-8 cores under /usr/bin/time. This machine ran the same tt 105 °C conversion deck alone in 248 CPU
-s (11 108 accepted timepoints), where an earlier session's machine took 124.7 to 140.7 CPU s for
-it, so its CPU seconds count about twice those of the figures that earlier sessions recorded.
+The accuracy bench stopped at the slow corner in that run: the front-end deck's free-ramp
+transient at 105 °C, a diagnostic beside the model's fit, ended at 9.0 µs of its 15 µs with both
+ramps short of the threshold, and the bench refuses a front end with a missing ramp, so the slow
+corner's accuracy, resolution, supply, model and trim rows were not measured and the run ended
+with SIGNOFF FAIL for nictherm. Every other row is as in the table.
 
-| Run | 7ef67df | e1b34aa |
-|---|---|---|
-| whole CI run | 38.6 min wall, 213.4 CPU min | 48.5 min wall, 202.4 CPU min (pending, ci_cpu) |
-| accuracy bench, CPU of all its runs: tt, slow, fast | 1884 s, 1911 s, 1433 s | 2350 s, 2414 s, 1870 s, with the model's block benches (168, 170, 211 s) |
-| model bench: block benches and three conversions, tt, slow, fast | 106 + 608 s, 95 + 555 s, 160 + 590 s | gone |
-| extracted bench | 973 s | gone |
-| mismatch bench, 20 samples | 637 s, three leakage sweeps of four failing at once | 626 s, five temperatures, from a settled operating point |
-| noise bench, tt, slow, fast | | 79 s, 65 s, 90 s |
+One ngspice thread a run. The clean-clone run of the committed sources (`bash .ci/run` with an
+empty HOME on 8 cores under /usr/bin/time) took 46.3 min wall and 201.9 CPU minutes, against
+48.5 min and 202.4 CPU minutes for the sources before the pass arrays moved into the core and the
+oscillator was drawn, on the same machine. A first clean-clone run of these sources, with a
+planted-fault build and three benches still to mend and two development decks running beside it,
+took 72.7 min wall and 312.5 CPU minutes. The accuracy bench's runs took 2212 and 1938 CPU s at tt and fast, the mismatch bench's 20 samples 653 s.
 
-The conversions that went (the extracted bench and the model bench's nine) took 2730 CPU s. The
-accuracy bench's own runs took 860 s more than in the run before them, about 16% more for the same
-decks, the block benches at five temperatures 190 s more than the model bench's at four, and the
-noise bench 230 s, so the whole run came out 5% lighter where a fifth was expected. The accuracy bench's runs follow one another, since signoff gives a command one core,
-and with the block benches inside it the slowest corner sets a wall time of 48.5 minutes. A
-conversion spends about 55 accepted timepoints a latch flip, and every flip is counted; the
-design notes (Simulation cost) hold the profile and the attempts. At 202.4 CPU minutes the run
-is twice the 100 aimed at, and a machine half as fast with 2 cores would not finish it in CI's
-120 minutes; it stands in signoff/pending as ci_cpu. At the slow corner the 27 °C calibration and
-the -40 °C conversion at 1.32 V stop on a timestep too small at reltol 1e-3 and are run again at
-1e-4.
+The system deck at tt, timed with `rusage all` side by side on this machine, spends nearly all of
+its time loading the devices (16 199 to 16 620 timepoints, 13.4 to 15.3 ms a point). Magic's flat
+netlist of the redrawn core (142 MOS, every pass unit and dummy its own device) cost 12% more a
+point than the old drawing (98 MOS), and the netlist with each array's units merged (100 MOS,
+`make layout`) 3% more; the drawn oscillator's merged netlist holds 44 MOS against 109 units and
+dummies, beside 66 resistor segments and 566 wiring capacitors. The rest of the increase over the
+earlier run was not profiled; the design notes (Simulation cost) hold the earlier profile and the
+attempts. The run is over the 100 CPU minutes aimed at, and stands in signoff/pending as ci_cpu.
 
 ### Block areas
 
