@@ -1086,6 +1086,13 @@ Calibration pair on the redrawn core
    pair (1e15 Ω otherwise), and the three operating points converge at once at slow (14 CPU s
    for the whole deck up to the pair, against 87 s).
 
+Free ramp at 105 °C at the slow corner (open)
+   In the clean-clone run with both blocks drawn, the accuracy bench's front-end deck at the slow
+   corner ended its 105 °C free-ramp transient at 9.0 µs of 15 µs, both ramps short of the
+   threshold (0.37 and 0.51 V), and the bench stopped, so the slow corner's accuracy rows were
+   not measured. The cause was not found in the time of that run; the other free ramps of the
+   deck ran through.
+
 Cost of the front-end deck at five temperatures
    With the five check temperatures, true leakage sweeps and the pair at three temperatures, a
    mismatch sample took 43 CPU s (two samples of ``signoff sim`` at tt), against about 16 s
