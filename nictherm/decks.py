@@ -32,6 +32,17 @@ def spiceinit(pdk_root):
     return "\n".join(lines) + "\n"
 
 
+def logical_lines(text):
+    """Lines of a netlist with every continuation line joined to the line it continues."""
+    joined = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and joined:
+            joined[-1] += " " + raw[1:].strip()
+        else:
+            joined.append(raw.rstrip())
+    return joined
+
+
 def core_subckt(netlist_text):
     """The core's subcircuit text in a netlist."""
     match = re.search(r"^\.subckt\s+core\s.*?^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)

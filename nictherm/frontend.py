@@ -233,12 +233,7 @@ def with_mirror_gates(text, netlist_text):
     lines = text.splitlines()
     decks.core_instance_end(lines, "core_probe")
 
-    core = []
-    for line in decks.core_subckt(netlist_text).splitlines():
-        if line.startswith("+") and core:
-            core[-1] += " " + line[1:].strip()
-        else:
-            core.append(line)
+    core = decks.logical_lines(decks.core_subckt(netlist_text))
     moved = {channel: 0 for channel in CHANNELS}
     for index, line in enumerate(core):
         fields = line.split()

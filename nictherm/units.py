@@ -4,9 +4,10 @@ devices that the schematic names alone under their schematic names."""
 import argparse
 import re
 import sys
-from collections import OrderedDict
+from collections import Counter, OrderedDict
 from pathlib import Path
 
+from .decks import logical_lines
 from .measure import MeasurementError
 
 MOS = re.compile(r"^sg13_(lv|hv)_(n|p)mos$", re.IGNORECASE)
@@ -19,17 +20,6 @@ def number(text):
     if not match:
         raise MeasurementError(f"not a size: {text}")
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def lines_of(text):
-    """Logical lines, with continuation lines joined."""
-    joined = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and joined:
-            joined[-1] += " " + raw[1:].strip()
-        else:
-            joined.append(raw.rstrip())
-    return joined
 
 
 def device(line):
@@ -63,7 +53,7 @@ def merged(text):
     """The netlist with every group of MOS units in parallel (same model, length and bulk, drain and
     source in either order, same gate) as one device of the summed width, junctions and ng, and
     without dummies, whose drain, gate and source are all on one net. Every other line is kept."""
-    lines = lines_of(text)
+    lines = logical_lines(text)
     groups = OrderedDict()
     first = {}
     kept = []
@@ -116,7 +106,7 @@ def instances(text, kinds):
     """Name and signature of every instance of a kit device in the first subcircuit of the text;
     kinds is the set of device models known, MOS ones matched by pattern."""
     found = []
-    for line in lines_of(text):
+    for line in logical_lines(text):
         fields = [field for field in line.split() if "=" not in field]
         if len(fields) >= 3 and fields[0][0] in "xX" and (fields[-1].lower() in kinds or MOS.match(fields[-1])):
             found.append((fields[0], signature(fields)))
@@ -132,12 +122,9 @@ def named(text, schematic_text):
     theirs = instances(schematic_text, kinds)
     if not theirs:
         raise MeasurementError("the schematic holds no kit device")
-    count = {}
-    for _, key in ours + theirs:
-        count[key] = count.get(key, 0) + 1
-    wanted = {key: name for name, key in theirs
-              if sum(1 for _, other in theirs if other == key) == 1
-              and sum(1 for _, other in ours if other == key) == 1}
+    ours_count = Counter(key for _, key in ours)
+    theirs_count = Counter(key for _, key in theirs)
+    wanted = {key: name for name, key in theirs if theirs_count[key] == 1 and ours_count[key] == 1}
     taken = {name.lower() for name, _ in ours}
     renames = {}
     for name, key in ours:
@@ -147,7 +134,7 @@ def named(text, schematic_text):
                 raise MeasurementError(f"{target} is already a device name of the extraction")
             renames[name] = target
     out = []
-    for line in lines_of(text):
+    for line in logical_lines(text):
         fields = line.split()
         if fields and fields[0] in renames:
             line = " ".join([renames[fields[0]]] + fields[1:])
