@@ -168,23 +168,25 @@ if ramp_stop > 0
   alter rseries_a = 1m
   alter rseries_b = 1m
 
+  * the free ramps take at most 10 ns a step, because the one at 105 C at the slow corner stopped
+  * on a timestep too small at 9.0 us, as ramp B crossed, without a limit
   alter rtie_a = 1e15
   alter rtie_b = 1e15
   foreach temp_now -40 0 27 70 105
     option temp=$temp_now
-    tran 50n $&ramp_stop
+    tran 50n $&ramp_stop 0 10n
     wrdata free_$temp_now run xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b
   end
   option temp=27
   alter rparallel_a = 240k
   alter rseries_b = 15k
-  tran 50n $&ramp_stop
+  tran 50n $&ramp_stop 0 10n
   wrdata free_high run xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b
   alter rparallel_a = 1T
   alter rseries_b = 1m
   alter rseries_a = 15k
   alter rparallel_b = 240k
-  tran 50n $&ramp_stop
+  tran 50n $&ramp_stop 0 10n
   wrdata free_low run xcore.ramp_a xcore.ramp_b xcore.cross_a xcore.cross_b
 end
 .endc

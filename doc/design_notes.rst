@@ -1086,12 +1086,14 @@ Calibration pair on the redrawn core
    pair (1e15 Ω otherwise), and the three operating points converge at once at slow (14 CPU s
    for the whole deck up to the pair, against 87 s).
 
-Free ramp at 105 °C at the slow corner (open)
-   In the clean-clone run with both blocks drawn, the accuracy bench's front-end deck at the slow
-   corner ended its 105 °C free-ramp transient at 9.0 µs of 15 µs, both ramps short of the
-   threshold (0.37 and 0.51 V), and the bench stopped, so the slow corner's accuracy rows were
-   not measured. The cause was not found in the time of that run; the other free ramps of the
-   deck ran through.
+Free ramp at 105 °C at the slow corner
+   In a clean-clone run with both blocks drawn, the accuracy bench's front-end deck at the slow
+   corner stopped its 105 °C free-ramp transient on a timestep too small at 9.0 µs of 15 µs, as
+   ramp B crossed the threshold (ngspice named node cal_d), and the bench refused the front end,
+   so the slow corner's accuracy rows were not measured. More Newton iterations a point (itl4 200)
+   stopped at the same time. With the free ramps' step held to 10 ns the deck ran through (69.5 CPU
+   s for the whole deck at slow, against 41.5 s for the run that stopped), and the free ramps now
+   take that limit at every corner.
 
 Cost of the front-end deck at five temperatures
    With the five check temperatures, true leakage sweeps and the pair at three temperatures, a

@@ -16,13 +16,13 @@ search of channel B's fine trim nulls the offset between the channels.
 VDD ─── ladder (rppd) ── vh = 3VDD/4, vl = VDD/4, vlb = vl + trim(fine[5:0])
             │ vh,vl            │ vh,vlb           │ vh,vl
         ┌───┴────┐        ┌────┴───┐        ┌─────┴──┐
-        │ gen A  │        │ gen B  │        │ gen O  │   ota_n + ota_p + pass pair
+        │ gen A  │        │ gen B  │        │ gen O  │   ota_n + ota_p + NMOS pass
         └─┬────┬─┘        └─┬────┬─┘        └─┬────┬─┘
  force/sense   gate_a         gate_b   force/sense  gate_o
           ▼    ▼            ▼    ▼            ▼      ▼
  res_a ─┬─ core: cal switches, rppd pair, ─┐   res_o    osc ── osc_clk
- res_b ─┘  mirrors, ramps, inverters,      │  (rsil +    ▲ en = pulse
-           XOR, edge-order latch           │   rhigh,    │
+ res_b ─┘  pass arrays and mirrors, ramps, │  (rsil +    ▲ en = pulse
+           inverters, XOR, latch           │   rhigh,    │
            pulse   sign   done ────────────┘   trim)     │
              ▼       ▼      ▼                            │
            ctrl (SystemVerilog, bench clock) ─ code[11:0], offset_before, offset_after, fine, ready, fault
