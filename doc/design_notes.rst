@@ -1184,6 +1184,12 @@ Crossing kick on the sense lines
    that step. It now samples 100 ns before done, where the ramp is still charging; the step
    comes after the ramp nodes have crossed and moves no ramp time.
 
+Build of the planted layout fault
+   Once ``make layout`` also extracted the blocks for the merged netlists, the planted fault
+   swapped_ramp_unit no longer built: the extraction's own match refused the swapped unit, so the
+   fault's build failed before LVS could catch it, which counts as no catch. Drawing now has its
+   own target, ``make draw``, which the fault builds.
+
 Edge-order flip-flop jumped state
    With ngspice's own truncation tolerance of 7, the extracted core's flip-flop jumped to the
    other state in a single 1.2 ns step while channel B's sharpening inverter switched, and the
