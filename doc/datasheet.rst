@@ -148,9 +148,10 @@ Integration
   current yet.
 - Convert the code to temperature with a two-point fit made at test, at two temperatures (for
   example -40 and 105 °C or any two that the test floor offers). A single 27 °C point with the
-  typical slope (145 °C over 340 LSB, 0.4265 °C/LSB) is not enough for the specification's
-  accuracy: from the accuracy bench's codes it leaves at most 0.50 °C at tt, but +3.46 °C at
-  105 °C at the slow corner and -4.65 °C at 105 °C at the fast corner.
+  typical slope (145 °C over 341 LSB, 0.4252 °C/LSB) leaves, from the accuracy bench's codes, at
+  most 0.80 °C at tt, +2.37 °C at -40 °C at the slow corner and -1.04 °C at -40 °C at the fast
+  corner, close to the ±2.5 °C that the specification allows at a corner, against 1.40 °C at
+  most after the two-point fit.
 - Hold otrim at code 8.
 - Every wait of the sequence is counted in clock cycles and sized for the 10 MHz clock that
   every bench uses. A slower clock lengthens every step in proportion. The clock's upper limit is
@@ -186,13 +187,13 @@ clean-clone CI run recorded in README.md.
    * - Error after the 27 °C calibration and the two-point fit, worst of -40, 0, 27, 70, 105 °C
      - ±2.0 °C typical, ±2.5 °C a corner
      - 0.67 °C
-     - not measured °C
+     - 1.40 °C
      - 1.08 °C
      - extracted
    * - Resolution, worst step between check temperatures
      - 0.5 °C/LSB
      - 0.430
-     - not measured
+     - 0.444
      - 0.438
      - extracted
    * - Code noise, worst of -40, 27 and 105 °C
@@ -204,13 +205,13 @@ clean-clone CI run recorded in README.md.
    * - Code shift from 1.08 to 1.32 V at -40 and 105 °C
      - 2.0 °C
      - 0.85 °C
-     - not measured °C
+     - 1.73 °C
      - 0.42 °C
      - extracted
    * - Conversion, start of run to result
      - 15 µs (stretch)
      - 10.8 µs
-     - not measured µs
+     - 13.1 µs
      - 8.9 µs
      - extracted
    * - Channel offset after the search
@@ -235,19 +236,19 @@ clean-clone CI run recorded in README.md.
        fitted at 27 °C
      - 2 LSB
      - 0
-     - not measured
+     - 0
      - 0
      - model and extracted
    * - Model against transistors at 0 and 70 °C
      - 2 LSB
      - 0
-     - not measured
+     - 0
      - 0
      - model and extracted
    * - Model's own trim against the transistors'
      - 1 code
      - 0
-     - not measured
+     - 0
      - 0
      - model and extracted
    * - Worst phase margin of the generators' loops
@@ -275,7 +276,7 @@ clean-clone CI run recorded in README.md.
      -
      - routed controller
 
-The accuracy stretch of 1.5 °C is met at tt and fast; at slow the accuracy bench stopped (below). The oscillator's MIM share misses four fifths at the fast corner, where the
+The accuracy stretch of 1.5 °C is met at every corner. The oscillator's MIM share misses four fifths at the fast corner, where the
 kit's bcs capacitor corner takes 10% off the MIM alone, and its comparator delay and supply
 shift stay over their design budgets (README.md, signoff/pending). The per-term breakdown of the
 residual and the 1 °C-step records were not made again on the redrawn blocks.

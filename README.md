@@ -45,17 +45,17 @@ holds the same table with the plots.
 | Row | Limit | tt | slow | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|
 | function_typical, accuracy_extracted: error after the 27 °C calibration and the two-point fit | ≤ 2.0 °C, tt | 0.67 °C | | | extracted | accuracy |
-| accuracy: the same, each corner with its own fit | ≤ 2.5 °C | 0.67 °C | not measured °C | 1.08 °C | extracted | accuracy |
-| accuracy_stretch | ≤ 1.5 °C (stretch) | met | not measured | met | extracted | accuracy |
-| resolution | ≤ 0.5 °C/LSB | 0.430 | not measured | 0.438 | extracted | accuracy |
+| accuracy: the same, each corner with its own fit | ≤ 2.5 °C | 0.67 °C | 1.40 °C | 1.08 °C | extracted | accuracy |
+| accuracy_stretch | ≤ 1.5 °C (stretch) | met | met | met | extracted | accuracy |
+| resolution | ≤ 0.5 °C/LSB | 0.430 | 0.444 | 0.438 | extracted | accuracy |
 | code noise, worst of -40, 27 and 105 °C, estimate from .noise (project row) | ≤ 0.3 LSB rms | 0.217 | 0.226 | 0.214 | extracted | noise |
-| supply: code shift from 1.08 to 1.32 V at -40 and 105 °C | ≤ 2.0 °C | 0.85 °C | not measured °C | 0.42 °C | extracted | accuracy |
-| conversion time | ≤ 15 µs (stretch) | 10.8 µs | not measured µs | 8.9 µs | extracted | accuracy |
+| supply: code shift from 1.08 to 1.32 V at -40 and 105 °C | ≤ 2.0 °C | 0.85 °C | 1.73 °C | 0.42 °C | extracted | accuracy |
+| conversion time | ≤ 15 µs (stretch) | 10.8 µs | 13.1 µs | 8.9 µs | extracted | accuracy |
 | calibration (offset after trim) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted | system |
 | power | ≤ 160 µW, tt | 138.5 µW | | | extracted | system |
-| model_agreement: model against transistors at -40 and 105 °C, from the transistors' trim | ≤ 2 LSB | 0 LSB | not measured LSB | 0 LSB | model and extracted | accuracy |
-| model_agreement_mid: the same at 0 and 70 °C (project row) | ≤ 2 LSB | 0 LSB | not measured LSB | 0 LSB | model and extracted | accuracy |
-| model_trim: the model's own calibration against the transistors' trim (project row) | ≤ 1 code | 0 | not measured | 0 | model and extracted | accuracy |
+| model_agreement: model against transistors at -40 and 105 °C, from the transistors' trim | ≤ 2 LSB | 0 LSB | 0 LSB | 0 LSB | model and extracted | accuracy |
+| model_agreement_mid: the same at 0 and 70 °C (project row) | ≤ 2 LSB | 0 LSB | 0 LSB | 0 LSB | model and extracted | accuracy |
+| model_trim: the model's own calibration against the transistors' trim (project row) | ≤ 1 code | 0 | 0 | 0 | model and extracted | accuracy |
 | residual channel mismatch after trim, worst of 20 samples, sensing resistors in | ≤ 0.5 °C | 0.422 °C | | | model fed by extracted | mismatch |
 | controller bench on the model, failed checks of 3334 | 0 | 0 | | | model | logic |
 | controller outputs unknown after reset (Icarus) | 0 | 0 | | | RTL | logic |
@@ -79,12 +79,15 @@ holds the same table with the plots.
 
 T_osc is 33.00, 45.14 and 25.36 ns at tt, slow and fast on the extracted oscillator (osc
 bench), whose 16 µm MIM ramps hold 80.7, 82.9 and 78.7% of each ramp node. The output
-codes at -40, 0, 27, 70 and 105 °C are -157, -64, -1, 102, 184 at tt, not measured at slow, and -101, -5, 59, 161, 241 at
-fast, each from a cal_skip conversion with the trim code found at 27 °C (32 at tt and fast) and the
-oscillator's resistor trim at code 8. The model, calibrated on its own, found codes 32 at tt and fast, and
-converting from the transistors' trim it gave -157, -64, 0, 102, 184 at tt; not measured at slow; -101, -5, 59, 161, 241 at fast. Its ramp equation is fitted at 27 °C
-alone, so the other temperatures are predictions; the fit gives 24.4 to 25.2 fF between the two ramp
+codes at -40, 0, 27, 70 and 105 °C are -157, -64, -1, 102, 184 at tt, -193, -103, -41, 60, 143 at slow, and -101, -5, 59, 161, 241 at
+fast, each from a cal_skip conversion with the trim code found at 27 °C (32, 32, 32 at tt, slow and fast) and the
+oscillator's resistor trim at code 8. The model, calibrated on its own, found codes 32, 32, 32 at tt, slow and fast, and
+converting from the transistors' trim it gave -157, -64, 0, 102, 184 at tt; -193, -103, -41, 60, 143 at slow; -101, -5, 59, 161, 241 at fast. Its ramp equation is fitted at 27 °C
+alone, so the other temperatures are predictions; the fit gives 24.5 to 24.8 fF between the two ramp
 nodes, which the redrawn core's extraction holds as wiring between ramp_a and ramp_b.
+
+The supply row at the slow corner reads 1.73 °C against 0.83 °C before the oscillator was
+reworked and drawn, 0.27 °C inside its 2.0 °C limit; the cause was not analysed.
 
 In the mismatch bench (20 samples on the extracted blocks, at the five check temperatures) the
 model's residual is at most 0.422 °C for the 27 °C calibration that every figure takes, with
@@ -100,18 +103,15 @@ it.
 
 ### Simulation cost
 
-The accuracy bench stopped at the slow corner in that run: the front-end deck's free-ramp
-transient at 105 °C, a diagnostic beside the model's fit, ended at 9.0 µs of its 15 µs with both
-ramps short of the threshold, and the bench refuses a front end with a missing ramp, so the slow
-corner's accuracy, resolution, supply, model and trim rows were not measured and the run ended
-with SIGNOFF FAIL for nictherm. Every other row is as in the table.
-
 One ngspice thread a run. The clean-clone run of the committed sources (`bash .ci/run` with an
-empty HOME on 8 cores under /usr/bin/time) took 46.3 min wall and 201.9 CPU minutes, against
-48.5 min and 202.4 CPU minutes for the sources before the pass arrays moved into the core and the
-oscillator was drawn, on the same machine. A first clean-clone run of these sources, with a
-planted-fault build and three benches still to mend and two development decks running beside it,
-took 72.7 min wall and 312.5 CPU minutes. The accuracy bench's runs took 2212 and 1938 CPU s at tt and fast, the mismatch bench's 20 samples 653 s.
+empty HOME on 8 cores under /usr/bin/time) took 53.4 min wall and 224.5 CPU minutes, against 48.5
+min and 202.4 CPU minutes for the sources before the pass arrays moved into the core and the
+oscillator was drawn, on the same machine. Two earlier clean-clone runs of these sources failed and
+were mended: the first (72.7 min wall, 312.5 CPU minutes, with two development decks running beside
+it) on the planted layout fault's build and three benches, the second (46.3 min wall, 201.9 CPU
+minutes) on the slow corner's front-end free ramp, which stopped the accuracy bench there early.
+The accuracy bench's runs took 2648, 2328, 2308 CPU s at tt, slow and fast, the mismatch bench's 20
+samples 683 s.
 
 The system deck at tt, timed with `rusage all` side by side on this machine, spends nearly all of
 its time loading the devices (16 199 to 16 620 timepoints, 13.4 to 15.3 ms a point). Magic's flat
