@@ -208,7 +208,7 @@ clean-clone CI run recorded in README.md.
      - 1.73 °C
      - 0.42 °C
      - extracted
-   * - Conversion, start of run to result
+   * - Conversion, start of run to result (stretch row)
      - 15 µs (stretch)
      - 10.8 µs
      - 13.1 µs
@@ -220,7 +220,7 @@ clean-clone CI run recorded in README.md.
      - 0
      - 0
      - extracted
-   * - Average power over calibration and one conversion
+   * - Average power of the analog supply (vdd) over calibration and one conversion
      - 160 µW
      - 138.5 µW
      -
@@ -275,6 +275,11 @@ clean-clone CI run recorded in README.md.
      -
      -
      - routed controller
+
+A cal_skip start takes about 460 cycles from start to ready (46 µs at 10 MHz), because every
+conversion restarts the generators, so a conversion from start fails the 15 µs stretch. The
+controller's logic, on the core supply, is not included in the power row, and its power has not
+been measured.
 
 The accuracy stretch of 1.5 °C is met at every corner. The oscillator's MIM share misses four fifths at the fast corner, where the
 kit's bcs capacitor corner takes 10% off the MIM alone, and its comparator delay and supply

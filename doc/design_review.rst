@@ -9,7 +9,8 @@ had no part in them. M1 to M6 were found by the model, its benches and the contr
 G1 to G11 come from a review of the built circuit, its drawing script, the model and the bench
 code, and H1 to H3 from a reading of the changed plan by a reviewer who had no part in it. G11
 is not built yet and stands in signoff/pending. J1 to J7 come from
-a review of the residual and the model, and K1 and K2 were found while fixing J1 and J3.
+a review of the residual and the model, and K1 and K2 were found while fixing J1 and J3. L1
+came from a reading of the results tables.
 The last column names the test or run that covers the fix, or says that it is still to come.
 
 .. list-table::
@@ -484,4 +485,8 @@ The last column names the test or run that covers the fix, or says that it is st
      - Modelled (J1). The coupling is deterministic and part of the transfer curve, which the
        fit and calibration see; a shield between the ramp buses belongs to the core's redrawing.
      - The ramp equation's couple figures on the ``accuracy`` bench.
-
+   * - L1
+     - The conversion row counted from run, not start, and the power row read as the whole IP's.
+     - low
+     - Relabelled, with a note on the 460-cycle cal_skip start and the unmeasured controller power.
+     - Documents alone, no run.

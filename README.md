@@ -50,9 +50,9 @@ holds the same table with the plots.
 | resolution | ≤ 0.5 °C/LSB | 0.430 | 0.444 | 0.438 | extracted | accuracy |
 | code noise, worst of -40, 27 and 105 °C, estimate from .noise (project row) | ≤ 0.3 LSB rms | 0.217 | 0.226 | 0.214 | extracted | noise |
 | supply: code shift from 1.08 to 1.32 V at -40 and 105 °C | ≤ 2.0 °C | 0.85 °C | 1.73 °C | 0.42 °C | extracted | accuracy |
-| conversion time | ≤ 15 µs (stretch) | 10.8 µs | 13.1 µs | 8.9 µs | extracted | accuracy |
+| conversion, start of run to result (stretch row) | ≤ 15 µs (stretch) | 10.8 µs | 13.1 µs | 8.9 µs | extracted | accuracy |
 | calibration (offset after trim) | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted | system |
-| power | ≤ 160 µW, tt | 138.5 µW | | | extracted | system |
+| average power of the analog supply (vdd) over calibration and one conversion | ≤ 160 µW, tt | 138.5 µW | | | extracted | system |
 | model_agreement: model against transistors at -40 and 105 °C, from the transistors' trim | ≤ 2 LSB | 0 LSB | 0 LSB | 0 LSB | model and extracted | accuracy |
 | model_agreement_mid: the same at 0 and 70 °C (project row) | ≤ 2 LSB | 0 LSB | 0 LSB | 0 LSB | model and extracted | accuracy |
 | model_trim: the model's own calibration against the transistors' trim (project row) | ≤ 1 code | 0 | 0 | 0 | model and extracted | accuracy |
@@ -76,6 +76,11 @@ holds the same table with the plots.
 | first osc_clk edge after enable | 0.4 to 0.6 flip | 0.557 | 0.557 | 0.590 | extracted oscillator | osc |
 | latch reset edge after en falls | ≥ 1 ns | 5.00 ns | 4.75 ns | 5.40 ns | extracted oscillator | osc |
 | counts for enables of 0.4 and 0.6 of a flip | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | extracted oscillator | osc |
+
+A cal_skip start takes about 460 cycles from start to ready (46 µs at 10 MHz), because every
+conversion restarts the generators, so a conversion from start fails the 15 µs stretch. The
+controller's logic, on the core supply, is not included in the power row, and its power has not
+been measured.
 
 T_osc is 33.00, 45.14 and 25.36 ns at tt, slow and fast on the extracted oscillator (osc
 bench), whose 16 µm MIM ramps hold 80.7, 82.9 and 78.7% of each ramp node. The output
@@ -209,7 +214,7 @@ a flip after enable and the count rounds to nearest. The controller is compiled 
 runs in ngspice's d_cosim. Its bench clock (10 MHz) is an XSPICE digital source, because it
 reaches only the controller. Every control edge into the analog blocks leaves the co-simulation
 through a bridge and passes a kit buffer inside nictherm. The power figure is the analog supply
-current over the whole run and holds no power of the controller's logic. The oscillator's
+current averaged over the whole run. The oscillator's
 resistor trim is at code 8 in every bench. A conversion whose done does not come within the
 controller's time-out ends there and raises the fault output, and its count is discarded. The
 logic bench makes a ramp that never crosses in every phase of the sequence, and the system bench
