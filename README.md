@@ -213,9 +213,9 @@ pulse, and ramp A starts from a preset at about half the threshold, so the first
 a flip after enable and the count rounds to nearest. The controller is compiled by Verilator and
 runs in ngspice's d_cosim. Its bench clock (10 MHz) is an XSPICE digital source, because it
 reaches only the controller. Every control edge into the analog blocks leaves the co-simulation
-through a bridge and passes a kit buffer inside nictherm. The power figure is the analog supply
-current averaged over the whole run. The oscillator's
-resistor trim is at code 8 in every bench. A conversion whose done does not come within the
+through a bridge and passes a kit buffer inside nictherm. The power figure is vdd times the analog
+supply's current averaged from the supply ramp to ready. The oscillator's resistor trim is at
+code 8 in every bench. A conversion whose done does not come within the
 controller's time-out ends there and raises the fault output, and its count is discarded. The
 logic bench makes a ramp that never crosses in every phase of the sequence, and the system bench
 prints the fault bit, which the conversion_fault row holds at 0.
