@@ -108,15 +108,19 @@ it.
 
 ### Simulation cost
 
-One ngspice thread a run. The clean-clone run of the committed sources (`bash .ci/run` with an
-empty HOME on 8 cores under /usr/bin/time) took 53.4 min wall and 224.5 CPU minutes, against 48.5
-min and 202.4 CPU minutes for the sources before the pass arrays moved into the core and the
-oscillator was drawn, on the same machine. Two earlier clean-clone runs of these sources failed and
+One ngspice thread a run. The latest clean-clone run of the committed sources (`bash .ci/run`
+with an empty HOME on 8 cores under /usr/bin/time) took 24.4 min wall and 100.2 CPU minutes, and
+its accuracy bench 1149, 1057 and 983 CPU s at tt, slow and fast. An earlier clean-clone run of the
+same circuit, benches and configurations (e6bb91f, which differs in documents and signoff/pending
+alone) took 53.4 min wall and 224.5 CPU minutes, its accuracy bench 2648, 2328 and 2308 CPU s and
+its mismatch bench's 20 samples 683 s, and printed the same figures. The decks of those runs hold
+no `rusage`, so the difference was not traced to timepoints or to the time a point. The design
+notes (Simulation cost) hold an earlier case of the same deck taking 2.3 times the CPU for the same
+timepoints. Before the pass arrays moved into the core and the oscillator was drawn, the run took
+48.5 min and 202.4 CPU minutes. Two earlier clean-clone runs of e6bb91f's sources failed and
 were mended: the first (72.7 min wall, 312.5 CPU minutes, with two development decks running beside
 it) on the planted layout fault's build and three benches, the second (46.3 min wall, 201.9 CPU
 minutes) on the slow corner's front-end free ramp, which stopped the accuracy bench there early.
-The accuracy bench's runs took 2648, 2328, 2308 CPU s at tt, slow and fast, the mismatch bench's 20
-samples 683 s.
 
 The system deck at tt, timed with `rusage all` side by side on this machine, spends nearly all of
 its time loading the devices (16 199 to 16 620 timepoints, 13.4 to 15.3 ms a point). Magic's flat
@@ -125,7 +129,8 @@ point than the old drawing (98 MOS), and the netlist with each array's units mer
 `make layout`) 3% more; the drawn oscillator's merged netlist holds 44 MOS against 109 units and
 dummies, beside 66 resistor segments and 566 wiring capacitors. The rest of the increase over the
 earlier run was not profiled; the design notes (Simulation cost) hold the earlier profile and the
-attempts. The run is over the 100 CPU minutes aimed at, and stands in signoff/pending as ci_cpu.
+attempts. Both runs are over the 100 CPU minutes aimed at, and the cost stands in signoff/pending
+as ci_cpu.
 
 ### Block areas
 
